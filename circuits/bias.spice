@@ -1,0 +1,90 @@
+* Bias reference and distribution
+
+.subckt bias v_lna v_gm v_lo inj sf v_sf vdd vss
+
+* Beta multiplier core
+* Every PMOS on pb is the unit w=8u l=2u, so each output is a whole
+* multiple of Iref. The NMOS use L = 2 um for a low threshold at ss and
+* -40 C and for little DIBL between the reference and its mirrors.
+xmpdiode pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xmpref nb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+* W/L = 10 keeps nb near 0.4 V, leaving xmpref 0.65 V at 1.08 V
+xmref nb nb vss vss sg13_lv_nmos w=20u l=2u ng=4
+* K = 4 against xmref
+* At 1.08 V and 85 C the PMOS diode leaves xmdegen under 0.1 V and it runs
+* into triode, so Iref is about 25% lower there than at 1.32 V.
+xmdegen pb nb degen vss sg13_lv_nmos w=80u l=2u ng=16
+* 1.76 kohm sets Iref near 50 uA at tt
+xrdegen degen vss vss rppd w=2u l=13.5u
+
+* Start-up
+* The pull-up is always on and costs 1 to 3 uA. Once nb rises, xmsense
+* pulls start to vss and xmstart is cut off with its gate below its source.
+xmpullup start vss vdd vdd sg13_lv_pmos w=0.5u l=10u
+* Sinks several times the pull-up current at the running nb
+xmsense start nb vss vss sg13_lv_nmos w=2u l=1u
+xmstart pb start nb vss sg13_lv_nmos w=1u l=1u
+
+* LNA gate bias, 2 x Iref sourced
+xmlna1 v_lna pb vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xmlna2 v_lna pb vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+
+* Injection reference, 2 x Iref sunk
+* Copies of the replica's own injection sink, so their errors cancel in the
+* quad current
+xminj1 inj nref vss vss sg13_lv_nmos w=5u l=2u ng=1
+xminj2 inj nref vss vss sg13_lv_nmos w=5u l=2u ng=1
+
+* IF buffer reference, 2 x Iref sunk
+xmsf1 sf nb vss vss sg13_lv_nmos w=20u l=2u ng=4
+xmsf2 sf nb vss vss sg13_lv_nmos w=20u l=2u ng=4
+
+* IF buffer gate bias
+* Iref times 3.1 kohm gives about 0.15 V at tt. It falls with Iref at ss
+* and -40 C, where the follower's source-gate drop is largest, and so holds
+* the buffer output within 0.64 to 0.70 V over the corners.
+xmvsf v_sf pb vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xrvsf v_sf vss vss rppd w=1u l=12u
+
+* NMOS reference
+* long and strongly inverted, so the copies track within 3% over drain voltage
+xmpnref nref pb vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xmnref nref nref vss vss sg13_lv_nmos w=5u l=2u ng=1
+
+* Replica injection source
+* One finger of the core's injection devices at their current density. The
+* output is 7.75 um rather than 7.5 um, which lifts the quad current by 3% at
+* every corner and centres it between the ss_cold and ff_cold extremes.
+xmnrd inj_rep nref vss vss sg13_lv_nmos w=5u l=2u ng=1
+xmprd inj_rep inj_rep vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
+xmpri s_rep inj_rep vdd vdd sg13_lv_pmos w=7.75u l=0.5u ng=1
+
+* Replica stack for v_gm
+* One transconductor finger under one quad finger gated at v_lo, so s_rep
+* sits at the s-node voltage. The quad finger closes the loop and servoes
+* v_gm until the stack carries one sixteenth of a side's currents.
+xmpqr v_gm pb vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xmnqr v_gm v_lo s_rep vss sg13_lv_nmos w=5u l=0.13u ng=1
+xmngr s_rep v_gm vss vss sg13_lv_nmos w=10u l=0.13u ng=1
+* dominant pole of the loop, 0.9 pF
+xcgm v_gm vss cap_cmim w=25u l=25u
+
+* LO common mode
+* v_lo sits 0.43 of a load replica's source-gate drop below vdd, so s follows
+* mix and the quad keeps about 0.3 V of drain-source voltage at every corner.
+xmnlo lo_ref nref vss vss sg13_lv_nmos w=5u l=2u ng=1
+xmplo lo_ref lo_ref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
+xrlot vdd v_lo vss rppd w=0.5u l=46u
+xrlom v_lo lo_ref vss rppd w=0.5u l=61.5u
+xclo v_lo vss cap_cmim w=25u l=25u
+
+* Wire loads
+* Each output crosses to its block, about 500 um at 0.2 fF/um
+xcw_v_lna v_lna vss cparasitic c=100f
+xcw_v_gm v_gm vss cparasitic c=100f
+xcw_v_lo v_lo vss cparasitic c=100f
+xcw_inj inj vss cparasitic c=100f
+xcw_sf sf vss cparasitic c=100f
+xcw_v_sf v_sf vss cparasitic c=100f
+
+.ends bias

@@ -1,0 +1,43 @@
+* IF output buffer
+
+.subckt if_buffer in_p in_n out_p out_n v_sf sf vdd vss
+
+* Current reference from the bias block
+xmdiode sf sf vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+
+* Current sources, 15 x the diode
+* W is doubled from what the current needs to bring the saturation voltage
+* to 0.18 to 0.26 V, so the sources stay saturated at the top of a 0.3 V
+* peak differential swing at 1.08 V.
+xmsource_p out_p sf vdd vdd sg13_lv_pmos w=240u l=0.5u ng=60
+xmsource_n out_n sf vdd vdd sg13_lv_pmos w=240u l=0.5u ng=60
+
+* Followers
+* The n-well is tied to the source, so there is no body effect and the
+* output sits one source-gate drop above v_sf. W of 200 um gives 13 to
+* 16 mS, so the follower loses about 0.6 dB into 10 kohm and 1 pF.
+xmfollow_p vss gate_p out_p out_p sg13_lv_pmos w=200u l=0.13u ng=40
+xmfollow_n vss gate_n out_n out_n sg13_lv_pmos w=200u l=0.13u ng=40
+
+* Input coupling, 2.4 pF, about 0.3 dB against the gate's own capacitance
+* The bottom plate faces the driven input to keep its parasitic off the
+* gate.
+xccouple_p gate_p in_p cap_cmim w=40u l=40u
+xccouple_n gate_n in_n cap_cmim w=40u l=40u
+
+* Gate bias, 52 kohm for a high-pass corner of 1.3 MHz
+xrgate_p gate_p v_sf vss rppd w=0.5u l=100u
+xrgate_n gate_n v_sf vss rppd w=0.5u l=100u
+
+* Wire and well loads
+* in: 20 fF of wire from the mixer and 25 fF of MIM bottom plate
+xcw_in_p in_p vss cparasitic c=45f
+xcw_in_n in_n vss cparasitic c=45f
+* out: 50 fF of wire to the pins
+xcw_out_p out_p vss cparasitic c=50f
+xcw_out_n out_n vss cparasitic c=50f
+* Follower n-well to substrate, about 250 um2
+xcwell_p out_p vss cparasitic c=40f
+xcwell_n out_n vss cparasitic c=40f
+
+.ends if_buffer

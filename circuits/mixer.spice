@@ -1,0 +1,47 @@
+* Current-injection mixer
+
+.subckt mixer_open in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo inj cm_sense cm_gate vdd vss
+
+xcore gm_p gm_n lo_gate_p lo_gate_n s_p s_n mix_p mix_n cm_sense cm_gate inj vdd vss mixer_core
+
+* Source resonator
+* 33 nH with 3 pF resonates s_p to s_n at 2.4 GHz while the quad switches.
+* The MIM keeps s_p and s_n apart at DC and at the IF.
+xlres s_p s_res inductor l=33n
+xcres s_res s_n cap_cmim w=45u l=45u
+
+* Transconductor input coupling and bias
+* 3 pF against about 0.2 pF of gate, 10 kohm against the LNA tank
+xcinp in_p gm_p cap_cmim w=45u l=45u
+xcinn in_n gm_n cap_cmim w=45u l=45u
+xrgp v_gm gm_p vss rppd w=0.5u l=19u
+xrgn v_gm gm_n vss rppd w=0.5u l=19u
+
+* LO divider and bias
+* Halves the LO, so the on device keeps its headroom at the crest. The
+* shunt MIM plus two quad gates and the wire match the 0.38 pF series MIM.
+xclop lo_p lo_gate_p cap_cmim w=16u l=16u
+xclon lo_n lo_gate_n cap_cmim w=16u l=16u
+xcldp lo_gate_p vss cap_cmim w=13u l=13u
+xcldn lo_gate_n vss cap_cmim w=13u l=13u
+xrlp v_lo lo_gate_p vss rppd w=0.5u l=38u
+xrln v_lo lo_gate_n vss rppd w=0.5u l=38u
+
+* Wire loads
+* s nets, about 150 um out to Lres
+xcw_s_p s_p vss cparasitic c=20f
+xcw_s_n s_n vss cparasitic c=20f
+* LO gate nets, about 100 um from the divider to the quad
+xcw_lo_gate_p lo_gate_p vss cparasitic c=15f
+xcw_lo_gate_n lo_gate_n vss cparasitic c=15f
+* outputs, about 150 um to the buffer coupling
+xcw_mix_p mix_p vss cparasitic c=20f
+xcw_mix_n mix_n vss cparasitic c=20f
+
+.ends mixer_open
+
+* Closed common-mode loop
+* The cmfb testbench opens the loop with mixer_open alone.
+.subckt mixer in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo inj vdd vss
+xopen in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo inj cm cm vdd vss mixer_open
+.ends mixer

@@ -1,0 +1,1 @@
+"""MACWIN LNA-mixer measurement and model code."""

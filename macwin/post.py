@@ -1,0 +1,198 @@
+"""Bench post-processing
+
+Each bench deck writes its waveforms with wrdata into its run folder, and
+`python3 -m macwin.post BENCH [FOLDER]` prints the bench's figures as
+"name = value". A run whose bias reference did not start, or whose files
+can't be read, prints no figure and exits with status 1.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from macwin.measure import (
+    MeasurementError, check_bias, db20, phase_margin, read_table, reflection_db,
+    tian_loop_gain, tone_amplitude, worst_low)
+
+RF_HZ = 2.4e9
+LO_HZ = 2.3e9
+IF_HZ = 100e6
+
+# Steady window of the transient benches, two IF periods after settling
+WINDOW = (20e-9, 40e-9)
+
+
+def complex_column(table, name):
+    return table[f"real({name})"] + 1j * table[f"imag({name})"]
+
+
+def reference_ua(table):
+    """Least reference current over the run, in uA, refused if off."""
+    return check_bias(1e6 * float(np.min(table["iref"])))
+
+
+def window_mean(table, name, window=WINDOW):
+    time = table["time"]
+    inside = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"no samples of {name} inside the window")
+    return float(np.trapezoid(table[name][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def differential(table, plus, minus):
+    return table[plus] - table[minus]
+
+
+def conversion_gain_db(table, window=WINDOW):
+    """IF over RF, both differential, the RF taken at the LNA pins."""
+    time = table["time"]
+    rf = tone_amplitude(time, differential(table, "v(rf_p)", "v(rf_n)"), RF_HZ, *window)
+    output = tone_amplitude(time, differential(table, "v(if_p)", "v(if_n)"), IF_HZ, *window)
+    return db20(output / rf)
+
+
+def conversion(folder):
+    figures = {}
+    gains = {}
+    for mode in ("hg", "lg"):
+        table = read_table(folder / f"conversion_{mode}.txt")
+        figures[f"iref_{mode}_ua"] = reference_ua(table)
+        gains[mode] = conversion_gain_db(table)
+        figures[f"gain_{mode}_db"] = gains[mode]
+        figures[f"quad_p_{mode}_ma"] = 1e3 * window_mean(table, "quad_p")
+        figures[f"quad_n_{mode}_ma"] = 1e3 * window_mean(table, "quad_n")
+        vds = [table[name] for name in table if name.startswith("quad_vds")]
+        if len(vds) != 4:
+            raise MeasurementError(f"conversion_{mode}.txt holds {len(vds)} quad drain-source voltages, not 4")
+        figures[f"quad_vds_min_{mode}_mv"] = 1e3 * worst_low(np.min(vds, axis=1))
+        if mode == "hg":
+            figures["power_hg_mw"] = -1e3 * window_mean(table, "supply_power")
+    figures["gain_step_db"] = gains["hg"] - gains["lg"]
+    figures["iref_ua"] = worst_low([figures["iref_hg_ua"], figures["iref_lg_ua"]])
+    return figures
+
+
+def isolation(folder, window=WINDOW):
+    """LO power available from the bench over the LO power into the RF termination."""
+    table = read_table(folder / "isolation.txt")
+    figures = {"iref_ua": reference_ua(table)}
+    time = table["time"]
+    source = tone_amplitude(time, differential(table, "v(lo_src_p)", "v(lo_src_n)"), LO_HZ, *window)
+    leak = tone_amplitude(time, differential(table, "v(rf_p)", "v(rf_n)"), LO_HZ, *window)
+
+    # Available power of a 100 ohm source is |V|^2/8R, power into 100 ohm is |V|^2/2R
+    figures["lo_rf_isolation_db"] = db20(source / (2.0 * leak))
+    figures["if_offset_mv"] = 1e3 * window_mean(table, "if_diff", window)
+    figures["quad_p_ma"] = 1e3 * window_mean(table, "quad_p", window)
+    figures["quad_n_ma"] = 1e3 * window_mean(table, "quad_n", window)
+    return figures
+
+
+def s11(folder, low=2.3e9, high=2.5e9):
+    figures = {}
+    for mode in ("hg", "lg"):
+        table = read_table(folder / f"s11_{mode}.txt")
+        figures[f"iref_{mode}_ua"] = reference_ua(table)
+        voltage = complex_column(table, "vin")
+        current = complex_column(table, "iin")
+        figures[f"s11_{mode}_db"] = reflection_db(table["frequency"], voltage / current, low, high)
+    figures["iref_ua"] = worst_low([figures["iref_hg_ua"], figures["iref_lg_ua"]])
+    return figures
+
+
+def startup(folder, settle=200e-9):
+    """Currents at the end of each supply ramp, the reference's the least of both.
+
+    Here the reference current is the figure under test, so a reference that
+    stayed off is printed for its row to judge, not refused.
+    """
+    figures = {}
+    for ramp in ("fast", "slow"):
+        table = read_table(folder / f"startup_{ramp}.txt")
+        time = table["time"]
+        end = (time[-1] - settle, time[-1])
+        iref = 1e6 * window_mean(table, "iref", end)
+        figures[f"iref_{ramp}_ua"] = iref
+        for name in ("lna", "mixer", "buffer", "supply", "startup", "quad_p", "quad_n"):
+            figures[f"{name}_{ramp}_ma"] = 1e3 * window_mean(table, name, end)
+    figures["iref_ua"] = worst_low([figures["iref_fast_ua"], figures["iref_slow_ua"]])
+    return figures
+
+
+def cmfb(folder):
+    table = read_table(folder / "cmfb.txt")
+    figures = {"iref_ua": reference_ua(table)}
+    loop = tian_loop_gain(
+        (complex_column(table, "v1"), complex_column(table, "i1")),
+        (complex_column(table, "v2"), complex_column(table, "i2")))
+    figures["phase_margin_deg"] = phase_margin(table["frequency"], loop)
+    figures["loop_gain_dc_db"] = db20(abs(loop[0]))
+    return figures
+
+
+def lna(folder, frequency=2.4e9):
+    figures = {}
+    for mode in ("hg", "lg"):
+        table = read_table(folder / f"lna_{mode}.txt")
+        figures[f"iref_{mode}_ua"] = reference_ua(table)
+        index = int(np.argmin(np.abs(table["frequency"] - frequency)))
+        ratio = abs(complex_column(table, "vout")[index] / complex_column(table, "vin")[index])
+        figures[f"lna_gain_{mode}_db"] = db20(ratio)
+    figures["lna_step_db"] = figures["lna_gain_hg_db"] - figures["lna_gain_lg_db"]
+
+    noise = read_table(folder / "lna_noise.txt")
+    figures["iref_noise_ua"] = reference_ua(noise)
+    figures["lna_nf_db"] = lna_noise_figure_db(noise, simulation_kelvin())
+    figures["iref_ua"] = worst_low([figures[f"iref_{run}_ua"] for run in ("hg", "lg", "noise")])
+    return figures
+
+
+def lna_noise_figure_db(table, kelvin, frequency=2.4e9, source_ohm=50.0):
+    """Spot noise figure, the input-referred noise over the source resistor's own.
+
+    The source resistor sits at the simulation's temperature, so the ratio is
+    the noise factor at that temperature.
+    """
+    index = int(np.argmin(np.abs(table["frequency"] - frequency)))
+    source_density = 4.0 * 1.380649e-23 * kelvin * source_ohm
+    return 10.0 * np.log10(table["inoise_spectrum"][index] ** 2 / source_density)
+
+
+def simulation_kelvin():
+    try:
+        return 273.15 + float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise MeasurementError("SIGNOFF_TEMP is not set to a temperature") from None
+
+
+BENCHES = {
+    "conversion": conversion,
+    "isolation": isolation,
+    "s11": s11,
+    "startup": startup,
+    "cmfb": cmfb,
+    "lna": lna,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python3 -m macwin.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    print(f"post {argv[0]}: reading {folder}", file=sys.stderr)
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except MeasurementError as error:
+        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
