@@ -5,7 +5,7 @@ CORNERS = tt ss_cold ss_hot ff_cold
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/macwin.sim
 
-.PHONY: deps test pytest signoff conversion lna clean
+.PHONY: deps test pytest signoff conversion lna two_tone clean
 
 # Install the Python packages
 deps:
@@ -32,6 +32,12 @@ conversion: deps
 lna: deps
 	@for corner in $(CORNERS); do \
 		signoff sim signoff/macwin.toml lna --corner $$corner || exit 1; \
+	done
+
+# Transistor two-tone run in low gain, a record outside CI
+two_tone: deps
+	@for corner in tt ss_cold; do \
+		signoff sim benches/records.toml two_tone --corner $$corner || exit 1; \
 	done
 
 clean:

@@ -167,6 +167,34 @@ def simulation_kelvin():
         raise MeasurementError("SIGNOFF_TEMP is not set to a temperature") from None
 
 
+def two_tone(folder, window=(40e-9, 140e-9), tones=(2.4e9, 2.41e9), reference=100.0):
+    """Low-gain IIP3 from one two-tone run, referred to 100 ohm at the RF pins.
+
+    The IF tones lie at 100 and 110 MHz and the third-order products at 90
+    and 120 MHz. The run must be well below compression for the extrapolation
+    to hold, which the printed output swing lets you judge.
+    """
+    table = read_table(folder / "two_tone.txt")
+    figures = {"iref_ua": reference_ua(table)}
+    time = table["time"]
+    rf = differential(table, "v(rf_p)", "v(rf_n)")
+    output = differential(table, "v(if_p)", "v(if_n)")
+    spacing = tones[1] - tones[0]
+    lo = tones[0] - IF_HZ
+    pin = np.mean([tone_amplitude(time, rf, tone, *window) for tone in tones])
+    fundamental = np.mean([tone_amplitude(time, output, tone - lo, *window) for tone in tones])
+    third = np.mean([tone_amplitude(time, output, frequency, *window)
+                     for frequency in (IF_HZ - spacing, IF_HZ + 2 * spacing)])
+    input_dbm = 10.0 * np.log10(pin ** 2 / (2.0 * reference) / 1e-3)
+    figures["tone_dbm"] = input_dbm
+    figures["if_swing_mv"] = 1e3 * 2.0 * fundamental
+    figures["im3_dbc"] = db20(third / fundamental)
+    figures["iip3_lg_dbm"] = input_dbm - figures["im3_dbc"] / 2.0
+    vds = [table[name] for name in table if name.startswith("quad_vds")]
+    figures["quad_vds_min_mv"] = 1e3 * worst_low(np.min(vds, axis=1))
+    return figures
+
+
 BENCHES = {
     "conversion": conversion,
     "isolation": isolation,
@@ -174,6 +202,7 @@ BENCHES = {
     "startup": startup,
     "cmfb": cmfb,
     "lna": lna,
+    "two_tone": two_tone,
 }
 
 

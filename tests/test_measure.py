@@ -219,3 +219,27 @@ def test_startup_prints_a_reference_that_stayed_off(tmp_path, capsys):
     assert post.main(["startup", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["iref_ua"]) == pytest.approx(0.5e-3, rel=1e-3)
+
+
+def test_two_tone_iip3_prints_signed(tmp_path, capsys):
+    """A cubic stage whose IIP3 is -25 dBm at 100 ohm must print -25, not 25."""
+    time = np.linspace(0, 140e-9, 140001)
+    tone = 10e-3
+    rf = tone * (np.cos(2 * np.pi * 2.4e9 * time) + np.cos(2 * np.pi * 2.41e9 * time))
+
+    # Fundamentals at the IF, and third-order products of 3/4 k A^3
+    gain = 4.0
+    iip3_amplitude = math.sqrt(2 * 100 * 10 ** (-25 / 10) * 1e-3)
+    cubic = 4 * gain / (3 * iip3_amplitude ** 2)
+    fundamental = gain * tone * (np.cos(2 * np.pi * 100e6 * time) + np.cos(2 * np.pi * 110e6 * time))
+    third = 0.75 * cubic * tone ** 3 * (np.cos(2 * np.pi * 90e6 * time) + np.cos(2 * np.pi * 120e6 * time))
+    output = fundamental - third
+    write_table(tmp_path / "two_tone.txt", {
+        "time": time, "v(rf_p)": rf / 2, "v(rf_n)": -rf / 2,
+        "v(if_p)": 0.65 + output / 2, "v(if_n)": 0.65 - output / 2,
+        "iref": np.full_like(time, 50e-6),
+        **{f"quad_vds{index}": np.full_like(time, 0.2) for index in range(4)}})
+    assert post.main(["two_tone", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["iip3_lg_dbm"]) == pytest.approx(-25.0, abs=0.01)
+    assert float(printed["tone_dbm"]) == pytest.approx(10 * math.log10(tone ** 2 / 200 / 1e-3), abs=0.01)
