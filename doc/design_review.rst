@@ -41,7 +41,8 @@ First review
      - A capacitive divider leaves about 0.1 V peak of LO on each gate, and a
        MIM capacitor in series with Lres keeps s_p and s_n apart at DC and IF.
      - The conversion bench prints the least quad drain-source voltage over the
-       LO cycle in both modes. The transistor two-tone run is open.
+       LO cycle in both modes, and ``make two_tone`` runs the transistor
+       two-tone record at tt and ss_cold.
    * - R3
      - The common-mode loop was one net inside the core, so no probe could
        break it on the extracted core.
@@ -121,7 +122,12 @@ Second review
      - serious
      - A transistor run of the mixer and buffer at ss_cold with the LO and the
        full low-gain swing, before layout.
-     - See the design notes for the run and its result.
+     - The case held in a run at ss_cold: near the full low-gain swing the
+       least quad drain-source voltage falls below zero and the gain drops by
+       1 dB (see the design notes). The transistor two-tone record,
+       ``make two_tone``, gives -7.8 dBm of low-gain IIP3 at ss_cold. The
+       injection share and headroom targets are not yet reset from it, and
+       the model's IIP3 row is open.
    * - S3
      - A sample whose bias did not start shows high isolation, because only
        parasitic coupling is left, and its offset enters the sigma.
