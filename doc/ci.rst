@@ -19,3 +19,9 @@ whole run is budgeted at about 85 CPU minutes, 15 minutes on 8 cores.
      - ``signoff run signoff/macwin.toml`` alone, in the work tree
      - 53 s
      - 6.3 min
+   * - 1
+     - 8 cores
+     - ``bash .ci/run`` on a clean clone with an empty HOME: packages,
+       26 pytest tests, ``signoff run signoff/macwin.toml`` with its one fault
+     - 96 s
+     - 10 min
