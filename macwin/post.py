@@ -3,7 +3,8 @@
 Each bench deck writes its waveforms with wrdata into its run folder, and
 `python3 -m macwin.post BENCH [FOLDER]` prints the bench's figures as
 "name = value". A run whose bias reference did not start, or whose files
-can't be read, prints no figure and exits with status 1.
+can't be read, prints no figure and exits with status 1. The startup bench
+alone prints its reference current however low, because that is its figure.
 """
 
 import os
@@ -45,6 +46,14 @@ def differential(table, plus, minus):
     return table[plus] - table[minus]
 
 
+def least_quad_vds_mv(table):
+    """Least drain-source voltage of the four quad devices over the run."""
+    vds = [table[name] for name in table if name.startswith("quad_vds")]
+    if len(vds) != 4:
+        raise MeasurementError(f"the run holds {len(vds)} quad drain-source voltages, not 4")
+    return 1e3 * worst_low(np.min(vds, axis=1))
+
+
 def conversion_gain_db(table, window=WINDOW):
     """IF over RF, both differential, the RF taken at the LNA pins."""
     time = table["time"]
@@ -63,10 +72,7 @@ def conversion(folder):
         figures[f"gain_{mode}_db"] = gains[mode]
         figures[f"quad_p_{mode}_ma"] = 1e3 * window_mean(table, "quad_p")
         figures[f"quad_n_{mode}_ma"] = 1e3 * window_mean(table, "quad_n")
-        vds = [table[name] for name in table if name.startswith("quad_vds")]
-        if len(vds) != 4:
-            raise MeasurementError(f"conversion_{mode}.txt holds {len(vds)} quad drain-source voltages, not 4")
-        figures[f"quad_vds_min_{mode}_mv"] = 1e3 * worst_low(np.min(vds, axis=1))
+        figures[f"quad_vds_min_{mode}_mv"] = least_quad_vds_mv(table)
         if mode == "hg":
             figures["power_hg_mw"] = -1e3 * window_mean(table, "supply_power")
     figures["gain_step_db"] = gains["hg"] - gains["lg"]
@@ -190,8 +196,7 @@ def two_tone(folder, window=(40e-9, 140e-9), tones=(2.4e9, 2.41e9), reference=10
     figures["if_swing_mv"] = 1e3 * 2.0 * fundamental
     figures["im3_dbc"] = db20(third / fundamental)
     figures["iip3_lg_dbm"] = input_dbm - figures["im3_dbc"] / 2.0
-    vds = [table[name] for name in table if name.startswith("quad_vds")]
-    figures["quad_vds_min_mv"] = 1e3 * worst_low(np.min(vds, axis=1))
+    figures["quad_vds_min_mv"] = least_quad_vds_mv(table)
     return figures
 
 
