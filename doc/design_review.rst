@@ -125,9 +125,9 @@ Second review
      - The case held in a run at ss_cold: near the full low-gain swing the
        least quad drain-source voltage falls below zero and the gain drops by
        1 dB (see the design notes). The transistor two-tone record,
-       ``make two_tone``, gives -7.8 dBm of low-gain IIP3 at ss_cold. The
-       injection share and headroom targets are not yet reset from it, and
-       the model's IIP3 row is open.
+       ``make two_tone``, gives -7.8 dBm of low-gain IIP3 at ss_cold, 7 dB
+       above the limit, so the injection share and headroom targets were
+       kept. The model's IIP3 row is open.
    * - S3
      - A sample whose bias did not start shows high isolation, because only
        parasitic coupling is left, and its offset enters the sigma.
