@@ -5,7 +5,7 @@ CORNERS = tt ss_cold ss_hot ff_cold
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/macwin.sim
 
-.PHONY: deps test pytest signoff conversion lna two_tone clean
+.PHONY: deps test pytest signoff conversion lna two_tone gds layout_png clean
 
 # Install the Python packages
 deps:
@@ -39,6 +39,14 @@ two_tone: deps
 	@for corner in tt ss_cold; do \
 		signoff sim benches/records.toml two_tone --corner $$corner || exit 1; \
 	done
+
+# Draw the mixer core
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+gds: build/gds/mixer_core.gds
+
+build/gds/mixer_core.gds: layout/mixer_core.py
+	$(KLAYOUT) -r layout/mixer_core.py
 
 clean:
 	rm -rf build
