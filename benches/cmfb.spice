@@ -1,4 +1,7 @@
 * MACWIN common-mode loop testbench
+.include circuits/bias.spice
+.include circuits/lna.spice
+.include circuits/if_buffer.spice
 .include circuits/inductor.spice
 .include circuits/mixer.spice
 .include benches/fixture.spice
