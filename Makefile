@@ -14,22 +14,22 @@ deps:
 # Run the unit tests and the whole sign-off
 test: deps pytest signoff
 
-pytest:
+pytest: gds
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: gds
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
 # Convert at typical in both modes and plot the IF spectrum
-conversion: deps
+conversion: deps gds
 	signoff sim signoff/macwin.toml conversion --corner tt
 	$(PYTHON) -m macwin.plot spectrum $(SIM).conversion/spec/conversion/tt build/if_spectrum.png
 
 # LNA gain and noise figure at every corner
-lna: deps
+lna: deps gds
 	@for corner in $(CORNERS); do \
 		signoff sim signoff/macwin.toml lna --corner $$corner || exit 1; \
 	done
@@ -47,6 +47,10 @@ gds: build/gds/mixer_core.gds
 
 build/gds/mixer_core.gds: layout/mixer_core.py
 	$(KLAYOUT) -r layout/mixer_core.py
+
+# Render the core for the documents
+layout_png: gds
+	$(KLAYOUT) -r layout/render.py
 
 clean:
 	rm -rf build
