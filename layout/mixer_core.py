@@ -38,16 +38,17 @@ RESISTOR_WIDTH = 1.0
 RESISTOR_LENGTH = 1.9
 RESISTOR_NETS = {"xrcp": ("mix_p", "cm_sense"), "xrcn": ("mix_n", "cm_sense"), "dummy": ("vss", "vss")}
 
-# Vertical plan (um): Activ bottoms and horizontal Metal2 straps
+# Vertical plan (um): Activ bottoms and horizontal Metal2 straps, keyed by net
+# The vdd straps in the load shield both mix straps alike from cm_gate and inj.
 GM_BOTTOM, QUAD_BOTTOM, TOP_BOTTOM, INJECTION_BOTTOM = 4.0, 16.0, 27.0, 32.0
 FINGER = {"gm": 10.0, "quad": 5.0, "load": 10.0, "injection": 5.0}
 STRAPS = {
     "gm": {"vss": (5.0, 0.6), "s_p": (8.5, 0.3), "s_n": (11.5, 0.3)},
-    "quad": {"s_p": (16.6, 0.3), "s_n": (17.5, 0.3), "mix_p": (19.0, 0.3), "mix_n": (19.9, 0.3)},
-    "load": {"mix_p": (28.0, 0.3), "mix_n": (29.0, 0.3)},
+    "quad": {"mix_p": (17.0, 0.3), "s_p": (17.9, 0.3), "s_n": (18.8, 0.3), "mix_n": (19.7, 0.3)},
+    "load": {"vdd.lower": (27.3, 0.3), "mix_p": (28.0, 0.3), "mix_n": (29.0, 0.3), "vdd.upper": (29.7, 0.3)},
     "injection": {"s_p": (33.0, 0.3), "s_n": (34.0, 0.3)},
 }
-RESISTOR_Y = 16.0
+RESISTOR_Y = 14.4
 VSS_RAIL = (0.0, 2.0)
 PTAP_TOP = (22.5, 23.5)
 NTAP_BOTTOM = (24.5, 25.5)
@@ -147,7 +148,8 @@ class Unit:
         return self.x + self.extent / 2
 
     def strap_vias(self, straps):
-        for net, (y, height) in straps.items():
+        for name, (y, height) in straps.items():
+            net = name.split(".")[0]
             if not (self.bottom + 0.2 <= y and y + height <= self.top - 0.2):
                 continue
             for x, stripe_net in self.stripes():
@@ -229,6 +231,8 @@ for net, (y, height) in STRAPS["gm"].items():
     box("Metal2", nmos_start, y, right, y + height)
 
 # Quad row: lo_p gates at the bottom, lo_n gates at the top, one strap each
+# Both LO straps run from the left edge to the row end, and every s and mix
+# vertical crosses both of them once.
 quad_right = nmos_end
 lo_y = {"lo_p": QUAD_BOTTOM - 0.365, "lo_n": QUAD_BOTTOM + FINGER["quad"] + 0.365}
 for unit in quad_units:
@@ -244,11 +248,13 @@ for unit in quad_units:
         via("Via1", unit.centre, lo_y[unit.gate])
 for net, y in lo_y.items():
     box("Metal2", cell_left, y - 0.145, quad_right, y + 0.145)
+for net in ("s_p", "s_n"):
+    y, height = STRAPS["quad"][net]
+    box("Metal2", nmos_start, y, nmos_end, y + height)
 
-# CMFB resistors, right of the quad
+# CMFB resistors right of the quad, mix straps extended to them
 resistor_pitch = 2.0
 resistor_start = nmos_end + 2.0
-resistor_cell = None
 resistor_x = []
 for index, name in enumerate(RESISTOR_ROW):
     x = resistor_start + index * resistor_pitch
@@ -258,25 +264,21 @@ for index, name in enumerate(RESISTOR_ROW):
 resistor_end = resistor_x[-1] + RESISTOR_WIDTH
 bottom_terminal = RESISTOR_Y - 0.28
 top_terminal = RESISTOR_Y + RESISTOR_LENGTH + 0.28
-mix_straps = STRAPS["quad"]
 for name, x in zip(RESISTOR_ROW, resistor_x):
-    upper, lower = RESISTOR_NETS[unit_kind(name)]
+    upper = RESISTOR_NETS[unit_kind(name)][0]
     middle = x + RESISTOR_WIDTH / 2
     if name == "dummy":
         box("Metal1", middle - 0.2, bottom_terminal, middle + 0.2, top_terminal)
         box("Metal1", middle - 0.08, VSS_RAIL[1] - 1.0, middle + 0.08, bottom_terminal)
         continue
     via("Via1", middle, bottom_terminal)
-    y, height = mix_straps[upper]
+    y, height = STRAPS["quad"][upper]
     box("Metal1", middle - 0.105, top_terminal, middle + 0.105, y + height)
     via("Via1", middle, y + height / 2)
 box("Metal2", resistor_x[1], bottom_terminal - 0.15, resistor_x[-2] + RESISTOR_WIDTH, bottom_terminal + 0.15)
 for net in ("mix_p", "mix_n"):
-    y, height = mix_straps[net]
+    y, height = STRAPS["quad"][net]
     box("Metal2", nmos_start, y, resistor_x[-2] + RESISTOR_WIDTH, y + height)
-for net in ("s_p", "s_n"):
-    y, height = mix_straps[net]
-    box("Metal2", nmos_start, y, nmos_end, y + height)
 
 # Top row: gates at the bottom, sources up to the n-well tie under vdd
 load_gate = TOP_BOTTOM - 0.365
@@ -312,8 +314,10 @@ verticals = {
     "s_p": (centre - 3.0, STRAPS["gm"]["s_p"], STRAPS["injection"]["s_p"], [STRAPS["quad"]["s_p"]]),
     "s_n": (centre + 3.0, STRAPS["gm"]["s_n"], STRAPS["injection"]["s_n"], [STRAPS["quad"]["s_n"]]),
 }
+s_bottom = min(low[0] for x, low, high, middle in verticals.values())
+s_top = max(high[0] + high[1] for x, low, high, middle in verticals.values())
 for net, (x, low, high, middle) in verticals.items():
-    box("Metal3", x - 0.15, low[0], x + 0.15, high[0] + high[1])
+    box("Metal3", x - 0.15, s_bottom, x + 0.15, s_top)
     for y, height in [low, high] + middle:
         via("Via2", x, y + height / 2)
 mix_bottom = GM_BOTTOM + FINGER["gm"] + 0.5
