@@ -39,14 +39,15 @@ RESISTOR_LENGTH = 1.9
 RESISTOR_NETS = {"xrcp": ("mix_p", "cm_sense"), "xrcn": ("mix_n", "cm_sense"), "dummy": ("vss", "vss")}
 
 # Vertical plan (um): Activ bottoms and horizontal Metal2 straps, keyed by net
-# The vdd straps in the load shield both mix straps alike from cm_gate and inj.
+# The vdd straps shield both mix straps alike from cm_gate, and both s straps
+# alike from the inj gate strap.
 GM_BOTTOM, QUAD_BOTTOM, TOP_BOTTOM, INJECTION_BOTTOM = 4.0, 16.0, 27.0, 32.0
 FINGER = {"gm": 10.0, "quad": 5.0, "load": 10.0, "injection": 5.0}
 STRAPS = {
     "gm": {"vss": (5.0, 0.6), "s_p": (8.5, 0.3), "s_n": (11.5, 0.3)},
     "quad": {"mix_p": (17.0, 0.3), "s_p": (17.9, 0.3), "s_n": (18.8, 0.3), "mix_n": (19.7, 0.3)},
     "load": {"vdd.lower": (27.3, 0.3), "mix_p": (28.0, 0.3), "mix_n": (29.0, 0.3), "vdd.upper": (29.7, 0.3)},
-    "injection": {"s_p": (33.0, 0.3), "s_n": (34.0, 0.3)},
+    "injection": {"vdd.lower": (32.4, 0.3), "s_p": (33.1, 0.3), "s_n": (34.1, 0.3), "vdd.upper": (34.8, 0.3)},
 }
 RESISTOR_Y = 14.4
 VSS_RAIL = (0.0, 2.0)
