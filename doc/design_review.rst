@@ -136,3 +136,119 @@ Second review
        when its reference current is below 10 uA.
      - The test of an unbiased run, and the project's own row isolation_bias
        on every isolation sample.
+
+Third review
+------------
+
+The plan for the drawn core, the model and the datasheet was reviewed after
+the first release, by reading and hand calculation against the first
+release's netlists. T1 and T3 were then checked against the first release's
+runs. Items that belong to the model and the datasheet stay open until those
+parts are built, and are listed in ``signoff/pending`` under the model's and
+the datasheet's entries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Three testbenches read device currents inside the mixer core. signoff
+       renumbers the devices of an extracted netlist, so once the core has
+       its layout those lines would void every run of conversion, isolation
+       and startup, and the start-up fault would go uncaught. Dropping the
+       probes alone would leave the quad current unwatched.
+     - serious
+     - No testbench that a configuration runs reads a device inside the core.
+       They print a quad-current proxy from the bias block's replica quad
+       finger, which stays schematic, scaled to a side, and the s and mix net
+       voltages. ``make quad_currents`` records the real quad current on
+       each side with ``--schematic`` at the four corners.
+     - Every testbench of ``signoff/macwin.toml`` on the extracted core at
+       every corner, the start-up fault caught with the core drawn, and the
+       recorded quad currents.
+   * - T2
+     - Nothing fails on a common-centroid slip. Two quad halves swapped in
+       the placement list move two centroids 2.5 um apart, yet DRC is
+       clean, LVS matches, extraction moves by under 1 fF and the kit's
+       mismatch model has no position term.
+     - serious
+     - Every device in the layout carries a name text on a non-mask layer, and
+       a matching check of the project's own reads the GDS and requires equal
+       centroids within one grid step and dummies at the row ends for every
+       matched group. The layout fault is a swapped pair of quad halves.
+     - The matching test in CI and the layout fault in
+       ``signoff/mixer_core.toml``.
+   * - T3
+     - The IF offset was the mean of the IF output over 20 to 40 ns with the
+       LO starting at 0 ns. The buffer is AC coupled with a time constant of
+       about 125 ns, so that figure was the tail of the step the mix nodes
+       take when the LO starts, not an offset. The plan also named the wrong
+       pairs as its source.
+     - serious
+     - ``if_offset_mv`` is the settled IF offset, and a new figure,
+       ``mix_offset_mv``, is the mean of mix_p - mix_n with the LO running.
+       The quad pairs set the DC offset at mix, and the transconductor and
+       injection pairs set the LO feedthrough there.
+     - The isolation testbench's 10 samples at every corner, on the
+       extracted core.
+   * - T4
+     - ``.noise`` holds the source at the corner's temperature, and dividing
+       by that source's noise scales F - 1 by 290 K over the simulation
+       temperature. At ss_hot a true 7.4 dB would read 6.7 dB, and the error
+       changes sign at ss_cold, so the worst corner can be mis-ranked.
+     - serious
+     - The noise factor is referred to 290 K,
+       F = 1 + (N_total - N_source at T) / N_source at 290 K.
+     - The LNA record (``make lna``) and its test at -40, 27 and 85 C. The
+       model's part is open with the model.
+   * - T5
+     - An isolation of about 106 dB is a leak of about 1 uV at the pins, the
+       size of ngspice's default voltage tolerance, so it cannot be quoted
+       without the testbench's own floor.
+     - minor
+     - The floor is found from a run without mismatch and with tighter
+       tolerances, and an isolation within 10 dB of it is quoted as a bound.
+     - ``make isolation_floor``, recorded.
+   * - T6
+     - 33 nH with its 3 pF series MIM resonates about 0.28 pF a side at
+       2.4 GHz, but the s node carries about 0.31 to 0.34 pF, so the tank
+       sits near 2.2 GHz. Nothing measures it, and extraction moves it. The
+       cost is at most 0.5 dB.
+     - minor
+     - The model testbench prints the s-node capacitance and the tank's
+       resonance on the extracted core.
+     - Open with the model.
+   * - T7
+     - With the quad placed as q1 q2 q3 q4 q4 q3 q2 q1, no mirror maps the
+       lo_p devices onto the lo_n devices, so mirror-image LO wires are
+       impossible.
+     - minor
+     - The LO wires to each quad pair have equal length and equal crossings
+       over s_p and s_n.
+     - The layout script, the matching test and the isolation run on the
+       extracted core.
+   * - T8
+     - The wire from the mixer to the buffer was counted twice, in
+       ``mixer.spice`` and in the buffer's input load.
+     - minor
+     - It is counted once, in the buffer's input.
+     - The conversion testbench.
+   * - T9
+     - The model testbench's time left out its two two-tone runs and its own
+       conversion run, about 5.5 minutes a corner in all.
+     - minor
+     - The CI budget is restated at about 105 CPU minutes.
+     - Open with the model. The release's CI time is recorded in
+       ``doc/ci.rst``.
+   * - T10
+     - Once the core has its layout, CI judges S11 with the extracted core,
+       so no CI run gives the datasheet's schematic column.
+     - minor
+     - The datasheet's schematic column comes from recorded ``--schematic``
+       runs.
+     - Open with the datasheet.
