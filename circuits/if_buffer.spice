@@ -30,7 +30,8 @@ xrgate_p gate_p v_sf vss rppd w=0.5u l=100u
 xrgate_n gate_n v_sf vss rppd w=0.5u l=100u
 
 * Wire and well loads
-* in: 20 fF of wire from the mixer and 25 fF of MIM bottom plate
+* in: 20 fF of wire from the mixer outputs (about 150 um) and 25 fF of MIM
+* bottom plate
 xcw_in_p in_p vss cparasitic c=45f
 xcw_in_n in_n vss cparasitic c=45f
 * out: 50 fF of wire to the pins

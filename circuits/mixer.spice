@@ -28,15 +28,14 @@ xrlp v_lo lo_gate_p vss rppd w=0.5u l=38u
 xrln v_lo lo_gate_n vss rppd w=0.5u l=38u
 
 * Wire loads
+* The mix wires to the buffer, about 150 um, are part of the buffer's input
+* load and are not repeated here.
 * s nets, about 150 um out to Lres
 xcw_s_p s_p vss cparasitic c=20f
 xcw_s_n s_n vss cparasitic c=20f
 * LO gate nets, about 100 um from the divider to the quad
 xcw_lo_gate_p lo_gate_p vss cparasitic c=15f
 xcw_lo_gate_n lo_gate_n vss cparasitic c=15f
-* outputs, about 150 um to the buffer coupling
-xcw_mix_p mix_p vss cparasitic c=20f
-xcw_mix_n mix_n vss cparasitic c=20f
 
 .ends mixer_open
 
