@@ -1,11 +1,17 @@
 # MACWIN
 
 PYTHON ?= python3
+JOBS ?= 2
 CORNERS = tt ss_cold ss_hot ff_cold
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CORNER_LIST = $(subst $(space),$(comma),$(CORNERS))
+RECORDS = build/records
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/macwin.sim
 
-.PHONY: deps test pytest signoff conversion lna two_tone clean
+.PHONY: deps test pytest signoff conversion lna two_tone quad_currents isolation_floor clean
 
 # Install the Python packages
 deps:
@@ -39,6 +45,27 @@ two_tone: deps
 	@for corner in tt ss_cold; do \
 		signoff sim benches/records.toml two_tone --corner $$corner || exit 1; \
 	done
+
+# Quad current inside the core beside its bias-block proxy, a schematic record
+quad_currents: deps
+	signoff sim benches/records.toml quad_current --schematic --corner $(CORNER_LIST) -j $(JOBS) \
+		--out $(RECORDS)/quad_current
+	$(PYTHON) -m macwin.records quad_current \
+		$(foreach corner,$(CORNERS),$(RECORDS)/quad_current/spec/quad_current/$(corner)) \
+		> $(RECORDS)/quad_current.md
+	cat $(RECORDS)/quad_current.md
+
+# Numerical floor of the isolation testbench, without mismatch and in its samples
+isolation_floor: deps
+	signoff sim benches/records.toml isolation_floor --corner tt --samples 0 -j $(JOBS) \
+		--out $(RECORDS)/isolation_floor_nominal
+	signoff sim benches/records.toml isolation_floor --corner tt -j $(JOBS) \
+		--out $(RECORDS)/isolation_floor
+	$(PYTHON) -m macwin.records isolation_floor \
+		$(RECORDS)/isolation_floor_nominal/spec/isolation_floor/tt \
+		$(foreach sample,1 2 3 4 5 6 7 8 9 10,$(RECORDS)/isolation_floor/spec/isolation_floor/tt_sample_$(sample)) \
+		> $(RECORDS)/isolation_floor.md
+	cat $(RECORDS)/isolation_floor.md
 
 clean:
 	rm -rf build

@@ -27,9 +27,8 @@ set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(if_p) v(if_n) v(vdd) i(vdd)
 + v(xdut.mix_p) v(xdut.mix_n) v(xdut.xmixer.xopen.s_p) v(xdut.xmixer.xopen.s_n)
-+ @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
-+ @n.xdut.xmixer.xopen.xcore.xmq1.nsg13_lv_nmos[ids] @n.xdut.xmixer.xopen.xcore.xmq2.nsg13_lv_nmos[ids]
-+ @n.xdut.xmixer.xopen.xcore.xmq4.nsg13_lv_nmos[ids] @n.xdut.xmixer.xopen.xcore.xmq3.nsg13_lv_nmos[ids]
++ @n.xdut.xbias.xmref.nsg13_lv_nmos[ids] @n.xdut.xbias.xmngr.nsg13_lv_nmos[ids]
++ @n.xdut.xbias.xminj1.nsg13_lv_nmos[ids] @n.xdut.xbias.xminj2.nsg13_lv_nmos[ids]
 
 * Run high gain, then low gain
 foreach mode hg lg
@@ -40,14 +39,26 @@ foreach mode hg lg
   tran 2p 40n 0 4p
   let iref = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
   let supply_power = v(vdd) * i(vdd)
-  let quad_p = @n.xdut.xmixer.xopen.xcore.xmq1.nsg13_lv_nmos[ids] + @n.xdut.xmixer.xopen.xcore.xmq2.nsg13_lv_nmos[ids]
-  let quad_n = @n.xdut.xmixer.xopen.xcore.xmq4.nsg13_lv_nmos[ids] + @n.xdut.xmixer.xopen.xcore.xmq3.nsg13_lv_nmos[ids]
-  let quad_vds_pp = v(xdut.mix_p) - v(xdut.xmixer.xopen.s_p)
-  let quad_vds_pn = v(xdut.mix_n) - v(xdut.xmixer.xopen.s_p)
-  let quad_vds_np = v(xdut.mix_p) - v(xdut.xmixer.xopen.s_n)
-  let quad_vds_nn = v(xdut.mix_n) - v(xdut.xmixer.xopen.s_n)
-  wrdata conversion_{$mode}.txt v(rf_p) v(rf_n) v(if_p) v(if_n) iref supply_power quad_p quad_n
-+ quad_vds_pp quad_vds_pn quad_vds_np quad_vds_nn
+
+  * Estimate a side's quad current from the bias block, which stays schematic
+  * The core holds 16 transconductor replicas and mirrors 11 times the inj
+  * current. The replica's own quad finger is not used, because its wider
+  * injection finger puts it about 15% below the core's quad.
+  let quad_gm = 16 * @n.xdut.xbias.xmngr.nsg13_lv_nmos[ids]
+  let quad_injection = 11 * (@n.xdut.xbias.xminj1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xminj2.nsg13_lv_nmos[ids])
+  let quad_proxy = quad_gm - quad_injection
+
+  * Read the nets around the quad
+  let s_p = v(xdut.xmixer.xopen.s_p)
+  let s_n = v(xdut.xmixer.xopen.s_n)
+  let mix_p = v(xdut.mix_p)
+  let mix_n = v(xdut.mix_n)
+  let quad_vds_pp = mix_p - s_p
+  let quad_vds_pn = mix_n - s_p
+  let quad_vds_np = mix_p - s_n
+  let quad_vds_nn = mix_n - s_n
+  wrdata conversion_{$mode}.txt v(rf_p) v(rf_n) v(if_p) v(if_n) iref supply_power quad_proxy
++ s_p s_n mix_p mix_n quad_vds_pp quad_vds_pn quad_vds_np quad_vds_nn
 end
 .endc
 .end

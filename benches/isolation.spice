@@ -26,14 +26,33 @@ xload if_p if_n if_load
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(lo_src_p) v(lo_src_n) v(if_p) v(if_n)
-+ @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
-+ @n.xdut.xmixer.xopen.xcore.xmq1.nsg13_lv_nmos[ids] @n.xdut.xmixer.xopen.xcore.xmq2.nsg13_lv_nmos[ids]
-+ @n.xdut.xmixer.xopen.xcore.xmq4.nsg13_lv_nmos[ids] @n.xdut.xmixer.xopen.xcore.xmq3.nsg13_lv_nmos[ids]
++ v(xdut.mix_p) v(xdut.mix_n) v(xdut.xmixer.xopen.s_p) v(xdut.xmixer.xopen.s_n)
++ @n.xdut.xbias.xmref.nsg13_lv_nmos[ids] @n.xdut.xbias.xmngr.nsg13_lv_nmos[ids]
++ @n.xdut.xbias.xminj1.nsg13_lv_nmos[ids] @n.xdut.xbias.xminj2.nsg13_lv_nmos[ids]
+
+* Take the settled IF offset from the operating point
+* The buffer's coupling settles in about 125 ns, far past the window. The
+* buffer is AC coupled, so its settled offset does not depend on the LO.
+op
+let if_offset_op = v(if_p) - v(if_n)
+let iref_op = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
+set if_offset_value = "$&if_offset_op"
+set iref_op_value = "$&iref_op"
+
+* Run the LO alone
 tran 2p 40n 0 4p
 let iref = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
-let if_diff = v(if_p) - v(if_n)
-let quad_p = @n.xdut.xmixer.xopen.xcore.xmq1.nsg13_lv_nmos[ids] + @n.xdut.xmixer.xopen.xcore.xmq2.nsg13_lv_nmos[ids]
-let quad_n = @n.xdut.xmixer.xopen.xcore.xmq4.nsg13_lv_nmos[ids] + @n.xdut.xmixer.xopen.xcore.xmq3.nsg13_lv_nmos[ids]
-wrdata isolation.txt v(lo_src_p) v(lo_src_n) v(rf_p) v(rf_n) if_diff iref quad_p quad_n
+let iref_op = $iref_op_value
+let if_offset = $if_offset_value
+let mix_diff = v(xdut.mix_p) - v(xdut.mix_n)
+let s_p = v(xdut.xmixer.xopen.s_p)
+let s_n = v(xdut.xmixer.xopen.s_n)
+
+* Estimate a side's quad current from the bias block, as in the conversion testbench
+let quad_gm = 16 * @n.xdut.xbias.xmngr.nsg13_lv_nmos[ids]
+let quad_injection = 11 * (@n.xdut.xbias.xminj1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xminj2.nsg13_lv_nmos[ids])
+let quad_proxy = quad_gm - quad_injection
+wrdata isolation.txt v(lo_src_p) v(lo_src_n) v(rf_p) v(rf_n) iref iref_op if_offset mix_diff
++ s_p s_n quad_proxy
 .endc
 .end

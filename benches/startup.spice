@@ -21,20 +21,22 @@ xload if_p if_n if_load
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vdd)
-+ @n.xdut.xbias.xmref.nsg13_lv_nmos[ids] @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids]
-+ @n.xdut.xlna.xm_in_p.nsg13_lv_nmos[ids] @n.xdut.xlna.xm_in_n.nsg13_lv_nmos[ids]
-+ @n.xdut.xmixer.xopen.xcore.xmgp.nsg13_lv_nmos[ids] @n.xdut.xmixer.xopen.xcore.xmgn.nsg13_lv_nmos[ids]
-+ @n.xdut.xmixer.xopen.xcore.xmq1.nsg13_lv_nmos[ids] @n.xdut.xmixer.xopen.xcore.xmq2.nsg13_lv_nmos[ids]
-+ @n.xdut.xmixer.xopen.xcore.xmq4.nsg13_lv_nmos[ids] @n.xdut.xmixer.xopen.xcore.xmq3.nsg13_lv_nmos[ids]
-+ @n.xdut.xbuffer.xmfollow_p.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xmfollow_n.nsg13_lv_pmos[ids]
-
 * Ramp in 10 ns, then in 10 us, with no initial condition
 foreach ramp fast slow
   strcmp fast "$ramp" "fast"
   if $fast <> 0
     alterparam ramp=10u
     reset
+  end
+
+  * Save again, because reset drops the list of device currents
+  save i(vdd)
+  + @n.xdut.xbias.xmref.nsg13_lv_nmos[ids] @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids]
+  + @n.xdut.xlna.xm_in_p.nsg13_lv_nmos[ids] @n.xdut.xlna.xm_in_n.nsg13_lv_nmos[ids]
+  + @n.xdut.xbias.xmngr.nsg13_lv_nmos[ids]
+  + @n.xdut.xbias.xminj1.nsg13_lv_nmos[ids] @n.xdut.xbias.xminj2.nsg13_lv_nmos[ids]
+  + @n.xdut.xbuffer.xmfollow_p.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xmfollow_n.nsg13_lv_pmos[ids]
+  if $fast <> 0
     tran 10n 12u 0 20n
   else
     tran 1n 2u 0 1n
@@ -42,12 +44,15 @@ foreach ramp fast slow
   let iref = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
   let startup = @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids]
   let lna = @n.xdut.xlna.xm_in_p.nsg13_lv_nmos[ids] + @n.xdut.xlna.xm_in_n.nsg13_lv_nmos[ids]
-  let mixer = @n.xdut.xmixer.xopen.xcore.xmgp.nsg13_lv_nmos[ids] + @n.xdut.xmixer.xopen.xcore.xmgn.nsg13_lv_nmos[ids]
   let buffer = abs(@n.xdut.xbuffer.xmfollow_p.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbuffer.xmfollow_n.nsg13_lv_pmos[ids])
   let supply = -i(vdd)
-  let quad_p = @n.xdut.xmixer.xopen.xcore.xmq1.nsg13_lv_nmos[ids] + @n.xdut.xmixer.xopen.xcore.xmq2.nsg13_lv_nmos[ids]
-  let quad_n = @n.xdut.xmixer.xopen.xcore.xmq4.nsg13_lv_nmos[ids] + @n.xdut.xmixer.xopen.xcore.xmq3.nsg13_lv_nmos[ids]
-  wrdata startup_{$ramp}.txt iref startup lna mixer buffer supply quad_p quad_n
+
+  * Estimate the mixer's currents from the bias block, as in the conversion testbench
+  * The transconductor pair is 32 replica fingers.
+  let mixer = 32 * @n.xdut.xbias.xmngr.nsg13_lv_nmos[ids]
+  let quad_injection = 11 * (@n.xdut.xbias.xminj1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xminj2.nsg13_lv_nmos[ids])
+  let quad_proxy = mixer / 2 - quad_injection
+  wrdata startup_{$ramp}.txt iref startup lna mixer buffer supply quad_proxy
 end
 .endc
 .end

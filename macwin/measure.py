@@ -17,6 +17,17 @@ class MeasurementError(Exception):
     pass
 
 
+class Table(dict):
+    """Columns of a waveform file by name, where a missing column is a measurement error."""
+
+    def __init__(self, path, columns):
+        super().__init__(columns)
+        self.path = path
+
+    def __missing__(self, name):
+        raise MeasurementError(f"{self.path}: no column {name}")
+
+
 def read_table(path, columns=None):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -41,7 +52,7 @@ def read_table(path, columns=None):
         raise MeasurementError(f"{path}: non-finite value")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasurementError(f"{path}: scale ({names[0]}) does not rise")
-    table = {name: data[:, index] for index, name in enumerate(names)}
+    table = Table(path, {name: data[:, index] for index, name in enumerate(names)})
     for name in columns or ():
         if name not in table:
             raise MeasurementError(f"{path}: no column {name}")
@@ -54,6 +65,11 @@ def tone_amplitude(time, signal, frequency, start, stop, points_per_period=64):
     The window must hold a whole number of periods of the tone, so the tone
     falls exactly on one bin and needs no window function.
     """
+    return abs(tone_phasor(time, signal, frequency, start, stop, points_per_period))
+
+
+def tone_phasor(time, signal, frequency, start, stop, points_per_period=64):
+    """Complex peak amplitude of one tone over [start, stop], phase referred to start."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.size < 2 or time.size != signal.size:
@@ -71,7 +87,7 @@ def tone_amplitude(time, signal, frequency, start, stop, points_per_period=64):
     samples = np.interp(uniform, time, signal)
 
     spectrum = np.fft.rfft(samples)
-    return 2.0 * abs(spectrum[whole]) / count
+    return 2.0 * spectrum[whole] / count
 
 
 def spectrum(time, signal, start, stop, resolution):

@@ -15,11 +15,14 @@ import numpy as np
 
 from macwin.measure import (
     MeasurementError, check_bias, db20, phase_margin, read_table, reflection_db,
-    tian_loop_gain, tone_amplitude, worst_low)
+    tian_loop_gain, tone_amplitude, tone_phasor, worst_low)
 
 RF_HZ = 2.4e9
 LO_HZ = 2.3e9
 IF_HZ = 100e6
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
 
 # Steady window of the transient benches, two IF periods after settling
 WINDOW = (20e-9, 40e-9)
@@ -70,8 +73,9 @@ def conversion(folder):
         figures[f"iref_{mode}_ua"] = reference_ua(table)
         gains[mode] = conversion_gain_db(table)
         figures[f"gain_{mode}_db"] = gains[mode]
-        figures[f"quad_p_{mode}_ma"] = 1e3 * window_mean(table, "quad_p")
-        figures[f"quad_n_{mode}_ma"] = 1e3 * window_mean(table, "quad_n")
+        figures[f"quad_proxy_{mode}_ma"] = 1e3 * window_mean(table, "quad_proxy")
+        for net in ("s_p", "s_n", "mix_p", "mix_n"):
+            figures[f"{net}_{mode}_mv"] = 1e3 * window_mean(table, net)
         figures[f"quad_vds_min_{mode}_mv"] = least_quad_vds_mv(table)
         if mode == "hg":
             figures["power_hg_mw"] = -1e3 * window_mean(table, "supply_power")
@@ -80,19 +84,65 @@ def conversion(folder):
     return figures
 
 
-def isolation(folder, window=WINDOW):
+def isolation_db(table, window=WINDOW):
     """LO power available from the bench over the LO power into the RF termination."""
-    table = read_table(folder / "isolation.txt")
-    figures = {"iref_ua": reference_ua(table)}
-    time = table["time"]
-    source = tone_amplitude(time, differential(table, "v(lo_src_p)", "v(lo_src_n)"), LO_HZ, *window)
-    leak = tone_amplitude(time, differential(table, "v(rf_p)", "v(rf_n)"), LO_HZ, *window)
+    return db20(lo_source_amplitude(table, window) / (2.0 * abs(lo_leak_phasor(table, window))))
 
+
+def lo_source_amplitude(table, window=WINDOW):
+    return tone_amplitude(table["time"], differential(table, "v(lo_src_p)", "v(lo_src_n)"), LO_HZ, *window)
+
+
+def lo_leak_phasor(table, window=WINDOW):
     # Available power of a 100 ohm source is |V|^2/8R, power into 100 ohm is |V|^2/2R
-    figures["lo_rf_isolation_db"] = db20(source / (2.0 * leak))
-    figures["if_offset_mv"] = 1e3 * window_mean(table, "if_diff", window)
-    figures["quad_p_ma"] = 1e3 * window_mean(table, "quad_p", window)
-    figures["quad_n_ma"] = 1e3 * window_mean(table, "quad_n", window)
+    return tone_phasor(table["time"], differential(table, "v(rf_p)", "v(rf_n)"), LO_HZ, *window)
+
+
+def isolation(folder, window=WINDOW):
+    """Isolation and offsets of one mismatch sample.
+
+    The IF offset is the operating point's, because the buffer's coupling
+    takes about 125 ns to settle. The mix offset is the window mean with the
+    LO running.
+    """
+    table = read_table(folder / "isolation.txt")
+    iref = reference_ua(table)
+    figures = {"iref_ua": worst_low([iref, check_bias(1e6 * float(np.min(table["iref_op"])))])}
+    figures["lo_rf_isolation_db"] = isolation_db(table, window)
+    figures["if_offset_mv"] = 1e3 * constant_column(table, "if_offset")
+    figures["mix_offset_mv"] = 1e3 * window_mean(table, "mix_diff", window)
+    figures["s_p_mv"] = 1e3 * window_mean(table, "s_p", window)
+    figures["s_n_mv"] = 1e3 * window_mean(table, "s_n", window)
+    figures["quad_proxy_ma"] = 1e3 * window_mean(table, "quad_proxy", window)
+    return figures
+
+
+def constant_column(table, name):
+    """The value of a column that carries one operating-point figure on every row."""
+    column = table[name]
+    if np.ptp(column) > 1e-9 * max(abs(column[0]), 1e-30):
+        raise MeasurementError(f"{name} changes over the run, so it is no operating-point value")
+    return float(column[0])
+
+
+def isolation_floor(folder, window=WINDOW):
+    """Isolation at the testbench's tolerances and at two tighter ones.
+
+    The leak's change between the testbench's tolerances and the tightest
+    run bounds the numerical error of the testbench's figure, printed as
+    the isolation that such an error alone would show.
+    """
+    figures = {}
+    leaks = {}
+    for run in ("bench", "tight", "tighter"):
+        table = read_table(folder / f"isolation_{run}.txt")
+        figures[f"iref_{run}_ua"] = reference_ua(table)
+        figures[f"lo_rf_isolation_{run}_db"] = isolation_db(table, window)
+        leaks[run] = lo_leak_phasor(table, window)
+        source = lo_source_amplitude(table, window)
+    for run in ("bench", "tight"):
+        figures[f"floor_{run}_db"] = db20(source / (2.0 * abs(leaks[run] - leaks["tighter"])))
+    figures["iref_ua"] = worst_low([figures[f"iref_{run}_ua"] for run in ("bench", "tight", "tighter")])
     return figures
 
 
@@ -121,7 +171,7 @@ def startup(folder, settle=200e-9):
         end = (time[-1] - settle, time[-1])
         iref = 1e6 * window_mean(table, "iref", end)
         figures[f"iref_{ramp}_ua"] = iref
-        for name in ("lna", "mixer", "buffer", "supply", "startup", "quad_p", "quad_n"):
+        for name in ("lna", "mixer", "buffer", "supply", "startup", "quad_proxy"):
             figures[f"{name}_{ramp}_ma"] = 1e3 * window_mean(table, name, end)
     figures["iref_ua"] = worst_low([figures["iref_fast_ua"], figures["iref_slow_ua"]])
     return figures
@@ -156,14 +206,25 @@ def lna(folder, frequency=2.4e9):
 
 
 def lna_noise_figure_db(table, kelvin, frequency=2.4e9, source_ohm=50.0):
-    """Spot noise figure, the input-referred noise over the source resistor's own.
+    """Spot noise figure referred to a 290 K source.
 
-    The source resistor sits at the simulation's temperature, so the ratio is
-    the noise factor at that temperature.
+    .noise holds the source resistor at the simulation's temperature, so its
+    own noise is taken out at that temperature and the added noise is divided
+    by the source's noise at 290 K.
     """
+    if not kelvin > 0:
+        raise MeasurementError(f"temperature of {kelvin!r} K")
     index = int(np.argmin(np.abs(table["frequency"] - frequency)))
-    source_density = 4.0 * 1.380649e-23 * kelvin * source_ohm
-    return 10.0 * np.log10(table["inoise_spectrum"][index] ** 2 / source_density)
+    total = table["inoise_spectrum"][index] ** 2
+    source_at_kelvin = 4.0 * BOLTZMANN * kelvin * source_ohm
+    source_at_reference = 4.0 * BOLTZMANN * REFERENCE_KELVIN * source_ohm
+    added = total - source_at_kelvin
+
+    # Allow rounding only, since a stage cannot take away the source's noise
+    if added < -1e-6 * source_at_kelvin:
+        raise MeasurementError(
+            f"input noise {total:.4g} V^2/Hz is below the source's own {source_at_kelvin:.4g} V^2/Hz")
+    return 10.0 * np.log10(1.0 + max(added, 0.0) / source_at_reference)
 
 
 def simulation_kelvin():
@@ -200,9 +261,46 @@ def two_tone(folder, window=(40e-9, 140e-9), tones=(2.4e9, 2.41e9), reference=10
     return figures
 
 
+def quad_current(folder, window=WINDOW):
+    """The quad current of each side inside the core beside its bias-block proxy.
+
+    Records only, because the core's devices are read, which needs the schematic.
+    """
+    figures = {}
+    for state in ("lo", "rest"):
+        table = read_table(folder / f"quad_current_{state}.txt")
+        figures[f"iref_{state}_ua"] = reference_ua(table)
+        mean = {name: window_mean(table, name, window) for name in
+                ("quad_p", "quad_n", "mixer", "replica_quad", "replica_gm", "injection")}
+        proxy = 16.0 * mean["replica_gm"] - 11.0 * mean["injection"]
+        figures[f"quad_p_{state}_ma"] = 1e3 * mean["quad_p"]
+        figures[f"quad_n_{state}_ma"] = 1e3 * mean["quad_n"]
+        figures[f"quad_proxy_{state}_ma"] = 1e3 * proxy
+        figures[f"quad_proxy_error_{state}_pct"] = worst_error_pct(proxy, (mean["quad_p"], mean["quad_n"]))
+        figures[f"quad_replica_{state}_ma"] = 1e3 * 16.0 * mean["replica_quad"]
+        figures[f"quad_replica_error_{state}_pct"] = worst_error_pct(
+            16.0 * mean["replica_quad"], (mean["quad_p"], mean["quad_n"]))
+        figures[f"mixer_{state}_ma"] = 1e3 * mean["mixer"]
+        figures[f"mixer_proxy_{state}_ma"] = 1e3 * 32.0 * mean["replica_gm"]
+        figures[f"mixer_proxy_error_{state}_pct"] = worst_error_pct(32.0 * mean["replica_gm"], (mean["mixer"],))
+    figures["iref_ua"] = worst_low([figures["iref_lo_ua"], figures["iref_rest_ua"]])
+    return figures
+
+
+def worst_error_pct(estimate, actuals):
+    """Signed error of an estimate against the actual value it misses by the most, in percent."""
+    actuals = [float(actual) for actual in actuals]
+    if not actuals or not all(actual > 0 for actual in actuals):
+        raise MeasurementError(f"no positive current to compare the estimate with: {actuals}")
+    errors = [100.0 * (estimate / actual - 1.0) for actual in actuals]
+    return max(errors, key=abs)
+
+
 BENCHES = {
     "conversion": conversion,
     "isolation": isolation,
+    "isolation_floor": isolation_floor,
+    "quad_current": quad_current,
     "s11": s11,
     "startup": startup,
     "cmfb": cmfb,

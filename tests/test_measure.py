@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from macwin import measure, post
+from macwin import measure, post, records
 
 CASES = Path(__file__).parent / "cases"
 
@@ -24,7 +24,8 @@ def write_table(path, columns):
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
-def conversion_columns(rf_diff=4e-3, if_diff=40e-3, common=0.65, iref=50e-6, supply_ma=15.0, quad_ma=0.8):
+def conversion_columns(rf_diff=4e-3, if_diff=40e-3, common=0.65, iref=50e-6, supply_ma=15.0, quad_ma=0.8,
+                       nets=(0.30, 0.32, 0.66, 0.64)):
     """A 2.4 GHz differential RF and a 100 MHz differential IF on a common mode."""
     time = np.linspace(0.0, 40e-9, 16001)
     rf = 0.5 * rf_diff * np.sin(2 * np.pi * 2.4e9 * time)
@@ -37,9 +38,10 @@ def conversion_columns(rf_diff=4e-3, if_diff=40e-3, common=0.65, iref=50e-6, sup
         "v(if_n)": common - output,
         "iref": np.full_like(time, iref),
         "supply_power": np.full_like(time, -1.2 * supply_ma * 1e-3),
-        "quad_p": np.full_like(time, quad_ma * 1e-3),
-        "quad_n": np.full_like(time, quad_ma * 1e-3),
+        "quad_proxy": np.full_like(time, quad_ma * 1e-3),
     }
+    for name, level in zip(("s_p", "s_n", "mix_p", "mix_n"), nets):
+        columns[name] = level + 0.01 * np.sin(2 * np.pi * 4.6e9 * time)
     for index in range(4):
         columns[f"quad_vds{index}"] = 0.2 + 0.05 * index + 0.05 * np.sin(2 * np.pi * 2.3e9 * time)
     return columns
@@ -69,8 +71,28 @@ def test_conversion_gain_and_power(tmp_path):
     assert figures["gain_lg_db"] == pytest.approx(20 * math.log10(3.0), abs=0.01)
     assert figures["gain_step_db"] == pytest.approx(20 * math.log10(40 / 12), abs=0.01)
     assert figures["power_hg_mw"] == pytest.approx(18.0, rel=1e-3)
-    assert figures["quad_p_hg_ma"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["quad_proxy_hg_ma"] == pytest.approx(0.8, rel=1e-3)
     assert figures["quad_vds_min_hg_mv"] == pytest.approx(150.0, abs=0.5)
+
+
+def test_conversion_prints_each_net_under_its_own_name(tmp_path):
+    for mode in ("hg", "lg"):
+        write_table(tmp_path / f"conversion_{mode}.txt", conversion_columns(nets=(0.30, 0.34, 0.70, 0.62)))
+    figures = post.conversion(tmp_path)
+    for mode in ("hg", "lg"):
+        assert figures[f"s_p_{mode}_mv"] == pytest.approx(300.0, abs=0.1)
+        assert figures[f"s_n_{mode}_mv"] == pytest.approx(340.0, abs=0.1)
+        assert figures[f"mix_p_{mode}_mv"] == pytest.approx(700.0, abs=0.1)
+        assert figures[f"mix_n_{mode}_mv"] == pytest.approx(620.0, abs=0.1)
+
+
+def test_conversion_without_the_proxy_prints_no_figure(tmp_path, capsys):
+    for mode in ("hg", "lg"):
+        columns = conversion_columns()
+        del columns["quad_proxy"]
+        write_table(tmp_path / f"conversion_{mode}.txt", columns)
+    assert post.main(["conversion", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
 
 
 def test_conversion_loss_prints_negative(tmp_path, capsys):
@@ -114,6 +136,9 @@ def test_reflection_ignores_out_of_band_points():
     assert measure.reflection_db(frequency, impedance, 2.3e9, 2.5e9) < -30
 
 
+STARTUP_CURRENTS = ("lna", "mixer", "buffer", "supply", "startup", "quad_proxy")
+
+
 @pytest.mark.parametrize("run", ["fast", "slow"])
 def test_startup_reports_the_lower_reference(tmp_path, run):
     for ramp in ("fast", "slow"):
@@ -121,9 +146,20 @@ def test_startup_reports_the_lower_reference(tmp_path, run):
         level = 25e-6 if ramp == run else 50e-6
         write_table(tmp_path / f"startup_{ramp}.txt", {
             "time": time, "iref": np.full_like(time, level),
-            **{name: np.full_like(time, 1e-3) for name in
-               ("lna", "mixer", "buffer", "supply", "startup", "quad_p", "quad_n")}})
+            **{name: np.full_like(time, 1e-3) for name in STARTUP_CURRENTS}})
     assert post.startup(tmp_path)["iref_ua"] == pytest.approx(25.0)
+
+
+def test_startup_reads_currents_at_the_end_of_the_ramp(tmp_path):
+    for ramp in ("fast", "slow"):
+        time = np.linspace(0, 1e-6, 1001)
+        settled = np.where(time > 0.5e-6, 1.0, 0.0)
+        write_table(tmp_path / f"startup_{ramp}.txt", {
+            "time": time, "iref": 48e-6 * settled,
+            **{name: (index + 1) * 1e-3 * settled for index, name in enumerate(STARTUP_CURRENTS)}})
+    figures = post.startup(tmp_path)
+    assert figures["mixer_fast_ma"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["quad_proxy_slow_ma"] == pytest.approx(6.0, rel=1e-6)
 
 
 # Phase margin
@@ -196,17 +232,147 @@ def test_unbiased_run_prints_no_figure(tmp_path, capsys):
     assert " = " not in capsys.readouterr().out
 
 
-def test_isolation_offset_keeps_its_sign(tmp_path):
+def isolation_columns(if_offset=-0.4e-3, mix_offset=2.5e-3, iref=50e-6, iref_op=50e-6, leak_phase=0.0):
+    """An LO alone, a small leak, and a mix offset behind a start-up step that decays before the window."""
     time = np.linspace(0, 40e-9, 20001)
     lo = 0.2 * np.sin(2 * np.pi * 2.3e9 * time)
-    leak = 1e-5 * np.sin(2 * np.pi * 2.3e9 * time)
-    write_table(tmp_path / "isolation.txt", {
+    leak = 1e-5 * np.sin(2 * np.pi * 2.3e9 * time + leak_phase)
+    step = -20e-3 * np.exp(-time / 1e-9)
+    return {
         "time": time, "v(lo_src_p)": lo, "v(lo_src_n)": -lo, "v(rf_p)": leak, "v(rf_n)": -leak,
-        "if_diff": np.full_like(time, -3e-3), "iref": np.full_like(time, 50e-6),
-        "quad_p": np.full_like(time, 0.8e-3), "quad_n": np.full_like(time, 0.8e-3)})
+        "iref": np.full_like(time, iref), "iref_op": np.full_like(time, iref_op),
+        "if_offset": np.full_like(time, if_offset),
+        "mix_diff": mix_offset + step + 1e-3 * np.sin(2 * np.pi * 4.6e9 * time),
+        "s_p": np.full_like(time, 0.30), "s_n": np.full_like(time, 0.32),
+        "quad_proxy": np.full_like(time, 0.9e-3)}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_isolation_offsets_keep_their_signs(tmp_path, sign):
+    write_table(tmp_path / "isolation.txt", isolation_columns(if_offset=-sign * 0.4e-3, mix_offset=sign * 2.5e-3))
     figures = post.isolation(tmp_path)
-    assert figures["if_offset_mv"] == pytest.approx(-3.0, rel=1e-3)
+    assert figures["if_offset_mv"] == pytest.approx(-sign * 0.4, rel=1e-6)
+    assert figures["mix_offset_mv"] == pytest.approx(sign * 2.5, abs=0.01)
     assert figures["lo_rf_isolation_db"] == pytest.approx(20 * math.log10(0.4 / 2e-5) - 6.0206, abs=0.01)
+    assert figures["s_p_mv"] == pytest.approx(300.0) and figures["s_n_mv"] == pytest.approx(320.0)
+    assert figures["quad_proxy_ma"] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("which", ["iref", "iref_op"])
+def test_isolation_refuses_an_unbiased_operating_point_or_run(tmp_path, capsys, which):
+    write_table(tmp_path / "isolation.txt", isolation_columns(**{which: 2e-6}))
+    assert post.main(["isolation", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_isolation_refuses_an_offset_that_moves(tmp_path, capsys):
+    columns = isolation_columns()
+    columns["if_offset"] = np.linspace(-3e-3, -2e-3, columns["time"].size)
+    write_table(tmp_path / "isolation.txt", columns)
+    assert post.main(["isolation", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_isolation_without_the_mix_offset_prints_no_figure(tmp_path, capsys):
+    columns = isolation_columns()
+    del columns["mix_diff"]
+    write_table(tmp_path / "isolation.txt", columns)
+    assert post.main(["isolation", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+# Isolation floor record
+
+def test_isolation_floor_takes_the_leak_change_as_a_phasor(tmp_path):
+    """A leak that only turns in phase between tolerances still has a floor."""
+    phases = {"bench": 0.1, "tight": 0.001, "tighter": 0.0}
+    for run, phase in phases.items():
+        columns = isolation_columns(leak_phase=phase)
+        write_table(tmp_path / f"isolation_{run}.txt", {
+            name: columns[name] for name in ("time", "v(lo_src_p)", "v(lo_src_n)", "v(rf_p)", "v(rf_n)", "iref")})
+    figures = post.isolation_floor(tmp_path)
+    leak = 2e-5
+    for run in ("bench", "tight"):
+        change = leak * 2 * math.sin(phases[run] / 2)
+        assert figures[f"floor_{run}_db"] == pytest.approx(20 * math.log10(0.4 / (2 * change)), abs=0.05)
+        assert figures[f"lo_rf_isolation_{run}_db"] == pytest.approx(20 * math.log10(0.4 / (2 * leak)), abs=0.01)
+    assert figures["floor_bench_db"] < figures["floor_tight_db"]
+
+
+def test_isolation_floor_needs_all_three_runs(tmp_path, capsys):
+    columns = isolation_columns()
+    for run in ("bench", "tight"):
+        write_table(tmp_path / f"isolation_{run}.txt", {
+            name: columns[name] for name in ("time", "v(lo_src_p)", "v(lo_src_n)", "v(rf_p)", "v(rf_n)", "iref")})
+    assert post.main(["isolation_floor", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+# Quad current record
+
+def quad_current_columns(quad_p, quad_n, replica_gm=125e-6, injection=100e-6, replica_quad=50e-6, mixer=4.0e-3):
+    time = np.linspace(0, 40e-9, 2001)
+    constant = lambda value: np.full_like(time, value)
+    return {"time": time, "iref": constant(50e-6), "quad_p": constant(quad_p), "quad_n": constant(quad_n),
+            "mixer": constant(mixer), "replica_quad": constant(replica_quad),
+            "replica_gm": constant(replica_gm), "injection": constant(injection)}
+
+
+@pytest.mark.parametrize("sides", [(0.95e-3, 0.90e-3), (0.90e-3, 0.95e-3)])
+def test_quad_current_record_compares_the_proxy_with_the_worse_side(tmp_path, sides):
+    for state in ("lo", "rest"):
+        write_table(tmp_path / f"quad_current_{state}.txt", quad_current_columns(*sides))
+    figures = post.quad_current(tmp_path)
+
+    # 16 x 125 uA less 11 x 100 uA, and 16 x 50 uA for the replica's own quad finger
+    assert figures["quad_proxy_lo_ma"] == pytest.approx(0.9)
+    assert figures["quad_proxy_error_lo_pct"] == pytest.approx(100 * (0.90 / 0.95 - 1), abs=1e-6)
+    assert figures["quad_replica_rest_ma"] == pytest.approx(0.8)
+    assert figures["quad_replica_error_rest_pct"] == pytest.approx(100 * (0.80 / 0.95 - 1), abs=1e-6)
+    assert figures["mixer_proxy_rest_ma"] == pytest.approx(4.0)
+    assert figures["mixer_proxy_error_rest_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["quad_p_lo_ma"] == pytest.approx(1e3 * sides[0])
+
+
+@pytest.mark.parametrize("actuals", [(0.9, 1.2), (1.2, 0.9)])
+def test_worst_error_keeps_its_sign_in_both_orders(actuals):
+    assert post.worst_error_pct(1.0, actuals) == pytest.approx(100 * (1.0 / 1.2 - 1))
+
+
+def test_worst_error_needs_a_current():
+    with pytest.raises(measure.MeasurementError):
+        post.worst_error_pct(1.0, (0.0, 1.0))
+    with pytest.raises(measure.MeasurementError):
+        post.worst_error_pct(1.0, ())
+
+
+# LNA noise figure referred to 290 K
+
+def noise_table(density):
+    frequency = np.linspace(2.2e9, 2.6e9, 41)
+    return {"frequency": frequency, "inoise_spectrum": np.full_like(frequency, math.sqrt(density))}
+
+
+@pytest.mark.parametrize("celsius", [-40.0, 27.0, 85.0])
+def test_noiseless_stage_has_no_noise_figure(celsius):
+    kelvin = 273.15 + celsius
+    source = 4 * 1.380649e-23 * kelvin * 50
+    assert post.lna_noise_figure_db(noise_table(source), kelvin) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("celsius", [-40.0, 27.0, 85.0])
+def test_added_noise_of_a_290_k_source_gives_3_db(celsius):
+    kelvin = 273.15 + celsius
+    source = 4 * 1.380649e-23 * kelvin * 50
+    added = 4 * 1.380649e-23 * 290.0 * 50
+    assert post.lna_noise_figure_db(noise_table(source + added), kelvin) == pytest.approx(3.0103, abs=1e-4)
+
+
+def test_input_noise_below_the_source_is_refused():
+    kelvin = 300.0
+    source = 4 * 1.380649e-23 * kelvin * 50
+    with pytest.raises(measure.MeasurementError):
+        post.lna_noise_figure_db(noise_table(0.9 * source), kelvin)
 
 
 def test_startup_prints_a_reference_that_stayed_off(tmp_path, capsys):
@@ -214,8 +380,7 @@ def test_startup_prints_a_reference_that_stayed_off(tmp_path, capsys):
         time = np.linspace(0, 1e-6, 101)
         write_table(tmp_path / f"startup_{ramp}.txt", {
             "time": time, "iref": np.full_like(time, 0.5e-9 if ramp == "fast" else 48e-6),
-            **{name: np.full_like(time, 1e-3) for name in
-               ("lna", "mixer", "buffer", "supply", "startup", "quad_p", "quad_n")}})
+            **{name: np.full_like(time, 1e-3) for name in STARTUP_CURRENTS}})
     assert post.main(["startup", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["iref_ua"]) == pytest.approx(0.5e-3, rel=1e-3)
@@ -243,3 +408,49 @@ def test_two_tone_iip3_prints_signed(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["iip3_lg_dbm"]) == pytest.approx(-25.0, abs=0.01)
     assert float(printed["tone_dbm"]) == pytest.approx(10 * math.log10(tone ** 2 / 200 / 1e-3), abs=0.01)
+
+
+# Record tables
+
+def write_post_log(folder, figures):
+    folder.mkdir(parents=True)
+    lines = [f"post record: reading {folder}"] + [f"{name} = {value:.6g}" for name, value in figures.items()]
+    (folder / "post.log").write_text("\n".join(lines) + "\n")
+
+
+def floor_figures(isolation, floor):
+    return {"lo_rf_isolation_bench_db": isolation, "lo_rf_isolation_tighter_db": isolation + 0.01,
+            "floor_bench_db": floor, "floor_tight_db": floor + 2.0}
+
+
+@pytest.mark.parametrize("isolation, floor, quoted", [
+    (106.8, 158.6, "106.8 dB"), (152.0, 158.6, "at least 148 dB"), (158.6, 152.0, "at least 148 dB"),
+    (150.0, 150.0, "at least 143 dB")])
+def test_isolation_near_its_floor_is_quoted_as_a_bound(tmp_path, capsys, isolation, floor, quoted):
+    write_post_log(tmp_path / "tt", floor_figures(isolation, floor))
+    assert records.main(["isolation_floor", str(tmp_path / "tt")]) == 0
+    row = capsys.readouterr().out.splitlines()[-1]
+    assert row.split(" | ")[-1].rstrip(" |") == quoted
+
+
+def test_quad_current_table_keeps_each_side_in_its_column(tmp_path, capsys):
+    figures = {}
+    for state, (quad_p, quad_n) in (("lo", (0.95, 0.91)), ("rest", (0.90, 0.89))):
+        figures.update({f"quad_p_{state}_ma": quad_p, f"quad_n_{state}_ma": quad_n,
+                        f"quad_proxy_{state}_ma": 0.899, f"quad_proxy_error_{state}_pct": -5.4,
+                        f"quad_replica_error_{state}_pct": -18.7})
+    figures.update({"mixer_rest_ma": 3.918, "mixer_proxy_rest_ma": 3.894, "mixer_proxy_error_rest_pct": -0.6})
+    write_post_log(tmp_path / "ss_cold", figures)
+    assert records.main(["quad_current", str(tmp_path / "ss_cold")]) == 0
+    cells = [cell.strip() for cell in capsys.readouterr().out.splitlines()[-1].strip("|").split("|")]
+    assert cells[:7] == ["ss_cold", "0.950", "0.910", "0.899", "-5.4", "-18.7", "0.900"]
+    assert cells[-1] == "-0.6"
+
+
+def test_record_of_a_failed_run_prints_no_table(tmp_path, capsys):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "post.log").write_text("post isolation_floor: no such waveform file\n")
+    write_post_log(tmp_path / "ss_cold", {"lo_rf_isolation_bench_db": 110.0})
+    for folder in ("tt", "ss_cold", "ff_cold"):
+        assert records.main(["isolation_floor", str(tmp_path / folder)]) == 1
+    assert "|" not in capsys.readouterr().out

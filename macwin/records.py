@@ -1,0 +1,113 @@
+"""Record tables
+
+`python3 -m macwin.records RECORD FOLDER...` reads the figures that a record
+bench's post printed in each run folder and prints them as a Markdown table,
+one row a run.
+"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+from macwin.measure import MeasurementError
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# Isolation closer to the floor than this is quoted as a bound
+FLOOR_MARGIN_DB = 10.0
+
+
+def read_figures(folder):
+    log = Path(folder) / "post.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no post log")
+    figures = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"{log}: not a number: {line}") from None
+    if not figures:
+        raise MeasurementError(f"{log}: no figure, so the run failed")
+    return figures
+
+
+def pick(figures, name, folder):
+    if name not in figures:
+        raise MeasurementError(f"{folder}: no figure {name}")
+    return figures[name]
+
+
+def quad_current_rows(folder):
+    figures = read_figures(folder)
+    row = [Path(folder).name]
+    for state in ("lo", "rest"):
+        for name in ("quad_p", "quad_n", "quad_proxy"):
+            row.append(f"{pick(figures, f'{name}_{state}_ma', folder):.3f}")
+        for name in ("quad_proxy_error", "quad_replica_error"):
+            row.append(f"{pick(figures, f'{name}_{state}_pct', folder):+.1f}")
+    row.append(f"{pick(figures, 'mixer_rest_ma', folder):.3f}")
+    row.append(f"{pick(figures, 'mixer_proxy_rest_ma', folder):.3f}")
+    row.append(f"{pick(figures, 'mixer_proxy_error_rest_pct', folder):+.1f}")
+    return row
+
+
+QUAD_CURRENT_HEADER = [
+    "Run",
+    "LO quad_p (mA)", "LO quad_n (mA)", "LO proxy (mA)", "LO proxy error (%)", "LO replica error (%)",
+    "Rest quad_p (mA)", "Rest quad_n (mA)", "Rest proxy (mA)", "Rest proxy error (%)", "Rest replica error (%)",
+    "Rest mixer (mA)", "Rest mixer proxy (mA)", "Rest mixer proxy error (%)"]
+
+
+def isolation_floor_rows(folder):
+    figures = read_figures(folder)
+    isolation = pick(figures, "lo_rf_isolation_bench_db", folder)
+    floor = pick(figures, "floor_bench_db", folder)
+    if floor - isolation < FLOOR_MARGIN_DB:
+        # Add the numerical error to the leak as a worst case
+        bound = -20.0 * math.log10(10.0 ** (-isolation / 20.0) + 10.0 ** (-floor / 20.0))
+        quoted = f"at least {math.floor(bound):.0f} dB"
+    else:
+        quoted = f"{isolation:.1f} dB"
+    return [Path(folder).name, f"{isolation:.2f}",
+            f"{pick(figures, 'lo_rf_isolation_tighter_db', folder):.2f}",
+            f"{floor:.1f}", f"{pick(figures, 'floor_tight_db', folder):.1f}", f"{floor - isolation:.1f}", quoted]
+
+
+ISOLATION_FLOOR_HEADER = [
+    "Run", "Isolation (dB)", "Isolation, tightest (dB)", "Floor (dB)", "Floor, tight (dB)",
+    "Margin (dB)", "Quoted as"]
+
+RECORDS = {
+    "quad_current": (QUAD_CURRENT_HEADER, quad_current_rows),
+    "isolation_floor": (ISOLATION_FLOOR_HEADER, isolation_floor_rows),
+}
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 2 or argv[0] not in RECORDS:
+        print(f"usage: python3 -m macwin.records {{{','.join(RECORDS)}}} FOLDER...", file=sys.stderr)
+        return 2
+    header, make_row = RECORDS[argv[0]]
+    print(f"records {argv[0]}: reading {len(argv) - 1} run folders", file=sys.stderr)
+    try:
+        rows = [make_row(folder) for folder in argv[1:]]
+    except MeasurementError as error:
+        print(f"records {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    print(table(header, rows))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
