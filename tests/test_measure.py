@@ -1,8 +1,10 @@
 """Tests of the waveform measurements"""
 
 import math
+import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +12,7 @@ import pytest
 
 from macwin import measure, post, records
 
+ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 
 
@@ -454,3 +457,23 @@ def test_record_of_a_failed_run_prints_no_table(tmp_path, capsys):
     for folder in ("tt", "ss_cold", "ff_cold"):
         assert records.main(["isolation_floor", str(tmp_path / folder)]) == 1
     assert "|" not in capsys.readouterr().out
+
+
+# Sign-off decks and the extracted core
+
+def signoff_decks():
+    config = tomllib.loads((ROOT / "signoff" / "macwin.toml").read_text())
+    return [bench["deck"] for bench in config["bench"] if "deck" in bench]
+
+
+def test_signoff_runs_the_benches_that_read_the_quad_current():
+    assert {"benches/conversion.spice", "benches/isolation.spice", "benches/startup.spice"} <= set(signoff_decks())
+
+
+@pytest.mark.parametrize("deck", signoff_decks())
+def test_no_signoff_deck_reads_a_device_inside_the_core(deck):
+    """The core is simulated extracted, with renumbered devices, once it has its layout."""
+    print(f"reading {deck}")
+    lines = [line for line in (ROOT / deck).read_text().splitlines() if not line.lstrip().startswith("*")]
+    probes = [line for line in lines if re.search(r"@\S*\.xcore\.", line)]
+    assert not probes, f"{deck} reads devices inside mixer_core: {probes}"
