@@ -5,7 +5,7 @@ CORNERS = tt ss_cold ss_hot ff_cold
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/macwin.sim
 
-.PHONY: deps test pytest signoff conversion lna two_tone clean
+.PHONY: deps test pytest signoff conversion lna two_tone bias_headroom clean
 
 # Install the Python packages
 deps:
@@ -39,6 +39,10 @@ two_tone: deps
 	@for corner in tt ss_cold; do \
 		signoff sim benches/records.toml two_tone --corner $$corner || exit 1; \
 	done
+
+# Reference current and device margins over the supply and temperature range
+bias_headroom: deps
+	signoff sim benches/records.toml bias_headroom -j 2
 
 clean:
 	rm -rf build

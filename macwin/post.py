@@ -200,6 +200,25 @@ def two_tone(folder, window=(40e-9, 140e-9), tones=(2.4e9, 2.41e9), reference=10
     return figures
 
 
+def bias_headroom(folder, settle=100e-9):
+    """Reference current and each reference device's drain-source margin, settled."""
+    table = read_table(folder / "bias_headroom.txt")
+    time = table["time"]
+    end = (time[-1] - settle, time[-1])
+    figures = {"iref_ua": check_bias(1e6 * window_mean(table, "iref", end))}
+    figures["startup_ua"] = 1e6 * window_mean(table, "startup", end)
+    margins = []
+    for device in ("pdiode", "pref", "ref", "degen"):
+        vds = abs(window_mean(table, f"{device}_vds", end))
+        vdsat = abs(window_mean(table, f"{device}_vdsat", end))
+        figures[f"{device}_vds_mv"] = 1e3 * vds
+        figures[f"{device}_vdsat_mv"] = 1e3 * vdsat
+        figures[f"{device}_margin_mv"] = 1e3 * (vds - vdsat)
+        margins.append(figures[f"{device}_margin_mv"])
+    figures["margin_min_mv"] = worst_low(margins)
+    return figures
+
+
 BENCHES = {
     "conversion": conversion,
     "isolation": isolation,
@@ -208,6 +227,7 @@ BENCHES = {
     "cmfb": cmfb,
     "lna": lna,
     "two_tone": two_tone,
+    "bias_headroom": bias_headroom,
 }
 
 
