@@ -3,19 +3,20 @@
 .subckt bias v_lna v_gm v_lo inj sf v_sf vdd vss
 
 * Beta multiplier core
-* Every PMOS on pb is the unit w=32u l=2u, so each output is a whole
-* multiple of Iref. The unit is wide to keep its source-gate drop at 0.55 to
-* 0.7 V, which leaves xmdegen at least 0.15 V above its saturation voltage at
-* 1.08 V and 85 C. The NMOS use L = 2 um for a low threshold at ss and -40 C
-* and for little DIBL between the reference and its mirrors.
-xmpdiode pb pb vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-xmpref nb pb vdd vdd sg13_lv_pmos w=32u l=2u ng=8
+* Every PMOS on pb is the unit w=48u l=2u, so each output is a whole
+* multiple of Iref. The unit is wide to hold its source-gate drop to 0.5 to
+* 0.66 V, which leaves xmdegen 0.15 V or more above its saturation voltage
+* at 1.08 V and 85 C, even with the low-resistance rppd corner. The NMOS use
+* L = 2 um for a low threshold at ss and -40 C and for little DIBL between
+* the reference and its mirrors.
+xmpdiode pb pb vdd vdd sg13_lv_pmos w=48u l=2u ng=12
+xmpref nb pb vdd vdd sg13_lv_pmos w=48u l=2u ng=12
 * W/L = 10 keeps nb near 0.4 V, leaving xmpref 0.65 V at 1.08 V
 xmref nb nb vss vss sg13_lv_nmos w=20u l=2u ng=4
 * K = 4 against xmref
 xmdegen pb nb degen vss sg13_lv_nmos w=80u l=2u ng=16
-* 1.89 kohm sets Iref near 50 uA at tt
-xrdegen degen vss vss rppd w=2u l=14.5u
+* 1.92 kohm sets Iref near 50 uA at tt
+xrdegen degen vss vss rppd w=2u l=14.8u
 
 * Start-up
 * The pull-up is always on and costs 1 to 3 uA. Once nb rises, xmsense
@@ -26,8 +27,8 @@ xmsense start nb vss vss sg13_lv_nmos w=2u l=1u
 xmstart pb start nb vss sg13_lv_nmos w=1u l=1u
 
 * LNA gate bias, 2 x Iref sourced
-xmlna1 v_lna pb vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-xmlna2 v_lna pb vdd vdd sg13_lv_pmos w=32u l=2u ng=8
+xmlna1 v_lna pb vdd vdd sg13_lv_pmos w=48u l=2u ng=12
+xmlna2 v_lna pb vdd vdd sg13_lv_pmos w=48u l=2u ng=12
 
 * Injection reference, 2 x Iref sunk
 * Copies of the replica's own injection sink, so their errors cancel in the
@@ -43,12 +44,12 @@ xmsf2 sf nb vss vss sg13_lv_nmos w=20u l=2u ng=4
 * Iref times 3.1 kohm gives about 0.15 V at tt. It falls with Iref at ss
 * and -40 C, where the follower's source-gate drop is largest, and so holds
 * the buffer output within 0.64 to 0.70 V over the corners.
-xmvsf v_sf pb vdd vdd sg13_lv_pmos w=32u l=2u ng=8
+xmvsf v_sf pb vdd vdd sg13_lv_pmos w=48u l=2u ng=12
 xrvsf v_sf vss vss rppd w=1u l=12u
 
 * NMOS reference
 * long and strongly inverted, so the copies track within 3% over drain voltage
-xmpnref nref pb vdd vdd sg13_lv_pmos w=32u l=2u ng=8
+xmpnref nref pb vdd vdd sg13_lv_pmos w=48u l=2u ng=12
 xmnref nref nref vss vss sg13_lv_nmos w=5u l=2u ng=1
 
 * Replica injection source
@@ -63,7 +64,7 @@ xmpri s_rep inj_rep vdd vdd sg13_lv_pmos w=7.75u l=0.5u ng=1
 * One transconductor finger under one quad finger gated at v_lo, so s_rep
 * sits at the s-node voltage. The quad finger closes the loop and servoes
 * v_gm until the stack carries one sixteenth of a side's currents.
-xmpqr v_gm pb vdd vdd sg13_lv_pmos w=32u l=2u ng=8
+xmpqr v_gm pb vdd vdd sg13_lv_pmos w=48u l=2u ng=12
 xmnqr v_gm v_lo s_rep vss sg13_lv_nmos w=5u l=0.13u ng=1
 xmngr s_rep v_gm vss vss sg13_lv_nmos w=10u l=0.13u ng=1
 * dominant pole of the loop, 0.9 pF
