@@ -5,7 +5,7 @@ CORNERS = tt ss_cold ss_hot ff_cold
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/macwin.sim
 
-.PHONY: deps test pytest signoff conversion lna two_tone bias_headroom clean
+.PHONY: deps test pytest signoff conversion lna two_tone bias_headroom crossings clean
 
 # Install the Python packages
 deps:
@@ -43,6 +43,10 @@ two_tone: deps
 # Reference current and device margins over the supply and temperature range
 bias_headroom: deps
 	signoff sim benches/records.toml bias_headroom -j 2
+
+# Shortest benches at the crossings of the ranges, a record outside CI
+crossings: deps
+	$(PYTHON) -m macwin.crossings -j 2
 
 clean:
 	rm -rf build
