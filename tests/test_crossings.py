@@ -1,0 +1,77 @@
+"""Tests of the bias headroom post and the crossings table"""
+
+import numpy as np
+import pytest
+
+from macwin import crossings, post
+from macwin.measure import MeasurementError
+
+
+def write_headroom(path, iref=50e-6, degen_vds=0.35, degen_vdsat=0.15):
+    time = np.linspace(0.0, 1e-6, 101)
+    columns = {
+        "time": time,
+        "iref": np.full_like(time, iref),
+        "startup": np.zeros_like(time),
+        "pdiode_vds": np.full_like(time, 0.6),
+        "pdiode_vdsat": np.full_like(time, 0.25),
+        "pref_vds": np.full_like(time, 0.7),
+        "pref_vdsat": np.full_like(time, 0.25),
+        "ref_vds": np.full_like(time, 0.4),
+        "ref_vdsat": np.full_like(time, 0.2),
+        "degen_vds": np.full_like(time, degen_vds),
+        "degen_vdsat": np.full_like(time, degen_vdsat),
+    }
+    with open(path / "bias_headroom.txt", "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in np.column_stack(list(columns.values())):
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+# Bias headroom post
+
+def test_headroom_picks_the_least_margin(tmp_path):
+    write_headroom(tmp_path)
+    figures = post.bias_headroom(tmp_path)
+    assert figures["iref_ua"] == pytest.approx(50.0)
+    assert figures["degen_margin_mv"] == pytest.approx(200.0)
+    assert figures["margin_min_mv"] == pytest.approx(200.0)
+
+
+def test_headroom_margin_goes_negative_in_triode(tmp_path):
+    write_headroom(tmp_path, degen_vds=0.08, degen_vdsat=0.16)
+    assert post.bias_headroom(tmp_path)["margin_min_mv"] == pytest.approx(-80.0)
+
+
+def test_headroom_refuses_a_reference_that_stayed_off(tmp_path):
+    write_headroom(tmp_path, iref=1e-9)
+    with pytest.raises(MeasurementError):
+        post.bias_headroom(tmp_path)
+
+
+# Crossings table
+
+@pytest.mark.parametrize("value, low, high, result", [
+    (5.0, 0.0, 10.0, "pass"),
+    (-1.0, 0.0, 10.0, "FAIL"),
+    (11.0, 0.0, 10.0, "FAIL"),
+    (-12.0, None, -10.0, "pass"),
+    (None, 0.0, None, "FAIL (no value)"),
+])
+def test_judge(value, low, high, result):
+    assert crossings.judge(value, low, high) == result
+
+
+def test_missing_run_fails_every_figure(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(crossings, "binding_limits", lambda: {"s11.s11_hg_db": (None, -10, None)})
+    lines = list(crossings.rows(["nowhere"]))
+    assert lines
+    assert all(line[5].startswith("FAIL") for line in lines)
+
+
+def test_table_columns_line_up():
+    table = crossings.rst_table([("a", "b", "c", "1", "", "pass"), ("long_name", "b", "c", "2", ">= 1", "FAIL")])
+    rule = table.splitlines()[0]
+    assert all(len(line) <= len(rule) for line in table.splitlines())
+    assert "long_name" in table
