@@ -11,7 +11,7 @@ RECORDS = build/records
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/macwin.sim
 
-.PHONY: deps test pytest signoff conversion lna two_tone quad_currents isolation_floor gds layout_png clean
+.PHONY: deps test pytest signoff conversion lna two_tone quad_currents isolation_floor bias_headroom crossings gds layout_png clean
 
 # Install the Python packages
 deps:
@@ -78,6 +78,14 @@ isolation_floor: deps
 		$(foreach sample,1 2 3 4 5 6 7 8 9 10,$(RECORDS)/isolation_floor/spec/isolation_floor/tt_sample_$(sample)) \
 		> $(RECORDS)/isolation_floor.md
 	cat $(RECORDS)/isolation_floor.md
+
+# Reference current and device margins over the supply and temperature range
+bias_headroom: deps
+	signoff sim benches/records.toml bias_headroom -j 2
+
+# Shortest benches at the crossings of the ranges, a record outside CI
+crossings: deps
+	$(PYTHON) -m macwin.crossings -j 2
 
 clean:
 	rm -rf build
