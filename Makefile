@@ -81,11 +81,11 @@ isolation_floor: deps
 
 # Reference current and device margins over the supply and temperature range
 bias_headroom: deps
-	signoff sim benches/records.toml bias_headroom -j 2
+	signoff sim benches/records.toml bias_headroom -j $(JOBS)
 
 # Shortest benches at the crossings of the ranges, a record outside CI
-crossings: deps
-	$(PYTHON) -m macwin.crossings -j 2
+crossings: deps gds
+	$(PYTHON) -m macwin.crossings -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -19,19 +19,18 @@ BENCHES = ("startup", "s11", "cmfb", "conversion", "bias_headroom")
 
 # Figures that go in the table, in order, under each bench
 FIGURES = {
-    "startup": ("iref_ua", "quad_p_fast_ma", "quad_n_fast_ma", "supply_fast_ma"),
+    "startup": ("iref_ua", "quad_proxy_fast_ma", "supply_fast_ma"),
     "s11": ("s11_hg_db", "s11_lg_db"),
     "cmfb": ("phase_margin_deg", "loop_gain_dc_db"),
     "conversion": ("gain_hg_db", "gain_lg_db", "gain_step_db", "power_hg_mw",
-                   "quad_p_hg_ma", "quad_vds_min_hg_mv", "quad_vds_min_lg_mv"),
+                   "quad_proxy_hg_ma", "quad_vds_min_hg_mv", "quad_vds_min_lg_mv"),
     "bias_headroom": ("iref_ua", "margin_min_mv", "degen_margin_mv"),
 }
 
 # Design targets that no locked row holds
 TARGETS = {
-    "startup.quad_p_fast_ma": (0.5, 1.1),
-    "startup.quad_n_fast_ma": (0.5, 1.1),
-    "conversion.quad_p_hg_ma": (0.5, 1.1),
+    "startup.quad_proxy_fast_ma": (0.5, 1.1),
+    "conversion.quad_proxy_hg_ma": (0.5, 1.1),
     "bias_headroom.margin_min_mv": (100, None),
 }
 
