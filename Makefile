@@ -41,7 +41,7 @@ lna: deps gds
 	done
 
 # Transistor two-tone run in low gain, a record outside CI
-two_tone: deps
+two_tone: deps gds
 	@for corner in tt ss_cold; do \
 		signoff sim benches/records.toml two_tone --corner $$corner || exit 1; \
 	done
@@ -68,7 +68,7 @@ quad_currents: deps
 	cat $(RECORDS)/quad_current.md
 
 # Numerical floor of the isolation testbench, without mismatch and in its samples
-isolation_floor: deps
+isolation_floor: deps gds
 	signoff sim benches/records.toml isolation_floor --corner tt --samples 0 -j $(JOBS) \
 		--out $(RECORDS)/isolation_floor_nominal
 	signoff sim benches/records.toml isolation_floor --corner tt -j $(JOBS) \
@@ -80,7 +80,7 @@ isolation_floor: deps
 	cat $(RECORDS)/isolation_floor.md
 
 # Reference current and device margins over the supply and temperature range
-bias_headroom: deps
+bias_headroom: deps gds
 	signoff sim benches/records.toml bias_headroom -j $(JOBS)
 
 # Shortest benches at the crossings of the ranges, a record outside CI

@@ -47,12 +47,49 @@ testbench 0.59 to 1.00 mA with the LO running.
 Beta multiplier out of headroom at 1.08 V and 85 C
 --------------------------------------------------
 
-The bias unit PMOS (w=8u l=2u) needs a source-gate drop of about 0.9 V, which
-leaves the degenerated NMOS under 0.1 V of drain-source voltage at 1.08 V and
-85 C. It runs in triode there, so the reference is 41 uA at ss_hot, lower
-than at tt, and moves by 25% over the supply range. The circuit meets its rows
-at ss_hot with this current, so the unit was left as it is in this release.
-A wider unit PMOS is the fix to try when the crossings are run.
+With a unit PMOS of w=8u l=2u on pb, the source-gate drop was about 0.9 V,
+which left the degenerated NMOS (xmdegen) about 85 mV below its saturation
+voltage at 1.08 V and 85 C. The reference was clipped to 41 uA at ss_hot
+and moved by 31% over the supply at 85 C. Every PMOS on pb is now
+w=48u l=2u ng=12, so each mirror ratio holds, and xrdegen is 14.8 um long
+(about 1.92 kohm) to bring the reference back to 50 uA at tt. The source-gate
+drop is now 0.5 to 0.66 V. A first try at w=32u met the four corners, but
+the crossing of the ss process with low-resistance rppd at 1.08 V and 85 C
+left xmdegen only 85 mV above saturation, because the reference rises to
+about 67 uA there.
+
+``make bias_headroom`` gives the reference and the least margin
+(drain-source voltage less the saturation voltage) of xmpdiode, xmpref, xmref
+and xmdegen, each process with its own passive corner, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - 1.08 V, -40 C
+     - 1.32 V, -40 C
+     - 1.08 V, 85 C
+     - 1.32 V, 85 C
+   * - tt
+     - 36.4 uA
+     - 40.4 uA
+     - 59.9 uA
+     - 65.3 uA
+   * - ss, wcs passives
+     - 30.9 uA
+     - 34.7 uA
+     - 51.3 uA
+     - 56.4 uA
+   * - ff, bcs passives
+     - 43.1 uA
+     - 47.5 uA
+     - 70.7 uA
+     - 76.5 uA
+
+The least margin over these twelve points is 132 mV (xmref at ff, 85 C and
+1.08 V), and xmdegen keeps 210 mV or more. The reference now moves by 8 to
+11% between 1.08 and 1.32 V, through the mirrors' DIBL and channel-length
+modulation. The first release's sizing gives -86 mV in the same record.
 
 LO source charging the divider
 ------------------------------
@@ -83,3 +120,82 @@ These were one-off runs of the conversion deck with the tone amplitude
 changed. The transistor two-tone record (``make two_tone``) gives the
 low-gain IIP3 as -7.3 dBm at tt and -7.8 dBm at ss_cold, at about -27 dBm
 a tone, against the specification's -15 dBm, which the model must still show.
+
+PMOS implant spacing in the load row
+------------------------------------
+
+The pmos PCell draws pSD 0.18 um past its Activ, so units placed 0.6 um
+apart left 0.24 um gaps between their pSD shapes, against 0.31 um (pSD.b,
+14 markers). One pSD rectangle now covers the whole top row. The outer
+dummy resistor's pSD and EXTBlock also came 0.29 um from the tie ring's pSD
+(pSD.b, EXTB.c), so the ring's side now stands 2.5 um past the last
+resistor.
+
+Dummies left floating
+---------------------
+
+The gate Metal1 strip that the layout script draws spans only the gates, so
+the dummies' source and drain stripes never reached it. DRC reported M1.d
+and M1.b at the dummies, and LVS saw 10 NMOS against 6 and 7 PMOS against 5,
+because the dummies were not shorted and were not dropped. A Metal1 bar now
+joins each dummy's stripes at the gate strip.
+
+Tie ring seams
+--------------
+
+Abutting ptap1 or ntap1 pieces broke the contact spacing at their seams, and
+gaps between them broke the nBuLay spacing (NBL.b, 1.5 um). The pieces now
+stand 0.5 um apart, and the script closes each gap with its own Activ,
+Metal1 and pSD or nBuLay.
+
+Unequal coupling in the first layout
+------------------------------------
+
+The first extraction showed lo_p coupling 1.91 fF into s_p against 0.51 fF
+from lo_n, cm_gate coupling 11.5 fF into mix_p against 8.4 fF into mix_n,
+and inj coupling 4.9 fF into s_p against 3.6 fF into s_n. Such differences
+turn the LO and the common mode into a differential error at the quad. The
+quad straps are now ordered mix_p, s_p, s_n, mix_n, the CMFB resistors are
+drawn lower, and vdd shield straps run on both sides of the mix straps in
+the load and of the s straps in the injection row. A single shield was tried
+first and put 11 fF more on mix_p than on mix_n. The extraction now gives
+0.57 and 0.52 fF from lo_p and lo_n into s_p, 7.44 and 7.45 fF from cm_gate
+into mix_p and mix_n, and 3.13 and 3.09 fF from inj into s_p and s_n. The
+lo_p to s_n coupling is still 0.86 fF against 0.52 fF from lo_n, and gm_n
+carries 0.85 fF more than gm_p, because its gate strap is the farther one.
+
+Device currents lost after a reset
+----------------------------------
+
+After ``reset`` in an ngspice control block, a ``let`` on a device current
+such as ``@n.xdut.xbias.xmref.nsg13_lv_nmos[ids]`` silently reads the
+device's last value as a single number, because ``reset`` drops the save
+list. A first quad-current record showed 1.165 and 0.653 mA on the two sides
+at rest, which was one instant of the RF current. The first release's
+startup testbench read its slow-ramp currents the same way, harmlessly,
+because they had settled. The startup and quad-current testbenches now
+repeat the ``save`` after every ``reset``.
+
+Replica quad finger as a quad-current proxy
+-------------------------------------------
+
+The extracted core has no device that a testbench can read, so CI watches
+the quad current through the bias block. Sixteen times the replica quad
+finger (xmnqr) read 12 to 24% low, because the replica's injection finger is
+7.75 um against the core's 5 um unit, so its injection share is not the
+core's. The testbenches now print sixteen times the replica transconductor
+finger (xmngr) less eleven times the injection reference (xminj1 and
+xminj2), which is what the core's own mirrors set. ``make quad_currents``
+compares it with the current inside the schematic core.
+
+IF offset larger than expected
+------------------------------
+
+The settled IF offset from the operating point has a sigma of 0.6 to
+3.7 mV over the corners (10 samples each), where well under 1 mV was
+expected of the buffer alone. In one tt sample the two followers' gate-source
+voltages differ by 7.0 mV while their thresholds differ by 1.3 mV and their
+currents by 0.25%. The kit's mismatch model appears to draw a length
+variation that does not scale with area, which weighs most on the followers'
+0.13 um channel. A longer follower is the change to try. The offset is a
+reported figure with no limit, so the buffer was left as it is.
