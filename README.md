@@ -41,74 +41,170 @@ change between modes, so the input match holds in both.
 
 ## Results
 
-Every figure below comes from the schematic, with the kit's wire-load
-estimates, at the four corners of the specification: tt (1.2 V, 27 C), ss_cold
-(1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with the
-passives at their worst or best case to match. The mixer core is not drawn
-yet, so no figure comes from an extracted layout, and the rows that the
-specification holds on the extracted core are met on the schematic only.
+Every row of the specification that the transistors hold is judged by
+`signoff run signoff/macwin.toml` at the four corners: tt (1.2 V, 27 C),
+ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C),
+with the passives at their worst or best case to match. In that run the
+mixer core is the drawn layout, extracted with capacitance only, and the
+bias, LNA and IF buffer are schematics with the kit's wire-load estimates.
+The "View" column says which. The figures below come from one such run of
+this release on 8 cores.
 
-| Figure | Limit | Result | Worst at | Run |
-|---|---|---|---|---|
-| Conversion gain, high gain | at least 16 dB | 21.3 to 22.9 dB | ss_hot | `signoff run signoff/macwin.toml` |
-| Gain step between modes | 8 to 12 dB | 9.2 to 10.0 dB | ss_cold | `signoff run signoff/macwin.toml` |
-| S11 from 2.3 to 2.5 GHz, high gain | at most -10 dB | -19.0 to -15.1 dB | ff_cold | `signoff run signoff/macwin.toml` |
-| S11 from 2.3 to 2.5 GHz, low gain | at most -10 dB | -16.4 to -12.0 dB | ss_hot | `signoff run signoff/macwin.toml` |
-| LO-to-RF isolation at 2.3 GHz, 10 mismatch samples | at least 40 dB | 106 dB or more | ss_hot | `signoff run signoff/macwin.toml` |
-| Supply power, high gain, tt | at most 26 mW | 17.4 mW | tt | `signoff run signoff/macwin.toml` |
-| Bias reference after supply ramps of 10 ns and 10 us | at least 10 uA | 30.0 to 48.5 uA | ss_cold | `signoff run signoff/macwin.toml` |
-| Common-mode loop phase margin | at least 45 deg | 60.3 to 62.1 deg | ss_cold | `signoff run signoff/macwin.toml` |
-| IF offset, sigma of 10 mismatch samples | reported | 1.9 to 4.2 mV | ff_cold | `signoff run signoff/macwin.toml` |
-| LNA gain, RF pins to transconductor gates, high gain | none | 14.3 to 15.9 dB | ss_cold | `make lna` |
-| LNA spot noise figure at 2.4 GHz, from .noise | none | 1.8 to 2.3 dB | ss_cold | `make lna` |
-| IIP3, low gain, transistor two-tone at about -27 dBm a tone | none (the row is the model's) | -7.3 dBm (tt), -7.8 dBm (ss_cold) | ss_cold | `make two_tone` |
+| Figure | Limit | Result | Worst at | View | Run |
+|---|---|---|---|---|---|
+| Conversion gain, high gain | at least 16 dB | 21.7 to 22.6 dB | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
+| Gain step between modes | 8 to 12 dB | 9.2 to 10.0 dB | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
+| S11 from 2.3 to 2.5 GHz, high gain | at most -10 dB | -18.2 to -15.1 dB | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
+| S11 from 2.3 to 2.5 GHz, low gain | at most -10 dB | -16.4 to -12.8 dB | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
+| LO-to-RF isolation at 2.3 GHz, worst of 10 mismatch samples | at least 40 dB | 107.4 dB | ss_cold, sample 4 | extracted core | `signoff run signoff/macwin.toml` |
+| Supply power, high gain, tt | at most 26 mW | 18.0 mW | tt | extracted core | `signoff run signoff/macwin.toml` |
+| Bias reference after supply ramps of 10 ns and 10 us | at least 10 uA | 30.9 to 51.3 uA | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
+| Common-mode loop phase margin, whole circuit | at least 45 deg | 60.2 to 61.9 deg | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
+| Common-mode loop phase margin, core configuration | at least 45 deg | 60.1 to 62.0 deg | ss_cold | extracted core | `signoff run signoff/mixer_core.toml` |
+| IF offset, sigma of 10 mismatch samples | reported | 0.6 to 3.7 mV | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
+| Mix offset, sigma of 10 mismatch samples | reported | 1.8 to 2.8 mV | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
+| Mixer core area | reported | 4,524 um2 (112.3 x 40.3 um) | | layout | `signoff run signoff/mixer_core.toml` |
+| Quad current a side, LO running | none | 0.61 to 1.00 mA | ss_cold | schematic | `make quad_currents` |
+| LNA gain, RF pins to transconductor gates, high gain | none | 14.2 to 15.8 dB | ss_cold | schematic | `make lna` |
+| LNA spot noise figure at 2.4 GHz, referred to 290 K, from .noise | none | 1.5 to 2.3 dB | ss_hot | schematic | `make lna` |
+| IIP3, low gain, transistor two-tone at about -27 dBm a tone | none (the row is the model's) | -7.4 dBm (tt), -8.1 dBm (ss_cold) | ss_cold | extracted core | `make two_tone` |
+
+The isolation is a real leak, not the simulator's floor. `make
+isolation_floor` runs the isolation testbench at tt without mismatch and in
+its 10 samples, each at the testbench's tolerances and at two tighter sets,
+and takes the leak's change between them as the floor. Without mismatch the
+extracted core gives 142.5 dB, the leak of its unequal LO couplings, over a
+floor of 197 dB. Every sample lies 42 dB or more above its floor, so no
+figure is quoted as a bound. The worst sample of the CI run (107.4 dB at
+ss_cold) leaks about 0.9 uV at the RF pins.
+
+The IF outputs are AC coupled, so the IF offset is the buffer's own. It is
+the settled differential output at the operating point, and its sigma over
+the 10 samples is 3.2 mV at tt, 0.6 mV at ss_cold, 1.7 mV at ss_hot and
+3.7 mV at ff_cold. The mix offset is the mean of mix_p - mix_n with the LO
+running, which the quad pairs set. Its sigma is 2.6, 1.8, 2.8 and 2.4 mV at
+the same corners.
 
 The DSB noise figure, the low-gain IIP3 row and the model's agreement with
 the transistors are judged on the Python model, which is not built yet.
 
 ![IF spectrum at tt](doc/if_spectrum.png)
 
-The IF spectrum above was made by `make conversion` at tt from the schematic.
-The IF tone at 100 MHz is 22.9 dB above the RF at the pins in high gain and
-13.0 dB in low gain.
+The IF spectrum above was made by `make conversion` at tt, on the extracted
+core. The IF tone at
+100 MHz is 22.6 dB above the RF at the pins in high gain and 12.7 dB
+in low gain.
+
+### Crossings
+
+`make crossings` runs the startup, s11, cmfb and conversion testbenches once
+at seven crossings of the supply, temperature and passive ranges, outside
+CI, and `doc/crossings.rst` records every figure. Every row is met there.
+The least conversion gain, 19.4 dB, comes at ss with low-resistance rppd,
+1.08 V and 85 C, and the worst S11 is -14.3 dB in high gain at ff with
+high-resistance rppd, 1.32 V and -40 C, and -12.6 dB in low gain at ss with
+low-resistance rppd, 1.08 V and 85 C.
+
+## Layout
+
+![Mixer core layout](doc/mixer_core_layout.png)
+
+`layout/mixer_core.py` draws the mixer core with the kit's PCells and
+`make gds` writes `build/gds/mixer_core.gds`. The core is the transconductor
+pair, the switching quad, the injection devices and their mirror, the PMOS
+load and the common-mode feedback resistors, in three rows and a side
+column:
+
+| Row | Order, left to right | Units |
+|---|---|---|
+| Top, one n-well at vdd | dummy, lp, ln, ip, in, diode, in, ip, ln, lp, dummy | load 2 x 160 um, injection 2 x 55 um, diode 10 um |
+| Middle | dummy, q1, q2, q3, q4, q4, q3, q2, q1, dummy | each quad device in two halves of 20 um |
+| Bottom | dummy, gp, gn, gn, gp, gp, gn, gn, gp, dummy | 4 x 40 um a side |
+| Side | dummy, rcp, rcn, rcn, rcp, dummy | each resistor as two parallel halves |
+
+A substrate-tie ring closes round the NMOS rows and an n-well tie ring round
+the PMOS row, with 2 um vdd and vss rails at the top and bottom. The
+transconductor gates enter at the bottom, lo_p and lo_n from the left on
+straps of equal length that cross s_p and s_n alike, s_p and s_n leave at
+the right toward Lres, and mix_p and mix_n leave at the top. Coupling
+capacitors, the LO divider and Lres stay outside the core.
+
+`signoff run signoff/mixer_core.toml` holds the drawn core to the kit's DRC
+(zero errors), to its schematic by LVS, and extracts it. No sign-off check
+looks at common centroid, so `python3 -m macwin.matching` reads the name text
+that the script places on every device and checks that each matched group
+(quad, transconductor pair, injection pair, load pair, CMFB resistors) has
+its halves on one centroid within one grid step and dummies at its row ends.
+The layout fault, `tests/faults/quad_half_swapped.patch`, swaps two quad
+halves in the placement list. DRC and LVS pass on it, and the matching check
+catches it.
+
+The specification asks for a script of the project's own that measures the
+latch-up tie distance (LU.b) and the wide-line spacing rules (M1.e, Mn.e,
+TM2.bR). That script is not written. signoff's DRC runs the kit's deck,
+which holds these rules, and the project writes no check that signoff makes,
+so they are checked only there.
 
 ## Getting started
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with
-pip, and `signoff`, the project's sign-off command, on the PATH. Two
-commands do the rest of the set-up and the work:
+You need ngspice 45, KLayout, Magic and netgen, the IHP SG13G2 PDK under
+`$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off
+command, on the PATH. Two commands do the rest of the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make conversion` | Installs the Python packages, converts a 2.4 GHz tone against a 2.3 GHz LO at tt in both modes, prints the conversion gain and leaves the IF spectrum in `build/if_spectrum.png` |
-| `make test` | Installs the Python packages, runs the unit tests with pytest and then `signoff run` on each configuration in `signoff/` |
+| `make conversion` | Installs the Python packages, draws the core, converts a 2.4 GHz tone against a 2.3 GHz LO at tt in both modes on the extracted core, prints the conversion gain and leaves the IF spectrum in `build/if_spectrum.png` |
+| `make test` | Installs the Python packages, draws the core, runs the unit tests with pytest and then `signoff run` on each configuration in `signoff/` |
 
-`make lna` prints the LNA's gain, step and noise figure at every corner, and
-`make two_tone` runs the transistor two-tone record in low gain. Both are
-records outside CI.
+The records below run outside CI. `JOBS=N` sets the cores that they use
+(2 by default).
+
+| Command | What it records |
+|---|---|
+| `make gds` | The drawn mixer core, `build/gds/mixer_core.gds` |
+| `make layout_png` | `doc/mixer_core_layout.png`, rendered from the GDS |
+| `make lna` | The LNA's gain, step and noise figure at every corner |
+| `make two_tone` | The transistor two-tone run in low gain at tt and ss_cold |
+| `make quad_currents` | The quad current on each side inside the schematic core, with the LO running and at rest, beside the bias-block proxy that CI prints |
+| `make isolation_floor` | The isolation testbench's numerical floor at tt, without mismatch and in its samples |
+| `make bias_headroom` | The reference current and the beta multiplier's saturation margins at 1.08 and 1.32 V, -40 and 85 C |
+| `make crossings` | The shortest testbenches at the crossings of the ranges, in `build/crossings.rst` |
 
 ## Sign-off
 
 `signoff` is a tool that the project needs and does not contain. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. A run now ends in
-SIGNOFF OPEN: every row that it measures is met, and every item that fails is
-on the pending list, `signoff/pending`, with its reason. That list also names
-every part of the specification not built yet: the Python model, the drawn
-and extracted mixer core, the datasheet, the crossing runs and the remaining
-planted faults. The locked limits in `signoff/macwin.limits.toml` are copied
-unchanged from the specification's own file.
+line is the verdict, and only SIGNOFF PASS is signed off. The project has
+two configurations. `signoff/macwin.toml` (kind models) judges every row of
+the specification on the whole circuit with the extracted core.
+`signoff/mixer_core.toml` (kind analog) holds the drawn core alone to DRC,
+LVS and extraction, and judges its common-mode loop there. The locked limits
+in `signoff/macwin.limits.toml` and `signoff/mixer_core.limits.toml` are
+copied unchanged from the specification's own files.
 
-The one planted fault so far, `tests/faults/startup_gate_on_nb.patch`, wires
-the start-up device's gate to the wrong node, and the startup row catches it
-at ss_cold.
+`signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS.
+`signoff run signoff/macwin.toml` ends in SIGNOFF OPEN: every row that it
+measures is met, and every item that fails is on the pending list,
+`signoff/pending`, with its reason. That list names the parts of the
+specification not built yet: the Python model and its three rows, the
+circuit fault that must move a model figure, and the datasheet.
+
+Two faults are planted. `tests/faults/startup_gate_on_nb.patch` wires the
+start-up device's gate to the wrong node, and the startup row catches it at
+ss_cold. `tests/faults/quad_half_swapped.patch` swaps two quad halves in the
+layout's placement list, and the matching check catches it.
+
+signoff labels the rows of `signoff/macwin.toml` "met on the schematic"
+because the bias, LNA and buffer in each testbench are schematics. The run
+folders' `cells.spice` files show that the mixer core is the extracted one.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | circuits/ | One hand-written subcircuit a block: bias, lna, mixer_core, mixer, if_buffer, the lumped inductor and the macwin top level |
-| benches/ | ngspice testbenches, the bench fixture (RF balun, LO drive, next-stage load) and the records configuration |
-| macwin/ | Python measurement code (`macwin.post` for the testbenches, `macwin.plot` for plots) |
+| layout/ | The mixer core's layout script and the script that renders it |
+| benches/ | ngspice testbenches, the bench fixture (RF balun, LO drive, next-stage load), and the records and crossings configurations |
+| macwin/ | Python measurement code (`macwin.post` for the testbenches, `macwin.matching` for the layout, `macwin.records` and `macwin.crossings` for the records, `macwin.plot` for plots) |
 | tests/ | pytest tests, their input cases and the planted faults |
-| signoff/ | Sign-off configuration, locked limits and pending list |
-| doc/ | Design review, design notes and CI timing |
+| signoff/ | Sign-off configurations, locked limits and pending list |
+| doc/ | Design review, design notes, crossings, CI timing and pictures |
