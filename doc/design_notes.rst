@@ -40,9 +40,9 @@ Every current follows the reference, which spans 30 to 60 uA over the
 corners, so the quad current spans about 2 to 1. With exactly 60% injection
 the quad current at rest was 0.48 mA at ss_cold in the mixer's sizing runs.
 The core's mirror ratio is 11 (55% injection), and the replica's injection
-finger is 3% wider than the scaled value. The startup testbench gives
-0.53 mA at ss_cold and 0.94 mA at ff_cold at rest, and the conversion
-testbench 0.59 to 1.00 mA with the LO running.
+finger is 3% wider than the scaled value. With the present bias,
+``make quad_currents`` gives 0.55 mA at ss_cold and 0.95 mA at ff_cold at
+rest inside the schematic core, and 0.61 to 1.00 mA with the LO running.
 
 Beta multiplier out of headroom at 1.08 V and 85 C
 --------------------------------------------------
@@ -117,9 +117,10 @@ differential) showed the least quad drain-source voltage falling from 233 mV
 to -44 mV, so the on device leaves saturation at the LO crest, and the gain
 fell by 1.0 dB. At -22 dBm the gain fell by 0.3 dB and the quad kept 98 mV.
 These were one-off runs of the conversion deck with the tone amplitude
-changed. The transistor two-tone record (``make two_tone``) gives the
-low-gain IIP3 as -7.3 dBm at tt and -7.8 dBm at ss_cold, at about -27 dBm
-a tone, against the specification's -15 dBm, which the model must still show.
+changed. The transistor two-tone record (``make two_tone``) on the extracted
+core gives the low-gain IIP3 as -7.4 dBm at tt and -8.1 dBm at ss_cold, at
+about -27 dBm a tone, against the specification's -15 dBm, which the model
+must still show.
 
 PMOS implant spacing in the load row
 ------------------------------------

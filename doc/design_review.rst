@@ -30,8 +30,10 @@ First review
      - Injection share 60%. v_gm comes from a replica stack in the bias block
        (scaled transconductor under a scaled quad device at v_lo with a scaled
        injection source). Injection devices have L of 0.5 um or more.
-     - The conversion, isolation and startup benches print the quad current on
-       each side at every corner, with the LO running and at rest.
+     - The conversion, isolation and startup testbenches print a bias-block
+       proxy of the quad current at every corner, and ``make quad_currents``
+       records the current on each side inside the schematic core, with the
+       LO running and at rest (see T1).
    * - R2
      - At ss_cold with 0.2 V peak of LO on each gate, the on quad device keeps
        only its saturation voltage at the LO crest, and the low-gain swing
@@ -68,13 +70,14 @@ First review
        no CI corner.
      - serious
      - ``make crossings`` runs each block's shortest bench at the crossings.
-     - Open.
+     - ``make crossings``, recorded in ``doc/crossings.rst``.
    * - R7
      - Kind models runs no DRC or LVS, so a drawn core with an open would pass.
      - serious
      - The drawn core gets a configuration of kind analog, with the layout
        fault aimed at it.
-     - Open, with the layout.
+     - ``signoff run signoff/mixer_core.toml`` (DRC, LVS, extraction and the
+       cmfb row on the extracted core) and the layout fault in it.
    * - R8
      - The start-up bench ran the bias block without its real loads.
      - minor
@@ -91,7 +94,7 @@ First review
      - The CI budget left out the fault that must move a model figure.
      - minor
      - CI budget restated at about 85 CPU minutes.
-     - The whole CI run's time, recorded in the design notes.
+     - The whole CI run's time, recorded in ``doc/ci.rst``.
 
 Second review
 -------------
