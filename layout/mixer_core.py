@@ -363,12 +363,17 @@ def tie_bridge(pcell, x0, y0, x1, y1):
         box("nBuLay", x0 - 0.24, y0 - 0.24, x1 + 0.24, y1 + 0.24)
 
 
+def tie_sides(pcell, left, right, bottom, top):
+    """Draw the ring's 1 um sides between two horizontal tie pieces, bridged to both."""
+    for x in (left, right - 1.0):
+        tie_piece(pcell, x, bottom + ring_gap, x + 1.0, top - ring_gap)
+        tie_bridge(pcell, x, bottom, x + 1.0, bottom + ring_gap)
+        tie_bridge(pcell, x, top - ring_gap, x + 1.0, top)
+
+
 tie_piece("ptap1", cell_left, VSS_RAIL[0], cell_right, VSS_RAIL[1])
 tie_piece("ptap1", ring_left, PTAP_TOP[0], ring_right, PTAP_TOP[1])
-for x in (ring_left, ring_right - 1.0):
-    tie_piece("ptap1", x, VSS_RAIL[1] + ring_gap, x + 1.0, PTAP_TOP[0] - ring_gap)
-    tie_bridge("ptap1", x, VSS_RAIL[1], x + 1.0, VSS_RAIL[1] + ring_gap)
-    tie_bridge("ptap1", x, PTAP_TOP[0] - ring_gap, x + 1.0, PTAP_TOP[0])
+tie_sides("ptap1", ring_left, ring_right, VSS_RAIL[1], PTAP_TOP[0])
 box("Metal2", cell_left, VSS_RAIL[0], cell_right, VSS_RAIL[1])
 via_array("Via1", cell_left, VSS_RAIL[0], cell_right, VSS_RAIL[1])
 text("Metal2.label", "vss", cell_left + 1.0, (VSS_RAIL[0] + VSS_RAIL[1]) / 2)
@@ -376,10 +381,7 @@ text("Metal2.label", "vss", cell_left + 1.0, (VSS_RAIL[0] + VSS_RAIL[1]) / 2)
 # N-well ties: vdd rail along the top and a ring round the PMOS row
 tie_piece("ntap1", cell_left, VDD_RAIL[0], cell_right, VDD_RAIL[1])
 tie_piece("ntap1", cell_left, NTAP_BOTTOM[0], cell_right, NTAP_BOTTOM[1])
-for x in (cell_left, cell_right - 1.0):
-    tie_piece("ntap1", x, NTAP_BOTTOM[1] + ring_gap, x + 1.0, VDD_RAIL[0] - ring_gap)
-    tie_bridge("ntap1", x, NTAP_BOTTOM[1], x + 1.0, NTAP_BOTTOM[1] + ring_gap)
-    tie_bridge("ntap1", x, VDD_RAIL[0] - ring_gap, x + 1.0, VDD_RAIL[0])
+tie_sides("ntap1", cell_left, cell_right, NTAP_BOTTOM[1], VDD_RAIL[0])
 box("pSD", ROW_START - 0.18, TOP_BOTTOM - 0.3, row_end + 0.18, TOP_BOTTOM + FINGER["load"] + 0.3)
 box("NWell", cell_left - 0.24, NTAP_BOTTOM[0] - 0.24, cell_right + 0.24, VDD_RAIL[1] + 0.24)
 box("Metal2", cell_left, VDD_RAIL[0], cell_right, VDD_RAIL[1])
