@@ -4,7 +4,8 @@ CI runs
 CI runs ``bash .ci/run`` on a clean clone. It installs the packages, runs the
 pytest suite and then ``signoff run`` on every configuration in
 ``signoff/``. The table keeps the time of each recorded run, because the
-whole run is budgeted at about 85 CPU minutes, 15 minutes on 8 cores.
+whole run is budgeted at about 105 CPU minutes, 15 minutes on 8 cores, once
+the model testbench and its fault are in.
 
 .. list-table::
    :header-rows: 1
@@ -25,3 +26,17 @@ whole run is budgeted at about 85 CPU minutes, 15 minutes on 8 cores.
        26 pytest tests, ``signoff run signoff/macwin.toml`` with its one fault
      - 96 s
      - 10 min
+   * - 2
+     - 8 cores
+     - ``bash .ci/run`` on a clean clone with an empty HOME: packages, the
+       GDS, 85 pytest tests, ``signoff run signoff/macwin.toml`` on the
+       extracted core with the start-up fault, and
+       ``signoff run signoff/mixer_core.toml`` with the layout fault
+     - 235 s
+     - 28 min
+
+The extracted core costs most of the growth from the first release. Its
+netlist holds 186 unit devices and 81 capacitors where the schematic holds
+13 devices, and ``signoff run signoff/macwin.toml`` alone took 7 CPU minutes
+on the schematic core and 26 CPU minutes on the extracted core, both on
+8 cores in the work tree.
