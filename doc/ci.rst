@@ -36,7 +36,7 @@ the model testbench and its fault are in.
      - 28 min
 
 The extracted core costs most of the growth from the first release. Its
-netlist holds 186 unit devices and 81 capacitors where the schematic holds
+netlist holds 186 device instances and 81 capacitors where the schematic holds
 13 devices, and ``signoff run signoff/macwin.toml`` alone took 7 CPU minutes
 on the schematic core and 26 CPU minutes on the extracted core, both on
 8 cores in the work tree.
