@@ -152,18 +152,19 @@ Metal1 and pSD or nBuLay.
 Unequal coupling in the first layout
 ------------------------------------
 
-The first extraction showed lo_p coupling 1.91 fF into s_p against 0.51 fF
-from lo_n, cm_gate coupling 11.5 fF into mix_p against 8.4 fF into mix_n,
-and inj coupling 4.9 fF into s_p against 3.6 fF into s_n. Such differences
-turn the LO and the common mode into a differential error at the quad. The
-quad straps are now ordered mix_p, s_p, s_n, mix_n, the CMFB resistors are
-drawn lower, and vdd shield straps run on both sides of the mix straps in
-the load and of the s straps in the injection row. A single shield was tried
-first and put 11 fF more on mix_p than on mix_n. The extraction now gives
-0.57 and 0.52 fF from lo_p and lo_n into s_p, 7.44 and 7.45 fF from cm_gate
-into mix_p and mix_n, and 3.13 and 3.09 fF from inj into s_p and s_n. The
-lo_p to s_n coupling is still 0.86 fF against 0.52 fF from lo_n, and gm_n
-carries 0.85 fF more than gm_p, because its gate strap is the farther one.
+The first extraction (``signoff run signoff/mixer_core.toml``) showed lo_p
+coupling 1.91 fF into s_p against 0.51 fF from lo_n, cm_gate coupling 11.5
+fF into mix_p against 8.4 fF into mix_n, and inj coupling 4.9 fF into s_p
+against 3.6 fF into s_n. Such differences turn the LO and the common mode
+into a differential error at the quad. The quad straps are now ordered
+mix_p, s_p, s_n, mix_n, the CMFB resistors are drawn lower, and vdd shield
+straps run on both sides of the mix straps in the load and of the s straps
+in the injection row. A single shield was tried first and put 11 fF more on
+mix_p than on mix_n. The same run's extracted netlist now gives 0.57 and
+0.52 fF from lo_p and lo_n into s_p, 7.44 and 7.45 fF from cm_gate into
+mix_p and mix_n, and 3.13 and 3.09 fF from inj into s_p and s_n. The lo_p to
+s_n coupling is still 0.86 fF against 0.52 fF from lo_n, and gm_n carries
+0.85 fF more than gm_p, because its gate strap is the farther one.
 
 Device currents lost after a reset
 ----------------------------------
@@ -192,11 +193,12 @@ compares it with the current inside the schematic core.
 IF offset larger than expected
 ------------------------------
 
-The settled IF offset from the operating point has a sigma of 0.6 to
-3.7 mV over the corners (10 samples each), where well under 1 mV was
-expected of the buffer alone. In one tt sample the two followers' gate-source
-voltages differ by 7.0 mV while their thresholds differ by 1.3 mV and their
-currents by 0.25%. The kit's mismatch model appears to draw a length
-variation that does not scale with area, which weighs most on the followers'
-0.13 um channel. A longer follower is the change to try. The offset is a
-reported figure with no limit, so the buffer was left as it is.
+The settled IF offset from the operating point has a sigma of 0.6 to 3.7 mV
+over the corners (10 samples each, ``signoff run signoff/macwin.toml``),
+where well under 1 mV was expected of the buffer alone. In a one-off
+operating point of tt sample 6, the two followers' gate-source voltages
+differ by 7.0 mV while their thresholds differ by 1.3 mV and their currents
+by 0.25%. The kit's mismatch model appears to draw a length variation that
+does not scale with area, which weighs most on the followers' 0.13 um
+channel. A longer follower is the change to try. The offset is a reported
+figure with no limit, so the buffer was left as it is.
