@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each note below is a design failure met while building the circuit, with
-its cause and the fix. Figures come from the schematic, from
-``signoff sim signoff/macwin.toml BENCH --corner CORNER`` runs or from the
-block's own sizing runs, as each note says.
+Each note below is a design failure met while building the circuit or
+drawing its core, with its cause and the fix. Figures come from
+``signoff sim`` and ``signoff run`` runs, from the make records or from the
+block's own sizing runs, and each note says which, and whether the mixer
+core was the schematic or the extracted layout where that matters.
 
 LNA gain step short at the cold corners
 ---------------------------------------
