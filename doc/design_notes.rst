@@ -31,8 +31,9 @@ LNA gain low with the planned tank shunt
 
 A 50 to 60 ohm shunt across each tank left the LNA near 12 dB, because the
 input stage delivers less current than the hand estimate. The shunt is now
-about 97 ohm (rppd w=14u l=5u), which gives 14.3 to 15.9 dB from the RF pins
-to the transconductor gates over the corners in the lna testbench.
+about 97 ohm (rppd w=14u l=5u), which gives 14.2 to 15.8 dB from the RF pins
+to the transconductor gates over the corners in the lna testbench
+(``make lna``, with the present bias).
 
 Quad current low at ss_cold with 60% injection
 ----------------------------------------------
