@@ -12,6 +12,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+from macwin import records
+from macwin.measure import MeasurementError
+
 CONFIG = Path("benches/crossings.toml")
 LIMITS = Path("signoff/macwin.limits.toml")
 TABLE = Path("build/crossings.rst")
@@ -67,17 +70,12 @@ def simulate(crossings, cores):
 
 
 def read_figures(bench, crossing):
-    log = folder(bench) / "spec" / bench / crossing / "post.log"
-    figures = {}
-    if log.is_file():
-        for line in log.read_text().splitlines():
-            name, equals, value = line.partition(" = ")
-            if equals:
-                try:
-                    figures[name.strip()] = float(value)
-                except ValueError:
-                    pass
-    return figures
+    """Figures of one run, none where the run left no readable post log."""
+    try:
+        return records.read_figures(folder(bench) / "spec" / bench / crossing)
+    except MeasurementError as error:
+        print(f"crossings: {error}", flush=True)
+        return {}
 
 
 def describe(low, high):
