@@ -86,6 +86,8 @@ def conversion(folder):
 
 def isolation_db(table, window=WINDOW):
     """LO power available from the bench over the LO power into the RF termination."""
+
+    # Available power of a 100 ohm source is |V|^2/8R, power into 100 ohm is |V|^2/2R
     return db20(lo_source_amplitude(table, window) / (2.0 * abs(lo_leak_phasor(table, window))))
 
 
@@ -94,7 +96,6 @@ def lo_source_amplitude(table, window=WINDOW):
 
 
 def lo_leak_phasor(table, window=WINDOW):
-    # Available power of a 100 ohm source is |V|^2/8R, power into 100 ohm is |V|^2/2R
     return tone_phasor(table["time"], differential(table, "v(rf_p)", "v(rf_n)"), LO_HZ, *window)
 
 
