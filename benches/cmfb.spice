@@ -19,7 +19,7 @@ xlo lo_p lo_n lo_rest
 * Blocks as in the top level, with the mixer's common-mode loop open
 xbias v_lna v_gm v_lo inj sf v_sf vdd 0 bias
 xlna rf_p rf_n lna_p lna_n hg v_lna vdd 0 lna
-xmixer lna_p lna_n lo_p lo_n mix_p mix_n v_gm v_lo inj cm_sense cm_gate vdd 0 mixer_open
+xmixer lna_p lna_n lo_p lo_n mix_p mix_n v_gm v_lo v_lo inj cm_sense cm_gate s_p s_n vdd 0 mixer_open
 xbuffer mix_p mix_n if_p if_n v_sf sf vdd 0 if_buffer
 xload if_p if_n if_load
 

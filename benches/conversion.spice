@@ -26,7 +26,7 @@ xload if_p if_n if_load
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(if_p) v(if_n) v(vdd) i(vdd)
-+ v(xdut.mix_p) v(xdut.mix_n) v(xdut.xmixer.xopen.s_p) v(xdut.xmixer.xopen.s_n)
++ v(xdut.mix_p) v(xdut.mix_n) v(xdut.xmixer.s_p) v(xdut.xmixer.s_n)
 + @n.xdut.xbias.xmref.nsg13_lv_nmos[ids] @n.xdut.xbias.xmngr.nsg13_lv_nmos[ids]
 + @n.xdut.xbias.xminj1.nsg13_lv_nmos[ids] @n.xdut.xbias.xminj2.nsg13_lv_nmos[ids]
 
@@ -49,8 +49,8 @@ foreach mode hg lg
   let quad_proxy = quad_gm - quad_injection
 
   * Read the nets around the quad
-  let s_p = v(xdut.xmixer.xopen.s_p)
-  let s_n = v(xdut.xmixer.xopen.s_n)
+  let s_p = v(xdut.xmixer.s_p)
+  let s_n = v(xdut.xmixer.s_n)
   let mix_p = v(xdut.mix_p)
   let mix_n = v(xdut.mix_n)
   let quad_vds_pp = mix_p - s_p

@@ -26,7 +26,7 @@ xload if_p if_n if_load
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(lo_src_p) v(lo_src_n) v(if_p) v(if_n)
-+ v(xdut.mix_p) v(xdut.mix_n) v(xdut.xmixer.xopen.s_p) v(xdut.xmixer.xopen.s_n)
++ v(xdut.mix_p) v(xdut.mix_n) v(xdut.xmixer.s_p) v(xdut.xmixer.s_n)
 + @n.xdut.xbias.xmref.nsg13_lv_nmos[ids] @n.xdut.xbias.xmngr.nsg13_lv_nmos[ids]
 + @n.xdut.xbias.xminj1.nsg13_lv_nmos[ids] @n.xdut.xbias.xminj2.nsg13_lv_nmos[ids]
 
@@ -45,8 +45,8 @@ let iref = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
 let iref_op = $iref_op_value
 let if_offset = $if_offset_value
 let mix_diff = v(xdut.mix_p) - v(xdut.mix_n)
-let s_p = v(xdut.xmixer.xopen.s_p)
-let s_n = v(xdut.xmixer.xopen.s_n)
+let s_p = v(xdut.xmixer.s_p)
+let s_n = v(xdut.xmixer.s_n)
 
 * Estimate a side's quad current from the bias block, as in the conversion testbench
 let quad_gm = 16 * @n.xdut.xbias.xmngr.nsg13_lv_nmos[ids]

@@ -25,13 +25,13 @@ xload if_p if_n if_load
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(if_p) v(if_n) @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
-+ v(xdut.mix_p) v(xdut.mix_n) v(xdut.xmixer.xopen.s_p) v(xdut.xmixer.xopen.s_n)
++ v(xdut.mix_p) v(xdut.mix_n) v(xdut.xmixer.s_p) v(xdut.xmixer.s_n)
 tran 2p 140n 0 4p
 let iref = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
-let quad_vds_pp = v(xdut.mix_p) - v(xdut.xmixer.xopen.s_p)
-let quad_vds_pn = v(xdut.mix_n) - v(xdut.xmixer.xopen.s_p)
-let quad_vds_np = v(xdut.mix_p) - v(xdut.xmixer.xopen.s_n)
-let quad_vds_nn = v(xdut.mix_n) - v(xdut.xmixer.xopen.s_n)
+let quad_vds_pp = v(xdut.mix_p) - v(xdut.xmixer.s_p)
+let quad_vds_pn = v(xdut.mix_n) - v(xdut.xmixer.s_p)
+let quad_vds_np = v(xdut.mix_p) - v(xdut.xmixer.s_n)
+let quad_vds_nn = v(xdut.mix_n) - v(xdut.xmixer.s_n)
 wrdata two_tone.txt v(rf_p) v(rf_n) v(if_p) v(if_n) iref quad_vds_pp quad_vds_pn quad_vds_np quad_vds_nn
 .endc
 .end

@@ -1,6 +1,6 @@
 * Current-injection mixer
 
-.subckt mixer_open in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo inj cm_sense cm_gate vdd vss
+.subckt mixer_open in_p in_n lo_p lo_n mix_p mix_n v_gm lo_bias_p lo_bias_n inj cm_sense cm_gate s_p s_n vdd vss
 
 xcore gm_p gm_n lo_gate_p lo_gate_n s_p s_n mix_p mix_n cm_sense cm_gate inj vdd vss mixer_core
 
@@ -20,12 +20,14 @@ xrgn v_gm gm_n vss rppd w=0.5u l=19u
 * LO divider and bias
 * Halves the LO, so the on device keeps its headroom at the crest. The
 * shunt MIM plus two quad gates and the wire match the 0.38 pF series MIM.
+* The gate bias returns are separate ports, so the model testbench can hold
+* the quad at a frozen LO phase through the real divider.
 xclop lo_p lo_gate_p cap_cmim w=16u l=16u
 xclon lo_n lo_gate_n cap_cmim w=16u l=16u
 xcldp lo_gate_p vss cap_cmim w=13u l=13u
 xcldn lo_gate_n vss cap_cmim w=13u l=13u
-xrlp v_lo lo_gate_p vss rppd w=0.5u l=38u
-xrln v_lo lo_gate_n vss rppd w=0.5u l=38u
+xrlp lo_bias_p lo_gate_p vss rppd w=0.5u l=38u
+xrln lo_bias_n lo_gate_n vss rppd w=0.5u l=38u
 
 * Wire loads
 * The mix wires to the buffer, about 150 um, are part of the buffer's input
@@ -42,5 +44,5 @@ xcw_lo_gate_n lo_gate_n vss cparasitic c=15f
 * Closed common-mode loop
 * The cmfb testbench opens the loop with mixer_open alone.
 .subckt mixer in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo inj vdd vss
-xopen in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo inj cm cm vdd vss mixer_open
+xopen in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo v_lo inj cm cm s_p s_n vdd vss mixer_open
 .ends mixer

@@ -28,13 +28,13 @@ class Table(dict):
         raise MeasurementError(f"{self.path}: no column {name}")
 
 
-def read_table(path, columns=None):
+def read_table(path, columns=None, least_rows=2):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such waveform file")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
+    if len(lines) < 1 + least_rows:
         raise MeasurementError(f"{path}: empty waveform file")
     names = lines[0]
     if len(set(names)) != len(names):

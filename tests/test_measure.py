@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from macwin import measure, post, records
+from macwin import measure, model_bench, post, records
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -462,8 +462,12 @@ def test_record_of_a_failed_run_prints_no_table(tmp_path, capsys):
 # Sign-off decks and the extracted core
 
 def signoff_decks():
+    """Decks of signoff/macwin.toml, the model testbench's among them."""
     config = tomllib.loads((ROOT / "signoff" / "macwin.toml").read_text())
-    return [bench["deck"] for bench in config["bench"] if "deck" in bench]
+    decks = [bench["deck"] for bench in config["bench"] if "deck" in bench]
+    if any(bench.get("command") == "python3 -m macwin.model_bench" for bench in config["bench"]):
+        decks += [f"benches/{name}.spice" for name in model_bench.DECKS]
+    return sorted(set(decks))
 
 
 def test_signoff_runs_the_benches_that_read_the_quad_current():
