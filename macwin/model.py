@@ -185,3 +185,35 @@ def dbm(amplitude, reference_ohm=REFERENCE_OHM):
 
 def amplitude_from_dbm(power_dbm, reference_ohm=REFERENCE_OHM):
     return math.sqrt(2.0 * reference_ohm * 1e-3 * 10.0 ** (power_dbm / 10.0))
+
+
+# Large signals
+
+def cubic_stage(signal, gain, intercept):
+    """A memoryless odd cubic stage with voltage gain and input intercept in V.
+
+        y = G (x - 4 x^3 / (3 A^2))
+
+    which gives the intercept A for two small tones.
+    """
+    if not gain > 0 or not intercept > 0:
+        raise ModelError(f"stage of gain {gain!r} and intercept {intercept!r} V")
+    signal = np.asarray(signal, dtype=float)
+    return gain * (signal - 4.0 * signal ** 3 / (3.0 * intercept ** 2))
+
+
+def compressed_gain(stages, amplitude):
+    """Voltage gain of the cascade for one tone of peak amplitude in V.
+
+    Each cubic stage passes the fundamental with G (1 - A^2 / A_IIP3^2),
+    where A is the tone at its input. The result is only meaningful while
+    every stage stays short of its peak, near 0.58 A_IIP3.
+    """
+    if not amplitude > 0:
+        raise ModelError(f"amplitude of {amplitude!r} V")
+    tone = amplitude
+    for gain, intercept in stages:
+        tone = gain * tone * (1.0 - (tone / intercept) ** 2)
+        if not tone > 0:
+            raise ModelError(f"a stage is driven past its peak at {amplitude!r} V")
+    return tone / amplitude

@@ -390,3 +390,34 @@ def test_spice_numbers():
     assert model_bench.spice_number("2.5meg") == pytest.approx(2.5e6)
     with pytest.raises(model_bench.BenchError):
         model_bench.spice_number("33nH")
+
+
+# Large signals
+
+def test_cubic_stage_has_its_intercept():
+    intercept = model.amplitude_from_dbm(-10.0)
+    time = np.arange(0.0, 20e-9 + 1e-12, 2e-12)
+    tone = model.amplitude_from_dbm(-40.0)
+    pins = sum(tone * np.sin(2 * np.pi * frequency * time) for frequency in (2.4e9, 2.45e9))
+    output = model.cubic_stage(pins, 3.0, intercept)
+    fundamental = tone_amplitude(time, output, 2.4e9, 0.0, 20e-9)
+    third = tone_amplitude(time, output, 2.35e9, 0.0, 20e-9)
+    assert model.dbm(model.intercept_amplitude(tone, fundamental, third)) == pytest.approx(-10.0, abs=0.02)
+
+
+def test_one_cubic_stage_compresses_1_db_9_64_db_below_its_intercept():
+    intercept = model.amplitude_from_dbm(0.0)
+    amplitude = intercept * math.sqrt(1 - 10 ** (-1 / 20))
+    gain = model.compressed_gain([(2.0, intercept)], amplitude)
+    assert 20 * math.log10(gain / 2.0) == pytest.approx(-1.0, abs=1e-9)
+    assert model.dbm(amplitude) == pytest.approx(-9.64, abs=0.01)
+
+
+def test_small_tone_sees_the_small_signal_gain():
+    stages = [(3.0, 0.5), (2.0, 0.3)]
+    assert model.compressed_gain(stages, 1e-6) == pytest.approx(6.0, rel=1e-6)
+
+
+def test_a_stage_past_its_peak_is_refused():
+    with pytest.raises(model.ModelError):
+        model.compressed_gain([(1.0, 0.1)], 0.2)
