@@ -11,7 +11,8 @@ RECORDS = build/records
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/macwin.sim
 
-.PHONY: deps test pytest signoff conversion lna two_tone quad_currents isolation_floor bias_headroom crossings gds layout_png clean
+.PHONY: deps test pytest signoff conversion lna two_tone quad_currents isolation_floor bias_headroom crossings \
+	datasheet_records datasheet datasheet_plots gds layout_png clean
 
 # Install the Python packages
 deps:
@@ -45,6 +46,45 @@ two_tone: deps gds
 	@for corner in tt ss_cold; do \
 		signoff sim benches/records.toml two_tone --corner $$corner || exit 1; \
 	done
+
+# Datasheet
+DATASHEET_RUNS = $(RECORDS)/datasheet
+DATASHEET_BENCHES = cmfb s11 startup conversion isolation
+DATASHEET_TABLES = doc/records/schematic.csv doc/records/extracted.csv
+
+# Record the datasheet's benches on the schematic and on the extracted core
+datasheet_records: deps gds
+	rm -rf $(DATASHEET_RUNS)
+	@for bench in $(DATASHEET_BENCHES); do \
+		echo "datasheet_records: $$bench on the schematic core"; \
+		signoff sim signoff/macwin.toml $$bench --schematic --corner $(CORNER_LIST) -j $(JOBS) \
+			--out $(DATASHEET_RUNS)/schematic/$$bench || exit 1; \
+		echo "datasheet_records: $$bench on the extracted core"; \
+		signoff sim signoff/macwin.toml $$bench --corner $(CORNER_LIST) -j $(JOBS) \
+			--out $(DATASHEET_RUNS)/extracted/$$bench || exit 1; \
+	done
+	$(PYTHON) -m macwin.datasheet collect schematic $(DATASHEET_RUNS)/schematic doc/records/schematic.csv
+	$(PYTHON) -m macwin.datasheet collect extracted $(DATASHEET_RUNS)/extracted doc/records/extracted.csv
+	$(PYTHON) -m macwin.datasheet s11 $(DATASHEET_RUNS)/extracted/s11 doc/datasheet_s11.png
+	$(PYTHON) -m macwin.plot spectrum $(DATASHEET_RUNS)/extracted/conversion/spec/conversion/tt \
+		doc/datasheet_if_spectrum.png
+
+# Write the result tables and the gain plot from the recorded tables
+datasheet: deps
+	$(PYTHON) -m macwin.datasheet results doc/datasheet_results.rst $(DATASHEET_TABLES)
+	$(PYTHON) -m macwin.datasheet gain doc/datasheet_gain.png $(DATASHEET_TABLES)
+
+# Draw the plots that need the model's tables
+datasheet_plots: deps doc/records/model.csv doc/records/compression.csv
+	$(PYTHON) -m macwin.datasheet gain doc/datasheet_gain.png $(DATASHEET_TABLES) \
+		--model doc/records/model.csv
+	$(PYTHON) -m macwin.datasheet noise doc/datasheet_noise.png doc/records/model.csv
+	$(PYTHON) -m macwin.datasheet compression doc/datasheet_compression.png doc/records/compression.csv
+
+# Refuse to draw without the model's tables
+doc/records/model.csv doc/records/compression.csv:
+	@echo "datasheet_plots: $@ is missing, and the model writes it" >&2
+	@exit 1
 
 # Draw the mixer core
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
