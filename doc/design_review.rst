@@ -254,4 +254,6 @@ the datasheet's entries.
      - minor
      - The datasheet's schematic column comes from recorded ``--schematic``
        runs.
-     - Open with the datasheet.
+     - ``make datasheet_records`` runs the datasheet's testbenches at the
+       four corners with ``--schematic`` and on the extracted core, and the
+       datasheet gives a table for each.

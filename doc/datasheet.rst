@@ -1,0 +1,238 @@
+MACWIN datasheet
+================
+
+MACWIN is a differential LNA-mixer for the 2.4 GHz band on IHP SG13G2, the
+first stage of a low-IF IEEE 802.11b/g receiver. It converts the antenna
+signal to a 100 MHz IF and drives the next stage directly. A mode pin selects
+a high-gain, low-noise mode or a low-gain, high-linearity mode.
+
+Function
+--------
+
+A differential, inductively degenerated cascode LNA drives a Gilbert mixer
+through AC coupling. PMOS sources inject 55% of the transconductor current
+into the quad's common-source nodes, so the quad switches a small current
+with a small overdrive, and a lumped inductor in series with a MIM capacitor
+resonates out the capacitance at those nodes. The quad drives a PMOS active
+load with resistive common-mode feedback, and PMOS source followers drive
+the IF pins. A beta multiplier with a start-up circuit biases every block,
+so the IP needs no reference current or bias voltage from you.
+
+::
+
+   rf_p/rf_n --C--Lg--[LNA]--C--[mixer core]--C--[IF buffer]-- if_p/if_n
+                       |            |    |
+                 hg -> steering     |    +-- lo_p/lo_n (capacitive divider)
+                                    |
+                       Lres + C ----+ s_p, s_n
+   bias: beta multiplier + start-up -> every block
+
+The RF and LO inputs are AC coupled on chip, so you apply no bias to them
+and need no DC blocks. The IF outputs sit at the source followers' DC level
+and drive the next stage's resistance to vss directly.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rf_p, rf_n
+     - in
+     - RF input, 100 ohm differential, AC coupled on chip
+   * - lo_p, lo_n
+     - in
+     - LO input, 400 mV peak differential from 2 x 50 ohm, AC coupled on chip
+   * - if_p, if_n
+     - out
+     - IF output, for 1 pF and 10 kohm to vss on each side
+   * - hg
+     - in
+     - Mode, CMOS level: high selects high gain, low selects low gain
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal
+
+Operating conditions
+--------------------
+
+Every figure in this datasheet was simulated under the conditions below.
+Outside them the IP is not characterized.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply (vdd to vss)
+     - 1.08 to 1.32 V, 1.2 V nominal
+   * - Temperature
+     - -40 to 85 C
+   * - RF source
+     - 100 ohm differential (a 50 ohm source through a balun in the
+       testbenches)
+   * - RF frequency
+     - 2.4 GHz in the conversion testbench, matched from 2.3 to 2.5 GHz
+   * - LO drive
+     - 2.3 GHz, 400 mV peak differential from 2 x 50 ohm, trapezoids with
+       50 ps edges
+   * - IF frequency
+     - 100 MHz
+   * - IF load
+     - 1 pF and 10 kohm to vss on each side
+   * - Mode pin (hg)
+     - CMOS level, vdd or vss, held static
+
+The results are given at four corners, each with the passives (rppd, rsil
+and MIM) at the matching worst or best case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Passives
+     - Supply
+     - Temperature
+   * - tt
+     - typical
+     - typical
+     - 1.2 V
+     - 27 C
+   * - ss_cold
+     - slow
+     - worst case
+     - 1.08 V
+     - -40 C
+   * - ss_hot
+     - slow
+     - worst case
+     - 1.08 V
+     - 85 C
+   * - ff_cold
+     - fast
+     - best case
+     - 1.32 V
+     - -40 C
+
+Using the modes
+---------------
+
+Tie hg to vdd for the high-gain mode, which gives the lowest noise figure
+and the most conversion gain. Tie it to vss for the low-gain mode, which
+gives up the gain step listed in the results for a higher IIP3. You choose
+the low-gain mode when a strong signal at the antenna would otherwise
+compress the receiver.
+
+In low-gain mode, steering cascodes take most of the LNA's signal current to
+the supply. The LNA's input devices are the same in both modes, so the input
+match holds in both, and the S11 results show it. The mode pin drives two
+inverters inside the IP. Every testbench holds hg at one level through
+1 kohm for a whole run, so the time that the IP takes to settle after a mode
+change is not characterized.
+
+The bias starts by itself. The startup testbench ramps the supply from 0 V in
+10 ns and in 10 us with the LO and RF off, and the least reference current
+after both ramps is listed in the results.
+
+Views
+-----
+
+Each figure comes from one of three views of the circuit, and the results
+give a table for each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - What is simulated
+     - Run
+   * - Schematic core
+     - Every block is its hand-written transistor schematic. The bias, LNA,
+       IF buffer and the wires between the blocks carry the PDK's wire-load
+       estimates (cparasitic). The mixer core's schematic carries none,
+       because it is also the reference for LVS.
+     - ``signoff sim signoff/macwin.toml BENCH --schematic``, recorded by
+       ``make datasheet_records``
+   * - Extracted core
+     - The mixer core is the drawn layout, extracted with capacitance only.
+       The other blocks and the wires between them are as in the schematic
+       view. CI judges every row of the specification on this view.
+     - ``signoff sim signoff/macwin.toml BENCH``, recorded by
+       ``make datasheet_records``
+   * - Model
+     - The Python model composes gain, noise and IIP3 from block simulations
+       at the same corner, so its figures are estimates. Its noise figure
+       comes from .noise at frozen LO phases, averaged over the LO cycle,
+       because ngspice has no periodic noise analysis. The noise factor is
+       referred to a source at 290 K.
+     - ``signoff sim signoff/macwin.toml model``, once the model testbench
+       exists
+
+``make datasheet_records`` runs the conversion, s11, startup, cmfb and
+isolation testbenches at the four corners, once on each core. The isolation
+testbench runs in its 10 mismatch samples at each corner, with the same
+seeds as the specification's rows. The recorded run took 18 minutes of wall
+time and 36 CPU minutes with two simulations at a time (``JOBS=2``). The
+target then gathers the figures into ``doc/records/schematic.csv`` and
+``doc/records/extracted.csv``. It reads the view of every run from the
+netlist that the run simulated, so a run of the wrong core is refused, and
+it checks every figure against the value that signoff printed for its row.
+``make datasheet`` writes the tables below from those two files in a few
+seconds.
+
+Results
+-------
+
+Each table gives a figure's least and greatest value over the four corners,
+with the corner where it occurs, and its value at tt. The limit is the
+specification's. The isolation is the worst of the 10 mismatch samples at
+each corner, and the offsets are the standard deviation over those samples.
+The isolation lies far above the isolation testbench's numerical floor,
+which ``make isolation_floor`` records. The supply power excludes the LO
+drive, and its limit holds at tt.
+
+.. include:: datasheet_results.rst
+
+Model
+~~~~~
+
+The model's figures (conversion gain, DSB noise figure and IIP3, in both
+modes, and the model's agreement with the transistors) are listed in the
+model table, which will be filled once the model runs. Until then this
+datasheet gives no noise figure or IIP3.
+
+Plots
+-----
+
+.. figure:: datasheet_s11.png
+
+   S11 referred to 100 ohm differential in both modes at the four corners,
+   extracted core, from the s11 runs of ``make datasheet_records``. The
+   shaded band is 2.3 to 2.5 GHz, where the specification holds S11 to
+   -10 dB (dashed).
+
+.. figure:: datasheet_if_spectrum.png
+
+   Differential IF spectrum in both modes at tt, extracted core, with a
+   2.4 GHz tone at -40 dBm against a 2.3 GHz LO, from the conversion run of
+   ``make datasheet_records``.
+
+.. figure:: datasheet_gain.png
+
+   Conversion gain over the corners in both modes, schematic and extracted
+   core, drawn by ``make datasheet`` from the tables of
+   ``make datasheet_records``. The dotted line is the specification's
+   16 dB in high-gain mode.
+
+The model's noise figure over the corners, its low-gain gain compression
+over input power and its conversion gain beside the transistors' are drawn
+by ``make datasheet_plots``. That target needs the model's tables and fails
+until the model runs, so those plots are not shown yet.
+
+.. figure:: mixer_core_layout.png
+
+   The drawn mixer core, rendered from the GDS by ``make layout_png``.

@@ -48,7 +48,10 @@ with the passives at their worst or best case to match. In that run the
 mixer core is the drawn layout, extracted with capacitance only, and the
 bias, LNA and IF buffer are schematics with the kit's wire-load estimates.
 The "View" column says which. The figures below come from one such run of
-this release on 8 cores.
+this release on 8 cores. For a user of the IP, the
+[datasheet](doc/datasheet.rst) gives the ports, the operating conditions and
+every figure at the four corners on the schematic core and on the extracted
+core, each with the run that made it.
 
 | Figure | Limit | Result | Worst at | View | Run |
 |---|---|---|---|---|---|
@@ -169,6 +172,9 @@ The records below run outside CI. `JOBS=N` sets the cores that they use
 | `make isolation_floor` | The isolation testbench's numerical floor at tt, without mismatch and in its samples |
 | `make bias_headroom` | The reference current and the beta multiplier's saturation margins at 1.08 and 1.32 V, -40 and 85 C |
 | `make crossings` | The shortest testbenches at the crossings of the ranges, in `build/crossings.rst` |
+| `make datasheet_records` | The datasheet's testbenches at the four corners on the schematic core and on the extracted core, gathered into `doc/records/schematic.csv` and `doc/records/extracted.csv`, with the S11 and IF spectrum plots |
+| `make datasheet` | `doc/datasheet_results.rst` and the gain plot, from the recorded tables |
+| `make datasheet_plots` | The plots that need the model's tables, `doc/records/model.csv` and `doc/records/compression.csv`, and fails while they are missing |
 
 ## Sign-off
 
@@ -204,7 +210,7 @@ folders' `cells.spice` files show that the mixer core is the extracted one.
 | circuits/ | One hand-written subcircuit a block: bias, lna, mixer_core, mixer, if_buffer, the lumped inductor and the macwin top level |
 | layout/ | The mixer core's layout script and the script that renders it |
 | benches/ | ngspice testbenches, the bench fixture (RF balun, LO drive, next-stage load), and the records and crossings configurations |
-| macwin/ | Python measurement code (`macwin.post` for the testbenches, `macwin.matching` for the layout, `macwin.records` and `macwin.crossings` for the records, `macwin.plot` for plots) |
+| macwin/ | Python measurement code (`macwin.post` for the testbenches, `macwin.matching` for the layout, `macwin.records` and `macwin.crossings` for the records, `macwin.plot` for plots, `macwin.datasheet` for the datasheet's tables and plots) |
 | tests/ | pytest tests, their input cases and the planted faults |
 | signoff/ | Sign-off configurations, locked limits and pending list |
-| doc/ | Design review, design notes, crossings, CI timing and pictures |
+| doc/ | Datasheet and its recorded tables (doc/records/), design review, design notes, crossings, CI timing and pictures |
