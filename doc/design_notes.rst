@@ -204,3 +204,38 @@ by 0.25%. The kit's mismatch model appears to draw a length variation that
 does not scale with area, which weighs most on the followers' 0.13 um
 channel. A longer follower is the change to try. The offset is a reported
 figure with no limit, so the buffer was left as it is.
+
+Source tank below the band on the extracted core
+------------------------------------------------
+
+Lres (33 nH) with its 3.04 pF series MIM resonates 0.28 pF a side at
+2.4 GHz. The model testbench drives the s nodes at every frozen LO phase and
+takes the tank's own current out, and on the extracted core it finds 471 to
+510 fF a side at 2.4 GHz, averaged over the LO cycle (``signoff sim
+signoff/macwin.toml model`` at the four corners). The quad's gate-source
+capacitance, the injection drains and the drawn wires all add to the
+estimate the plan used. The tank therefore resonates at 1.84 to 1.91 GHz,
+below the band. At 2.4 GHz the averaged admittance at the s nodes is
+7.5 mS of quad conductance and 1.7 mS of capacitive susceptance at tt, so
+about 0.2 dB of signal current is lost to the capacitance (0.2 to 0.3 dB over
+the corners, from the same runs). About 19 nH would centre the tank. Lres
+was not changed, because every row holds with margin and a new Lres would
+move every recorded figure. The testbench prints both figures at every
+corner, so a later change to the core or to Lres shows up there.
+
+LNA two-tone products at the simulator's floor
+----------------------------------------------
+
+The model testbench first ran the LNA two-tone at -30 dBm a tone in both
+modes. In low gain the LNA's intercept then moved from -1.8 to +9.0 dBm over
+the corners, so its products lay 65 to 80 dB below the tones. In a one-off
+run at tt with -25 dBm tones the lower and upper products differed by 9 dB.
+Both point to the numerical floor of a transient at reltol 1e-4, not to the
+LNA. The low-gain tones are now at
+-20 dBm, which gives -2.0 to +2.5 dBm over the corners, and the high-gain
+tones stay at -30 dBm, where the products are near -40 dBc. The testbench
+takes the larger of the two products, so an uneven pair errs low. Note that
+the high-gain LNA's intercept depends on the tone level in a way that a
+cubic does not explain (-6.3 dBm at -25 dBm a tone against -10.2 dBm at
+-30 dBm, one-off runs at tt), so the high-gain IIP3 is quoted at -30 dBm
+a tone and binds nothing.

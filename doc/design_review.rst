@@ -207,8 +207,11 @@ the datasheet's entries.
      - serious
      - The noise factor is referred to 290 K,
        F = 1 + (N_total - N_source at T) / N_source at 290 K.
-     - The LNA record (``make lna``) and its test at -40, 27 and 85 C. The
-       model's part is open with the model.
+     - The LNA record (``make lna``) and its test at -40, 27 and 85 C, and
+       the model's tests at the same temperatures (a noiseless chain gives
+       0 dB DSB and 3.01 dB SSB, and added noise equal to a 50 ohm source
+       at 290 K gives 3.01 dB). The model testbench refers every noise
+       factor to 290 K.
    * - T5
      - An isolation of about 106 dB is a leak of about 1 uV at the pins, the
        size of ngspice's default voltage tolerance, so it cannot be quoted
@@ -225,7 +228,10 @@ the datasheet's entries.
      - minor
      - The model testbench prints the s-node capacitance and the tank's
        resonance on the extracted core.
-     - Open with the model.
+     - The model testbench at every corner. The case held and is larger
+       than found: 471 to 510 fF a side and a resonance of 1.84 to
+       1.91 GHz on the extracted core, at an estimated cost of 0.2 to
+       0.3 dB. Lres was left at 33 nH (see the design notes).
    * - T7
      - With the quad placed as q1 q2 q3 q4 q4 q3 q2 q1, no mirror maps the
        lo_p devices onto the lo_n devices, so mirror-image LO wires are
