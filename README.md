@@ -71,6 +71,11 @@ core, each with the run that made it.
 | LNA gain, RF pins to transconductor gates, high gain | none | 14.2 to 15.8 dB | ss_cold | schematic | `make lna` |
 | LNA spot noise figure at 2.4 GHz, referred to 290 K, from .noise | none | 1.5 to 2.3 dB | ss_hot | schematic | `make lna` |
 | IIP3, low gain, transistor two-tone at about -27 dBm a tone | none (the row is the model's) | -7.4 dBm (tt), -8.1 dBm (ss_cold) | ss_cold | extracted core | `make two_tone` |
+| DSB noise figure, high gain, estimate from .noise | at most 7 dB (stretch 5.5 dB) | 2.4 to 3.4 dB | ss_hot | model | `signoff run signoff/macwin.toml` |
+| IIP3, low gain, referred to 100 ohm | at least -15 dBm | -8.8 to -7.6 dBm | ss_cold | model | `signoff run signoff/macwin.toml` |
+| Model conversion gain less the transistors', high gain | within 1 dB | +0.12 to +0.18 dB | ss_hot | model against extracted core | `signoff run signoff/macwin.toml` |
+| DSB noise figure, low gain, estimate from .noise | none | 8.0 to 9.7 dB | ss_hot | model | `signoff run signoff/macwin.toml` |
+| IIP3, high gain, referred to 100 ohm | none | -18.4 to -17.7 dBm | ss_hot | model | `signoff run signoff/macwin.toml` |
 
 The isolation is a real leak, not the simulator's floor. `make
 isolation_floor` runs the isolation testbench at tt without mismatch and in
@@ -88,8 +93,37 @@ the 10 samples is 3.2 mV at tt, 0.6 mV at ss_cold, 1.7 mV at ss_hot and
 running, which the quad pairs set. Its sigma is 2.6, 1.8, 2.8 and 2.4 mV at
 the same corners.
 
-The DSB noise figure, the low-gain IIP3 row and the model's agreement with
-the transistors are judged on the Python model, which is not built yet.
+### Model
+
+The DSB noise figure, the low-gain IIP3 and the model's agreement with the
+transistors are judged on the Python model, `macwin/model.py`. The model
+testbench, `python3 -m macwin.model_bench`, is one command bench of
+`signoff/macwin.toml` that simulates the blocks at the corner on the
+extracted core and composes them:
+
+| Parameter | Block simulation |
+|---|---|
+| LNA gain and noise at the transconductor gates, both modes, in the signal (2.4 GHz) and image (2.2 GHz) sidebands | AC and .noise of the front end with the LO at rest |
+| Conversion transconductance, the first Fourier coefficient of the gates-to-mix transconductance over the LO cycle | operating point and AC at 32 frozen LO phases taken from a transient of the LO at the quad gates |
+| Load at the IF and buffer gain | AC at the same phases with a test current into the mix nodes |
+| Mixer and buffer output noise, averaged over the LO cycle | .noise at the same phases |
+| s-node capacitance and source tank resonance | AC at the same phases with a test current into the s nodes |
+| LNA third-order term, both modes | two-tone transient of the front end with the LO at rest |
+| Mixer and buffer third-order term | two-tone transient of the mixer and buffer with the LO running |
+
+A frozen phase holds each quad gate at its LO value through a DC offset on
+its bias return (the lo_bias_p and lo_bias_n ports of mixer_open), so the
+gates keep the real LO divider at RF. ngspice has no periodic noise analysis
+and its devices are silent in transient, so the noise figure is an estimate
+from .noise at frozen LO phases, and every noise factor is referred to a
+source at 290 K. The conversion gain is the LNA gain times the conversion
+transconductance times the load times the buffer gain, and the testbench
+compares it with its own transistor conversion run at the same corner.
+`gain_error_db` is the magnitude of the difference, because the row holds
+the model within 1 dB either way, and `gain_difference_hg_db` prints it
+signed (model less transistors). The IIP3 adds the stages' third-order
+terms in voltage, referred to 100 ohm at the RF pins. The testbench takes
+about 4 CPU minutes a corner.
 
 ![IF spectrum at tt](doc/if_spectrum.png)
 
