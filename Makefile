@@ -12,7 +12,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/macwin.sim
 
 .PHONY: deps test pytest signoff conversion lna two_tone quad_currents isolation_floor bias_headroom crossings \
-	datasheet_records datasheet datasheet_plots gds layout_png clean
+	model_records datasheet_records datasheet datasheet_plots gds layout_png clean
 
 # Install the Python packages
 deps:
@@ -43,14 +43,21 @@ lna: deps gds
 
 # Transistor two-tone run in low gain, a record outside CI
 two_tone: deps gds
-	@for corner in tt ss_cold; do \
-		signoff sim benches/records.toml two_tone --corner $$corner || exit 1; \
-	done
+	signoff sim benches/records.toml two_tone --corner tt,ss_cold -j $(JOBS) --out $(RECORDS)/two_tone
+
+# Model against the transistors, a record outside CI
+# The model's signoff sim may exit non-zero on a model row that fails, and
+# the records go on to list it, because failures are recorded too.
+model_records: deps gds two_tone
+	-signoff sim signoff/macwin.toml model --corner $(CORNER_LIST) -j $(JOBS) --out $(RECORDS)/model
+	$(PYTHON) -m macwin.model_records simulate -j $(JOBS)
+	$(PYTHON) -m macwin.model_records write
 
 # Datasheet
 DATASHEET_RUNS = $(RECORDS)/datasheet
 DATASHEET_BENCHES = cmfb s11 startup conversion isolation
 DATASHEET_TABLES = doc/records/schematic.csv doc/records/extracted.csv
+MODEL_TABLE = doc/records/model.csv
 
 # Record the datasheet's benches on the schematic and on the extracted core
 datasheet_records: deps gds
@@ -70,20 +77,19 @@ datasheet_records: deps gds
 		doc/datasheet_if_spectrum.png
 
 # Write the result tables and the gain plot from the recorded tables
-datasheet: deps
-	$(PYTHON) -m macwin.datasheet results doc/datasheet_results.rst $(DATASHEET_TABLES)
-	$(PYTHON) -m macwin.datasheet gain doc/datasheet_gain.png $(DATASHEET_TABLES)
+datasheet: deps $(MODEL_TABLE)
+	$(PYTHON) -m macwin.datasheet results doc/datasheet_results.rst $(DATASHEET_TABLES) $(MODEL_TABLE)
+	$(PYTHON) -m macwin.datasheet gain doc/datasheet_gain.png $(DATASHEET_TABLES) --model $(MODEL_TABLE)
 
 # Draw the plots that need the model's tables
-datasheet_plots: deps doc/records/model.csv doc/records/compression.csv
-	$(PYTHON) -m macwin.datasheet gain doc/datasheet_gain.png $(DATASHEET_TABLES) \
-		--model doc/records/model.csv
-	$(PYTHON) -m macwin.datasheet noise doc/datasheet_noise.png doc/records/model.csv
+datasheet_plots: deps $(MODEL_TABLE) doc/records/compression.csv
+	$(PYTHON) -m macwin.datasheet gain doc/datasheet_gain.png $(DATASHEET_TABLES) --model $(MODEL_TABLE)
+	$(PYTHON) -m macwin.datasheet noise doc/datasheet_noise.png $(MODEL_TABLE)
 	$(PYTHON) -m macwin.datasheet compression doc/datasheet_compression.png doc/records/compression.csv
 
 # Refuse to draw without the model's tables
-doc/records/model.csv doc/records/compression.csv:
-	@echo "datasheet_plots: $@ is missing, and the model writes it" >&2
+$(MODEL_TABLE) doc/records/compression.csv:
+	@echo "$@ is missing, and make model_records writes it" >&2
 	@exit 1
 
 # Draw the mixer core

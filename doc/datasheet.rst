@@ -169,8 +169,8 @@ give a table for each.
        comes from .noise at frozen LO phases, averaged over the LO cycle,
        because ngspice has no periodic noise analysis. The noise factor is
        referred to a source at 290 K.
-     - ``signoff sim signoff/macwin.toml model``, once the model testbench
-       exists
+     - ``signoff sim signoff/macwin.toml model``, recorded by
+       ``make model_records``
 
 ``make datasheet_records`` runs the conversion, s11, startup, cmfb and
 isolation testbenches at the four corners, once on each core. The isolation
@@ -197,13 +197,11 @@ drive, and its limit holds at tt.
 
 .. include:: datasheet_results.rst
 
-Model
-~~~~~
-
-The model's figures (conversion gain, DSB noise figure and IIP3, in both
-modes, and the model's agreement with the transistors) are listed in the
-model table, which will be filled once the model runs. Until then this
-datasheet gives no noise figure or IIP3.
+The model's table comes from ``make model_records``, which runs the model
+testbench at the four corners with the extracted mixer core in its block
+simulations. The same target sets the model beside transistor runs at tt for
+gain compression, low-gain IIP3 over tone level and conversion gain from 2.4
+to 2.5 GHz, and the Model records document keeps those records.
 
 Plots
 -----
@@ -223,15 +221,25 @@ Plots
 
 .. figure:: datasheet_gain.png
 
-   Conversion gain over the corners in both modes, schematic and extracted
-   core, drawn by ``make datasheet`` from the tables of
-   ``make datasheet_records``. The dotted line is the specification's
-   16 dB in high-gain mode.
+   Conversion gain over the corners in both modes, schematic core, extracted
+   core and model, drawn by ``make datasheet`` from the tables of
+   ``make datasheet_records`` and ``make model_records``. The dotted line is
+   the specification's 16 dB in high-gain mode.
 
-The model's noise figure over the corners, its low-gain gain compression
-over input power and its conversion gain beside the transistors' are drawn
-by ``make datasheet_plots``. That target needs the model's tables and fails
-until the model runs, so those plots are not shown yet.
+.. figure:: datasheet_noise.png
+
+   The model's DSB noise figure over the corners in both modes, an estimate
+   from .noise at frozen LO phases, drawn by ``make datasheet_plots`` from
+   the table of ``make model_records``. The dashed line is the
+   specification's 7 dB in high-gain mode.
+
+.. figure:: datasheet_compression.png
+
+   The model's conversion gain over input power at tt in both modes, referred
+   to 100 ohm at the RF pins, drawn by ``make datasheet_plots`` from the
+   table of ``make model_records``. Its input 1 dB compression point is
+   -27.6 dBm in high gain and -17.6 dBm in low gain, against -27.3 dBm and
+   -17.5 dBm from transistor runs on the extracted core in the same record.
 
 .. figure:: mixer_core_layout.png
 

@@ -51,18 +51,54 @@ FIGURES = [
            "Mixer output offset with the LO running, sigma of 10 mismatch samples", "sigma", 2),
     Figure("startup.iref_ua", "uA", "Bias reference after supply ramps of 10 ns and 10 us, least"),
     Figure("cmfb.phase_margin_deg", "deg", "Common-mode loop phase margin"),
-    Figure("model.gain_hg_db", "dB", "Conversion gain, high gain"),
-    Figure("model.gain_lg_db", "dB", "Conversion gain, low gain"),
-    Figure("model.gain_error_db", "dB", "Model conversion gain less the transistors', high gain", digits=2),
+    Figure("model.model_gain_hg_db", "dB", "Conversion gain, high gain"),
+    Figure("model.model_gain_lg_db", "dB", "Conversion gain, low gain"),
+    Figure("model.gain_error_db", "dB", "Model conversion gain against the transistors', high gain, magnitude",
+           digits=2),
+    Figure("model.gain_difference_hg_db", "dB", "Model conversion gain less the transistors', high gain",
+           digits=2),
     Figure("model.nf_dsb_db", "dB", "DSB noise figure, high gain, estimate from .noise"),
+    Figure("model.nf_dsb_lg_db", "dB", "DSB noise figure, low gain, estimate from .noise"),
     Figure("model.iip3_lg_dbm", "dBm", "IIP3, low gain, referred to 100 ohm"),
+    Figure("model.iip3_hg_dbm", "dBm", "IIP3, high gain, referred to 100 ohm"),
+    Figure("model.s_node_cap_ff", "fF", "Capacitance of one s node at 2.4 GHz", digits=0),
+    Figure("model.tank_resonance_ghz", "GHz", "Resonance of the s-node tank", digits=2),
 ]
-FIGURE = {figure.key: figure for figure in FIGURES}
+
+# The model testbench's other figures, which its table keeps but the results page leaves out
+MODEL_PARAMETERS = [
+    Figure("model.nf_ssb_hg_db", "dB", "SSB noise figure, high gain, estimate from .noise"),
+    Figure("model.nf_ssb_lg_db", "dB", "SSB noise figure, low gain, estimate from .noise"),
+    Figure("model.transistor_gain_hg_db", "dB", "Transistor conversion gain, high gain"),
+    Figure("model.transistor_gain_lg_db", "dB", "Transistor conversion gain, low gain"),
+    Figure("model.gain_difference_lg_db", "dB", "Model conversion gain less the transistors', low gain", digits=2),
+    Figure("model.lna_gain_hg_db", "dB", "LNA gain to the transconductor gates, high gain"),
+    Figure("model.lna_gain_lg_db", "dB", "LNA gain to the transconductor gates, low gain"),
+    Figure("model.lna_image_gain_hg_db", "dB", "LNA gain at the image, high gain"),
+    Figure("model.lna_image_gain_lg_db", "dB", "LNA gain at the image, low gain"),
+    Figure("model.lna_nf_hg_db", "dB", "LNA spot noise figure, high gain"),
+    Figure("model.lna_nf_lg_db", "dB", "LNA spot noise figure, low gain"),
+    Figure("model.lna_iip3_hg_dbm", "dBm", "LNA IIP3, high gain"),
+    Figure("model.lna_iip3_lg_dbm", "dBm", "LNA IIP3, low gain"),
+    Figure("model.lna_two_tone_gain_hg_db", "dB", "LNA gain in its two-tone run, high gain"),
+    Figure("model.lna_two_tone_gain_lg_db", "dB", "LNA gain in its two-tone run, low gain"),
+    Figure("model.conversion_transconductance_ms", "mS", "Conversion transconductance", digits=2),
+    Figure("model.image_transconductance_ms", "mS", "Conversion transconductance at the image", digits=2),
+    Figure("model.load_ohm", "ohm", "Mixer load at the IF", digits=0),
+    Figure("model.buffer_gain_db", "dB", "IF buffer gain", digits=2),
+    Figure("model.mixer_gain_db", "dB", "Mixer and buffer gain from the transconductor gates"),
+    Figure("model.mixer_noise_nv", "nV/rtHz", "Mixer and buffer output noise at the IF", digits=2),
+    Figure("model.mixer_iip3_mv", "mV", "Mixer and buffer IIP3 at the transconductor gates, peak a tone",
+           digits=0),
+    Figure("model.mixer_two_tone_gain_db", "dB", "Mixer and buffer gain in their two-tone run"),
+    Figure("model.iref_ua", "uA", "Bias reference current, least of the runs"),
+]
+FIGURE = {figure.key: figure for figure in FIGURES + MODEL_PARAMETERS}
 
 # Recorded benches, and the model's figures that the plots draw
 RECORDED_BENCHES = ("conversion", "s11", "isolation", "startup", "cmfb")
-MODEL_GAINS = {"hg": "model.gain_hg_db", "lg": "model.gain_lg_db"}
-MODEL_NOISE = ("model.nf_dsb_db",)
+MODEL_GAINS = {"hg": "model.model_gain_hg_db", "lg": "model.model_gain_lg_db"}
+MODEL_NOISE = ("model.nf_dsb_db", "model.nf_dsb_lg_db")
 MODES = {"hg": "high gain", "lg": "low gain"}
 
 
@@ -237,7 +273,7 @@ def read_records(path):
             raise DatasheetError(f"{where}: value {line['value']!r} is not finite")
         figure = FIGURE.get(line["figure"])
         if figure is None:
-            raise DatasheetError(f"{where}: figure {line['figure']!r} has no entry in FIGURES")
+            raise DatasheetError(f"{where}: figure {line['figure']!r} has no entry among the datasheet's figures")
         if line["unit"] != figure.unit:
             raise DatasheetError(f"{where}: {figure.key} in {line['unit']!r}, not {figure.unit!r}")
         if line["corner"] not in CORNERS:
@@ -389,9 +425,11 @@ def cell(summary, value, corner=None):
 
 
 def results_page(tables, limits, sources):
+    names = [str(source) for source in sources]
+    listed = names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
     lines = [
         f".. Generated by {RESULTS_RUN} (python3 -m macwin.datasheet results) from",
-        f"   {' and '.join(str(source) for source in sources)}. Do not edit.",
+        f"   {listed}. Do not edit.",
         "",
     ]
     for view, summaries in tables:
@@ -535,8 +573,8 @@ def noise_plot(model, output, figures=MODEL_NOISE):
     positions = np.arange(len(CORNERS))
     for key in figures:
         axes.plot(positions, corner_values(model, key), marker="^", label=FIGURE[key].about)
-    axes.axhline(binding_bound(spec_rows(), "model.nf_dsb_db", "max"),
-                 color="0.3", linestyle="--", linewidth=0.8)
+    limit = binding_bound(spec_rows(), "model.nf_dsb_db", "max")
+    axes.axhline(limit, color="0.3", linestyle="--", linewidth=0.8, label=f"limit, high gain ({limit:g} dB)")
     axes.set_xticks(positions, CORNERS)
     axes.set_ylabel("Noise figure (dB)")
     axes.set_title("Noise figure over the corners, model")

@@ -98,7 +98,7 @@ def test_results_page_names_the_run_and_the_corners(tmp_path):
 def test_committed_results_match_their_tables(monkeypatch, tmp_path):
     monkeypatch.chdir(ROOT)
     output = tmp_path / "datasheet_results.rst"
-    datasheet.results(output, ["doc/records/schematic.csv", "doc/records/extracted.csv"])
+    datasheet.results(output, ["doc/records/schematic.csv", "doc/records/extracted.csv", "doc/records/model.csv"])
     assert output.read_text() == (ROOT / "doc" / "datasheet_results.rst").read_text()
 
 
@@ -219,24 +219,24 @@ def test_compression_table_with_falling_input_fails(tmp_path):
 def gain_table(path, view, prefix, corners=datasheet.CORNERS):
     lines = [HEADER.strip()]
     for mode, gain in (("hg", 22.0), ("lg", 12.0)):
-        lines += [f"{prefix}.gain_{mode}_db,{corner},{gain},dB,{view},make datasheet_records" for corner in corners]
+        lines += [f"{prefix}_{mode}_db,{corner},{gain},dB,{view},make datasheet_records" for corner in corners]
     return write_lines(path, *lines)
 
 
 def test_gain_plot_of_two_views(tmp_path):
-    schematic = gain_table(tmp_path / "schematic.csv", "schematic", "conversion")
-    extracted = gain_table(tmp_path / "extracted.csv", "extracted", "conversion")
+    schematic = gain_table(tmp_path / "schematic.csv", "schematic", "conversion.gain")
+    extracted = gain_table(tmp_path / "extracted.csv", "extracted", "conversion.gain")
     output = tmp_path / "gain.png"
     assert datasheet.main(["gain", str(output), str(schematic), str(extracted)]) == 0
     assert output.stat().st_size > 1000
 
 
 def test_gain_plot_needs_every_corner_of_the_model(tmp_path, capsys):
-    extracted = gain_table(tmp_path / "extracted.csv", "extracted", "conversion")
-    model = gain_table(tmp_path / "model.csv", "model", "model", corners=("tt", "ss_cold"))
+    extracted = gain_table(tmp_path / "extracted.csv", "extracted", "conversion.gain")
+    model = gain_table(tmp_path / "model.csv", "model", "model.model_gain", corners=("tt", "ss_cold"))
     status = datasheet.main(["gain", str(tmp_path / "gain.png"), str(extracted), "--model", str(model)])
     assert status == 1
-    assert "model.gain_hg_db has no value at ss_hot, ff_cold" in capsys.readouterr().err
+    assert "model.model_gain_hg_db has no value at ss_hot, ff_cold" in capsys.readouterr().err
     assert not (tmp_path / "gain.png").exists()
 
 

@@ -89,7 +89,14 @@ running, which the quad pairs set. Its sigma is 2.6, 1.8, 2.8 and 2.4 mV at
 the same corners.
 
 The DSB noise figure, the low-gain IIP3 row and the model's agreement with
-the transistors are judged on the Python model, which is not built yet.
+the transistors are judged on the Python model. In `make model_records` its
+conversion gain lies within 0.18 dB of the transistors' at every corner, its
+high-gain DSB noise figure (an estimate from .noise) is 2.4 to 3.4 dB, and
+its low-gain IIP3 of -8.8 to -7.6 dBm lies 0.65 dB (tt) and 0.68 dB
+(ss_cold) below the transistor two-tone of `make two_tone`. The
+[model records](doc/model_records.rst) also set the model's gain
+compression, IIP3 over tone level and gain over frequency beside transistor
+runs at tt.
 
 ![IF spectrum at tt](doc/if_spectrum.png)
 
@@ -172,6 +179,7 @@ The records below run outside CI. `JOBS=N` sets the cores that they use
 | `make isolation_floor` | The isolation testbench's numerical floor at tt, without mismatch and in its samples |
 | `make bias_headroom` | The reference current and the beta multiplier's saturation margins at 1.08 and 1.32 V, -40 and 85 C |
 | `make crossings` | The shortest testbenches at the crossings of the ranges, in `build/crossings.rst` |
+| `make model_records` | The model at the four corners in `doc/records/model.csv`, and at tt its gain compression (`doc/records/compression.csv`), low-gain IIP3 over tone level and gain over frequency beside transistor runs, in `doc/model_records.rst` |
 | `make datasheet_records` | The datasheet's testbenches at the four corners on the schematic core and on the extracted core, gathered into `doc/records/schematic.csv` and `doc/records/extracted.csv`, with the S11 and IF spectrum plots |
 | `make datasheet` | `doc/datasheet_results.rst` and the gain plot, from the recorded tables |
 | `make datasheet_plots` | The plots that need the model's tables, `doc/records/model.csv` and `doc/records/compression.csv`, and fails while they are missing |
@@ -210,7 +218,7 @@ folders' `cells.spice` files show that the mixer core is the extracted one.
 | circuits/ | One hand-written subcircuit a block: bias, lna, mixer_core, mixer, if_buffer, the lumped inductor and the macwin top level |
 | layout/ | The mixer core's layout script and the script that renders it |
 | benches/ | ngspice testbenches, the bench fixture (RF balun, LO drive, next-stage load), and the records and crossings configurations |
-| macwin/ | Python measurement code (`macwin.post` for the testbenches, `macwin.matching` for the layout, `macwin.records` and `macwin.crossings` for the records, `macwin.plot` for plots, `macwin.datasheet` for the datasheet's tables and plots) |
+| macwin/ | Python measurement code (`macwin.post` for the testbenches, `macwin.matching` for the layout, `macwin.records`, `macwin.crossings` and `macwin.model_records` for the records, `macwin.plot` for plots, `macwin.datasheet` for the datasheet's tables and plots) |
 | tests/ | pytest tests, their input cases and the planted faults |
 | signoff/ | Sign-off configurations, locked limits and pending list |
 | doc/ | Datasheet and its recorded tables (doc/records/), design review, design notes, crossings, CI timing and pictures |
