@@ -201,7 +201,9 @@ The model's table comes from ``make model_records``, which runs the model
 testbench at the four corners with the extracted mixer core in its block
 simulations. The same target sets the model beside transistor runs at tt for
 gain compression, low-gain IIP3 over tone level and conversion gain from 2.4
-to 2.5 GHz, and the Model records document keeps those records.
+to 2.5 GHz, and the Model records document keeps those records. The
+recorded run took 20 minutes of wall time and 37 CPU minutes with two
+simulations at a time (``JOBS=2``).
 
 Plots
 -----

@@ -144,6 +144,13 @@ def test_points_that_follow_the_model_give_its_compression_point():
     assert record["lg"]["model_1db_dbm"] > record["hg"]["model_1db_dbm"] + 5.0
 
 
+def test_model_run_without_a_stage_parameter_fails():
+    figures = model_figures()
+    del figures["mixer_iip3_mv"]
+    with pytest.raises(RecordError, match="printed no mixer_iip3_mv"):
+        model_records.cascade_stages(figures, "lg")
+
+
 def test_failed_point_is_listed_in_the_page():
     figures = model_figures()
     points = cascade_points(figures, failed=("compression_lg_m24dbm",))
