@@ -125,6 +125,17 @@ signed (model less transistors). The IIP3 adds the stages' third-order
 terms in voltage, referred to 100 ohm at the RF pins. The testbench takes
 about 4 CPU minutes a corner.
 
+`make model_records` sets the model beside transistor runs at tt, on the
+extracted core, and the [model records](doc/model_records.rst) give every
+figure. The input 1 dB compression point is -27.6 dBm (model) against
+-27.3 dBm (transistors) in high gain and -17.6 against -17.5 dBm in low
+gain. Over 2.4 to 2.5 GHz the model's gain lies 0.09 to 0.24 dB above the
+transistors'. Its low-gain IIP3 lies 0.65 dB (tt) and 0.68 dB (ss_cold)
+below the transistor two-tone of `make two_tone`, and between 0.18 and
+1.32 dB below the transistors over tone levels of -33 to -17 dBm. The
+largest gap, at the smallest tone, is more than the 1 dB that the gain is
+held to, and it errs on the safe side.
+
 ![IF spectrum at tt](doc/if_spectrum.png)
 
 The IF spectrum above was made by `make conversion` at tt, on the extracted
@@ -206,6 +217,7 @@ The records below run outside CI. `JOBS=N` sets the cores that they use
 | `make isolation_floor` | The isolation testbench's numerical floor at tt, without mismatch and in its samples |
 | `make bias_headroom` | The reference current and the beta multiplier's saturation margins at 1.08 and 1.32 V, -40 and 85 C |
 | `make crossings` | The shortest testbenches at the crossings of the ranges, in `build/crossings.rst` |
+| `make model_records` | The model at the four corners in `doc/records/model.csv`, and at tt its gain compression (`doc/records/compression.csv`), low-gain IIP3 over tone level and gain over frequency beside transistor runs, in `doc/model_records.rst` |
 | `make datasheet_records` | The datasheet's testbenches at the four corners on the schematic core and on the extracted core, gathered into `doc/records/schematic.csv` and `doc/records/extracted.csv`, with the S11 and IF spectrum plots |
 | `make datasheet` | `doc/datasheet_results.rst` and the gain plot, from the recorded tables |
 | `make datasheet_plots` | The plots that need the model's tables, `doc/records/model.csv` and `doc/records/compression.csv`, and fails while they are missing |
@@ -244,7 +256,7 @@ folders' `cells.spice` files show that the mixer core is the extracted one.
 | circuits/ | One hand-written subcircuit a block: bias, lna, mixer_core, mixer, if_buffer, the lumped inductor and the macwin top level |
 | layout/ | The mixer core's layout script and the script that renders it |
 | benches/ | ngspice testbenches, the bench fixture (RF balun, LO drive, next-stage load), and the records and crossings configurations |
-| macwin/ | Python measurement code (`macwin.post` for the testbenches, `macwin.matching` for the layout, `macwin.records` and `macwin.crossings` for the records, `macwin.plot` for plots, `macwin.datasheet` for the datasheet's tables and plots) |
+| macwin/ | Python measurement code (`macwin.post` for the testbenches, `macwin.matching` for the layout, `macwin.records`, `macwin.crossings` and `macwin.model_records` for the records, `macwin.plot` for plots, `macwin.datasheet` for the datasheet's tables and plots) |
 | tests/ | pytest tests, their input cases and the planted faults |
 | signoff/ | Sign-off configurations, locked limits and pending list |
 | doc/ | Datasheet and its recorded tables (doc/records/), design review, design notes, crossings, CI timing and pictures |
