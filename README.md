@@ -233,17 +233,18 @@ LVS and extraction, and judges its common-mode loop there. The locked limits
 in `signoff/macwin.limits.toml` and `signoff/mixer_core.limits.toml` are
 copied unchanged from the specification's own files.
 
-`signoff run signoff/mixer_core.toml` ends in SIGNOFF PASS.
-`signoff run signoff/macwin.toml` ends in SIGNOFF OPEN: every row that it
-measures is met, and every item that fails is on the pending list,
-`signoff/pending`, with its reason. That list names the parts of the
-specification not built yet: the Python model and its three rows, the
-circuit fault that must move a model figure, and the datasheet.
+Both configurations end in SIGNOFF PASS, and `signoff/pending` is empty.
+The verdicts of the release runs (`signoff run --release`) and the time of
+the whole CI run are kept in `doc/ci.rst`.
 
-Two faults are planted. `tests/faults/startup_gate_on_nb.patch` wires the
+Three faults are planted. `tests/faults/startup_gate_on_nb.patch` wires the
 start-up device's gate to the wrong node, and the startup row catches it at
-ss_cold. `tests/faults/quad_half_swapped.patch` swaps two quad halves in the
-layout's placement list, and the matching check catches it.
+ss_cold. `tests/faults/tank_shunt_w_l_swapped.patch` draws the LNA's tank
+shunts with w and l swapped, which raises the LNA gain by about 9 dB, and
+the model's low-gain IIP3 falls to -15.4 to -17.0 dBm, below the row's
+-15 dBm at every corner. `tests/faults/quad_half_swapped.patch` swaps two
+quad halves in the layout's placement list, and the matching check catches
+it.
 
 signoff labels the rows of `signoff/macwin.toml` "met on the schematic"
 because the bias, LNA and buffer in each testbench are schematics. The run
@@ -256,7 +257,7 @@ folders' `cells.spice` files show that the mixer core is the extracted one.
 | circuits/ | One hand-written subcircuit a block: bias, lna, mixer_core, mixer, if_buffer, the lumped inductor and the macwin top level |
 | layout/ | The mixer core's layout script and the script that renders it |
 | benches/ | ngspice testbenches, the bench fixture (RF balun, LO drive, next-stage load), and the records and crossings configurations |
-| macwin/ | Python measurement code (`macwin.post` for the testbenches, `macwin.matching` for the layout, `macwin.records`, `macwin.crossings` and `macwin.model_records` for the records, `macwin.plot` for plots, `macwin.datasheet` for the datasheet's tables and plots) |
+| macwin/ | Python measurement code (`macwin.post` for the testbenches, `macwin.matching` for the layout, `macwin.records`, `macwin.crossings` and `macwin.model_records` for the records, `macwin.plot` for plots, `macwin.datasheet` for the datasheet's tables and plots), the cascade model (`macwin.model`) and its testbench (`macwin.model_bench`) |
 | tests/ | pytest tests, their input cases and the planted faults |
 | signoff/ | Sign-off configurations, locked limits and pending list |
 | doc/ | Datasheet and its recorded tables (doc/records/), design review, design notes, crossings, CI timing and pictures |
