@@ -136,12 +136,11 @@ below the transistor two-tone of `make two_tone`, and between 0.18 and
 largest gap, at the smallest tone, is more than the 1 dB that the gain is
 held to, and it errs on the safe side.
 
-![IF spectrum at tt](doc/if_spectrum.png)
+![IF spectrum at tt](doc/datasheet_if_spectrum.png)
 
-The IF spectrum above was made by `make conversion` at tt, on the extracted
-core. The IF tone at
-100 MHz is 22.6 dB above the RF at the pins in high gain and 12.7 dB
-in low gain.
+The IF spectrum above comes from the conversion run at tt of `make
+datasheet_records`, on the extracted core. The IF tone at 100 MHz is 22.6 dB
+above the RF at the pins in high gain and 12.7 dB in low gain.
 
 ### Crossings
 
