@@ -252,8 +252,10 @@ the datasheet's entries.
        conversion run, about 5.5 minutes a corner in all.
      - minor
      - The CI budget is restated at about 105 CPU minutes.
-     - Open with the model. The release's CI time is recorded in
-       ``doc/ci.rst``.
+     - The release's CI run on 8 cores, recorded in ``doc/ci.rst``: 730 s
+       and 70 CPU minutes with the model testbench at four corners and its
+       fault. The model testbench took about 4 CPU minutes a corner, less
+       than the 5.5 estimated.
    * - T10
      - Once the core has its layout, CI judges S11 with the extracted core,
        so no CI run gives the datasheet's schematic column.
