@@ -61,8 +61,8 @@ Release runs
 
 ``signoff run --release`` was run once on each configuration, in the work
 tree on 8 cores. Between those runs and the commit that the CI run above
-checked, only documents and the records' own scripts changed, and the CI
-run gave the same verdicts.
+checked, only documents, tests, the records' own scripts and the pending
+list changed, and the CI run gave the same verdicts.
 
 .. list-table::
    :header-rows: 1
