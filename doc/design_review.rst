@@ -116,8 +116,10 @@ Second review
      - serious
      - Every figure is printed signed, as its row expects.
      - Tests of the measurement code (a conversion loss prints a negative
-       gain, an offset keeps its sign). The IIP3 test comes with the model
-       and is open.
+       gain, an offset keeps its sign) and of the model (an IIP3 of -25 dBm
+       prints -25). The model's agreement row reads the magnitude of the
+       gain difference, because it holds the model within 1 dB either way,
+       and the signed difference is printed beside it.
    * - S2
      - At ss_cold the 0.3 V peak differential low-gain swing leaves the quad
        about 50 mV of drain-source voltage, and the quad cuts off near 0.2 V
@@ -130,7 +132,9 @@ Second review
        1 dB (see the design notes). The transistor two-tone record,
        ``make two_tone``, gives -7.8 dBm of low-gain IIP3 at ss_cold, 7 dB
        above the limit, so the injection share and headroom targets were
-       kept. The model's IIP3 row is open.
+       kept. The model's low-gain IIP3 is -8.8 to -7.6 dBm over the corners
+       (``signoff run signoff/macwin.toml``), 0.7 dB below the transistor
+       two-tone at tt and ss_cold (``make model_records``).
    * - S3
      - A sample whose bias did not start shows high isolation, because only
        parasitic coupling is left, and its offset enters the sigma.
@@ -146,9 +150,8 @@ Third review
 The plan for the drawn core, the model and the datasheet was reviewed after
 the first release, by reading and hand calculation against the first
 release's netlists. T1 and T3 were then checked against the first release's
-runs. Items that belong to the model and the datasheet stay open until those
-parts are built, and are listed in ``signoff/pending`` under the model's and
-the datasheet's entries.
+runs. The items that belonged to the model and the datasheet are covered by
+the third release's runs, named in the table.
 
 .. list-table::
    :header-rows: 1
