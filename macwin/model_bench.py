@@ -14,7 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from macwin import model
-from macwin.measure import MeasurementError, check_bias, read_table, tone_amplitude, worst_high, worst_low
+from macwin.measure import MeasurementError, read_table, tone_amplitude, worst_high, worst_low
+from macwin.post import complex_column, reference_ua
 from macwin.post import conversion as transistor_conversion
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -80,20 +81,12 @@ def simulate(name, folder, header, netlist):
 
 # Readers
 
-def complex_column(table, name):
-    return table[f"real({name})"] + 1j * table[f"imag({name})"]
-
-
 def at_frequency(table, frequency):
     """Row index of a frequency that the sweep holds."""
     index = int(np.argmin(np.abs(table["frequency"] - frequency)))
     if abs(table["frequency"][index] - frequency) > 1e-6 * frequency:
         raise MeasurementError(f"{table.path}: no point at {frequency:g} Hz")
     return index
-
-
-def reference_ua(table):
-    return check_bias(1e6 * float(np.min(table["iref"])))
 
 
 def spice_number(text):

@@ -22,14 +22,22 @@ def read_figures(folder):
     log = Path(folder) / "post.log"
     if not log.is_file():
         raise MeasurementError(f"{log}: no post log")
+    return printed_figures(log)
+
+
+def printed_figures(log):
+    """The "name = value" lines of a log, refused if it has none or a value is no number."""
+    log = Path(log)
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no such log")
     figures = {}
-    for line in log.read_text().splitlines():
+    for line in log.read_text(errors="replace").splitlines():
         match = FIGURE.match(line.strip())
         if match:
             try:
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
-                raise MeasurementError(f"{log}: not a number: {line}") from None
+                raise MeasurementError(f"{log}: not a number: {line.strip()}") from None
     if not figures:
         raise MeasurementError(f"{log}: no figure, so the run failed")
     return figures
