@@ -11,7 +11,7 @@ RECORDS = build/records
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/macwin.sim
 
-.PHONY: deps test pytest signoff conversion lna two_tone quad_currents isolation_floor bias_headroom crossings \
+.PHONY: deps test pytest signoff conversion lna two_tone isolation_floor bias_headroom crossings \
 	model_records datasheet_records datasheet datasheet_plots gds layout_png clean
 
 # Install the Python packages
@@ -103,15 +103,6 @@ build/gds/mixer_core.gds: layout/mixer_core.py
 # Render the core for the documents
 layout_png: gds
 	$(KLAYOUT) -r layout/render.py
-
-# Quad current inside the core beside its bias-block proxy, a schematic record
-quad_currents: deps
-	signoff sim benches/records.toml quad_current --schematic --corner $(CORNER_LIST) -j $(JOBS) \
-		--out $(RECORDS)/quad_current
-	$(PYTHON) -m macwin.records quad_current \
-		$(foreach corner,$(CORNERS),$(RECORDS)/quad_current/spec/quad_current/$(corner)) \
-		> $(RECORDS)/quad_current.md
-	cat $(RECORDS)/quad_current.md
 
 # Numerical floor of the isolation testbench, without mismatch and in its samples
 isolation_floor: deps gds

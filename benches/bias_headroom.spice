@@ -13,7 +13,8 @@ rhg hg_source hg 1k
 vrf emf 0 0
 xrf emf rf_p rf_n rf_balun
 xlo lo_p lo_n lo_rest
-xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd 0 macwin
+xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference supplies
+xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load 0 macwin
 xload if_p if_n if_load
 
 .option method=gear reltol=1e-4
@@ -21,7 +22,7 @@ xload if_p if_n if_load
 .control
 set wr_singlescale
 set wr_vecnames
-save @n.xdut.xbias.xmref.nsg13_lv_nmos[ids] @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids]
+save v(reference) i(v.xsupply.vbias)
 + @n.xdut.xbias.xmpdiode.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpdiode.nsg13_lv_pmos[vdss]
 + @n.xdut.xbias.xmpref.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpref.nsg13_lv_pmos[vdss]
 + @n.xdut.xbias.xmref.nsg13_lv_nmos[vds] @n.xdut.xbias.xmref.nsg13_lv_nmos[vdss]
@@ -31,8 +32,8 @@ save @n.xdut.xbias.xmref.nsg13_lv_nmos[ids] @n.xdut.xbias.xmstart.nsg13_lv_nmos[
 tran 1n 1u 0 2n
 
 * Collect the reference devices' drain-source and saturation voltages
-let iref = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
-let startup = @n.xdut.xbias.xmstart.nsg13_lv_nmos[ids]
+let iref = v(reference)
+let bias_supply = i(v.xsupply.vbias)
 let pdiode_vds = @n.xdut.xbias.xmpdiode.nsg13_lv_pmos[vds]
 let pdiode_vdsat = @n.xdut.xbias.xmpdiode.nsg13_lv_pmos[vdss]
 let pref_vds = @n.xdut.xbias.xmpref.nsg13_lv_pmos[vds]
@@ -41,7 +42,7 @@ let ref_vds = @n.xdut.xbias.xmref.nsg13_lv_nmos[vds]
 let ref_vdsat = @n.xdut.xbias.xmref.nsg13_lv_nmos[vdss]
 let degen_vds = @n.xdut.xbias.xmdegen.nsg13_lv_nmos[vds]
 let degen_vdsat = @n.xdut.xbias.xmdegen.nsg13_lv_nmos[vdss]
-wrdata bias_headroom.txt iref startup pdiode_vds pdiode_vdsat pref_vds pref_vdsat
+wrdata bias_headroom.txt iref bias_supply pdiode_vds pdiode_vdsat pref_vds pref_vdsat
 + ref_vds ref_vdsat degen_vds degen_vdsat
 .endc
 .end

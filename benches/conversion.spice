@@ -17,8 +17,28 @@ vpin_n balun_n rf_n 0
 
 * LO, IF load and circuit
 xlo lo_p lo_n lo_src_p lo_src_n lo_drive
-xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd 0 macwin
+xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference supplies
+xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load 0 macwin
 xload if_p if_n if_load
+
+* Saturation probes
+* One finger of each load half and each quad device, outside the circuit,
+* with its terminals copied from the core's nets, so that its saturation
+* voltage is the drawn device's whatever the extraction names it.
+eload_source load_source 0 vdd_load 0 1
+eload_gate load_gate 0 xdut.xmixer.xopen.cm_gate 0 1
+emix_p mix_p_copy 0 xdut.mix_p 0 1
+emix_n mix_n_copy 0 xdut.mix_n 0 1
+elo_p lo_p_copy 0 xdut.xmixer.xopen.lo_gate_p 0 1
+elo_n lo_n_copy 0 xdut.xmixer.xopen.lo_gate_n 0 1
+es_p s_p_copy 0 xdut.xmixer.s_p 0 1
+es_n s_n_copy 0 xdut.xmixer.s_n 0 1
+xprobe_load_p mix_p_copy load_gate load_source load_source sg13_lv_pmos w=10u l=0.5u
+xprobe_load_n mix_n_copy load_gate load_source load_source sg13_lv_pmos w=10u l=0.5u
+xprobe_q1 mix_p_copy lo_p_copy s_p_copy 0 sg13_lv_nmos w=5u l=0.13u
+xprobe_q2 mix_n_copy lo_n_copy s_p_copy 0 sg13_lv_nmos w=5u l=0.13u
+xprobe_q3 mix_n_copy lo_p_copy s_n_copy 0 sg13_lv_nmos w=5u l=0.13u
+xprobe_q4 mix_p_copy lo_n_copy s_n_copy 0 sg13_lv_nmos w=5u l=0.13u
 
 .option method=gear reltol=1e-4
 
@@ -27,8 +47,13 @@ set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(if_p) v(if_n) v(vdd) i(vdd)
 + v(xdut.mix_p) v(xdut.mix_n) v(xdut.xmixer.s_p) v(xdut.xmixer.s_n)
-+ @n.xdut.xbias.xmref.nsg13_lv_nmos[ids] @n.xdut.xbias.xmngr.nsg13_lv_nmos[ids]
-+ @n.xdut.xbias.xminj1.nsg13_lv_nmos[ids] @n.xdut.xbias.xminj2.nsg13_lv_nmos[ids]
++ v(reference) i(v.xsupply.vload)
++ @n.xprobe_load_p.nsg13_lv_pmos[vds] @n.xprobe_load_p.nsg13_lv_pmos[vdss]
++ @n.xprobe_load_n.nsg13_lv_pmos[vds] @n.xprobe_load_n.nsg13_lv_pmos[vdss]
++ @n.xprobe_q1.nsg13_lv_nmos[vds] @n.xprobe_q1.nsg13_lv_nmos[vdss]
++ @n.xprobe_q2.nsg13_lv_nmos[vds] @n.xprobe_q2.nsg13_lv_nmos[vdss]
++ @n.xprobe_q3.nsg13_lv_nmos[vds] @n.xprobe_q3.nsg13_lv_nmos[vdss]
++ @n.xprobe_q4.nsg13_lv_nmos[vds] @n.xprobe_q4.nsg13_lv_nmos[vdss]
 
 * Run high gain, then low gain
 foreach mode hg lg
@@ -37,16 +62,21 @@ foreach mode hg lg
     alter vhg dc = 0
   end
   tran 2p 40n 0 4p
-  let iref = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
+  let iref = v(reference)
   let supply_power = v(vdd) * i(vdd)
 
-  * Estimate a side's quad current from the bias block, which stays schematic
-  * The core holds 16 transconductor replicas and mirrors 11 times the inj
-  * current. The replica's own quad finger is not used, because its wider
-  * injection finger puts it about 15% below the core's quad.
-  let quad_gm = 16 * @n.xdut.xbias.xmngr.nsg13_lv_nmos[ids]
-  let quad_injection = 11 * (@n.xdut.xbias.xminj1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xminj2.nsg13_lv_nmos[ids])
-  let quad_proxy = quad_gm - quad_injection
+  * Take a side's quad current from the load supply
+  * The load also feeds the level shift, which the bias block sinks as one
+  * reference unit.
+  let quad_proxy = (i(v.xsupply.vload) - iref) / 2
+
+  * Saturation margins of the load and the quad
+  let load_margin_p = @n.xprobe_load_p.nsg13_lv_pmos[vds] - @n.xprobe_load_p.nsg13_lv_pmos[vdss]
+  let load_margin_n = @n.xprobe_load_n.nsg13_lv_pmos[vds] - @n.xprobe_load_n.nsg13_lv_pmos[vdss]
+  let quad_margin_1 = @n.xprobe_q1.nsg13_lv_nmos[vds] - @n.xprobe_q1.nsg13_lv_nmos[vdss]
+  let quad_margin_2 = @n.xprobe_q2.nsg13_lv_nmos[vds] - @n.xprobe_q2.nsg13_lv_nmos[vdss]
+  let quad_margin_3 = @n.xprobe_q3.nsg13_lv_nmos[vds] - @n.xprobe_q3.nsg13_lv_nmos[vdss]
+  let quad_margin_4 = @n.xprobe_q4.nsg13_lv_nmos[vds] - @n.xprobe_q4.nsg13_lv_nmos[vdss]
 
   * Read the nets around the quad
   let s_p = v(xdut.xmixer.s_p)
@@ -59,6 +89,7 @@ foreach mode hg lg
   let quad_vds_nn = mix_n - s_n
   wrdata conversion_{$mode}.txt v(rf_p) v(rf_n) v(if_p) v(if_n) iref supply_power quad_proxy
 + s_p s_n mix_p mix_n quad_vds_pp quad_vds_pn quad_vds_np quad_vds_nn
++ load_margin_p load_margin_n quad_margin_1 quad_margin_2 quad_margin_3 quad_margin_4
 end
 .endc
 .end

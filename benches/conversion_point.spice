@@ -19,7 +19,8 @@ xrf emf rf_p rf_n rf_balun
 
 * LO, IF load and circuit
 xlo lo_p lo_n lo_src_p lo_src_n lo_drive frequency={lo_hz}
-xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd 0 macwin
+xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference supplies
+xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load 0 macwin
 xload if_p if_n if_load
 
 * Settings as node voltages
@@ -35,11 +36,11 @@ vsetting_lo setting_lo 0 {lo_hz / 1e9}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rf_p) v(rf_n) v(if_p) v(if_n) @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
+save v(rf_p) v(rf_n) v(if_p) v(if_n) v(reference)
 + v(xdut.mix_p) v(xdut.mix_n) v(xdut.xmixer.s_p) v(xdut.xmixer.s_n)
 + v(setting_tone) v(setting_mode) v(setting_rf) v(setting_lo)
 tran 2p 40n 0 4p
-let iref = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
+let iref = v(reference)
 let tone = v(setting_tone)
 let high_gain = v(setting_mode)
 let rf_ghz = v(setting_rf)

@@ -45,3 +45,21 @@ rload_p out_p 0 10k
 cload_n out_n 0 1p
 rload_n out_n 0 10k
 .ends if_load
+
+* Supply pads
+* The block supplies meet at the pads. Each has its own 0 V source, so a
+* bench reads every block's current as a supply current.
+.subckt supplies vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference
+vbias vdd vdd_bias 0
+vlna vdd vdd_lna 0
+vmixer vdd vdd_mixer 0
+vbuffer vdd vdd_buffer 0
+vload vdd vdd_load 0
+
+* Reference current, as a voltage
+* The bias supply feeds 10.55 reference units: the PMOS diode and its pair,
+* two LNA units, the buffer gate bias, the NMOS reference, the v_gm replica,
+* the LO common-mode branch, the replica injection diode and its 1.55-unit
+* output. The start-up pull-up adds 1 to 3 uA.
+breference reference 0 v=i(vbias)/10.55
+.ends supplies

@@ -17,7 +17,8 @@ vpin_n balun_n rf_n 0
 
 * LO, IF load and circuit
 xlo lo_p lo_n lo_src_p lo_src_n lo_drive
-xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd 0 macwin
+xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference supplies
+xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load 0 macwin
 xload if_p if_n if_load
 
 .option method=gear reltol=1e-4
@@ -27,31 +28,28 @@ set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(lo_src_p) v(lo_src_n) v(if_p) v(if_n)
 + v(xdut.mix_p) v(xdut.mix_n) v(xdut.xmixer.s_p) v(xdut.xmixer.s_n)
-+ @n.xdut.xbias.xmref.nsg13_lv_nmos[ids] @n.xdut.xbias.xmngr.nsg13_lv_nmos[ids]
-+ @n.xdut.xbias.xminj1.nsg13_lv_nmos[ids] @n.xdut.xbias.xminj2.nsg13_lv_nmos[ids]
++ v(reference) i(v.xsupply.vload)
 
 * Take the settled IF offset from the operating point
 * The buffer's coupling settles in about 125 ns, far past the window. The
 * buffer is AC coupled, so its settled offset does not depend on the LO.
 op
 let if_offset_op = v(if_p) - v(if_n)
-let iref_op = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
+let iref_op = v(reference)
 set if_offset_value = "$&if_offset_op"
 set iref_op_value = "$&iref_op"
 
 * Run the LO alone
 tran 2p 40n 0 4p
-let iref = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
+let iref = v(reference)
 let iref_op = $iref_op_value
 let if_offset = $if_offset_value
 let mix_diff = v(xdut.mix_p) - v(xdut.mix_n)
 let s_p = v(xdut.xmixer.s_p)
 let s_n = v(xdut.xmixer.s_n)
 
-* Estimate a side's quad current from the bias block, as in the conversion testbench
-let quad_gm = 16 * @n.xdut.xbias.xmngr.nsg13_lv_nmos[ids]
-let quad_injection = 11 * (@n.xdut.xbias.xminj1.nsg13_lv_nmos[ids] + @n.xdut.xbias.xminj2.nsg13_lv_nmos[ids])
-let quad_proxy = quad_gm - quad_injection
+* Take a side's quad current from the load supply, as in the conversion testbench
+let quad_proxy = (i(v.xsupply.vload) - iref) / 2
 wrdata isolation.txt v(lo_src_p) v(lo_src_n) v(rf_p) v(rf_n) iref iref_op if_offset mix_diff
 + s_p s_n quad_proxy
 .endc

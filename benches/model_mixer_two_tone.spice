@@ -21,10 +21,11 @@ rtone_n tone2_n in_n 80
 * The LNA stays in for its share of the bias and supply.
 vrf emf 0 0
 xrf emf rf_p rf_n rf_balun
-xbias v_lna v_gm v_lo inj sf v_sf vdd 0 bias
-xlna rf_p rf_n lna_p lna_n hg v_lna vdd 0 lna
-xmixer in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo inj vdd 0 mixer
-xbuffer mix_p mix_n if_p if_n v_sf sf vdd 0 if_buffer
+xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference supplies
+xbias v_lna v_gm v_lo inj shift sf v_sf vdd_bias 0 bias
+xlna rf_p rf_n lna_p lna_n hg v_lna vdd_lna 0 lna
+xmixer in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo inj shift vdd_mixer vdd_load 0 mixer
+xbuffer mix_p mix_n if_p if_n v_sf sf vdd_buffer 0 if_buffer
 xlo lo_p lo_n lo_src_p lo_src_n lo_drive
 xload if_p if_n if_load
 
@@ -33,9 +34,9 @@ xload if_p if_n if_load
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xmixer.xopen.gm_p) v(xmixer.xopen.gm_n) v(if_p) v(if_n) @n.xbias.xmref.nsg13_lv_nmos[ids]
+save v(xmixer.xopen.gm_p) v(xmixer.xopen.gm_n) v(if_p) v(if_n) v(reference)
 tran 2p 70n 0 4p
-let iref = @n.xbias.xmref.nsg13_lv_nmos[ids]
+let iref = v(reference)
 wrdata model_mixer.txt v(xmixer.xopen.gm_p) v(xmixer.xopen.gm_n) v(if_p) v(if_n) iref
 .endc
 .end

@@ -16,7 +16,8 @@ xrf emf2 rf_p rf_n rf_balun
 
 * LO, IF load and circuit
 xlo lo_p lo_n lo_src_p lo_src_n lo_drive
-xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd 0 macwin
+xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference supplies
+xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load 0 macwin
 xload if_p if_n if_load
 
 .option method=gear reltol=1e-4
@@ -24,10 +25,10 @@ xload if_p if_n if_load
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rf_p) v(rf_n) v(if_p) v(if_n) @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
+save v(rf_p) v(rf_n) v(if_p) v(if_n) v(reference)
 + v(xdut.mix_p) v(xdut.mix_n) v(xdut.xmixer.s_p) v(xdut.xmixer.s_n)
 tran 2p 140n 0 4p
-let iref = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
+let iref = v(reference)
 let quad_vds_pp = v(xdut.mix_p) - v(xdut.xmixer.s_p)
 let quad_vds_pn = v(xdut.mix_n) - v(xdut.xmixer.s_p)
 let quad_vds_np = v(xdut.mix_p) - v(xdut.xmixer.s_n)

@@ -1,6 +1,6 @@
 * Bias reference and distribution
 
-.subckt bias v_lna v_gm v_lo inj sf v_sf vdd vss
+.subckt bias v_lna v_gm v_lo inj shift sf v_sf vdd vss
 
 * Beta multiplier core
 * Every PMOS on pb is the unit w=48u l=2u, so each output is a whole
@@ -36,6 +36,9 @@ xmlna2 v_lna pb vdd vdd sg13_lv_pmos w=48u l=2u ng=12
 xminj1 inj nref vss vss sg13_lv_nmos w=5u l=2u ng=1
 xminj2 inj nref vss vss sg13_lv_nmos w=5u l=2u ng=1
 
+* Level-shift sink, 1 x Iref
+xmshift shift nref vss vss sg13_lv_nmos w=5u l=2u ng=1
+
 * IF buffer reference, 2 x Iref sunk
 xmsf1 sf nb vss vss sg13_lv_nmos w=20u l=2u ng=4
 xmsf2 sf nb vss vss sg13_lv_nmos w=20u l=2u ng=4
@@ -45,7 +48,7 @@ xmsf2 sf nb vss vss sg13_lv_nmos w=20u l=2u ng=4
 * and -40 C, where the follower's source-gate drop is largest, and so holds
 * the buffer output within 0.64 to 0.70 V over the corners.
 xmvsf v_sf pb vdd vdd sg13_lv_pmos w=48u l=2u ng=12
-xrvsf v_sf vss vss rppd w=1u l=12u
+xrvsf v_sf vss vss rppd w=1u l=6u
 
 * NMOS reference
 * long and strongly inverted, so the copies track within 3% over drain voltage
@@ -85,6 +88,7 @@ xcw_v_lna v_lna vss cparasitic c=100f
 xcw_v_gm v_gm vss cparasitic c=100f
 xcw_v_lo v_lo vss cparasitic c=100f
 xcw_inj inj vss cparasitic c=100f
+xcw_shift shift vss cparasitic c=100f
 xcw_sf sf vss cparasitic c=100f
 xcw_v_sf v_sf vss cparasitic c=100f
 

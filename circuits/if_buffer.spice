@@ -3,14 +3,14 @@
 .subckt if_buffer in_p in_n out_p out_n v_sf sf vdd vss
 
 * Current reference from the bias block
-xmdiode sf sf vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xmdiode sf sf vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6
 
 * Current sources, 15 x the diode
 * W is doubled from what the current needs to bring the saturation voltage
 * to 0.18 to 0.26 V, so the sources stay saturated at the top of a 0.3 V
 * peak differential swing at 1.08 V.
-xmsource_p out_p sf vdd vdd sg13_lv_pmos w=240u l=0.5u ng=60
-xmsource_n out_n sf vdd vdd sg13_lv_pmos w=240u l=0.5u ng=60
+xmsource_p out_p sf vdd vdd sg13_lv_pmos w=360u l=0.5u ng=90
+xmsource_n out_n sf vdd vdd sg13_lv_pmos w=360u l=0.5u ng=90
 
 * Followers
 * The n-well is tied to the source, so there is no body effect and the

@@ -45,7 +45,7 @@ xl_source_p source_p vss inductor l=0.55n
 * three times the main one, not twice, because that node's capacitance and
 * the Miller shift take about 1.2 dB off the ideal 9.5 dB step.
 xm_main_p out_p vdd cascode_p vss sg13_lv_nmos w=180u l=0.13u ng=36
-xm_steer_p vdd steer_p cascode_p vss sg13_lv_nmos w=540u l=0.13u ng=108
+xm_steer_p vdd steer_p cascode_p vss sg13_lv_nmos w=720u l=0.13u ng=144
 
 * 1 pF of MIM tunes 3 nH to 2.4 GHz with the output's parasitics, and the
 * 97 ohm shunt sets the gain near 16 dB
@@ -65,7 +65,7 @@ xl_source_n source_n vss inductor l=0.55n
 
 * Negative side cascodes and load
 xm_main_n out_n vdd cascode_n vss sg13_lv_nmos w=180u l=0.13u ng=36
-xm_steer_n vdd steer_n cascode_n vss sg13_lv_nmos w=540u l=0.13u ng=108
+xm_steer_n vdd steer_n cascode_n vss sg13_lv_nmos w=720u l=0.13u ng=144
 xl_load_n vdd out_n inductor l=3n
 xc_tank_n out_n vdd cap_cmim w=26u l=26u
 xr_shunt_n out_n vdd vss rppd w=14u l=5u

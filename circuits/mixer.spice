@@ -1,14 +1,14 @@
 * Current-injection mixer
 
-.subckt mixer_open in_p in_n lo_p lo_n mix_p mix_n v_gm lo_bias_p lo_bias_n inj cm_sense cm_gate s_p s_n vdd vss
+.subckt mixer_open in_p in_n lo_p lo_n mix_p mix_n v_gm lo_bias_p lo_bias_n inj shift cm_sense cm_tap s_p s_n vdd vdd_load vss
 
-xcore gm_p gm_n lo_gate_p lo_gate_n s_p s_n mix_p mix_n cm_sense cm_gate inj vdd vss mixer_core
+xcore gm_p gm_n lo_gate_p lo_gate_n s_p s_n mix_p mix_n cm_sense cm_tap cm_gate shift inj vdd vdd_load vss mixer_core
 
 * Source resonator
 * 33 nH with 3 pF resonates s_p to s_n at 2.4 GHz while the quad switches.
 * The MIM keeps s_p and s_n apart at DC and at the IF.
-xlres s_p s_res inductor l=33n
-xcres s_res s_n cap_cmim w=45u l=45u
+xlres s_p s_res inductor l=20n
+xcres s_res s_n cap_cmim w=30u l=30u
 
 * Transconductor input coupling and bias
 * 3 pF against about 0.2 pF of gate, 10 kohm against the LNA tank
@@ -22,10 +22,10 @@ xrgn v_gm gm_n vss rppd w=0.5u l=19u
 * shunt MIM plus two quad gates and the wire match the 0.38 pF series MIM.
 * The gate bias returns are separate ports, so the model testbench can hold
 * the quad at a frozen LO phase through the real divider.
-xclop lo_p lo_gate_p cap_cmim w=16u l=16u
-xclon lo_n lo_gate_n cap_cmim w=16u l=16u
-xcldp lo_gate_p vss cap_cmim w=13u l=13u
-xcldn lo_gate_n vss cap_cmim w=13u l=13u
+xclop lo_p lo_gate_p cap_cmim w=34u l=34u
+xclon lo_n lo_gate_n cap_cmim w=34u l=34u
+*xcldp lo_gate_p vss cap_cmim w=13u l=13u
+*xcldn lo_gate_n vss cap_cmim w=13u l=13u
 xrlp lo_bias_p lo_gate_p vss rppd w=0.5u l=38u
 xrln lo_bias_n lo_gate_n vss rppd w=0.5u l=38u
 
@@ -43,6 +43,6 @@ xcw_lo_gate_n lo_gate_n vss cparasitic c=15f
 
 * Closed common-mode loop
 * The cmfb testbench opens the loop with mixer_open alone.
-.subckt mixer in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo inj vdd vss
-xopen in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo v_lo inj cm cm s_p s_n vdd vss mixer_open
+.subckt mixer in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo inj shift vdd vdd_load vss
+xopen in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo v_lo inj shift cm cm s_p s_n vdd vdd_load vss mixer_open
 .ends mixer

@@ -27,6 +27,9 @@ REFERENCE_KELVIN = 290.0
 # Steady window of the transient benches, two IF periods after settling
 WINDOW = (20e-9, 40e-9)
 
+# Guard that the saturation margins keep above half the low-gain IF swing
+MARGIN_GUARD_V = 0.05
+
 
 def complex_column(table, name):
     return table[f"real({name})"] + 1j * table[f"imag({name})"]
@@ -65,6 +68,23 @@ def conversion_gain_db(table, window=WINDOW):
     return db20(output / rf)
 
 
+def least_margin_mv(table, prefix, count, window=WINDOW):
+    """Least drain-source voltage above saturation among the probes named prefix, in the window."""
+    names = [name for name in table if name.startswith(prefix)]
+    if len(names) != count:
+        raise MeasurementError(f"the run holds {len(names)} {prefix} columns, not {count}")
+    time = table["time"]
+    inside = (time >= window[0]) & (time <= window[1])
+    return 1e3 * float(min(np.min(table[name][inside]) for name in names))
+
+
+def needed_margin_mv(table, window=WINDOW):
+    """Half the low-gain IF swing at the quad's outputs, plus the guard."""
+    time = table["time"]
+    swing = tone_amplitude(time, differential(table, "mix_p", "mix_n"), IF_HZ, *window)
+    return 1e3 * (swing / 2 + MARGIN_GUARD_V)
+
+
 def conversion(folder):
     figures = {}
     gains = {}
@@ -77,8 +97,12 @@ def conversion(folder):
         for net in ("s_p", "s_n", "mix_p", "mix_n"):
             figures[f"{net}_{mode}_mv"] = 1e3 * window_mean(table, net)
         figures[f"quad_vds_min_{mode}_mv"] = least_quad_vds_mv(table)
+        figures[f"load_margin_{mode}_mv"] = least_margin_mv(table, "load_margin", 2)
+        figures[f"quad_margin_{mode}_mv"] = least_margin_mv(table, "quad_margin", 4)
         if mode == "hg":
             figures["power_hg_mw"] = -1e3 * window_mean(table, "supply_power")
+        else:
+            figures["margin_needed_mv"] = needed_margin_mv(table)
     figures["gain_step_db"] = gains["hg"] - gains["lg"]
     figures["iref_ua"] = worst_low([figures["iref_hg_ua"], figures["iref_lg_ua"]])
     return figures
@@ -172,7 +196,7 @@ def startup(folder, settle=200e-9):
         end = (time[-1] - settle, time[-1])
         iref = 1e6 * window_mean(table, "iref", end)
         figures[f"iref_{ramp}_ua"] = iref
-        for name in ("lna", "mixer", "buffer", "supply", "startup", "quad_proxy"):
+        for name in ("lna", "mixer", "buffer", "supply", "quad_proxy"):
             figures[f"{name}_{ramp}_ma"] = 1e3 * window_mean(table, name, end)
     figures["iref_ua"] = worst_low([figures["iref_fast_ua"], figures["iref_slow_ua"]])
     return figures
@@ -262,48 +286,13 @@ def two_tone(folder, window=(40e-9, 140e-9), tones=(2.4e9, 2.41e9), reference=10
     return figures
 
 
-def quad_current(folder, window=WINDOW):
-    """The quad current of each side inside the core beside its bias-block proxy.
-
-    Records only, because the core's devices are read, which needs the schematic.
-    """
-    figures = {}
-    for state in ("lo", "rest"):
-        table = read_table(folder / f"quad_current_{state}.txt")
-        figures[f"iref_{state}_ua"] = reference_ua(table)
-        mean = {name: window_mean(table, name, window) for name in
-                ("quad_p", "quad_n", "mixer", "replica_quad", "replica_gm", "injection")}
-        proxy = 16.0 * mean["replica_gm"] - 11.0 * mean["injection"]
-        figures[f"quad_p_{state}_ma"] = 1e3 * mean["quad_p"]
-        figures[f"quad_n_{state}_ma"] = 1e3 * mean["quad_n"]
-        figures[f"quad_proxy_{state}_ma"] = 1e3 * proxy
-        figures[f"quad_proxy_error_{state}_pct"] = worst_error_pct(proxy, (mean["quad_p"], mean["quad_n"]))
-        figures[f"quad_replica_{state}_ma"] = 1e3 * 16.0 * mean["replica_quad"]
-        figures[f"quad_replica_error_{state}_pct"] = worst_error_pct(
-            16.0 * mean["replica_quad"], (mean["quad_p"], mean["quad_n"]))
-        figures[f"mixer_{state}_ma"] = 1e3 * mean["mixer"]
-        figures[f"mixer_proxy_{state}_ma"] = 1e3 * 32.0 * mean["replica_gm"]
-        figures[f"mixer_proxy_error_{state}_pct"] = worst_error_pct(32.0 * mean["replica_gm"], (mean["mixer"],))
-    figures["iref_ua"] = worst_low([figures["iref_lo_ua"], figures["iref_rest_ua"]])
-    return figures
-
-
-def worst_error_pct(estimate, actuals):
-    """Signed error of an estimate against the actual value it misses by the most, in percent."""
-    actuals = [float(actual) for actual in actuals]
-    if not actuals or not all(actual > 0 for actual in actuals):
-        raise MeasurementError(f"no positive current to compare the estimate with: {actuals}")
-    errors = [100.0 * (estimate / actual - 1.0) for actual in actuals]
-    return max(errors, key=abs)
-
-
 def bias_headroom(folder, settle=100e-9):
     """Reference current and each reference device's drain-source margin, settled."""
     table = read_table(folder / "bias_headroom.txt")
     time = table["time"]
     end = (time[-1] - settle, time[-1])
     figures = {"iref_ua": check_bias(1e6 * window_mean(table, "iref", end))}
-    figures["startup_ua"] = 1e6 * window_mean(table, "startup", end)
+    figures["bias_supply_ua"] = 1e6 * window_mean(table, "bias_supply", end)
     margins = []
     for device in ("pdiode", "pref", "ref", "degen"):
         vds = abs(window_mean(table, f"{device}_vds", end))
@@ -320,7 +309,6 @@ BENCHES = {
     "conversion": conversion,
     "isolation": isolation,
     "isolation_floor": isolation_floor,
-    "quad_current": quad_current,
     "s11": s11,
     "startup": startup,
     "cmfb": cmfb,

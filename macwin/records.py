@@ -49,27 +49,6 @@ def pick(figures, name, folder):
     return figures[name]
 
 
-def quad_current_rows(folder):
-    figures = read_figures(folder)
-    row = [Path(folder).name]
-    for state in ("lo", "rest"):
-        for name in ("quad_p", "quad_n", "quad_proxy"):
-            row.append(f"{pick(figures, f'{name}_{state}_ma', folder):.3f}")
-        for name in ("quad_proxy_error", "quad_replica_error"):
-            row.append(f"{pick(figures, f'{name}_{state}_pct', folder):+.1f}")
-    row.append(f"{pick(figures, 'mixer_rest_ma', folder):.3f}")
-    row.append(f"{pick(figures, 'mixer_proxy_rest_ma', folder):.3f}")
-    row.append(f"{pick(figures, 'mixer_proxy_error_rest_pct', folder):+.1f}")
-    return row
-
-
-QUAD_CURRENT_HEADER = [
-    "Run",
-    "LO quad_p (mA)", "LO quad_n (mA)", "LO proxy (mA)", "LO proxy error (%)", "LO replica error (%)",
-    "Rest quad_p (mA)", "Rest quad_n (mA)", "Rest proxy (mA)", "Rest proxy error (%)", "Rest replica error (%)",
-    "Rest mixer (mA)", "Rest mixer proxy (mA)", "Rest mixer proxy error (%)"]
-
-
 def isolation_floor_rows(folder):
     figures = read_figures(folder)
     isolation = pick(figures, "lo_rf_isolation_bench_db", folder)
@@ -90,7 +69,6 @@ ISOLATION_FLOOR_HEADER = [
     "Margin (dB)", "Quoted as"]
 
 RECORDS = {
-    "quad_current": (QUAD_CURRENT_HEADER, quad_current_rows),
     "isolation_floor": (ISOLATION_FLOOR_HEADER, isolation_floor_rows),
 }
 

@@ -47,6 +47,10 @@ def conversion_columns(rf_diff=4e-3, if_diff=40e-3, common=0.65, iref=50e-6, sup
         columns[name] = level + 0.01 * np.sin(2 * np.pi * 4.6e9 * time)
     for index in range(4):
         columns[f"quad_vds{index}"] = 0.2 + 0.05 * index + 0.05 * np.sin(2 * np.pi * 2.3e9 * time)
+    for side, level in (("p", 0.15), ("n", 0.16)):
+        columns[f"load_margin_{side}"] = np.full_like(time, level)
+    for index in range(1, 5):
+        columns[f"quad_margin_{index}"] = 0.1 + 0.01 * index + 0.02 * np.sin(2 * np.pi * 2.3e9 * time)
     return columns
 
 
@@ -76,6 +80,9 @@ def test_conversion_gain_and_power(tmp_path):
     assert figures["power_hg_mw"] == pytest.approx(18.0, rel=1e-3)
     assert figures["quad_proxy_hg_ma"] == pytest.approx(0.8, rel=1e-3)
     assert figures["quad_vds_min_hg_mv"] == pytest.approx(150.0, abs=0.5)
+    assert figures["load_margin_hg_mv"] == pytest.approx(150.0, abs=0.5)
+    assert figures["quad_margin_lg_mv"] == pytest.approx(90.0, abs=0.5)
+    assert figures["margin_needed_mv"] == pytest.approx(50.0, abs=0.5)
 
 
 def test_conversion_prints_each_net_under_its_own_name(tmp_path):
@@ -311,44 +318,6 @@ def test_isolation_floor_needs_all_three_runs(tmp_path, capsys):
     assert " = " not in capsys.readouterr().out
 
 
-# Quad current record
-
-def quad_current_columns(quad_p, quad_n, replica_gm=125e-6, injection=100e-6, replica_quad=50e-6, mixer=4.0e-3):
-    time = np.linspace(0, 40e-9, 2001)
-    constant = lambda value: np.full_like(time, value)
-    return {"time": time, "iref": constant(50e-6), "quad_p": constant(quad_p), "quad_n": constant(quad_n),
-            "mixer": constant(mixer), "replica_quad": constant(replica_quad),
-            "replica_gm": constant(replica_gm), "injection": constant(injection)}
-
-
-@pytest.mark.parametrize("sides", [(0.95e-3, 0.90e-3), (0.90e-3, 0.95e-3)])
-def test_quad_current_record_compares_the_proxy_with_the_worse_side(tmp_path, sides):
-    for state in ("lo", "rest"):
-        write_table(tmp_path / f"quad_current_{state}.txt", quad_current_columns(*sides))
-    figures = post.quad_current(tmp_path)
-
-    # 16 x 125 uA less 11 x 100 uA, and 16 x 50 uA for the replica's own quad finger
-    assert figures["quad_proxy_lo_ma"] == pytest.approx(0.9)
-    assert figures["quad_proxy_error_lo_pct"] == pytest.approx(100 * (0.90 / 0.95 - 1), abs=1e-6)
-    assert figures["quad_replica_rest_ma"] == pytest.approx(0.8)
-    assert figures["quad_replica_error_rest_pct"] == pytest.approx(100 * (0.80 / 0.95 - 1), abs=1e-6)
-    assert figures["mixer_proxy_rest_ma"] == pytest.approx(4.0)
-    assert figures["mixer_proxy_error_rest_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["quad_p_lo_ma"] == pytest.approx(1e3 * sides[0])
-
-
-@pytest.mark.parametrize("actuals", [(0.9, 1.2), (1.2, 0.9)])
-def test_worst_error_keeps_its_sign_in_both_orders(actuals):
-    assert post.worst_error_pct(1.0, actuals) == pytest.approx(100 * (1.0 / 1.2 - 1))
-
-
-def test_worst_error_needs_a_current():
-    with pytest.raises(measure.MeasurementError):
-        post.worst_error_pct(1.0, (0.0, 1.0))
-    with pytest.raises(measure.MeasurementError):
-        post.worst_error_pct(1.0, ())
-
-
 # LNA noise figure referred to 290 K
 
 def noise_table(density):
@@ -434,20 +403,6 @@ def test_isolation_near_its_floor_is_quoted_as_a_bound(tmp_path, capsys, isolati
     assert records.main(["isolation_floor", str(tmp_path / "tt")]) == 0
     row = capsys.readouterr().out.splitlines()[-1]
     assert row.split(" | ")[-1].rstrip(" |") == quoted
-
-
-def test_quad_current_table_keeps_each_side_in_its_column(tmp_path, capsys):
-    figures = {}
-    for state, (quad_p, quad_n) in (("lo", (0.95, 0.91)), ("rest", (0.90, 0.89))):
-        figures.update({f"quad_p_{state}_ma": quad_p, f"quad_n_{state}_ma": quad_n,
-                        f"quad_proxy_{state}_ma": 0.899, f"quad_proxy_error_{state}_pct": -5.4,
-                        f"quad_replica_error_{state}_pct": -18.7})
-    figures.update({"mixer_rest_ma": 3.918, "mixer_proxy_rest_ma": 3.894, "mixer_proxy_error_rest_pct": -0.6})
-    write_post_log(tmp_path / "ss_cold", figures)
-    assert records.main(["quad_current", str(tmp_path / "ss_cold")]) == 0
-    cells = [cell.strip() for cell in capsys.readouterr().out.splitlines()[-1].strip("|").split("|")]
-    assert cells[:7] == ["ss_cold", "0.950", "0.910", "0.899", "-5.4", "-18.7", "0.900"]
-    assert cells[-1] == "-0.6"
 
 
 def test_record_of_a_failed_run_prints_no_table(tmp_path, capsys):
