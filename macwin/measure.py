@@ -33,7 +33,12 @@ def read_table(path, columns=None, least_rows=2):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such waveform file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    text = path.read_text()
+
+    # Refuse a cut last line, whose last field can still parse (2.52e-0 for 2.52e-01)
+    if text and not text.endswith("\n"):
+        raise MeasurementError(f"{path}: last line has no newline, so the file was cut")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
     if len(lines) < 1 + least_rows:
         raise MeasurementError(f"{path}: empty waveform file")
     names = lines[0]

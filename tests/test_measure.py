@@ -216,7 +216,7 @@ def test_tian_probe_against_a_known_loop(tmp_path):
 # Broken inputs fail with no figure
 
 @pytest.mark.parametrize("name", ["empty_waveform.txt", "garbled_waveform.txt", "truncated_waveform.txt",
-                                  "missing_waveform.txt"])
+                                  "cut_waveform.txt", "missing_waveform.txt"])
 def test_broken_waveform_is_refused(name):
     with pytest.raises(measure.MeasurementError):
         measure.read_table(CASES / name)
@@ -226,6 +226,31 @@ def test_broken_run_prints_no_figure(tmp_path, capsys):
     shutil.copy(CASES / "garbled_waveform.txt", tmp_path / "conversion_hg.txt")
     assert post.main(["conversion", str(tmp_path)]) == 1
     assert " = " not in capsys.readouterr().out
+
+
+def test_cut_last_field_prints_no_figure(tmp_path, capsys):
+    """The cut field still parses, as 2.52 V for 0.252 V, so only the missing newline tells."""
+    case = CASES / "cut_waveform.txt"
+    print(f"reading {case.name}")
+    assert float(case.read_text().split()[-1]) == pytest.approx(2.52)
+    with pytest.raises(measure.MeasurementError, match="no newline"):
+        measure.read_table(case)
+
+    shutil.copy(case, tmp_path / "conversion_hg.txt")
+    assert post.main(["conversion", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert " = " not in captured.out
+    assert "no newline" in captured.err
+
+
+def test_inner_line_with_an_extra_field_is_refused(tmp_path):
+    columns = conversion_columns()
+    write_table(tmp_path / "conversion_hg.txt", columns)
+    lines = (tmp_path / "conversion_hg.txt").read_text().splitlines()
+    lines[100] += " 1.0"
+    (tmp_path / "conversion_hg.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasurementError, match=f":101: {len(columns) + 1} fields under {len(columns)} names"):
+        measure.read_table(tmp_path / "conversion_hg.txt")
 
 
 def test_unbiased_run_prints_no_figure(tmp_path, capsys):
