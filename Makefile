@@ -93,15 +93,25 @@ $(MODEL_TABLE) doc/records/compression.csv:
 	@exit 1
 
 # Draw the mixer core
-KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+PDK_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT = KLAYOUT_PATH=$(PDK_KLAYOUT) klayout -zz
+
+# Check the PDK before klayout runs, since without it klayout only reports a missing PCell
+CHECK_PDK = @if [ -z "$(strip $(PDK_ROOT))" ]; then \
+		echo "PDK_ROOT is unset or empty, so klayout cannot find the SG13G2 PCells" >&2; exit 1; \
+	elif [ ! -d "$(PDK_KLAYOUT)" ]; then \
+		echo "PDK_ROOT=$(PDK_ROOT) holds no $(PDK_KLAYOUT) folder" >&2; exit 1; \
+	fi
 
 gds: build/gds/mixer_core.gds
 
 build/gds/mixer_core.gds: layout/mixer_core.py
+	$(CHECK_PDK)
 	$(KLAYOUT) -r layout/mixer_core.py
 
 # Render the core for the documents
 layout_png: gds
+	$(CHECK_PDK)
 	$(KLAYOUT) -r layout/render.py
 
 # Quad current inside the core beside its bias-block proxy, a schematic record
