@@ -17,12 +17,18 @@ def if_spectrum(folder, output):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    # Measure both modes before printing, so a broken run prints nothing
+    runs = []
     for mode, label in (("hg", "high gain"), ("lg", "low gain")):
         table = read_table(Path(folder) / f"conversion_{mode}.txt")
-        print(f"plot: conversion_{mode}.txt, gain {conversion_gain_db(table):.2f} dB")
+        gain = conversion_gain_db(table)
         frequency, amplitude = spectrum(table["time"], table["v(if_p)"] - table["v(if_n)"],
                                         *WINDOW, resolution=1 / (WINDOW[1] - WINDOW[0]))
+        runs.append((mode, label, gain, frequency, amplitude))
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for mode, label, gain, frequency, amplitude in runs:
+        print(f"plot: conversion_{mode}.txt, gain {gain:.2f} dB")
         shown = frequency <= 5e9
         axes.plot(frequency[shown] / 1e9, 20 * np.log10(np.maximum(amplitude[shown], 1e-9)),
                   marker=".", linewidth=0.8, label=label)

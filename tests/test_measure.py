@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from macwin import measure, model_bench, post, records
+from macwin import measure, model_bench, plot, post, records
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -251,6 +251,30 @@ def test_inner_line_with_an_extra_field_is_refused(tmp_path):
     (tmp_path / "conversion_hg.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasurementError, match=f":101: {len(columns) + 1} fields under {len(columns)} names"):
         measure.read_table(tmp_path / "conversion_hg.txt")
+
+
+@pytest.mark.parametrize("case", ["garbled_waveform.txt", "truncated_waveform.txt", "cut_waveform.txt"])
+def test_spectrum_plot_of_a_broken_low_gain_run_prints_nothing(tmp_path, capsys, case):
+    write_table(tmp_path / "conversion_hg.txt", conversion_columns())
+    shutil.copy(CASES / case, tmp_path / "conversion_lg.txt")
+    output = tmp_path / "spectrum.png"
+    assert plot.main(["spectrum", str(tmp_path), str(output)]) == 1
+    captured = capsys.readouterr()
+    print(f"{case}: {captured.err.strip()}")
+    assert captured.out == ""
+    assert "conversion_lg.txt" in captured.err
+    assert not output.exists()
+
+
+def test_spectrum_plot_prints_both_gains(tmp_path, capsys):
+    for mode, gain in (("hg", 40e-3), ("lg", 12e-3)):
+        write_table(tmp_path / f"conversion_{mode}.txt", conversion_columns(if_diff=gain))
+    output = tmp_path / "spectrum.png"
+    assert plot.main(["spectrum", str(tmp_path), str(output)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "plot: conversion_hg.txt, gain 20.00 dB"
+    assert lines[1] == f"plot: conversion_lg.txt, gain {20 * math.log10(3.0):.2f} dB"
+    assert output.stat().st_size > 0
 
 
 def test_unbiased_run_prints_no_figure(tmp_path, capsys):
