@@ -7,6 +7,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -15,7 +16,7 @@ import numpy as np
 
 from macwin import model
 from macwin.measure import MeasurementError, read_table, tone_amplitude, worst_high, worst_low
-from macwin.post import complex_column, reference_ua
+from macwin.post import LO_HZ, complex_column, reference_ua
 from macwin.post import conversion as transistor_conversion
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,6 +36,11 @@ MIXER_TONES = (2.4e9, 2.42e9)
 MIXER_IF_TONES = (100e6, 120e6)
 MIXER_PRODUCTS = (80e6, 140e6)
 MIXER_WINDOW = (20e-9, 70e-9)
+
+# LO at the quad gates
+# The floor is a quarter of the fixture's 400 mV peak, so only an LO that never reached the gates is refused.
+LO_GATE_MIN_V = 0.1
+LO_SETTLED = 0.01
 
 # Lumped inductor model, Q of 10 at 2.4 GHz
 INDUCTOR_Q = 10.0
@@ -67,12 +73,15 @@ def compose_deck(template, header, netlist):
 
 
 def simulate(name, folder, header, netlist):
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise BenchError("ngspice is not on the PATH")
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(compose_deck(ROOT / "benches" / f"{name}.spice", header, netlist))
     print(f"model: simulating {name}", file=sys.stderr, flush=True)
     with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if SIMULATOR_ERROR.match(line)]
     if result.returncode != 0 or errors:
         first = errors[0] if errors else "no error line"
@@ -106,6 +115,30 @@ def source_inductance():
 
 
 # Mixer at frozen LO phases
+
+def lo_run(folder):
+    """Reference current of the LO transient, in uA, once its LO is checked at the quad gates.
+
+    The frozen phases sample the run's last LO period, so the LO must reach
+    the gates and that period must repeat the one before it.
+    """
+    table = read_table(folder / "model_lo.txt")
+    iref = reference_ua(table)
+    time = table["time"]
+    gates = table["v(xmixer.lo_gate_p)"] - table["v(xmixer.lo_gate_n)"]
+
+    # Compare the last two LO periods
+    period = 1.0 / LO_HZ
+    last = tone_amplitude(time, gates, LO_HZ, time[-1] - period, time[-1])
+    before = tone_amplitude(time, gates, LO_HZ, time[-1] - 2.0 * period, time[-1] - period)
+    if not last >= LO_GATE_MIN_V:
+        raise MeasurementError(f"{table.path}: LO of {1e3 * last:.3g} mV peak at the quad gates, "
+                               f"below {1e3 * LO_GATE_MIN_V:g} mV")
+    if abs(last - before) > LO_SETTLED * last:
+        raise MeasurementError(f"{table.path}: LO at the quad gates moves from {1e3 * before:.4g} to "
+                               f"{1e3 * last:.4g} mV peak over its last period, so it has not settled")
+    return iref
+
 
 def frozen_phases(folder):
     """Tables of every frozen LO phase: RF drive, mix drive, s drive and IF noise."""
@@ -249,6 +282,7 @@ def mixer_two_tone(folder):
 
 def model_figures(folder, kelvin):
     folder = Path(folder)
+    lo_reference = lo_run(folder)
     phases = frozen_phases(folder)
     mixer = mixer_parameters(phases)
     capacitance, resonance = source_node(phases)
@@ -303,7 +337,8 @@ def model_figures(folder, kelvin):
     parameters["mixer_two_tone_gain_db"] = model.db20(mixer_two["gain"])
     parameters["s_node_cap_ff"] = 1e15 * capacitance
     parameters["tank_resonance_ghz"] = 1e-9 * resonance
-    parameters["iref_ua"] = worst_low([transistors["iref_ua"]] + [reference_ua(phase["rf"]) for phase in phases])
+    parameters["iref_ua"] = worst_low([transistors["iref_ua"], lo_reference] +
+                                      [reference_ua(phase["rf"]) for phase in phases])
     return {**rows, **figures, **parameters}
 
 

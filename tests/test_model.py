@@ -1,6 +1,10 @@
 """Tests of the cascade model and its testbench"""
 
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -188,7 +192,18 @@ def lna_gate_noise(celsius, mode):
     return source, source + added
 
 
+def write_lo_run(folder, amplitude=0.25, growth=0.0, iref=50e-6):
+    """14 LO periods at the quad gates, growing by the fraction growth each period."""
+    time = np.linspace(0.0, 14 / 2.3e9, 14 * 64 + 1)
+    envelope = amplitude * (1.0 + growth) ** (time * 2.3e9 - 14)
+    lo = 0.5 * envelope * np.sin(2 * np.pi * 2.3e9 * time)
+    write_table(folder / "model_lo.txt", {
+        "time": time, "v(xmixer.lo_gate_p)": 0.95 + lo, "v(xmixer.lo_gate_n)": 0.95 - lo,
+        "v(v_lo)": np.full_like(time, 0.95), "iref": np.full_like(time, iref)})
+
+
 def write_frozen_run(folder, celsius, phases=model_bench.PHASES, iref=50e-6):
+    write_lo_run(folder, iref=iref)
     rf_sweep = np.array([100e6, 2.2e9, 2.4e9])
     tank_sweep = np.linspace(1.6e9, 3.2e9, 33)
     inductance = model_bench.source_inductance()
@@ -327,7 +342,7 @@ def test_rows_are_printed_first(synthetic_run, capsys):
 
 
 @pytest.mark.parametrize("name", ["model_phase5_rf.txt", "model_rest_lg_noise_image.txt", "model_mixer.txt",
-                                  "conversion_hg.txt", "model_lna_hg.txt"])
+                                  "conversion_hg.txt", "model_lna_hg.txt", "model_lo.txt"])
 def test_missing_block_result_prints_no_figure(tmp_path, capsys, name):
     write_synthetic_run(tmp_path)
     capsys.readouterr()
@@ -421,3 +436,41 @@ def test_small_tone_sees_the_small_signal_gain():
 def test_a_stage_past_its_peak_is_refused():
     with pytest.raises(model.ModelError):
         model.compressed_gain([(1.0, 0.1)], 0.2)
+
+
+# LO transient of the frozen phases
+
+def test_lo_run_gives_its_reference(tmp_path):
+    write_lo_run(tmp_path, iref=42e-6)
+    assert model_bench.lo_run(tmp_path) == pytest.approx(42.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"amplitude": 0.02}, "model_lo.txt: LO of 20 mV peak at the quad gates, below 100 mV"),
+    ({"growth": 0.05}, "model_lo.txt: LO at the quad gates moves from"),
+    ({"iref": 1e-6}, "bias reference at 1 uA")])
+def test_lo_run_without_a_settled_lo_or_bias_prints_no_figure(tmp_path, capsys, change, message):
+    write_synthetic_run(tmp_path)
+    write_lo_run(tmp_path, **change)
+    capsys.readouterr()
+    print(f"LO run with {change}")
+    assert model_bench.main(["read", str(tmp_path), "27"]) == 1
+    captured = capsys.readouterr()
+    assert " = " not in captured.out
+    assert message in captured.err
+
+
+# Testbench without ngspice
+
+def test_bench_without_ngspice_says_so_in_one_line(tmp_path):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    environment = {**os.environ, "PATH": str(empty), "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
+                   "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_TEMP": "27"}
+    print("running the model testbench with no ngspice on the PATH")
+    result = subprocess.run([sys.executable, "-m", "macwin.model_bench"], cwd=Path(__file__).parent.parent,
+                            env=environment, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.splitlines() == ["model: ngspice is not on the PATH"]
+    assert not list(tmp_path.glob("*.sp"))
