@@ -196,7 +196,9 @@ so they are checked only there.
 
 You need ngspice 45, KLayout, Magic and netgen, the IHP SG13G2 PDK under
 `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off
-command, on the PATH. Two commands do the rest of the set-up and the work:
+command, on the PATH. `make gds` stops with one line if `PDK_ROOT` is unset
+or holds no `ihp-sg13g2/libs.tech/klayout` folder.
+Two commands do the rest of the set-up and the work:
 
 | Command | What it does |
 |---|---|
