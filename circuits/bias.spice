@@ -44,9 +44,9 @@ xmsf1 sf nb vss vss sg13_lv_nmos w=20u l=2u ng=4
 xmsf2 sf nb vss vss sg13_lv_nmos w=20u l=2u ng=4
 
 * IF buffer gate bias
-* Iref times 3.1 kohm gives about 0.15 V at tt. It falls with Iref at ss
-* and -40 C, where the follower's source-gate drop is largest, and so holds
-* the buffer output within 0.64 to 0.70 V over the corners.
+* Iref times 1.6 kohm gives about 80 mV at tt. It falls with Iref at ss and
+* -40 C, where the follower's source-gate drop is largest, and so holds the
+* buffer output within 0.58 to 0.67 V over the corners.
 xmvsf v_sf pb vdd vdd sg13_lv_pmos w=48u l=2u ng=12
 xrvsf v_sf vss vss rppd w=1u l=6u
 
@@ -75,7 +75,7 @@ xcgm v_gm vss cap_cmim w=25u l=25u
 
 * LO common mode
 * v_lo sits 0.43 of a load replica's source-gate drop below vdd, so s follows
-* mix and the quad keeps about 0.3 V of drain-source voltage at every corner.
+* the load and the quad keeps 0.41 to 0.46 V of drain-source voltage at rest.
 xmnlo lo_ref nref vss vss sg13_lv_nmos w=5u l=2u ng=1
 xmplo lo_ref lo_ref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
 xrlot vdd v_lo vss rppd w=0.5u l=46u

@@ -6,9 +6,8 @@
 xmdiode sf sf vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6
 
 * Current sources, 15 x the diode
-* W is doubled from what the current needs to bring the saturation voltage
-* to 0.18 to 0.26 V, so the sources stay saturated at the top of a 0.3 V
-* peak differential swing at 1.08 V.
+* Wide, for a saturation voltage of 0.16 to 0.25 V, which leaves at least
+* 0.16 V of drain-source room at ss_hot for the output's swing.
 xmsource_p out_p sf vdd vdd sg13_lv_pmos w=360u l=0.5u ng=90
 xmsource_n out_n sf vdd vdd sg13_lv_pmos w=360u l=0.5u ng=90
 

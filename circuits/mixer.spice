@@ -5,8 +5,9 @@
 xcore gm_p gm_n lo_gate_p lo_gate_n s_p s_n mix_p mix_n cm_sense cm_tap cm_gate shift inj vdd vdd_load vss mixer_core
 
 * Source resonator
-* 33 nH with 3 pF resonates s_p to s_n at 2.4 GHz while the quad switches.
-* The MIM keeps s_p and s_n apart at DC and at the IF.
+* 20 nH in series with the MIM resonates the s nodes' capacitance, about
+* 0.5 pF each, at 2.4 GHz while the quad switches. The model bench prints the
+* resonance. The MIM keeps s_p and s_n apart at DC and at the IF.
 xlres s_p s_res inductor l=20n
 xcres s_res s_n cap_cmim w=30u l=30u
 
@@ -17,15 +18,13 @@ xcinn in_n gm_n cap_cmim w=45u l=45u
 xrgp v_gm gm_p vss rppd w=0.5u l=19u
 xrgn v_gm gm_n vss rppd w=0.5u l=19u
 
-* LO divider and bias
-* Halves the LO, so the on device keeps its headroom at the crest. The
-* shunt MIM plus two quad gates and the wire match the 0.38 pF series MIM.
-* The gate bias returns are separate ports, so the model testbench can hold
-* the quad at a frozen LO phase through the real divider.
+* LO coupling and bias
+* The 1.7 pF series MIM against two quad gates and the wire passes about 0.8
+* of the LO to the gates, so the quad switches fully at 320 mV. The gate bias
+* returns are separate ports, so the model testbench can hold the quad at a
+* frozen LO phase through the real coupling.
 xclop lo_p lo_gate_p cap_cmim w=34u l=34u
 xclon lo_n lo_gate_n cap_cmim w=34u l=34u
-*xcldp lo_gate_p vss cap_cmim w=13u l=13u
-*xcldn lo_gate_n vss cap_cmim w=13u l=13u
 xrlp lo_bias_p lo_gate_p vss rppd w=0.5u l=38u
 xrln lo_bias_n lo_gate_n vss rppd w=0.5u l=38u
 
