@@ -1,61 +1,59 @@
 # Mixer core layout
 
+import json
+import math
 import os
 
 import klayout.db as db
 
 OUTPUT = os.environ.get("MIXER_CORE_GDS", "build/gds/mixer_core.gds")
+PATHS = os.path.splitext(OUTPUT)[0] + ".paths.json"
+AREA_BEFORE_UM2 = 112.34 * 40.27
 
-# Units: name, PCell, total width, length, fingers, nets (source, gate, drain)
+# Devices: PCell, total width, length, fingers, units drawn, nets, current branch
+# Units are drawn as separate PCells of width / units and fingers / units.
+# Nets are (source, gate, drain) for MOS, (top, bottom) for resistors.
 DEVICES = {
-    "xmgp": ("nmos", 40, 0.13, 4, ("vss", "gm_p", "s_p")),
-    "xmgn": ("nmos", 40, 0.13, 4, ("vss", "gm_n", "s_n")),
-    "xmq1": ("nmos", 20, 0.13, 4, ("s_p", "lo_p", "mix_p")),
-    "xmq2": ("nmos", 20, 0.13, 4, ("s_p", "lo_n", "mix_n")),
-    "xmq3": ("nmos", 20, 0.13, 4, ("s_n", "lo_p", "mix_n")),
-    "xmq4": ("nmos", 20, 0.13, 4, ("s_n", "lo_n", "mix_p")),
-    "xmlp": ("pmos", 160, 0.5, 16, ("vdd", "cm_gate", "mix_p")),
-    "xmln": ("pmos", 160, 0.5, 16, ("vdd", "cm_gate", "mix_n")),
-    "xmip": ("pmos", 55, 0.5, 11, ("vdd", "inj", "s_p")),
-    "xmin": ("pmos", 55, 0.5, 11, ("vdd", "inj", "s_n")),
-    "xminj": ("pmos", 10, 0.5, 2, ("vdd", "inj", "inj")),
-    "gm_dummy": ("nmos", 10, 0.13, 1, ("vss", "vss", "vss")),
-    "quad_dummy": ("nmos", 5, 0.13, 1, ("vss", "vss", "vss")),
-    "load_dummy": ("pmos", 10, 0.5, 1, ("vdd", "vdd", "vdd")),
+    "xmgp": ("nmos", 160, 0.13, 16, 4, ("vss", "gm_p", "s_p"), "transconductor"),
+    "xmgn": ("nmos", 160, 0.13, 16, 4, ("vss", "gm_n", "s_n"), "transconductor"),
+    "xmq1": ("nmos", 80, 0.13, 16, 2, ("s_p", "lo_p", "mix_p"), "quad"),
+    "xmq2": ("nmos", 80, 0.13, 16, 2, ("s_p", "lo_n", "mix_n"), "quad"),
+    "xmq3": ("nmos", 80, 0.13, 16, 2, ("s_n", "lo_p", "mix_n"), "quad"),
+    "xmq4": ("nmos", 80, 0.13, 16, 2, ("s_n", "lo_n", "mix_p"), "quad"),
+    "xmip": ("pmos", 110, 0.5, 22, 2, ("vdd", "inj", "s_p"), "injection"),
+    "xmin": ("pmos", 110, 0.5, 22, 2, ("vdd", "inj", "s_n"), "injection"),
+    "xminj": ("pmos", 10, 0.5, 2, 1, ("vdd", "inj", "inj"), "injection_diode"),
+    "xmrep_load": ("pmos", 20, 0.5, 2, 2, ("vdd", "rep", "rep"), "level_shift"),
+    "xmrep_shift": ("pmos", 20, 0.5, 2, 2, ("rep", "shift", "shift"), "level_shift"),
+    "xmlp": ("pmos", 320, 0.5, 32, 4, ("vdd_load", "cm_gate", "mix_p"), "load"),
+    "xmln": ("pmos", 320, 0.5, 32, 4, ("vdd_load", "cm_gate", "mix_n"), "load"),
+    "xrcp": ("rppd", 2, 1.9, 1, 2, ("mix_p", "cm_sense"), "cmfb"),
+    "xrcn": ("rppd", 2, 1.9, 1, 2, ("mix_n", "cm_sense"), "cmfb"),
+    "xrshift": ("rppd", 1, 10, 1, 1, ("cm_gate", "cm_tap"), "level_shift"),
+    "xrreturn": ("rppd", 1, 20, 1, 1, ("cm_gate", "shift"), "level_shift"),
 }
 
-# Placement, left to right
-TOP_ROW = ["load_dummy", "xmlp.a", "xmln.a", "xmip.a", "xmin.a", "xminj",
-           "xmin.b", "xmip.b", "xmln.b", "xmlp.b", "load_dummy"]
-QUAD_ROW = ["quad_dummy", "xmq1.a", "xmq2.a", "xmq3.a", "xmq4.a",
-            "xmq4.b", "xmq3.b", "xmq2.b", "xmq1.b", "quad_dummy"]
-GM_ROW = ["gm_dummy", "xmgp.a", "xmgn.a", "xmgn.b", "xmgp.b",
-          "xmgp.c", "xmgn.c", "xmgn.d", "xmgp.d", "gm_dummy"]
-RESISTOR_ROW = ["dummy", "xrcp.a", "xrcn.a", "xrcn.b", "xrcp.b", "dummy"]
+# Rows, left to right, each centred on x = 0
+# A dummy takes the finger of the unit beside it. Units of one device are
+# named .a, .b, ... in the order listed.
+GM_ROW = ["dummy", "xmgp", "xmgn", "xmgn", "xmgp", "xmgp", "xmgn", "xmgn", "xmgp", "dummy"]
+QUAD_ROW = ["dummy", "xmq1", "xmq2", "xmq3", "xmq4", "xmq4", "xmq3", "xmq2", "xmq1", "dummy"]
+INJECTION_ROW = ["dummy", "xmrep_load", "xmrep_shift", "xmip", "xmin", "xminj",
+                 "xmin", "xmip", "xmrep_shift", "xmrep_load", "dummy"]
+LOAD_ROWS = [["dummy", "xmlp", "xmln", "xmln", "xmlp", "dummy"],
+             ["dummy", "xmlp", "xmln", "xmln", "xmlp", "dummy"]]
+CMFB_ROW = ["dummy", "xrcp", "xrcn", "xrcn", "xrcp", "dummy"]
 
-# CMFB resistors: two parallel halves a side, top terminal first
-RESISTOR_WIDTH = 1.0
-RESISTOR_LENGTH = 1.9
-RESISTOR_NETS = {"xrcp": ("mix_p", "cm_sense"), "xrcn": ("mix_n", "cm_sense"), "dummy": ("vss", "vss")}
-
-# Vertical plan (um): Activ bottoms and horizontal Metal2 straps, keyed by net
-# The vdd straps shield both mix straps alike from cm_gate, and both s straps
-# alike from the inj gate strap.
-GM_BOTTOM, QUAD_BOTTOM, TOP_BOTTOM, INJECTION_BOTTOM = 4.0, 16.0, 27.0, 32.0
-FINGER = {"gm": 10.0, "quad": 5.0, "load": 10.0, "injection": 5.0}
-STRAPS = {
-    "gm": {"vss": (5.0, 0.6), "s_p": (8.5, 0.3), "s_n": (11.5, 0.3)},
-    "quad": {"mix_p": (17.0, 0.3), "s_p": (17.9, 0.3), "s_n": (18.8, 0.3), "mix_n": (19.7, 0.3)},
-    "load": {"vdd.lower": (27.3, 0.3), "mix_p": (28.0, 0.3), "mix_n": (29.0, 0.3), "vdd.upper": (29.7, 0.3)},
-    "injection": {"vdd.lower": (32.4, 0.3), "s_p": (33.1, 0.3), "s_n": (34.1, 0.3), "vdd.upper": (34.8, 0.3)},
-}
-RESISTOR_Y = 14.4
-VSS_RAIL = (0.0, 2.0)
-PTAP_TOP = (22.5, 23.5)
-NTAP_BOTTOM = (24.5, 25.5)
-VDD_RAIL = (38.0, 40.0)
+# Spacing (um)
 GAP = 0.6
-ROW_START = 2.0
+RESISTOR_GAP = 1.0
+STRAP_SPACE = 0.25
+STRAP_MAX = 1.2
+VSS_VERTICAL = 0.8
+MIX_VERTICAL = 1.0
+VSS_RAIL = 2.4
+SUPPLY_RAIL = 1.6
+EDGE = 1.5
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
@@ -69,29 +67,40 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("mixer_core")
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+paths = {"segments": [], "vias": [], "stripes": []}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
 
 
 def box(name, x0, y0, x1, y1):
-    top.shapes(layer[name]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    top.shapes(layer[name]).insert(db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
 
 
 def text(name, string, x, y):
-    top.shapes(layer[name]).insert(db.DText(string, db.DTrans(db.DVector(x, y))))
+    top.shapes(layer[name]).insert(db.DText(string, db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
 def via(name, x, y):
     box(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
-def via_array(name, x0, y0, x1, y1, pitch=0.5):
+def via_array(name, x0, y0, x1, y1, pitch=0.42):
     """Fill a rectangle with 0.19 um vias, kept 0.06 um inside it."""
-    columns = max(1, int((x1 - x0 - 0.31) / pitch) + 1)
     rows = max(1, int((y1 - y0 - 0.31) / pitch) + 1)
-    xs = (x0 + x1) / 2 - (columns - 1) * pitch / 2
+    columns = max(1, int((x1 - x0 - 0.31) / pitch) + 1)
+    column_pitch = pitch
+    # Arrays of more than three rows and columns need 0.29 um between columns
+    if rows > 3 and columns > 3:
+        column_pitch = 0.48
+        columns = max(1, int((x1 - x0 - 0.31) / column_pitch) + 1)
+    xs = (x0 + x1) / 2 - (columns - 1) * column_pitch / 2
     ys = (y0 + y1) / 2 - (rows - 1) * pitch / 2
     for column in range(columns):
         for row in range(rows):
-            via(name, xs + column * pitch, ys + row * pitch)
+            via(name, xs + column * column_pitch, ys + row * pitch)
+    return columns * rows
 
 
 def stripe_via(x, y):
@@ -100,45 +109,62 @@ def stripe_via(x, y):
     via("Via1", x, y)
 
 
-def place(pcell, params, x, y):
+def place(pcell, params, x, y, rotation=0):
     cell = layout.create_cell(pcell, "SG13_dev", params)
     if cell is None:
         raise RuntimeError(f"PCell {pcell} not found in SG13_dev")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, db.DVector(snap(x), snap(y)))))
     return cell
 
 
-def unit_kind(name):
-    return name.split(".")[0]
+# Current path records for macwin.current_density
+def record_segment(name, branch, share, layer_name, x0, y0, x1, y1, axis):
+    paths["segments"].append({"name": name, "branch": branch, "share": share, "layer": layer_name,
+                              "box": [snap(x0), snap(y0), snap(x1), snap(y1)], "axis": axis})
 
 
-def mos_width(kind):
-    pcell, width, length, fingers, nets = DEVICES[kind]
-    return 0.3 + fingers * (length + 0.38)
+def record_vias(name, branch, share, layer_name, x0, y0, x1, y1):
+    paths["vias"].append({"name": name, "branch": branch, "share": share, "layer": layer_name,
+                          "box": [snap(x0), snap(y0), snap(x1), snap(y1)]})
+
+
+def record_stripe(name, branch, share, x, y0, y1):
+    paths["stripes"].append({"name": name, "branch": branch, "share": share,
+                             "box": [snap(x - 0.08), snap(y0), snap(x + 0.08), snap(y1)]})
 
 
 # Transistor unit
 class Unit:
-    def __init__(self, name, x, bottom):
+    def __init__(self, name, kind, x, bottom, finger, neighbour=None):
         self.name = name
-        self.kind = unit_kind(name)
-        self.pcell, self.width, self.length, self.fingers, nets = DEVICES[self.kind]
-        self.source, self.gate, self.drain = nets
+        self.kind = kind
+        self.dummy = kind == "dummy"
+        model = DEVICES[neighbour if self.dummy else kind]
+        self.pcell, width, self.length, fingers, units, nets, self.branch = model
+        self.fingers = 1 if self.dummy else fingers // units
+        self.finger = finger
+        supply = nets[0] if model[0] == "pmos" and nets[0].startswith("vdd") else "vss"
+        if model[0] == "pmos" and nets[0] == "rep":
+            supply = "vdd"
+        self.source, self.gate, self.drain = (supply,) * 3 if self.dummy else nets
+        self.share = 1.0 / fingers if not self.dummy else 0.0
         self.x = x
         self.bottom = bottom
-        self.finger = self.width / self.fingers
-        self.top = bottom + self.finger
+        self.top = bottom + finger
         self.pitch = self.length + 0.38
-        self.extent = mos_width(self.kind)
-        self.dummy = self.kind.endswith("dummy")
-        place(self.pcell, {"w": f"{self.width:g}u", "l": f"{self.length:g}u", "ng": self.fingers},
+        self.extent = unit_extent(self.length, self.fingers)
+        place(self.pcell, {"w": f"{finger * self.fingers:g}u", "l": f"{self.length:g}u", "ng": self.fingers},
               x, bottom)
-        text("TEXT", "dummy" if self.dummy else name, x + self.extent / 2, bottom + self.finger / 2)
+        # Unit pSD layers closer than 0.31 um must merge, so each spans its gaps
+        if self.pcell == "pmos":
+            box("pSD", x - GAP / 2, bottom - 0.3, x + self.extent + GAP / 2, self.top + 0.3)
+        text("TEXT", "dummy" if self.dummy else name, x + self.extent / 2, bottom + finger / 2)
 
     def stripes(self):
         for index in range(self.fingers + 1):
             net = self.source if index % 2 == 0 else self.drain
-            yield self.x + 0.15 + index * self.pitch, net
+            fingers_beside = 1 if index in (0, self.fingers) else 2
+            yield self.x + 0.15 + index * self.pitch, net, fingers_beside
 
     def gates(self):
         for index in range(self.fingers):
@@ -148,19 +174,22 @@ class Unit:
     def centre(self):
         return self.x + self.extent / 2
 
-    def strap_vias(self, straps):
-        for name, (y, height) in straps.items():
-            net = name.split(".")[0]
-            if not (self.bottom + 0.2 <= y and y + height <= self.top - 0.2):
-                continue
-            for x, stripe_net in self.stripes():
-                if stripe_net == net:
-                    stripe_via(x, y + height / 2)
+    @property
+    def right(self):
+        return self.x + self.extent
+
+    def land(self, straps):
+        """Via1 from every stripe to the row straps of its net, recorded per stripe."""
+        for x, net, beside in self.stripes():
+            levels = [y for strap_net, y, height in straps if strap_net == net]
+            for y in levels:
+                stripe_via(x, y)
+            if levels and not self.dummy:
+                record_stripe(f"{self.name} stripe {net}", self.branch, beside * self.share,
+                              x, self.bottom, self.top)
 
     def gate_contact(self, side):
-        """Poly bar, contacts and a 0.29 um Metal1 strip 0.22 um past the Activ edge.
-
-        Returns the y of the strip's centre line."""
+        """Poly bar, contacts and a 0.29 um Metal1 strip 0.22 um past the Activ edge."""
         sign = -1 if side == "bottom" else 1
         edge = self.bottom if side == "bottom" else self.top
         centre = edge + sign * 0.365
@@ -177,175 +206,278 @@ class Unit:
         """Join source and drain stripes to the gate strip in Metal1."""
         edge = self.bottom if side == "bottom" else self.top
         strip = edge - 0.23 if side == "bottom" else edge + 0.23
-        chosen = [x for index, (x, net) in enumerate(self.stripes()) if stripes is None or index in stripes]
+        chosen = [x for index, (x, net, beside) in enumerate(self.stripes()) if stripes is None or index in stripes]
         for x in chosen:
             box("Metal1", x - 0.08, edge, x + 0.08, strip)
         centre = edge - 0.365 if side == "bottom" else edge + 0.365
-        box("Metal1", chosen[0] - 0.08, centre - 0.145, chosen[-1] + 0.08, centre + 0.145)
+        gates = list(self.gates())
+        box("Metal1", min(chosen[0] - 0.08, gates[0] - 0.13), centre - 0.145,
+            max(chosen[-1] + 0.08, gates[-1] + 0.13), centre + 0.145)
+
+    def stubs(self, net, y, share_name):
+        """Stripes of net carried on in Metal1 to a supply tie at height y."""
+        for x, stripe_net, beside in self.stripes():
+            if stripe_net != net:
+                continue
+            low, high = sorted((y, self.bottom if y < self.bottom else self.top))
+            box("Metal1", x - 0.08, low, x + 0.08, high)
+            if not self.dummy:
+                record_segment(f"{self.name} {share_name}", self.branch, beside * self.share,
+                               "Metal1", x - 0.08, low, x + 0.08, high, "y")
 
 
-# Row placement
-def place_row(names, bottoms, start):
+def unit_extent(length, fingers):
+    return 0.3 + fingers * (length + 0.38)
+
+
+def unit_finger(kind):
+    pcell, width, length, fingers, units, nets, branch = DEVICES[kind]
+    if fingers % units:
+        raise ValueError(f"{kind}: {fingers} fingers do not split into {units} units")
+    return width / fingers
+
+
+def place_row(names, bottom, counts=None):
+    """Place a row centred on x = 0 and name each device's units in turn."""
+    kinds = []
+    for index, name in enumerate(names):
+        if name == "dummy":
+            neighbour = names[index + 1] if index == 0 else names[index - 1]
+            kinds.append((name, neighbour))
+        else:
+            kinds.append((name, name))
+    extents = [unit_extent(DEVICES[neighbour][2], 1 if kind == "dummy" else
+                           DEVICES[kind][3] // DEVICES[kind][4]) for kind, neighbour in kinds]
+    x = snap(-(sum(extents) + GAP * (len(names) - 1)) / 2)
+    check = counts is None
+    counts = {} if counts is None else counts
     units = []
-    x = start
-    for name in names:
-        kind = unit_kind(name)
-        units.append(Unit(name, x, bottoms[kind]))
-        x += mos_width(kind) + GAP
+    for (kind, neighbour), extent in zip(kinds, extents):
+        counts[kind] = counts.get(kind, 0) + 1
+        name = f"{kind}.{'abcdefgh'[counts[kind] - 1]}"
+        if kind != "dummy" and DEVICES[kind][4] == 1:
+            name = kind
+        units.append(Unit(name, kind, x, bottom, unit_finger(neighbour), neighbour))
+        x = snap(x + extent + GAP)
+    for kind, count in counts.items():
+        if check and kind != "dummy" and count != DEVICES[kind][4]:
+            raise ValueError(f"{kind}: {count} units placed, {DEVICES[kind][4]} in the table")
     return units
 
 
-top_bottoms = {"load_dummy": TOP_BOTTOM, "xmlp": TOP_BOTTOM, "xmln": TOP_BOTTOM,
-               "xmip": INJECTION_BOTTOM, "xmin": INJECTION_BOTTOM, "xminj": INJECTION_BOTTOM}
-top_units = place_row(TOP_ROW, top_bottoms, ROW_START)
-row_end = top_units[-1].x + top_units[-1].extent
-centre = (ROW_START + row_end) / 2
+def strap_levels(bottom, finger, nets):
+    """Spread one horizontal strap per net over a finger, bottom first."""
+    pitch = (finger - 0.4 + STRAP_SPACE) / len(nets)
+    height = min(pitch - STRAP_SPACE, STRAP_MAX)
+    if height < 0.3:
+        raise ValueError(f"finger of {finger} um too short for {len(nets)} straps")
+    return [(net, snap(bottom + 0.2 + pitch * (index + 0.5) - STRAP_SPACE / 2), snap(height))
+            for index, net in enumerate(nets)]
 
-row_width = sum(mos_width(unit_kind(name)) for name in GM_ROW) + GAP * (len(GM_ROW) - 1)
-nmos_start = round((centre - row_width / 2) / 0.005) * 0.005
-quad_units = place_row(QUAD_ROW, {unit_kind(name): QUAD_BOTTOM for name in QUAD_ROW}, nmos_start)
-gm_units = place_row(GM_ROW, {unit_kind(name): GM_BOTTOM for name in GM_ROW}, nmos_start)
-nmos_end = gm_units[-1].x + gm_units[-1].extent
 
-cell_left = 0.0
-cell_right = row_end + 2.0
+def strap(net, y, height, x0, x1, metal="Metal2"):
+    box(metal, x0, y - height / 2, x1, y + height / 2)
 
-# Transconductor row: gates at the bottom, gm_p on the near strap, gm_n on the far one
+
+def row_span(units):
+    return units[0].x, units[-1].right
+
+
+# Vertical plan, bottom up
+gm_finger = unit_finger("xmgp")
+quad_finger = unit_finger("xmq1")
+injection_finger = unit_finger("xmip")
+replica_finger = unit_finger("xmrep_load")
+load_finger = unit_finger("xmlp")
+if gm_finger < 4.0 or quad_finger < 3.2:
+    raise ValueError("transconductor fingers need 4 um and quad fingers 3.2 um for their straps")
+
+GM_BOTTOM = VSS_RAIL + 1.6
+QUAD_BOTTOM = snap(GM_BOTTOM + gm_finger + 1.6)
+PTAP_STRIP = snap(QUAD_BOTTOM + quad_finger + 1.0)
+VDD_TIE = snap(PTAP_STRIP + 2.0)
+INJECTION_BOTTOM = snap(VDD_TIE + SUPPLY_RAIL + 0.8)
+
+# Resistor band across: CMFB resistors in the middle, level shift either side
+cmfb_width = DEVICES["xrcp"][1] / DEVICES["xrcp"][4]
+cmfb_length = DEVICES["xrcp"][2]
+cmfb_x = [snap(-(len(CMFB_ROW) * cmfb_width + (len(CMFB_ROW) - 1) * RESISTOR_GAP) / 2
+               + index * (cmfb_width + RESISTOR_GAP)) for index in range(len(CMFB_ROW))]
+shift_width, shift_length = DEVICES["xrshift"][1], DEVICES["xrshift"][2]
+return_width, return_length = DEVICES["xrreturn"][1], DEVICES["xrreturn"][2]
+return_right = snap(cmfb_x[0] - 2.0)
+return_left = snap(return_right - return_length)
+shift_left = snap(cmfb_x[-1] + cmfb_width + 2.0)
+replica_reach = -(return_left - 0.28) + 0.3
+
+# Transconductor row
+gm_units = place_row(GM_ROW, GM_BOTTOM)
+gm_left, gm_right = row_span(gm_units)
+gm_levels = [("vss", snap(GM_BOTTOM + gm_finger / 4 - 0.5), 0.5), ("s", snap(GM_BOTTOM + gm_finger / 4 + 0.5), 0.5),
+             ("vss", snap(GM_BOTTOM + 3 * gm_finger / 4 - 0.5), 0.5), ("s", snap(GM_BOTTOM + 3 * gm_finger / 4 + 0.5), 0.5)]
 gm_near = GM_BOTTOM - 0.365
 gm_far = GM_BOTTOM - 1.165
 for unit in gm_units:
-    unit.strap_vias(STRAPS["gm"])
-    strip = unit.gate_contact("bottom")
+    straps = [(unit.drain if net == "s" else net, y, height) for net, y, height in gm_levels
+              if not (unit.dummy and net == "s")]
+    unit.land(straps)
+    bar = unit.gate_contact("bottom")
     if unit.dummy:
         unit.short_to_gate("bottom")
         x = unit.x + 0.15
-        box("Metal1", x - 0.08, VSS_RAIL[1] - 1.0, x + 0.08, strip)
+        box("Metal1", x - 0.08, VSS_RAIL / 2, x + 0.08, bar)
     elif unit.gate == "gm_p":
         via("Via1", unit.centre, gm_near)
     else:
-        box("Metal1", unit.centre - 0.105, gm_far - 0.145, unit.centre + 0.105, strip)
+        box("Metal1", unit.centre - 0.105, gm_far - 0.145, unit.centre + 0.105, bar)
         via("Via1", unit.centre, gm_far)
+    if not unit.dummy:
+        for net, y, height in gm_levels:
+            if net == "s":
+                strap(unit.drain, y, height, unit.x, unit.right)
+for y, height in [(y, height) for net, y, height in gm_levels if net == "vss"]:
+    strap("vss", y, height, gm_left, gm_right)
+    record_segment("transconductor vss strap", "transconductor", 0.5 / DEVICES["xmgp"][4], "Metal2",
+                   gm_left + 1.5, y - height / 2, gm_right - 1.5, y + height / 2, "x")
 for net, y in (("gm_p", gm_near), ("gm_n", gm_far)):
-    box("Metal2", nmos_start, y - 0.145, nmos_end, y + 0.145)
-for net, (y, height) in STRAPS["gm"].items():
-    right = cell_right if net in ("s_p", "s_n") else nmos_end
-    box("Metal2", nmos_start, y, right, y + height)
+    box("Metal2", -EDGE - gm_right - 6.0, y - 0.145, gm_right, y + 0.145)
 
-# Quad row: lo_p gates at the bottom, lo_n gates at the top, one strap each
-# Both LO straps run from the left edge to the row end, and every s and mix
-# vertical crosses both of them once.
-quad_right = nmos_end
-lo_y = {"lo_p": QUAD_BOTTOM - 0.365, "lo_n": QUAD_BOTTOM + FINGER["quad"] + 0.365}
+# Transconductor sources down to the vss rail between units
+vss_top = max(y for net, y, height in gm_levels if net == "vss") + 0.25
+shield_y = QUAD_BOTTOM - 1.81
+vss_verticals = []
+for left, right in zip(gm_units, gm_units[1:]):
+    x = (left.right + right.x) / 2
+    vss_verticals.append(x)
+    box("Metal3", x - VSS_VERTICAL / 2, 0.3, x + VSS_VERTICAL / 2, shield_y + 0.2)
+    count = via_array("Via2", x - VSS_VERTICAL / 2, 0.3, x + VSS_VERTICAL / 2, VSS_RAIL - 0.1)
+    record_vias(f"vss vertical at {x:.2f} to rail", "transconductor", 1.0 / DEVICES["xmgp"][4], "Via2",
+                x - VSS_VERTICAL / 2, 0.3, x + VSS_VERTICAL / 2, VSS_RAIL - 0.1)
+    for net, y, height in gm_levels:
+        if net == "vss":
+            via_array("Via2", x - VSS_VERTICAL / 2, y - height / 2, x + VSS_VERTICAL / 2, y + height / 2)
+            record_vias(f"vss vertical at {x:.2f} on strap", "transconductor", 0.5 / DEVICES["xmgp"][4], "Via2",
+                        x - VSS_VERTICAL / 2, y - height / 2, x + VSS_VERTICAL / 2, y + height / 2)
+    via_array("Via2", x - VSS_VERTICAL / 2, shield_y - 0.2, x + VSS_VERTICAL / 2, shield_y + 0.2)
+    record_segment(f"vss vertical at {x:.2f}", "transconductor", 1.0 / DEVICES["xmgp"][4], "Metal3",
+                   x - VSS_VERTICAL / 2, VSS_RAIL, x + VSS_VERTICAL / 2, vss_top, "y")
+
+# Quad row: every gate at the bottom, lo_p on the near strap, lo_n on the far one
+# Both LO straps run under the same units and are crossed by the same s
+# verticals, so each couples alike to both sides. A vss strap shields them
+# from the transconductor row below and another from the quad's own straps.
+quad_units = place_row(QUAD_ROW, QUAD_BOTTOM)
+quad_left, quad_right = row_span(quad_units)
+quad_levels = strap_levels(QUAD_BOTTOM, quad_finger, ["vss", "s_p", "s_n", "mix_p", "mix_n"])
+lo_y = {"lo_p": QUAD_BOTTOM - 0.365, "lo_n": QUAD_BOTTOM - 1.165}
+active_quad = [unit for unit in quad_units if not unit.dummy]
+lo_left, lo_right = active_quad[0].x, active_quad[-1].right
 for unit in quad_units:
-    unit.strap_vias(STRAPS["quad"])
+    unit.land(quad_levels)
     if unit.dummy:
-        unit.gate_contact("bottom")
-        unit.short_to_gate("bottom")
-        x = unit.x + 0.15
-        box("Metal1", x - 0.08, GM_BOTTOM + FINGER["gm"] - 0.1, x + 0.08, QUAD_BOTTOM)
-    else:
-        side = "bottom" if unit.gate == "lo_p" else "top"
-        unit.gate_contact(side)
-        via("Via1", unit.centre, lo_y[unit.gate])
-for net, y in lo_y.items():
-    box("Metal2", cell_left, y - 0.145, quad_right, y + 0.145)
-for net in ("s_p", "s_n"):
-    y, height = STRAPS["quad"][net]
-    box("Metal2", nmos_start, y, nmos_end, y + height)
-
-# CMFB resistors right of the quad, mix straps extended to them
-resistor_pitch = 2.0
-resistor_start = nmos_end + 2.0
-resistor_x = []
-for index, name in enumerate(RESISTOR_ROW):
-    x = resistor_start + index * resistor_pitch
-    resistor_x.append(x)
-    place("rppd", {"w": f"{RESISTOR_WIDTH:g}u", "l": f"{RESISTOR_LENGTH:g}u"}, x, RESISTOR_Y)
-    text("TEXT", name, x + RESISTOR_WIDTH / 2, RESISTOR_Y + RESISTOR_LENGTH / 2)
-resistor_end = resistor_x[-1] + RESISTOR_WIDTH
-bottom_terminal = RESISTOR_Y - 0.28
-top_terminal = RESISTOR_Y + RESISTOR_LENGTH + 0.28
-for name, x in zip(RESISTOR_ROW, resistor_x):
-    upper = RESISTOR_NETS[unit_kind(name)][0]
-    middle = x + RESISTOR_WIDTH / 2
-    if name == "dummy":
-        box("Metal1", middle - 0.2, bottom_terminal, middle + 0.2, top_terminal)
-        box("Metal1", middle - 0.08, VSS_RAIL[1] - 1.0, middle + 0.08, bottom_terminal)
+        bar = unit.gate_contact("top")
+        unit.short_to_gate("top")
+        box("Metal1", unit.x + 0.07, bar, unit.x + 0.23, PTAP_STRIP + 0.5)
         continue
-    via("Via1", middle, bottom_terminal)
-    y, height = STRAPS["quad"][upper]
-    box("Metal1", middle - 0.105, top_terminal, middle + 0.105, y + height)
-    via("Via1", middle, y + height / 2)
-box("Metal2", resistor_x[1], bottom_terminal - 0.15, resistor_x[-2] + RESISTOR_WIDTH, bottom_terminal + 0.15)
-for net in ("mix_p", "mix_n"):
-    y, height = STRAPS["quad"][net]
-    box("Metal2", nmos_start, y, resistor_x[-2] + RESISTOR_WIDTH, y + height)
-
-# Top row: gates at the bottom, sources up to the n-well tie under vdd
-load_gate = TOP_BOTTOM - 0.365
-injection_gate = INJECTION_BOTTOM - 0.365
-injection_units = [unit for unit in top_units if unit.kind in ("xmip", "xmin", "xminj")]
-injection_left = injection_units[0].x
-injection_right = injection_units[-1].x + injection_units[-1].extent
-for unit in top_units:
-    straps = STRAPS["injection"] if unit in injection_units else STRAPS["load"]
-    unit.strap_vias(straps)
-    unit.gate_contact("bottom")
-    for x, net in unit.stripes():
-        if net == "vdd":
-            box("Metal1", x - 0.08, unit.top, x + 0.08, VDD_RAIL[0] + 0.5)
-    if unit.dummy:
-        unit.short_to_gate("bottom")
-    elif unit.kind == "xminj":
-        unit.short_to_gate("bottom", stripes=[1])
-        via("Via1", unit.centre, injection_gate)
-    elif unit.gate == "cm_gate":
-        via("Via1", unit.centre, load_gate)
+    bar = unit.gate_contact("bottom")
+    if unit.gate == "lo_p":
+        via("Via1", unit.centre, lo_y["lo_p"])
     else:
-        via("Via1", unit.centre, injection_gate)
-box("Metal2", ROW_START, load_gate - 0.145, row_end, load_gate + 0.145)
-box("Metal2", injection_left, injection_gate - 0.145, injection_right, injection_gate + 0.145)
-for net, (y, height) in STRAPS["load"].items():
-    box("Metal2", ROW_START, y, row_end, y + height)
-for net, (y, height) in STRAPS["injection"].items():
-    box("Metal2", injection_left, y, injection_right, y + height)
+        box("Metal1", unit.centre - 0.105, lo_y["lo_n"] - 0.145, unit.centre + 0.105, bar)
+        via("Via1", unit.centre, lo_y["lo_n"])
+for net, y in lo_y.items():
+    box("Metal2", lo_left - 2.0, y - 0.145, lo_right, y + 0.145)
+    text("Metal2.label", net, lo_left - 1.8, y)
+box("Metal2", quad_left, shield_y - 0.2, quad_right, shield_y + 0.2)
+for net, y, height in quad_levels:
+    strap(net, y, height, quad_left, quad_right)
+    if net != "vss":
+        record_segment(f"quad {net} strap", "quad", 2.0, "Metal2",
+                       lo_left + 0.5, y - height / 2, lo_right - 0.5, y + height / 2, "x")
 
-# Vertical Metal3: s nets up to the injection outputs, mix nets up to the top edge
-verticals = {
-    "s_p": (centre - 3.0, STRAPS["gm"]["s_p"], STRAPS["injection"]["s_p"], [STRAPS["quad"]["s_p"]]),
-    "s_n": (centre + 3.0, STRAPS["gm"]["s_n"], STRAPS["injection"]["s_n"], [STRAPS["quad"]["s_n"]]),
-}
-s_bottom = min(low[0] for x, low, high, middle in verticals.values())
-s_top = max(high[0] + high[1] for x, low, high, middle in verticals.values())
-for net, (x, low, high, middle) in verticals.items():
-    box("Metal3", x - 0.15, s_bottom, x + 0.15, s_top)
-    for y, height in [low, high] + middle:
-        via("Via2", x, y + height / 2)
-mix_bottom = GM_BOTTOM + FINGER["gm"] + 0.5
-for net, x in (("mix_p", centre - 6.0), ("mix_n", centre + 6.0)):
-    box("Metal3", x - 0.15, mix_bottom, x + 0.15, VDD_RAIL[1])
-    for y, height in (STRAPS["quad"][net], STRAPS["load"][net]):
-        via("Via2", x, y + height / 2)
-    text("Metal3.label", net, x, VDD_RAIL[1] - 0.2)
+# Substrate strip above the quad, joined to the vss rail by the ring's sides
+ring_half = max(-quad_left, quad_right) + 2.2
 
-# Transconductor gates out at the bottom edge
-for net, x, y in (("gm_p", centre - 1.0, gm_near), ("gm_n", centre + 1.0, gm_far)):
-    box("Metal3", x - 0.15, VSS_RAIL[0], x + 0.15, y + 0.145)
-    via("Via2", x, y)
-    text("Metal3.label", net, x, VSS_RAIL[0] + 0.2)
+# s verticals: one over each transconductor unit, up to the injection row
+s_verticals = []
+for unit in gm_units:
+    if unit.dummy:
+        continue
+    width = snap(unit.extent + GAP - VSS_VERTICAL - 0.6)
+    s_verticals.append((unit.drain, unit.centre, width, unit))
+s_edge = max(abs(x) + width / 2 for net, x, width, unit in s_verticals)
 
-# Transconductor sources down to the vss rail
-vss_y, vss_height = STRAPS["gm"]["vss"]
-for offset in (2.94, 5.88, 8.82):
-    for x in (centre - offset, centre + offset):
-        box("Metal3", x - 0.3, VSS_RAIL[0] + 0.5, x + 0.3, vss_y + vss_height)
-        via_array("Via2", x - 0.3, vss_y, x + 0.3, vss_y + vss_height)
-        via_array("Via2", x - 0.3, VSS_RAIL[0] + 0.5, x + 0.3, VSS_RAIL[1])
+# Injection row with the replica pair at its ends, gates at the top
+if replica_finger < injection_finger + 2.5:
+    raise ValueError("replica fingers must reach 2.5 um above the injection fingers for their straps")
+injection_units = place_row(INJECTION_ROW, INJECTION_BOTTOM)
+for index, unit in enumerate(injection_units):
+    if unit.dummy:
+        neighbour = injection_units[index + 1] if index == 0 else injection_units[index - 1]
+        if unit.finger != neighbour.finger:
+            raise ValueError("injection row dummies must take the replica finger")
+injection_left, injection_right = row_span(injection_units)
+main_injection = [unit for unit in injection_units if unit.kind in ("xmip", "xmin", "xminj")]
+main_left, main_right = main_injection[0].x, main_injection[-1].right
+injection_levels = strap_levels(INJECTION_BOTTOM, injection_finger, ["s_p", "s_n"])
+inj_y = INJECTION_BOTTOM + injection_finger + 0.365
+rep_y = snap(inj_y + 0.145 + 0.3 + 0.25)
+shift_y = snap(rep_y + 0.8)
+replica_levels = [("rep", rep_y, 0.5), ("shift", shift_y, 0.5)]
+for unit in injection_units:
+    straps = injection_levels if unit.kind in ("xmip", "xmin") else replica_levels
+    if unit.kind not in ("xminj",):
+        unit.land(straps)
+    bar = unit.gate_contact("top")
+    unit.stubs("vdd", VDD_TIE + SUPPLY_RAIL, "source to vdd tie")
+    if unit.dummy:
+        unit.short_to_gate("top")
+    elif unit.kind == "xminj":
+        unit.short_to_gate("top", stripes=[1])
+        via("Via1", unit.centre, inj_y)
+    elif unit.kind in ("xmip", "xmin"):
+        via("Via1", unit.centre, inj_y)
+    else:
+        unit.short_to_gate("top", stripes=[1])
+box("Metal2", main_left, inj_y - 0.145, main_right, inj_y + 0.145)
+text("Metal2.label", "inj", main_left + 0.5, inj_y)
+replica_units = [unit for unit in injection_units if unit.kind.startswith("xmrep")]
+for net, y, height in replica_levels:
+    strap(net, y, height, min(replica_units[0].x, -replica_reach), max(replica_units[-1].right, replica_reach))
+for net, y, height in injection_levels:
+    strap(net, y, height, main_left, main_right)
+    record_segment(f"injection {net} strap", "injection", 0.5, "Metal2",
+                   main_left + 0.5, y - height / 2, -s_edge, y + height / 2, "x")
+    record_segment(f"injection {net} strap", "injection", 0.5, "Metal2",
+                   s_edge, y - height / 2, main_right - 0.5, y + height / 2, "x")
 
-# Substrate ties: vss rail along the bottom and a ring round the NMOS rows
-ring_left = nmos_start - 2.5
-ring_right = resistor_end + 2.5
-ring_gap = 0.5
+# s verticals, landing on the transconductor, quad and injection straps
+levels_by_net = {}
+for net, y, height in quad_levels + injection_levels:
+    levels_by_net.setdefault(net, []).append((y, height))
+s_bottom = min(y for net, y, height in gm_levels if net == "s") - 0.25
+s_top = max(y + height / 2 for y, height in levels_by_net["s_p"] + levels_by_net["s_n"])
+s_quad = {net: y + height / 2 for net, y, height in quad_levels if net.startswith("s_")}
+for net, x, width, unit in s_verticals:
+    box("Metal3", x - width / 2, s_bottom, x + width / 2, s_top)
+    for level, y, height in gm_levels:
+        if level == "s":
+            via_array("Via2", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+            record_vias(f"{unit.name} s to vertical", "transconductor", 0.5 / DEVICES["xmgp"][4], "Via2",
+                        x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+            record_segment(f"{unit.name} s strap", "transconductor", 0.5 / DEVICES["xmgp"][4], "Metal2",
+                           unit.x + 0.2, y - height / 2, unit.right - 0.2, y + height / 2, "x")
+    for y, height in levels_by_net[net]:
+        via_array("Via2", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        record_vias(f"{unit.name} s vertical on {net} strap", "injection", 0.5, "Via2",
+                    x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    record_segment(f"{unit.name} s vertical, transconductor to quad", "transconductor",
+                   1.0 / DEVICES["xmgp"][4], "Metal3", x - width / 2, s_bottom + 1.0, x + width / 2, s_quad[net], "y")
+    record_segment(f"{unit.name} s vertical, quad to injection", "injection", 0.5, "Metal3",
+                   x - width / 2, s_quad[net], x + width / 2, s_top - 0.5, "y")
+
+# Supply ties: vss rail, substrate strip and ring, vdd tie under the injection row
+half_width = max(-injection_left, injection_right, ring_half + 1.0) + EDGE
 
 
 def tie_piece(pcell, x0, y0, x1, y1):
@@ -363,41 +495,165 @@ def tie_bridge(pcell, x0, y0, x1, y1):
         box("nBuLay", x0 - 0.24, y0 - 0.24, x1 + 0.24, y1 + 0.24)
 
 
-def tie_sides(pcell, left, right, bottom, top):
-    """Draw the ring's 1 um sides between two horizontal tie pieces, bridged to both."""
-    for x in (left, right - 1.0):
-        tie_piece(pcell, x, bottom + ring_gap, x + 1.0, top - ring_gap)
-        tie_bridge(pcell, x, bottom, x + 1.0, bottom + ring_gap)
-        tie_bridge(pcell, x, top - ring_gap, x + 1.0, top)
+tie_piece("ptap1", -half_width, 0.0, half_width, 1.2)
+box("Metal2", -half_width, 0.0, half_width, VSS_RAIL)
+via_array("Via1", -half_width, 0.0, half_width, 1.2)
+text("Metal2.label", "vss", 0.0, VSS_RAIL / 2)
+record_segment("vss rail beside its label", "transconductor", 2.0, "Metal2",
+               -1.0, 0.0, 1.0, VSS_RAIL, "x")
+tie_piece("ptap1", -ring_half, PTAP_STRIP, ring_half, PTAP_STRIP + 1.0)
+for x in (-ring_half, ring_half - 1.0):
+    tie_piece("ptap1", x, 1.7, x + 1.0, PTAP_STRIP - 0.5)
+    tie_bridge("ptap1", x, 1.2, x + 1.0, 1.7)
+    tie_bridge("ptap1", x, PTAP_STRIP - 0.5, x + 1.0, PTAP_STRIP)
+
+tie_piece("ntap1", injection_left - 0.6, VDD_TIE, injection_right + 0.6, VDD_TIE + SUPPLY_RAIL)
+box("Metal2", injection_left - 0.6, VDD_TIE, injection_right + 0.6, VDD_TIE + SUPPLY_RAIL)
+via_array("Via1", injection_left - 0.6, VDD_TIE, injection_right + 0.6, VDD_TIE + SUPPLY_RAIL)
+text("Metal2.label", "vdd", 0.0, VDD_TIE + SUPPLY_RAIL / 2)
+record_segment("vdd rail beside its label", "injection", 1.0, "Metal2",
+               -1.0, VDD_TIE, 1.0, VDD_TIE + SUPPLY_RAIL, "x")
+vdd_well_top = INJECTION_BOTTOM + replica_finger + 0.9
+box("NWell", injection_left - 0.84, VDD_TIE - 0.24, injection_right + 0.84, vdd_well_top)
+
+# Resistor band: CMFB resistors in the middle, level shift either side
+RESISTOR_BOTTOM = snap(vdd_well_top + 1.2 + 0.61)
+cmfb_bottom_terminal = RESISTOR_BOTTOM - 0.28
+cmfb_top_terminal = RESISTOR_BOTTOM + cmfb_length + 0.28
+band_mix = {"mix_p": snap(cmfb_top_terminal + 0.7), "mix_n": snap(cmfb_top_terminal + 1.4)}
+counts = {}
+for name, x in zip(CMFB_ROW, cmfb_x):
+    place("rppd", {"w": f"{cmfb_width:g}u", "l": f"{cmfb_length:g}u"}, x, RESISTOR_BOTTOM)
+    counts[name] = counts.get(name, 0) + 1
+    label = "dummy" if name == "dummy" else f"{name}.{'ab'[counts[name] - 1]}"
+    text("TEXT", label, x + cmfb_width / 2, RESISTOR_BOTTOM + cmfb_length / 2)
+    middle = x + cmfb_width / 2
+    if name == "dummy":
+        box("Metal1", middle - 0.2, cmfb_bottom_terminal, middle + 0.2, cmfb_top_terminal)
+        continue
+    via("Via1", middle, cmfb_bottom_terminal)
+    upper = DEVICES[name][5][0]
+    box("Metal1", middle - 0.105, cmfb_top_terminal, middle + 0.105, band_mix[upper] + 0.145)
+    via("Via1", middle, band_mix[upper])
+box("Metal2", cmfb_x[1], cmfb_bottom_terminal - 0.15, cmfb_x[-2] + cmfb_width, cmfb_bottom_terminal + 0.15)
+text("Metal2.label", "cm_sense", cmfb_x[1] + 0.5, cmfb_bottom_terminal)
+
+# Level-shift resistors on their sides, turned to lie along the band
+band_y = RESISTOR_BOTTOM
 
 
-tie_piece("ptap1", cell_left, VSS_RAIL[0], cell_right, VSS_RAIL[1])
-tie_piece("ptap1", ring_left, PTAP_TOP[0], ring_right, PTAP_TOP[1])
-tie_sides("ptap1", ring_left, ring_right, VSS_RAIL[1], PTAP_TOP[0])
-box("Metal2", cell_left, VSS_RAIL[0], cell_right, VSS_RAIL[1])
-via_array("Via1", cell_left, VSS_RAIL[0], cell_right, VSS_RAIL[1])
-text("Metal2.label", "vss", cell_left + 1.0, (VSS_RAIL[0] + VSS_RAIL[1]) / 2)
+def turned_resistor(name, width, length, x0, y0):
+    """An rppd turned by 90 degrees, body from x0 to x0 + length; returns its terminal centres."""
+    place("rppd", {"w": f"{width:g}u", "l": f"{length:g}u"}, x0 + length, y0, rotation=1)
+    text("TEXT", name, x0 + length / 2, y0 + width / 2)
+    return (x0 - 0.28, y0 + width / 2), (x0 + length + 0.28, y0 + width / 2)
 
-# N-well ties: vdd rail along the top and a ring round the PMOS row
-tie_piece("ntap1", cell_left, VDD_RAIL[0], cell_right, VDD_RAIL[1])
-tie_piece("ntap1", cell_left, NTAP_BOTTOM[0], cell_right, NTAP_BOTTOM[1])
-tie_sides("ntap1", cell_left, cell_right, NTAP_BOTTOM[1], VDD_RAIL[0])
-box("pSD", ROW_START - 0.18, TOP_BOTTOM - 0.3, row_end + 0.18, TOP_BOTTOM + FINGER["load"] + 0.3)
-box("NWell", cell_left - 0.24, NTAP_BOTTOM[0] - 0.24, cell_right + 0.24, VDD_RAIL[1] + 0.24)
-box("Metal2", cell_left, VDD_RAIL[0], cell_right, VDD_RAIL[1])
-via_array("Via1", cell_left, VDD_RAIL[0], cell_right, VDD_RAIL[1])
-text("Metal2.label", "vdd", cell_left + 1.0, (VDD_RAIL[0] + VDD_RAIL[1]) / 2)
 
-# Port labels
-text("Metal2.label", "lo_p", cell_left + 0.3, lo_y["lo_p"])
-text("Metal2.label", "lo_n", cell_left + 0.3, lo_y["lo_n"])
+return_shift_end, return_gate_end = turned_resistor("xrreturn", return_width, return_length, return_left, band_y)
+shift_gate_end, shift_tap_end = turned_resistor("xrshift", shift_width, shift_length, shift_left, band_y)
+
+# Load rows: row 1 gates at the bottom, row 2 gates at the top, vdd_load tie between
+band_top = max(band_mix["mix_n"] + 0.4, band_y + max(return_width, shift_width) + 0.61)
+load_well_bottom = snap(band_top + 1.2)
+LOAD_BOTTOM = snap(load_well_bottom + 1.0)
+LOAD_TIE = snap(LOAD_BOTTOM + load_finger + 0.8)
+LOAD_TOP_BOTTOM = snap(LOAD_TIE + SUPPLY_RAIL + 0.8)
+load_counts = {}
+load_rows = [place_row(LOAD_ROWS[0], LOAD_BOTTOM, load_counts), place_row(LOAD_ROWS[1], LOAD_TOP_BOTTOM, load_counts)]
+for kind in ("xmlp", "xmln"):
+    if load_counts.get(kind) != DEVICES[kind][4]:
+        raise ValueError(f"{kind}: {load_counts.get(kind)} units placed, {DEVICES[kind][4]} in the table")
+load_left, load_right = row_span(load_rows[0])
+gate_y = {0: LOAD_BOTTOM - 0.365, 1: LOAD_TOP_BOTTOM + load_finger + 0.365}
+load_levels = {0: strap_levels(LOAD_BOTTOM, load_finger, ["mix_p", "mix_n"]),
+               1: strap_levels(LOAD_TOP_BOTTOM, load_finger, ["mix_n", "mix_p"])}
+for row_index, row in enumerate(load_rows):
+    side = "bottom" if row_index == 0 else "top"
+    for unit in row:
+        unit.land(load_levels[row_index])
+        unit.gate_contact(side)
+        unit.stubs("vdd_load", LOAD_TIE if row_index == 0 else LOAD_TIE + SUPPLY_RAIL, "source to vdd_load tie")
+        if unit.dummy:
+            unit.short_to_gate(side)
+        else:
+            via("Via1", unit.centre, gate_y[row_index])
+    box("Metal2", load_left - 2.2, gate_y[row_index] - 0.145, load_right, gate_y[row_index] + 0.145)
+    for net, y, height in load_levels[row_index]:
+        strap(net, y, height, load_left, load_right)
+        record_segment(f"load row {row_index + 1} {net} strap", "load", 0.5, "Metal2",
+                       load_left + 1.5, y - height / 2, load_right - 1.5, y + height / 2, "x")
+tie_piece("ntap1", load_left - 0.6, LOAD_TIE, load_right + 0.6, LOAD_TIE + SUPPLY_RAIL)
+box("Metal2", load_left - 0.6, LOAD_TIE, load_right + 0.6, LOAD_TIE + SUPPLY_RAIL)
+via_array("Via1", load_left - 0.6, LOAD_TIE, load_right + 0.6, LOAD_TIE + SUPPLY_RAIL)
+text("Metal2.label", "vdd_load", 0.0, LOAD_TIE + SUPPLY_RAIL / 2)
+record_segment("vdd_load rail beside its label", "load", 1.0, "Metal2",
+               -1.0, LOAD_TIE, 1.0, LOAD_TIE + SUPPLY_RAIL, "x")
+cell_top = gate_y[1] + 0.145 + 1.0
+box("NWell", load_left - 0.84, load_well_bottom, load_right + 0.84, cell_top - 0.3)
+
+# cm_gate: both load gate straps and the level shift's middle node
+cm_gate_x = load_left - 1.8
+box("Metal3", cm_gate_x - 0.15, gate_y[0] - 0.145, cm_gate_x + 0.15, gate_y[1] + 0.145)
+for y in gate_y.values():
+    via("Via2", cm_gate_x, y)
+text("Metal2.label", "cm_gate", cm_gate_x, gate_y[0])
+for x, y in (return_gate_end, shift_gate_end):
+    via("Via1", x, y)
+    via("Via2", x, y)
+    box("Metal2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    box("Metal3", x - 0.15, y - 0.2, x + 0.15, gate_y[0] + 0.145)
+    via("Via2", x, gate_y[0])
+
+# cm_tap and shift ends
+x, y = shift_tap_end
+via("Via1", x, y)
+box("Metal2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+text("Metal2.label", "cm_tap", x, y)
+x, y = return_shift_end
+shift_x = x
+via("Via1", x, y)
+via("Via2", x, y)
+box("Metal2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+box("Metal3", x - 0.15, shift_y - 0.25, x + 0.15, y + 0.2)
+via("Via2", x, shift_y)
+text("Metal2.label", "shift", x, y)
+
+# mix verticals beside the s verticals, from the quad up through the load rows
+first = s_edge + 0.6 + MIX_VERTICAL / 2
+second = first + MIX_VERTICAL + 0.5
+mix_verticals = [("mix_p", -first), ("mix_n", -second), ("mix_n", first), ("mix_p", second)]
+mix_bottom = min(y - height / 2 for net, y, height in quad_levels if net.startswith("mix"))
+mix_top = max(y + height / 2 for net, y, height in load_levels[1])
+for net, x in mix_verticals:
+    box("Metal3", x - MIX_VERTICAL / 2, mix_bottom, x + MIX_VERTICAL / 2, mix_top)
+    landings = [(y, height) for level, y, height in quad_levels + load_levels[0] + load_levels[1] if level == net]
+    landings.append((band_mix[net], 0.4))
+    for y, height in landings:
+        via_array("Via2", x - MIX_VERTICAL / 2, y - height / 2, x + MIX_VERTICAL / 2, y + height / 2)
+        record_vias(f"{net} vertical at {x:.2f} at {y:.2f}", "quad", 1.0, "Via2",
+                    x - MIX_VERTICAL / 2, y - height / 2, x + MIX_VERTICAL / 2, y + height / 2)
+    record_segment(f"{net} vertical at {x:.2f}", "quad", 1.0, "Metal3",
+                   x - MIX_VERTICAL / 2, mix_bottom + 1.0, x + MIX_VERTICAL / 2, mix_top - 1.0, "y")
+    text("Metal3.label", net, x, mix_top - 0.3)
+for net, y in band_mix.items():
+    xs = [x for vertical_net, x in mix_verticals if vertical_net == net]
+    box("Metal2", min(xs) - MIX_VERTICAL / 2, y - 0.2, max(xs) + MIX_VERTICAL / 2, y + 0.2)
+
+# s port labels on the verticals
 for net in ("s_p", "s_n"):
-    y, height = STRAPS["gm"][net]
-    text("Metal2.label", net, cell_right - 0.3, y + height / 2)
-text("Metal2.label", "cm_sense", resistor_x[1] + 0.5, bottom_terminal)
-text("Metal2.label", "cm_gate", ROW_START + 0.5, load_gate)
-text("Metal2.label", "inj", injection_left + 0.5, injection_gate)
+    x = next(x for vertical_net, x, width, unit in s_verticals if vertical_net == net)
+    text("Metal3.label", net, x, s_top - 0.2)
+for net in ("gm_p", "gm_n"):
+    y = gm_near if net == "gm_p" else gm_far
+    text("Metal2.label", net, -EDGE - gm_right - 5.8, y)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
-print(f"wrote {OUTPUT}: {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+paths["generated"] = "by layout/mixer_core.py, do not edit"
+with open(PATHS, "w") as stream:
+    json.dump(paths, stream, indent=1)
+width, height = top.dbbox().width(), top.dbbox().height()
+print(f"wrote {OUTPUT}: {width:.2f} x {height:.2f} um")
+print(f"area: {AREA_BEFORE_UM2:.0f} um2 before, {width * height:.0f} um2 now")
+print(f"wrote {PATHS}: {len(paths['segments'])} segments, {len(paths['vias'])} via groups, "
+      f"{len(paths['stripes'])} stripes")
