@@ -8,6 +8,7 @@ import klayout.db as db
 
 CELL = "mixer_core"
 TEXT_LAYER = (63, 0)
+DEVICE_CELLS = ("nmos", "pmos", "rppd")
 GRID_UM = 0.005
 DUMMY = "dummy"
 
@@ -15,9 +16,11 @@ DUMMY = "dummy"
 UNITS = {
     "xmgp": 4, "xmgn": 4,
     "xmq1": 2, "xmq2": 2, "xmq3": 2, "xmq4": 2,
-    "xmlp": 2, "xmln": 2,
+    "xmlp": 4, "xmln": 4,
     "xmip": 2, "xmin": 2, "xminj": 1,
+    "xmrep_load": 2, "xmrep_shift": 2,
     "xrcp": 2, "xrcn": 2,
+    "xrshift": 1, "xrreturn": 1,
 }
 
 # Devices that must share one centroid
@@ -28,12 +31,14 @@ GROUPS = {
     "transconductor pair": ["xmgp", "xmgn"],
     "injection pair and diode": ["xmip", "xmin", "xminj"],
     "load pair": ["xmlp", "xmln"],
+    "replica pair": ["xmrep_load", "xmrep_shift"],
     "CMFB resistors": ["xrcp", "xrcn"],
 }
 
 # Rows that end in a dummy at each side
 ROWS = {
-    "top row": ["xmlp", "xmln", "xmip", "xmin", "xminj"],
+    "load rows": ["xmlp", "xmln"],
+    "injection row": ["xmip", "xmin", "xminj", "xmrep_load", "xmrep_shift"],
     "quad row": ["xmq1", "xmq2", "xmq3", "xmq4"],
     "transconductor row": ["xmgp", "xmgn"],
     "CMFB resistors": ["xrcp", "xrcn"],
@@ -47,8 +52,21 @@ class MatchingError(Exception):
     pass
 
 
+def device_boxes(layout, top):
+    """Bounding boxes of the top cell's PCell device instances, in dbu."""
+    boxes = []
+    for instance in top.each_inst():
+        name = layout.cell(instance.cell_index).name.split("$")[0]
+        if name in DEVICE_CELLS:
+            boxes.append(instance.bbox())
+    return boxes
+
+
 def read_texts(path, cell=CELL):
-    """Return {device: [(x, y), ...]} in dbu and the database unit, from the top cell's texts."""
+    """Return {device: [(unit, x, y), ...]} in dbu and the database unit.
+
+    A text names a unit, and the unit sits where the device instance under
+    the text has its bounding-box centre."""
     path = Path(path)
     if not path.is_file():
         raise MatchingError(f"{path}: no such layout")
@@ -63,6 +81,7 @@ def read_texts(path, cell=CELL):
     index = layout.find_layer(*TEXT_LAYER)
     if index is None:
         raise MatchingError(f"{path}: no text layer {TEXT_LAYER[0]}/{TEXT_LAYER[1]}")
+    boxes = device_boxes(layout, top)
     texts = defaultdict(list)
     for shape in top.shapes(index).each():
         if not shape.is_text():
@@ -72,13 +91,20 @@ def read_texts(path, cell=CELL):
         if device != DUMMY and device not in UNITS:
             raise MatchingError(f"{path}: unknown device text '{name}'")
         position = shape.text_pos
-        texts[device].append((name, position.x, position.y))
+        under = [item for item in boxes if item.contains(position)]
+        if not under:
+            raise MatchingError(f"text '{name}' at ({position.x * layout.dbu:.3f}, "
+                                f"{position.y * layout.dbu:.3f}) um sits on no device instance")
+        if len(under) > 1:
+            raise MatchingError(f"text '{name}' sits on {len(under)} device instances")
+        centre = under[0].center()
+        texts[device].append((name, centre.x, centre.y, under[0].bottom))
     return texts, layout.dbu
 
 
 def check_units(texts):
     for device, count in UNITS.items():
-        names = [name for name, x, y in texts.get(device, [])]
+        names = [unit[0] for unit in texts.get(device, [])]
         if not names:
             raise MatchingError(f"device {device}: no text")
         if len(set(names)) != len(names):
@@ -88,7 +114,7 @@ def check_units(texts):
 
 
 def centroid(units):
-    return (sum(x for name, x, y in units) / len(units), sum(y for name, x, y in units) / len(units))
+    return (sum(unit[1] for unit in units) / len(units), sum(unit[2] for unit in units) / len(units))
 
 
 def check_group(name, devices, texts, dbu):
@@ -107,16 +133,24 @@ def check_group(name, devices, texts, dbu):
 
 
 def check_row(name, devices, texts, dbu):
+    """Every height the devices stand on is a row that ends in a dummy at each side."""
     units = [unit for device in devices for unit in texts[device]]
-    levels = {y for unit_name, x, y in units}
+    levels = {unit[3] for unit in units}
     tolerance = ROW_TOLERANCE_UM / dbu
-    in_row = [unit for unit_list in texts.values() for unit in unit_list
-              if any(abs(unit[2] - level) <= tolerance for level in levels)]
-    in_row.sort(key=lambda unit: unit[1])
-    for end, unit in (("left", in_row[0]), ("right", in_row[-1])):
-        if unit[0] != DUMMY:
-            raise MatchingError(f"{name}: no dummy at the {end} end ({unit[0]} is outermost)")
-    return len(in_row)
+    count = 0
+    for level in sorted(levels):
+        in_row = [unit for device in devices + [DUMMY] for unit in texts.get(device, [])
+                  if abs(unit[3] - level) <= tolerance]
+        in_row.sort(key=lambda unit: unit[1])
+        outer = [unit for unit in units if abs(unit[3] - level) <= tolerance]
+        left = min(unit[1] for unit in outer)
+        right = max(unit[1] for unit in outer)
+        for end, unit, beyond in (("left", in_row[0], in_row[0][1] < left),
+                                  ("right", in_row[-1], in_row[-1][1] > right)):
+            if unit[0] != DUMMY or not beyond:
+                raise MatchingError(f"{name}: no dummy at the {end} end ({unit[0]} is outermost)")
+        count += len(in_row)
+    return count
 
 
 def check(path, cell=CELL):

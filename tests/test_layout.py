@@ -10,11 +10,15 @@ from macwin import matching
 ROOT = Path(__file__).parent.parent
 GDS = ROOT / "build" / "gds" / "mixer_core.gds"
 PITCH = 3.0
+UNIT = 2.0
 
-# Rows of a text-only core, left to right, and the height of each
+# Rows of a stand-in core, left to right, and the height of each
 ROWS = [
-    (30.0, ["dummy", "xmlp.a", "xmln.a", "xmip.a", "xmin.a", "xminj",
-            "xmin.b", "xmip.b", "xmln.b", "xmlp.b", "dummy"]),
+    (50.0, ["dummy", "xmlp.c", "xmln.c", "xmln.d", "xmlp.d", "dummy"]),
+    (40.0, ["dummy", "xmlp.a", "xmln.a", "xmln.b", "xmlp.b", "dummy"]),
+    (35.0, ["xrreturn", None, None, "xrshift"]),
+    (30.0, ["dummy", "xmrep_load.a", "xmrep_shift.a", "xmip.a", "xmin.a", "xminj",
+            "xmin.b", "xmip.b", "xmrep_shift.b", "xmrep_load.b", "dummy"]),
     (20.0, ["dummy", "xmq1.a", "xmq2.a", "xmq3.a", "xmq4.a",
             "xmq4.b", "xmq3.b", "xmq2.b", "xmq1.b", "dummy"]),
     (10.0, ["dummy", "xmgp.a", "xmgn.a", "xmgn.b", "xmgp.b",
@@ -23,20 +27,42 @@ ROWS = [
 ]
 
 
-def write_core(path, rows=ROWS, cell="mixer_core"):
-    """Write a layout holding only the device texts of rows, centred on x = 0."""
+def write_core(path, rows=ROWS, cell="mixer_core", bare=()):
+    """Write a layout of square stand-in devices, each with its text, centred on x = 0.
+
+    Names in bare get their text but no device under it."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell)
+    device = layout.create_cell("nmos")
+    device.shapes(layout.layer(1, 0)).insert(db.DBox(-UNIT / 2, -UNIT / 2, UNIT / 2, UNIT / 2))
     layer = layout.layer(*matching.TEXT_LAYER)
     for y, names in rows:
         start = -(len(names) - 1) * PITCH / 2
         for index, name in enumerate(names):
             if name is None:
                 continue
-            top.shapes(layer).insert(db.DText(name, db.DTrans(db.DVector(start + index * PITCH, y))))
+            x = start + index * PITCH
+            top.shapes(layer).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+            if name not in bare:
+                top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(x, y))))
     layout.write(str(path))
     return path
+
+
+def move_device(source, target, name, dx, dy):
+    """Copy a layout with the device under the text name moved by (dx, dy) um, its text left in place."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.cell("mixer_core")
+    texts = top.shapes(layout.find_layer(*matching.TEXT_LAYER))
+    position = next(shape.text_pos for shape in texts.each() if shape.is_text() and shape.text_string == name)
+    instance = next(instance for instance in top.each_inst()
+                    if layout.cell(instance.cell_index).name.split("$")[0] in matching.DEVICE_CELLS
+                    and instance.bbox().contains(position))
+    instance.transform(db.DTrans(db.DVector(dx, dy)))
+    layout.write(str(target))
+    return target
 
 
 def changed_row(height, change):
@@ -57,7 +83,17 @@ def swap(names, first, second):
 def test_drawn_core_is_common_centroid(capsys):
     assert GDS.is_file(), f"{GDS} is missing: run make gds"
     matching.check(GDS)
-    assert "quad (xmq1 xmq2 xmq3 xmq4) on one centroid" in capsys.readouterr().out
+    output = capsys.readouterr().out
+    assert "quad (xmq1 xmq2 xmq3 xmq4) on one centroid" in output
+    assert "replica pair (xmrep_load xmrep_shift) on one centroid" in output
+    assert "load rows: dummies at both ends of 12 units" in output
+
+
+def test_drawn_device_moved_under_its_text_fails(tmp_path):
+    assert GDS.is_file(), f"{GDS} is missing: run make gds"
+    moved = move_device(GDS, tmp_path / "moved.gds", "xmlp.a", 0.0, 4.0)
+    with pytest.raises(matching.MatchingError, match="load pair: centroids of xmlp and xmln differ"):
+        matching.check(moved)
 
 
 # Known answers
@@ -78,22 +114,17 @@ def test_swapped_transconductor_half_fails(tmp_path):
         matching.check(write_core(tmp_path / "core.gds", rows))
 
 
-def test_offset_of_one_grid_step_passes_and_two_fail(tmp_path):
-    def shifted(step):
-        layout_rows = [(y, list(names)) for y, names in ROWS]
-        path = write_core(tmp_path / f"core_{step}.gds", layout_rows)
-        layout = db.Layout()
-        layout.read(str(path))
-        top = layout.cell("mixer_core")
-        for shape in top.shapes(layout.find_layer(*matching.TEXT_LAYER)).each():
-            if shape.text_string == "xmlp.a":
-                shape.text_pos = shape.text_pos + db.Vector(2 * step, 0)
-        layout.write(str(path))
-        return path
-
-    matching.check(shifted(5))
+def test_centroid_offset_of_one_grid_step_passes_and_two_fail(tmp_path):
+    # xmlp has four units, so moving one by 4 steps moves the centroid by one
+    path = write_core(tmp_path / "core.gds")
+    matching.check(move_device(path, tmp_path / "one.gds", "xmlp.a", 0.020, 0.0))
     with pytest.raises(matching.MatchingError, match="load pair"):
-        matching.check(shifted(10))
+        matching.check(move_device(path, tmp_path / "two.gds", "xmlp.a", 0.040, 0.0))
+
+
+def test_text_on_no_device_fails(tmp_path):
+    with pytest.raises(matching.MatchingError, match="text 'xmq2.b' at .* sits on no device instance"):
+        matching.check(write_core(tmp_path / "core.gds", bare=("xmq2.b",)))
 
 
 def test_missing_end_dummy_fails(tmp_path):
