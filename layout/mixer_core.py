@@ -46,11 +46,12 @@ CMFB_ROW = ["dummy", "xrcp", "xrcn", "xrcn", "xrcp", "dummy"]
 
 # Spacing (um)
 GAP = 0.6
+GM_GAP = 1.0
 RESISTOR_GAP = 1.0
-STRAP_SPACE = 0.25
+STRAP_SPACE = 0.24
 STRAP_MAX = 1.2
-VSS_VERTICAL = 0.8
-MIX_VERTICAL = 1.0
+VSS_VERTICAL = 1.2
+MIX_VERTICAL = 1.3
 VSS_RAIL = 2.4
 SUPPLY_RAIL = 1.6
 EDGE = 1.5
@@ -237,7 +238,7 @@ def unit_finger(kind):
     return width / fingers
 
 
-def place_row(names, bottom, counts=None):
+def place_row(names, bottom, counts=None, gap=GAP):
     """Place a row centred on x = 0 and name each device's units in turn."""
     kinds = []
     for index, name in enumerate(names):
@@ -248,7 +249,7 @@ def place_row(names, bottom, counts=None):
             kinds.append((name, name))
     extents = [unit_extent(DEVICES[neighbour][2], 1 if kind == "dummy" else
                            DEVICES[kind][3] // DEVICES[kind][4]) for kind, neighbour in kinds]
-    x = snap(-(sum(extents) + GAP * (len(names) - 1)) / 2)
+    x = snap(-(sum(extents) + gap * (len(names) - 1)) / 2)
     check = counts is None
     counts = {} if counts is None else counts
     units = []
@@ -258,21 +259,27 @@ def place_row(names, bottom, counts=None):
         if kind != "dummy" and DEVICES[kind][4] == 1:
             name = kind
         units.append(Unit(name, kind, x, bottom, unit_finger(neighbour), neighbour))
-        x = snap(x + extent + GAP)
+        x = snap(x + extent + gap)
     for kind, count in counts.items():
         if check and kind != "dummy" and count != DEVICES[kind][4]:
             raise ValueError(f"{kind}: {count} units placed, {DEVICES[kind][4]} in the table")
     return units
 
 
-def strap_levels(bottom, finger, nets):
-    """Spread one horizontal strap per net over a finger, bottom first."""
-    pitch = (finger - 0.4 + STRAP_SPACE) / len(nets)
+def strap_levels(bottom, finger, nets, margin=0.2, shield=None):
+    """Spread one horizontal strap per net over a finger, bottom first.
+
+    A shield strap of that height goes first, below the others."""
+    levels = []
+    if shield:
+        levels.append((shield, snap(bottom + margin + 0.1), 0.2))
+        bottom += 0.2 + STRAP_SPACE
+    pitch = (finger - 2 * margin - (0.2 + STRAP_SPACE if shield else 0) + STRAP_SPACE) / len(nets)
     height = min(pitch - STRAP_SPACE, STRAP_MAX)
     if height < 0.3:
         raise ValueError(f"finger of {finger} um too short for {len(nets)} straps")
-    return [(net, snap(bottom + 0.2 + pitch * (index + 0.5) - STRAP_SPACE / 2), snap(height))
-            for index, net in enumerate(nets)]
+    return levels + [(net, snap(bottom + margin + pitch * (index + 0.5) - STRAP_SPACE / 2), snap(height))
+                     for index, net in enumerate(nets)]
 
 
 def strap(net, y, height, x0, x1, metal="Metal2"):
@@ -289,8 +296,8 @@ quad_finger = unit_finger("xmq1")
 injection_finger = unit_finger("xmip")
 replica_finger = unit_finger("xmrep_load")
 load_finger = unit_finger("xmlp")
-if gm_finger < 4.0 or quad_finger < 3.2:
-    raise ValueError("transconductor fingers need 4 um and quad fingers 3.2 um for their straps")
+if gm_finger < 6.0 or quad_finger < 3.2:
+    raise ValueError("transconductor fingers need 6 um and quad fingers 3.2 um for their straps")
 
 GM_BOTTOM = VSS_RAIL + 1.6
 QUAD_BOTTOM = snap(GM_BOTTOM + gm_finger + 1.6)
@@ -311,10 +318,14 @@ shift_left = snap(cmfb_x[-1] + cmfb_width + 2.0)
 replica_reach = -(return_left - 0.28) + 0.3
 
 # Transconductor row
-gm_units = place_row(GM_ROW, GM_BOTTOM)
+gm_units = place_row(GM_ROW, GM_BOTTOM, gap=GM_GAP)
 gm_left, gm_right = row_span(gm_units)
-gm_levels = [("vss", snap(GM_BOTTOM + gm_finger / 4 - 0.5), 0.5), ("s", snap(GM_BOTTOM + gm_finger / 4 + 0.5), 0.5),
-             ("vss", snap(GM_BOTTOM + 3 * gm_finger / 4 - 0.5), 0.5), ("s", snap(GM_BOTTOM + 3 * gm_finger / 4 + 0.5), 0.5)]
+# Three landings a stripe, because one stripe of the pair carries about 0.4 mA
+GM_LANDINGS = 3
+gm_levels = []
+for index in range(GM_LANDINGS):
+    middle = GM_BOTTOM + gm_finger * (2 * index + 1) / (2 * GM_LANDINGS)
+    gm_levels += [("vss", snap(middle - 0.5), 0.5), ("s", snap(middle + 0.5), 0.5)]
 gm_near = GM_BOTTOM - 0.365
 gm_far = GM_BOTTOM - 1.165
 for unit in gm_units:
@@ -337,7 +348,7 @@ for unit in gm_units:
                 strap(unit.drain, y, height, unit.x, unit.right)
 for y, height in [(y, height) for net, y, height in gm_levels if net == "vss"]:
     strap("vss", y, height, gm_left, gm_right)
-    record_segment("transconductor vss strap", "transconductor", 0.5 / DEVICES["xmgp"][4], "Metal2",
+    record_segment("transconductor vss strap", "transconductor", 1.0 / GM_LANDINGS / DEVICES["xmgp"][4], "Metal2",
                    gm_left + 1.5, y - height / 2, gm_right - 1.5, y + height / 2, "x")
 for net, y in (("gm_p", gm_near), ("gm_n", gm_far)):
     box("Metal2", -EDGE - gm_right - 6.0, y - 0.145, gm_right, y + 0.145)
@@ -350,13 +361,12 @@ for left, right in zip(gm_units, gm_units[1:]):
     x = (left.right + right.x) / 2
     vss_verticals.append(x)
     box("Metal3", x - VSS_VERTICAL / 2, 0.3, x + VSS_VERTICAL / 2, shield_y + 0.2)
-    count = via_array("Via2", x - VSS_VERTICAL / 2, 0.3, x + VSS_VERTICAL / 2, VSS_RAIL - 0.1)
-    record_vias(f"vss vertical at {x:.2f} to rail", "transconductor", 1.0 / DEVICES["xmgp"][4], "Via2",
+    record_vias(f"vss rail under the vertical at {x:.2f}", "transconductor", 1.0 / DEVICES["xmgp"][4], "Via2",
                 x - VSS_VERTICAL / 2, 0.3, x + VSS_VERTICAL / 2, VSS_RAIL - 0.1)
     for net, y, height in gm_levels:
         if net == "vss":
             via_array("Via2", x - VSS_VERTICAL / 2, y - height / 2, x + VSS_VERTICAL / 2, y + height / 2)
-            record_vias(f"vss vertical at {x:.2f} on strap", "transconductor", 0.5 / DEVICES["xmgp"][4], "Via2",
+            record_vias(f"vss vertical at {x:.2f} on strap", "transconductor", 1.0 / GM_LANDINGS / DEVICES["xmgp"][4], "Via2",
                         x - VSS_VERTICAL / 2, y - height / 2, x + VSS_VERTICAL / 2, y + height / 2)
     via_array("Via2", x - VSS_VERTICAL / 2, shield_y - 0.2, x + VSS_VERTICAL / 2, shield_y + 0.2)
     record_segment(f"vss vertical at {x:.2f}", "transconductor", 1.0 / DEVICES["xmgp"][4], "Metal3",
@@ -368,7 +378,7 @@ for left, right in zip(gm_units, gm_units[1:]):
 # from the transconductor row below and another from the quad's own straps.
 quad_units = place_row(QUAD_ROW, QUAD_BOTTOM)
 quad_left, quad_right = row_span(quad_units)
-quad_levels = strap_levels(QUAD_BOTTOM, quad_finger, ["vss", "s_p", "s_n", "mix_p", "mix_n"])
+quad_levels = strap_levels(QUAD_BOTTOM, quad_finger, ["s_p", "s_n", "mix_p", "mix_n"], margin=0.0, shield="vss")
 lo_y = {"lo_p": QUAD_BOTTOM - 0.365, "lo_n": QUAD_BOTTOM - 1.165}
 active_quad = [unit for unit in quad_units if not unit.dummy]
 lo_left, lo_right = active_quad[0].x, active_quad[-1].right
@@ -392,7 +402,7 @@ box("Metal2", quad_left, shield_y - 0.2, quad_right, shield_y + 0.2)
 for net, y, height in quad_levels:
     strap(net, y, height, quad_left, quad_right)
     if net != "vss":
-        record_segment(f"quad {net} strap", "quad", 2.0, "Metal2",
+        record_segment(f"quad {net} strap", "quad", 1.0, "Metal2",
                        lo_left + 0.5, y - height / 2, lo_right - 0.5, y + height / 2, "x")
 
 # Substrate strip above the quad, joined to the vss rail by the ring's sides
@@ -403,7 +413,7 @@ s_verticals = []
 for unit in gm_units:
     if unit.dummy:
         continue
-    width = snap(unit.extent + GAP - VSS_VERTICAL - 0.6)
+    width = snap(unit.extent + GM_GAP - VSS_VERTICAL - 0.6)
     s_verticals.append((unit.drain, unit.centre, width, unit))
 s_edge = max(abs(x) + width / 2 for net, x, width, unit in s_verticals)
 
@@ -463,9 +473,9 @@ for net, x, width, unit in s_verticals:
     for level, y, height in gm_levels:
         if level == "s":
             via_array("Via2", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-            record_vias(f"{unit.name} s to vertical", "transconductor", 0.5 / DEVICES["xmgp"][4], "Via2",
+            record_vias(f"{unit.name} s to vertical", "transconductor", 1.0 / GM_LANDINGS / DEVICES["xmgp"][4], "Via2",
                         x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-            record_segment(f"{unit.name} s strap", "transconductor", 0.5 / DEVICES["xmgp"][4], "Metal2",
+            record_segment(f"{unit.name} s strap", "transconductor", 1.0 / GM_LANDINGS / DEVICES["xmgp"][4], "Metal2",
                            unit.x + 0.2, y - height / 2, unit.right - 0.2, y + height / 2, "x")
     for y, height in levels_by_net[net]:
         via_array("Via2", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
@@ -499,7 +509,10 @@ tie_piece("ptap1", -half_width, 0.0, half_width, 1.2)
 box("Metal2", -half_width, 0.0, half_width, VSS_RAIL)
 via_array("Via1", -half_width, 0.0, half_width, 1.2)
 text("Metal2.label", "vss", 0.0, VSS_RAIL / 2)
-record_segment("vss rail beside its label", "transconductor", 2.0, "Metal2",
+box("Metal3", -half_width, 0.3, half_width, VSS_RAIL - 0.1)
+via_array("Via2", -half_width, 0.3, half_width, VSS_RAIL - 0.1)
+# The label sits on the axis, so each half of the rail carries one side's current
+record_segment("vss rail beside its label", "transconductor", 1.0, ["Metal1", "Metal2", "Metal3"],
                -1.0, 0.0, 1.0, VSS_RAIL, "x")
 tie_piece("ptap1", -ring_half, PTAP_STRIP, ring_half, PTAP_STRIP + 1.0)
 for x in (-ring_half, ring_half - 1.0):
@@ -511,7 +524,7 @@ tie_piece("ntap1", injection_left - 0.6, VDD_TIE, injection_right + 0.6, VDD_TIE
 box("Metal2", injection_left - 0.6, VDD_TIE, injection_right + 0.6, VDD_TIE + SUPPLY_RAIL)
 via_array("Via1", injection_left - 0.6, VDD_TIE, injection_right + 0.6, VDD_TIE + SUPPLY_RAIL)
 text("Metal2.label", "vdd", 0.0, VDD_TIE + SUPPLY_RAIL / 2)
-record_segment("vdd rail beside its label", "injection", 1.0, "Metal2",
+record_segment("vdd rail beside its label", "injection", 1.0, ["Metal1", "Metal2"],
                -1.0, VDD_TIE, 1.0, VDD_TIE + SUPPLY_RAIL, "x")
 vdd_well_top = INJECTION_BOTTOM + replica_finger + 0.9
 box("NWell", injection_left - 0.84, VDD_TIE - 0.24, injection_right + 0.84, vdd_well_top)
@@ -586,7 +599,7 @@ tie_piece("ntap1", load_left - 0.6, LOAD_TIE, load_right + 0.6, LOAD_TIE + SUPPL
 box("Metal2", load_left - 0.6, LOAD_TIE, load_right + 0.6, LOAD_TIE + SUPPLY_RAIL)
 via_array("Via1", load_left - 0.6, LOAD_TIE, load_right + 0.6, LOAD_TIE + SUPPLY_RAIL)
 text("Metal2.label", "vdd_load", 0.0, LOAD_TIE + SUPPLY_RAIL / 2)
-record_segment("vdd_load rail beside its label", "load", 1.0, "Metal2",
+record_segment("vdd_load rail beside its label", "load", 1.0, ["Metal1", "Metal2"],
                -1.0, LOAD_TIE, 1.0, LOAD_TIE + SUPPLY_RAIL, "x")
 cell_top = gate_y[1] + 0.145 + 1.0
 box("NWell", load_left - 0.84, load_well_bottom, load_right + 0.84, cell_top - 0.3)
@@ -626,11 +639,12 @@ mix_bottom = min(y - height / 2 for net, y, height in quad_levels if net.startsw
 mix_top = max(y + height / 2 for net, y, height in load_levels[1])
 for net, x in mix_verticals:
     box("Metal3", x - MIX_VERTICAL / 2, mix_bottom, x + MIX_VERTICAL / 2, mix_top)
-    landings = [(y, height) for level, y, height in quad_levels + load_levels[0] + load_levels[1] if level == net]
-    landings.append((band_mix[net], 0.4))
-    for y, height in landings:
+    landings = [(y, height, "quad") for level, y, height in quad_levels + load_levels[0] + load_levels[1]
+                if level == net]
+    landings.append((band_mix[net], 0.4, "cmfb"))
+    for y, height, branch in landings:
         via_array("Via2", x - MIX_VERTICAL / 2, y - height / 2, x + MIX_VERTICAL / 2, y + height / 2)
-        record_vias(f"{net} vertical at {x:.2f} at {y:.2f}", "quad", 1.0, "Via2",
+        record_vias(f"{net} vertical at {x:.2f} at {y:.2f}", branch, 1.0, "Via2",
                     x - MIX_VERTICAL / 2, y - height / 2, x + MIX_VERTICAL / 2, y + height / 2)
     record_segment(f"{net} vertical at {x:.2f}", "quad", 1.0, "Metal3",
                    x - MIX_VERTICAL / 2, mix_bottom + 1.0, x + MIX_VERTICAL / 2, mix_top - 1.0, "y")
