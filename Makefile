@@ -12,7 +12,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/macwin.sim
 
 .PHONY: deps test pytest signoff conversion lna two_tone quad_currents isolation_floor bias_headroom crossings \
-	model_records datasheet_records datasheet datasheet_plots gds layout_png clean
+	model_records datasheet_records datasheet datasheet_plots gds layout_png current_density clean
 
 # Install the Python packages
 deps:
@@ -103,6 +103,10 @@ build/gds/mixer_core.gds: layout/mixer_core.py
 # Render the core for the documents
 layout_png: gds
 	$(KLAYOUT) -r layout/render.py
+
+# Core's DC current density at the fast hot crossing against the kit's limits
+current_density: gds
+	$(PYTHON) -m macwin.current_density build/gds/mixer_core.gds
 
 # Quad current inside the core beside its bias-block proxy, a schematic record
 quad_currents: deps
