@@ -38,11 +38,12 @@ DEVICES = {
 # named .a, .b, ... in the order listed.
 GM_ROW = ["dummy", "xmgp", "xmgn", "xmgn", "xmgp", "xmgp", "xmgn", "xmgn", "xmgp", "dummy"]
 QUAD_ROW = ["dummy", "xmq1", "xmq2", "xmq3", "xmq4", "xmq4", "xmq3", "xmq2", "xmq1", "dummy"]
-INJECTION_ROW = ["dummy", "xmrep_load", "xmrep_shift", "xmip", "xmin", "xminj",
-                 "xmin", "xmip", "xmrep_shift", "xmrep_load", "dummy"]
+INJECTION_ROW = ["dummy", "xmip", "xmin", "xminj", "xmin", "xmip", "dummy"]
 LOAD_ROWS = [["dummy", "xmlp", "xmln", "xmln", "xmlp", "dummy"],
              ["dummy", "xmlp", "xmln", "xmln", "xmlp", "dummy"]]
 CMFB_ROW = ["dummy", "xrcp", "xrcn", "xrcn", "xrcp", "dummy"]
+# Replica pair beside the load's first row, in n-wells on vdd, inner unit first
+REPLICA_COLUMN = ["xmrep_shift", "xmrep_load", "dummy"]
 
 # Spacing (um)
 GAP = 0.6
@@ -59,7 +60,7 @@ EDGE = 1.5
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "nBuLay": (32, 0),
-    "pSD": (14, 0), "TEXT": (63, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "pSD": (14, 0), "TEXT": (63, 0),
     "Metal1.label": (8, 25), "Metal2.label": (10, 25), "Metal3.label": (30, 25),
 }
 
@@ -238,7 +239,7 @@ def unit_finger(kind):
     return width / fingers
 
 
-def place_row(names, bottom, counts=None, gap=GAP):
+def place_row(names, bottom, counts=None, gap=GAP, start=None):
     """Place a row centred on x = 0 and name each device's units in turn."""
     kinds = []
     for index, name in enumerate(names):
@@ -249,7 +250,7 @@ def place_row(names, bottom, counts=None, gap=GAP):
             kinds.append((name, name))
     extents = [unit_extent(DEVICES[neighbour][2], 1 if kind == "dummy" else
                            DEVICES[kind][3] // DEVICES[kind][4]) for kind, neighbour in kinds]
-    x = snap(-(sum(extents) + gap * (len(names) - 1)) / 2)
+    x = snap(-(sum(extents) + gap * (len(names) - 1)) / 2) if start is None else snap(start)
     check = counts is None
     counts = {} if counts is None else counts
     units = []
@@ -261,9 +262,20 @@ def place_row(names, bottom, counts=None, gap=GAP):
         units.append(Unit(name, kind, x, bottom, unit_finger(neighbour), neighbour))
         x = snap(x + extent + gap)
     for kind, count in counts.items():
-        if check and kind != "dummy" and count != DEVICES[kind][4]:
+        if check and start is None and kind != "dummy" and count != DEVICES[kind][4]:
             raise ValueError(f"{kind}: {count} units placed, {DEVICES[kind][4]} in the table")
     return units
+
+
+def row_width(names, gap=GAP):
+    """Width of a row as place_row draws it."""
+    total = gap * (len(names) - 1)
+    for index, name in enumerate(names):
+        kind = name
+        if name == "dummy":
+            kind = names[index + 1] if index == 0 else names[index - 1]
+        total += unit_extent(DEVICES[kind][2], 1 if name == "dummy" else DEVICES[kind][3] // DEVICES[kind][4])
+    return total
 
 
 def strap_levels(bottom, finger, nets, margin=0.2, shield=None):
@@ -302,20 +314,20 @@ if gm_finger < 6.0 or quad_finger < 3.2:
 GM_BOTTOM = VSS_RAIL + 1.6
 QUAD_BOTTOM = snap(GM_BOTTOM + gm_finger + 1.6)
 PTAP_STRIP = snap(QUAD_BOTTOM + quad_finger + 1.0)
-VDD_TIE = snap(PTAP_STRIP + 2.0)
+VDD_TIE = snap(PTAP_STRIP + 1.6)
 INJECTION_BOTTOM = snap(VDD_TIE + SUPPLY_RAIL + 0.8)
 
 # Resistor band across: CMFB resistors in the middle, level shift either side
 cmfb_width = DEVICES["xrcp"][1] / DEVICES["xrcp"][4]
 cmfb_length = DEVICES["xrcp"][2]
-cmfb_x = [snap(-(len(CMFB_ROW) * cmfb_width + (len(CMFB_ROW) - 1) * RESISTOR_GAP) / 2
-               + index * (cmfb_width + RESISTOR_GAP)) for index in range(len(CMFB_ROW))]
 shift_width, shift_length = DEVICES["xrshift"][1], DEVICES["xrshift"][2]
 return_width, return_length = DEVICES["xrreturn"][1], DEVICES["xrreturn"][2]
-return_right = snap(cmfb_x[0] - 2.0)
-return_left = snap(return_right - return_length)
+cmfb_span = len(CMFB_ROW) * cmfb_width + (len(CMFB_ROW) - 1) * RESISTOR_GAP
+band_span = return_length + 2.0 + cmfb_span + 2.0 + shift_length
+return_left = snap(-band_span / 2)
+return_right = snap(return_left + return_length)
+cmfb_x = [snap(return_right + 2.0 + index * (cmfb_width + RESISTOR_GAP)) for index in range(len(CMFB_ROW))]
 shift_left = snap(cmfb_x[-1] + cmfb_width + 2.0)
-replica_reach = -(return_left - 0.28) + 0.3
 
 # Transconductor row
 gm_units = place_row(GM_ROW, GM_BOTTOM, gap=GM_GAP)
@@ -417,27 +429,16 @@ for unit in gm_units:
     s_verticals.append((unit.drain, unit.centre, width, unit))
 s_edge = max(abs(x) + width / 2 for net, x, width, unit in s_verticals)
 
-# Injection row with the replica pair at its ends, gates at the top
-if replica_finger < injection_finger + 2.5:
-    raise ValueError("replica fingers must reach 2.5 um above the injection fingers for their straps")
+# Injection row, gates at the top
 injection_units = place_row(INJECTION_ROW, INJECTION_BOTTOM)
-for index, unit in enumerate(injection_units):
-    if unit.dummy:
-        neighbour = injection_units[index + 1] if index == 0 else injection_units[index - 1]
-        if unit.finger != neighbour.finger:
-            raise ValueError("injection row dummies must take the replica finger")
 injection_left, injection_right = row_span(injection_units)
 main_injection = [unit for unit in injection_units if unit.kind in ("xmip", "xmin", "xminj")]
 main_left, main_right = main_injection[0].x, main_injection[-1].right
 injection_levels = strap_levels(INJECTION_BOTTOM, injection_finger, ["s_p", "s_n"])
 inj_y = INJECTION_BOTTOM + injection_finger + 0.365
-rep_y = snap(inj_y + 0.145 + 0.3 + 0.25)
-shift_y = snap(rep_y + 0.8)
-replica_levels = [("rep", rep_y, 0.5), ("shift", shift_y, 0.5)]
 for unit in injection_units:
-    straps = injection_levels if unit.kind in ("xmip", "xmin") else replica_levels
-    if unit.kind not in ("xminj",):
-        unit.land(straps)
+    if unit.kind != "xminj":
+        unit.land(injection_levels)
     bar = unit.gate_contact("top")
     unit.stubs("vdd", VDD_TIE + SUPPLY_RAIL, "source to vdd tie")
     if unit.dummy:
@@ -445,15 +446,10 @@ for unit in injection_units:
     elif unit.kind == "xminj":
         unit.short_to_gate("top", stripes=[1])
         via("Via1", unit.centre, inj_y)
-    elif unit.kind in ("xmip", "xmin"):
-        via("Via1", unit.centre, inj_y)
     else:
-        unit.short_to_gate("top", stripes=[1])
+        via("Via1", unit.centre, inj_y)
 box("Metal2", main_left, inj_y - 0.145, main_right, inj_y + 0.145)
 text("Metal2.label", "inj", main_left + 0.5, inj_y)
-replica_units = [unit for unit in injection_units if unit.kind.startswith("xmrep")]
-for net, y, height in replica_levels:
-    strap(net, y, height, min(replica_units[0].x, -replica_reach), max(replica_units[-1].right, replica_reach))
 for net, y, height in injection_levels:
     strap(net, y, height, main_left, main_right)
     record_segment(f"injection {net} strap", "injection", 0.5, "Metal2",
@@ -487,7 +483,9 @@ for net, x, width, unit in s_verticals:
                    x - width / 2, s_quad[net], x + width / 2, s_top - 0.5, "y")
 
 # Supply ties: vss rail, substrate strip and ring, vdd tie under the injection row
-half_width = max(-injection_left, injection_right, ring_half + 1.0) + EDGE
+load_half = row_width(LOAD_ROWS[0]) / 2
+column_reach = load_half + 0.84 + 1.8 + 0.4 + row_width(REPLICA_COLUMN) + 0.4
+half_width = max(-injection_left, injection_right, ring_half + 1.0, column_reach, -return_left + 0.6) + EDGE
 
 
 def tie_piece(pcell, x0, y0, x1, y1):
@@ -526,7 +524,7 @@ via_array("Via1", injection_left - 0.6, VDD_TIE, injection_right + 0.6, VDD_TIE 
 text("Metal2.label", "vdd", 0.0, VDD_TIE + SUPPLY_RAIL / 2)
 record_segment("vdd rail beside its label", "injection", 1.0, ["Metal1", "Metal2"],
                -1.0, VDD_TIE, 1.0, VDD_TIE + SUPPLY_RAIL, "x")
-vdd_well_top = INJECTION_BOTTOM + replica_finger + 0.9
+vdd_well_top = INJECTION_BOTTOM + injection_finger + 0.9
 box("NWell", injection_left - 0.84, VDD_TIE - 0.24, injection_right + 0.84, vdd_well_top)
 
 # Resistor band: CMFB resistors in the middle, level shift either side
@@ -595,14 +593,64 @@ for row_index, row in enumerate(load_rows):
         strap(net, y, height, load_left, load_right)
         record_segment(f"load row {row_index + 1} {net} strap", "load", 0.5, "Metal2",
                        load_left + 1.5, y - height / 2, load_right - 1.5, y + height / 2, "x")
-tie_piece("ntap1", load_left - 0.6, LOAD_TIE, load_right + 0.6, LOAD_TIE + SUPPLY_RAIL)
-box("Metal2", load_left - 0.6, LOAD_TIE, load_right + 0.6, LOAD_TIE + SUPPLY_RAIL)
-via_array("Via1", load_left - 0.6, LOAD_TIE, load_right + 0.6, LOAD_TIE + SUPPLY_RAIL)
+tie_piece("ntap1", load_left, LOAD_TIE, load_right, LOAD_TIE + SUPPLY_RAIL)
+box("Metal2", load_left, LOAD_TIE, load_right, LOAD_TIE + SUPPLY_RAIL)
+via_array("Via1", load_left, LOAD_TIE, load_right, LOAD_TIE + SUPPLY_RAIL)
 text("Metal2.label", "vdd_load", 0.0, LOAD_TIE + SUPPLY_RAIL / 2)
 record_segment("vdd_load rail beside its label", "load", 1.0, ["Metal1", "Metal2"],
                -1.0, LOAD_TIE, 1.0, LOAD_TIE + SUPPLY_RAIL, "x")
 cell_top = gate_y[1] + 0.145 + 1.0
 box("NWell", load_left - 0.84, load_well_bottom, load_right + 0.84, cell_top - 0.3)
+
+# Replica pair: a column each side of the first load row, mirrored
+# The columns' n-wells keep 1.8 um from the load's, and their ties keep the
+# 3.2 um that buried layers of different nets need from the load's tie.
+replica_counts = {}
+column_well = load_right + 0.84 + 1.8
+column_width = row_width(REPLICA_COLUMN)
+left_column = place_row(list(reversed(REPLICA_COLUMN)), LOAD_BOTTOM, replica_counts,
+                        start=-(column_well + 0.4 + column_width))
+right_column = place_row(REPLICA_COLUMN, LOAD_BOTTOM, replica_counts, start=column_well + 0.4)
+for kind in ("xmrep_load", "xmrep_shift"):
+    if replica_counts.get(kind) != DEVICES[kind][4]:
+        raise ValueError(f"{kind}: {replica_counts.get(kind)} units placed, {DEVICES[kind][4]} in the table")
+replica_levels = strap_levels(LOAD_BOTTOM, replica_finger, ["rep", "shift"])
+replica_tie = snap(LOAD_BOTTOM + replica_finger + 0.8)
+tie_inner = load_right + 0.84 + 3.2 + 0.3
+column_outer = column_well + 0.4 + column_width
+column_top = replica_tie + 1.0
+stack = {}
+for sign, column in ((-1, left_column), (1, right_column)):
+    for unit in column:
+        unit.land(replica_levels)
+        unit.gate_contact("bottom")
+        unit.short_to_gate("bottom", stripes=None if unit.dummy else [1])
+        unit.stubs("vdd", replica_tie, "source to vdd tie")
+    x0, x1 = sorted((sign * tie_inner, sign * column_outer))
+    tie_piece("ntap1", x0, replica_tie, x1, replica_tie + 1.0)
+
+    # vdd up from the injection row's tie
+    x = sign * (tie_inner + 0.5)
+    box("Metal3", x - 0.15, VDD_TIE + 0.4, x + 0.15, replica_tie + 0.7)
+    via("Via2", x, VDD_TIE + 0.8)
+    via("Via1", x, replica_tie + 0.5)
+    via("Via2", x, replica_tie + 0.5)
+    box("Metal2", x - 0.3, replica_tie + 0.2, x + 0.3, replica_tie + 0.8)
+    x0, x1 = sorted((sign * column_well, sign * (column_outer + 0.4)))
+    box("NWell", x0, LOAD_BOTTOM - 0.6, x1, replica_tie + 1.3)
+    inner = column[0] if sign > 0 else column[-1]
+    for net, y, height in replica_levels:
+        x0, x1 = sorted((sign * (column_well + 0.4), sign * column_outer))
+        strap(net, y, height, x0, x1)
+        # Via stack up to the Metal4 strap that joins the columns
+        x = inner.centre
+        via("Via2", x, y)
+        box("Metal3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        via("Via3", x, y)
+        stack.setdefault(net, []).append(x)
+for net, y, height in replica_levels:
+    box("Metal4", min(stack[net]) - 0.25, y - 0.25, max(stack[net]) + 0.25, y + 0.25)
+shift_y = next(y for net, y, height in replica_levels if net == "shift")
 
 # cm_gate: both load gate straps and the level shift's middle node
 cm_gate_x = load_left - 1.8
@@ -610,12 +658,14 @@ box("Metal3", cm_gate_x - 0.15, gate_y[0] - 0.145, cm_gate_x + 0.15, gate_y[1] +
 for y in gate_y.values():
     via("Via2", cm_gate_x, y)
 text("Metal2.label", "cm_gate", cm_gate_x, gate_y[0])
+# The level shift's cm_gate ends rise in Metal1 to the nearest load gate bar
+jog_y = snap(band_top + 0.6)
+bars = [(unit.x + 0.6, unit.right - 0.6) for unit in load_rows[0] if not unit.dummy]
 for x, y in (return_gate_end, shift_gate_end):
-    via("Via1", x, y)
-    via("Via2", x, y)
-    box("Metal2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-    box("Metal3", x - 0.15, y - 0.2, x + 0.15, gate_y[0] + 0.145)
-    via("Via2", x, gate_y[0])
+    target = min((min(max(x, low), high) for low, high in bars), key=lambda value: abs(value - x))
+    box("Metal1", x - 0.105, y - 0.2, x + 0.105, jog_y + 0.105)
+    box("Metal1", min(x, target) - 0.105, jog_y - 0.105, max(x, target) + 0.105, jog_y + 0.105)
+    box("Metal1", target - 0.105, jog_y - 0.105, target + 0.105, gate_y[0])
 
 # cm_tap and shift ends
 x, y = shift_tap_end
@@ -627,7 +677,8 @@ shift_x = x
 via("Via1", x, y)
 via("Via2", x, y)
 box("Metal2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-box("Metal3", x - 0.15, shift_y - 0.25, x + 0.15, y + 0.2)
+box("Metal2", x - 0.3, shift_y - 0.25, -(column_well + 0.4), shift_y + 0.25)
+box("Metal3", x - 0.15, y - 0.2, x + 0.15, shift_y + 0.25)
 via("Via2", x, shift_y)
 text("Metal2.label", "shift", x, y)
 
