@@ -30,5 +30,8 @@ while not layer.at_end():
         node.visible = False
     layer.next()
 
-view.save_image(PICTURE, 1400, 520)
+# Keep the picture's shape that of the cell
+box = view.active_cellview().cell.dbbox()
+width = 640
+view.save_image(PICTURE, width, round(width * box.height() / box.width()))
 print(f"wrote {PICTURE}: {os.path.getsize(PICTURE)} bytes")
