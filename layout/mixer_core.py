@@ -484,7 +484,7 @@ for net, x, width, unit in s_verticals:
 
 # Supply ties: vss rail, substrate strip and ring, vdd tie under the injection row
 load_half = row_width(LOAD_ROWS[0]) / 2
-column_reach = load_half + 0.84 + 1.8 + 0.4 + row_width(REPLICA_COLUMN) + 0.4
+column_reach = load_half + 0.84 + 1.8 + 0.4 + row_width(REPLICA_COLUMN) + 1.2
 half_width = max(-injection_left, injection_right, ring_half + 1.0, column_reach, -return_left + 0.6) + EDGE
 
 
@@ -629,8 +629,11 @@ for sign, column in ((-1, left_column), (1, right_column)):
     x0, x1 = sorted((sign * tie_inner, sign * column_outer))
     tie_piece("ntap1", x0, replica_tie, x1, replica_tie + 1.0)
 
-    # vdd up from the injection row's tie
-    x = sign * (tie_inner + 0.5)
+    # vdd up from the injection row's tie, clear of the via stack at the inner unit
+    inner = column[0] if sign > 0 else column[-1]
+    x = sign * max(tie_inner + 0.5, abs(inner.centre) + 0.25 + 0.3 + 0.15)
+    if abs(x) + 0.15 > column_outer:
+        raise ValueError("the replica column is too narrow for its vdd riser")
     box("Metal3", x - 0.15, VDD_TIE + 0.4, x + 0.15, replica_tie + 0.7)
     via("Via2", x, VDD_TIE + 0.8)
     via("Via1", x, replica_tie + 0.5)
@@ -672,14 +675,15 @@ x, y = shift_tap_end
 via("Via1", x, y)
 box("Metal2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 text("Metal2.label", "cm_tap", x, y)
+# shift rises in Metal3 just outside the left column, clear of its vdd riser
 x, y = return_shift_end
-shift_x = x
+shift_x = -(column_outer + 0.7)
 via("Via1", x, y)
-via("Via2", x, y)
-box("Metal2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-box("Metal2", x - 0.3, shift_y - 0.25, -(column_well + 0.4), shift_y + 0.25)
-box("Metal3", x - 0.15, y - 0.2, x + 0.15, shift_y + 0.25)
-via("Via2", x, shift_y)
+box("Metal2", min(x, shift_x) - 0.3, y - 0.3, max(x, shift_x) + 0.3, y + 0.3)
+via("Via2", shift_x, y)
+box("Metal2", shift_x - 0.3, shift_y - 0.25, -(column_well + 0.4), shift_y + 0.25)
+box("Metal3", shift_x - 0.15, y - 0.2, shift_x + 0.15, shift_y + 0.25)
+via("Via2", shift_x, shift_y)
 text("Metal2.label", "shift", x, y)
 
 # mix verticals beside the s verticals, from the quad up through the load rows
