@@ -157,34 +157,49 @@ low-resistance rppd, 1.08 V and 85 C.
 ![Mixer core layout](doc/mixer_core_layout.png)
 
 `layout/mixer_core.py` draws the mixer core with the kit's PCells and
-`make gds` writes `build/gds/mixer_core.gds`. The core is the transconductor
-pair, the switching quad, the injection devices and their mirror, the PMOS
-load and the common-mode feedback resistors, in three rows and a side
-column:
+`make gds` writes `build/gds/mixer_core.gds`, 55.7 x 63.9 um. One table at
+the top of the script, `DEVICES`, gives every device its PCell, width,
+length, fingers, the number of unit PCells it is drawn as, its nets and the
+current branch it carries. Every row is placed from that table and centred
+on one vertical axis:
 
-| Row | Order, left to right | Units |
+| Row, bottom up | Order, left to right | Units |
 |---|---|---|
-| Top, one n-well at vdd | dummy, lp, ln, ip, in, diode, in, ip, ln, lp, dummy | load 2 x 160 um, injection 2 x 55 um, diode 10 um |
-| Middle | dummy, q1, q2, q3, q4, q4, q3, q2, q1, dummy | each quad device in two halves of 20 um |
-| Bottom | dummy, gp, gn, gn, gp, gp, gn, gn, gp, dummy | 4 x 40 um a side |
-| Side | dummy, rcp, rcn, rcn, rcp, dummy | each resistor as two parallel halves |
+| Transconductor | dummy, gp, gn, gn, gp, gp, gn, gn, gp, dummy | 4 a side |
+| Quad | dummy, q1, q2, q3, q4, q4, q3, q2, q1, dummy | 2 a device |
+| Injection, n-well on vdd | dummy, ip, in, diode, in, ip, dummy | 2 a side, the diode whole |
+| Resistor band | xrreturn, dummy, rcp, rcn, rcn, rcp, dummy, xrshift | CMFB 2 a side, level shift whole |
+| Load, two rows, n-well on vdd_load | dummy, lp, ln, ln, lp, dummy | 4 a side |
+| Replica columns, n-wells on vdd, beside the first load row | dummy, rep_load, rep_shift and its mirror | 2 a device |
 
-A substrate-tie ring closes round the NMOS rows and an n-well tie ring round
-the PMOS row, with 2 um vdd and vss rails at the top and bottom. The
-transconductor gates enter at the bottom, lo_p and lo_n from the left on
-straps of equal length that cross s_p and s_n alike, s_p and s_n leave at
-the right toward Lres, and mix_p and mix_n leave at the top. Coupling
-capacitors, the LO divider and Lres stay outside the core.
+The vss rail runs along the bottom, a substrate-tie ring closes round the
+NMOS rows, vdd's tie lies under the injection row and vdd_load's between the
+two load rows. Each transconductor unit has its own s vertical in Metal3
+straight up to the quad's and the injection row's s straps. The LO gates
+enter at the bottom of the quad on two straps that run under the same units,
+between vss shields, and the mix verticals start above them, so that each LO
+strap couples alike to mix_p and mix_n.
 
 `signoff run signoff/mixer_core.toml` holds the drawn core to the kit's DRC
 (zero errors), to its schematic by LVS, and extracts it. No sign-off check
 looks at common centroid, so `python3 -m macwin.matching` reads the name text
-that the script places on every device and checks that each matched group
-(quad, transconductor pair, injection pair, load pair, CMFB resistors) has
-its halves on one centroid within one grid step and dummies at its row ends.
+that the script places on every unit, takes the unit's position from the
+PCell instance under that text, and checks that each matched group (quad,
+quad pairs, transconductor pair, injection pair and diode, load pair,
+replica pair, CMFB resistors) has its units on one centroid within one grid
+step and dummies at its row ends. A text on no device fails the check.
 The layout fault, `tests/faults/quad_half_swapped.patch`, swaps two quad
 halves in the placement list. DRC and LVS pass on it, and the matching check
 catches it.
+
+No sign-off check looks at DC current density either. `make current_density`
+simulates the whole circuit at ff, 85 C and 1.32 V with low-resistance
+passives (`benches/current_density.spice`), takes each branch current from
+the core's port currents, and measures in the GDS the narrowest metal and
+the via count on every current path that the layout script records beside
+the GDS. The limits are an assumption, because the kit's process
+specification cannot be read here: 1 mA per um of width on Metal1 to Metal5
+and 0.2 mA a via at 125 C.
 
 The specification asks for a script of the project's own that measures the
 latch-up tie distance (LU.b) and the wide-line spacing rules (M1.e, Mn.e,
@@ -210,6 +225,7 @@ The records below run outside CI. `JOBS=N` sets the cores that they use
 |---|---|
 | `make gds` | The drawn mixer core, `build/gds/mixer_core.gds` |
 | `make layout_png` | `doc/mixer_core_layout.png`, rendered from the GDS |
+| `make current_density` | The core's current density at the fast hot crossing against the kit's DC limits |
 | `make lna` | The LNA's gain, step and noise figure at every corner |
 | `make two_tone` | The transistor two-tone run in low gain at tt and ss_cold |
 | `make quad_currents` | The quad current on each side inside the schematic core, with the LO running and at rest, beside the bias-block proxy that CI prints |
