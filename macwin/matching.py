@@ -38,7 +38,8 @@ GROUPS = {
 # Rows that end in a dummy at each side
 ROWS = {
     "load rows": ["xmlp", "xmln"],
-    "injection row": ["xmip", "xmin", "xminj", "xmrep_load", "xmrep_shift"],
+    "injection row": ["xmip", "xmin", "xminj"],
+    "replica pair": ["xmrep_load", "xmrep_shift"],
     "quad row": ["xmq1", "xmq2", "xmq3", "xmq4"],
     "transconductor row": ["xmgp", "xmgn"],
     "CMFB resistors": ["xrcp", "xrcn"],
@@ -142,13 +143,14 @@ def check_row(name, devices, texts, dbu):
         in_row = [unit for device in devices + [DUMMY] for unit in texts.get(device, [])
                   if abs(unit[3] - level) <= tolerance]
         in_row.sort(key=lambda unit: unit[1])
-        outer = [unit for unit in units if abs(unit[3] - level) <= tolerance]
-        left = min(unit[1] for unit in outer)
-        right = max(unit[1] for unit in outer)
-        for end, unit, beyond in (("left", in_row[0], in_row[0][1] < left),
-                                  ("right", in_row[-1], in_row[-1][1] > right)):
-            if unit[0] != DUMMY or not beyond:
-                raise MatchingError(f"{name}: no dummy at the {end} end ({unit[0]} is outermost)")
+        names = [unit[0] for unit in in_row]
+        own = [index for index, unit in enumerate(in_row) if unit[0] != DUMMY and unit in units]
+        first, last = own[0], own[-1]
+        if first == 0 or names[first - 1] != DUMMY:
+            raise MatchingError(f"{name}: no dummy at the left end ({names[first]} is outermost)")
+        if last == len(in_row) - 1 or names[last + 1] != DUMMY:
+            raise MatchingError(f"{name}: no dummy at the right end ({names[last]} is outermost)")
+        in_row = in_row[first - 1:last + 2]
         count += len(in_row)
     return count
 
