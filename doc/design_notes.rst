@@ -42,9 +42,10 @@ Every current follows the reference, which spans 30 to 60 uA over the
 corners, so the quad current spans about 2 to 1. With exactly 60% injection
 the quad current at rest was 0.48 mA at ss_cold in the mixer's sizing runs.
 The core's mirror ratio is 11 (55% injection), and the replica's injection
-finger is 3% wider than the scaled value. With the present bias,
-``make quad_currents`` gives 0.55 mA at ss_cold and 0.95 mA at ff_cold at
-rest inside the schematic core, and 0.61 to 1.00 mA with the LO running.
+finger is 3% wider than the scaled value. With the third release's bias,
+its quad-current record (since removed, because it read devices inside the
+core) gave 0.55 mA at ss_cold and 0.95 mA at ff_cold at rest inside the
+schematic core, and 0.61 to 1.00 mA with the LO running.
 
 Beta multiplier out of headroom at 1.08 V and 85 C
 --------------------------------------------------
@@ -189,8 +190,9 @@ finger (xmnqr) read 12 to 24% low, because the replica's injection finger is
 7.75 um against the core's 5 um unit, so its injection share is not the
 core's. The testbenches now print sixteen times the replica transconductor
 finger (xmngr) less eleven times the injection reference (xminj1 and
-xminj2), which is what the core's own mirrors set. ``make quad_currents``
-compares it with the current inside the schematic core.
+xminj2), which is what the core's own mirrors set. Since the fourth release
+the load has a supply of its own, and the testbenches take the quad current
+from that supply's current instead, so no testbench reads a device.
 
 IF offset larger than expected
 ------------------------------
