@@ -23,14 +23,13 @@ DEVICES = {
     "xmip": ("pmos", 110, 0.5, 22, 2, ("vdd", "inj", "s_p"), "injection"),
     "xmin": ("pmos", 110, 0.5, 22, 2, ("vdd", "inj", "s_n"), "injection"),
     "xminj": ("pmos", 10, 0.5, 2, 1, ("vdd", "inj", "inj"), "injection_diode"),
-    "xmrep_load": ("pmos", 20, 0.5, 2, 2, ("vdd", "rep", "rep"), "level_shift"),
-    "xmrep_shift": ("pmos", 20, 0.5, 2, 2, ("rep", "shift", "shift"), "level_shift"),
+    "xmshift": ("pmos", 40, 0.5, 4, 2, ("cm_tap", "shift", "shift"), "level_shift"),
     "xmlp": ("pmos", 320, 0.5, 32, 4, ("vdd_load", "cm_gate", "mix_p"), "load"),
     "xmln": ("pmos", 320, 0.5, 32, 4, ("vdd_load", "cm_gate", "mix_n"), "load"),
-    "xrcp": ("rppd", 2, 1.9, 1, 2, ("mix_p", "cm_sense"), "cmfb"),
-    "xrcn": ("rppd", 2, 1.9, 1, 2, ("mix_n", "cm_sense"), "cmfb"),
-    "xrshift": ("rppd", 1, 10, 1, 1, ("cm_gate", "cm_tap"), "level_shift"),
-    "xrreturn": ("rppd", 1, 20, 1, 1, ("cm_gate", "shift"), "level_shift"),
+    "xrcp": ("rppd", 3, 1.9, 1, 2, ("mix_p", "cm_sense"), "cmfb"),
+    "xrcn": ("rppd", 3, 1.9, 1, 2, ("mix_n", "cm_sense"), "cmfb"),
+    "xrshift": ("rppd", 0.5, 44, 1, 1, ("cm_gate", "cm_tap"), "level_shift"),
+    "xrreturn": ("rppd", 0.5, 52, 1, 1, ("cm_gate", "shift"), "level_shift"),
 }
 
 # Rows, left to right, each centred on x = 0
@@ -42,8 +41,8 @@ INJECTION_ROW = ["dummy", "xmip", "xmin", "xminj", "xmin", "xmip", "dummy"]
 LOAD_ROWS = [["dummy", "xmlp", "xmln", "xmln", "xmlp", "dummy"],
              ["dummy", "xmlp", "xmln", "xmln", "xmlp", "dummy"]]
 CMFB_ROW = ["dummy", "xrcp", "xrcn", "xrcn", "xrcp", "dummy"]
-# Replica pair beside the load's first row, in n-wells on vdd, inner unit first
-REPLICA_COLUMN = ["xmrep_shift", "xmrep_load", "dummy"]
+# Level-shift diode beside the load's first row, in n-wells on cm_tap, inner unit first
+SHIFT_COLUMN = ["xmshift", "dummy"]
 
 # Spacing (um)
 GAP = 0.6
@@ -145,9 +144,8 @@ class Unit:
         self.pcell, width, self.length, fingers, units, nets, self.branch = model
         self.fingers = 1 if self.dummy else fingers // units
         self.finger = finger
-        supply = nets[0] if model[0] == "pmos" and nets[0].startswith("vdd") else "vss"
-        if model[0] == "pmos" and nets[0] == "rep":
-            supply = "vdd"
+        # Every PMOS source is on its own well's net
+        supply = nets[0] if model[0] == "pmos" else "vss"
         self.source, self.gate, self.drain = (supply,) * 3 if self.dummy else nets
         self.share = 1.0 / fingers if not self.dummy else 0.0
         self.x = x
@@ -306,7 +304,7 @@ def row_span(units):
 gm_finger = unit_finger("xmgp")
 quad_finger = unit_finger("xmq1")
 injection_finger = unit_finger("xmip")
-replica_finger = unit_finger("xmrep_load")
+shift_finger = unit_finger("xmshift")
 load_finger = unit_finger("xmlp")
 if gm_finger < 6.0 or quad_finger < 3.2:
     raise ValueError("transconductor fingers need 6 um and quad fingers 3.2 um for their straps")
@@ -317,17 +315,11 @@ PTAP_STRIP = snap(QUAD_BOTTOM + quad_finger + 1.0)
 VDD_TIE = snap(PTAP_STRIP + 1.6)
 INJECTION_BOTTOM = snap(VDD_TIE + SUPPLY_RAIL + 0.8)
 
-# Resistor band across: CMFB resistors in the middle, level shift either side
+# CMFB resistor band, centred
 cmfb_width = DEVICES["xrcp"][1] / DEVICES["xrcp"][4]
 cmfb_length = DEVICES["xrcp"][2]
-shift_width, shift_length = DEVICES["xrshift"][1], DEVICES["xrshift"][2]
-return_width, return_length = DEVICES["xrreturn"][1], DEVICES["xrreturn"][2]
 cmfb_span = len(CMFB_ROW) * cmfb_width + (len(CMFB_ROW) - 1) * RESISTOR_GAP
-band_span = return_length + 2.0 + cmfb_span + 2.0 + shift_length
-return_left = snap(-band_span / 2)
-return_right = snap(return_left + return_length)
-cmfb_x = [snap(return_right + 2.0 + index * (cmfb_width + RESISTOR_GAP)) for index in range(len(CMFB_ROW))]
-shift_left = snap(cmfb_x[-1] + cmfb_width + 2.0)
+cmfb_x = [snap(-cmfb_span / 2 + index * (cmfb_width + RESISTOR_GAP)) for index in range(len(CMFB_ROW))]
 
 # Transconductor row
 gm_units = place_row(GM_ROW, GM_BOTTOM, gap=GM_GAP)
@@ -484,8 +476,18 @@ for net, x, width, unit in s_verticals:
 
 # Supply ties: vss rail, substrate strip and ring, vdd tie under the injection row
 load_half = row_width(LOAD_ROWS[0]) / 2
-column_reach = load_half + 0.84 + 1.8 + 0.4 + row_width(REPLICA_COLUMN) + 1.2
-half_width = max(-injection_left, injection_right, ring_half + 1.0, column_reach, -return_left + 0.6) + EDGE
+column_well = load_half + 0.84 + 1.8
+column_width = row_width(SHIFT_COLUMN)
+column_outer = column_well + 0.4 + column_width
+
+# Level-shift resistors upright along the side edges, each with a Metal3
+# riser between it and the n-wells
+well_reach = max(injection_right + 0.84, column_outer + 0.4, ring_half)
+riser_x = snap(well_reach + 0.5)
+resistor_x = snap(riser_x + 0.6)
+resistor_width = max(DEVICES[name][1] for name in ("xrshift", "xrreturn"))
+half_width = max(max(-injection_left, injection_right, ring_half + 1.0, column_outer + 0.4) + EDGE,
+                 resistor_x + resistor_width + 0.6)
 
 
 def tie_piece(pcell, x0, y0, x1, y1):
@@ -527,7 +529,7 @@ record_segment("vdd rail beside its label", "injection", 1.0, ["Metal1", "Metal2
 vdd_well_top = INJECTION_BOTTOM + injection_finger + 0.9
 box("NWell", injection_left - 0.84, VDD_TIE - 0.24, injection_right + 0.84, vdd_well_top)
 
-# Resistor band: CMFB resistors in the middle, level shift either side
+# CMFB resistor band
 RESISTOR_BOTTOM = snap(vdd_well_top + 1.2 + 0.61)
 cmfb_bottom_terminal = RESISTOR_BOTTOM - 0.28
 cmfb_top_terminal = RESISTOR_BOTTOM + cmfb_length + 0.28
@@ -549,22 +551,8 @@ for name, x in zip(CMFB_ROW, cmfb_x):
 box("Metal2", cmfb_x[1], cmfb_bottom_terminal - 0.15, cmfb_x[-2] + cmfb_width, cmfb_bottom_terminal + 0.15)
 text("Metal2.label", "cm_sense", cmfb_x[1] + 0.5, cmfb_bottom_terminal)
 
-# Level-shift resistors on their sides, turned to lie along the band
-band_y = RESISTOR_BOTTOM
-
-
-def turned_resistor(name, width, length, x0, y0):
-    """An rppd turned by 90 degrees, body from x0 to x0 + length; returns its terminal centres."""
-    place("rppd", {"w": f"{width:g}u", "l": f"{length:g}u"}, x0 + length, y0, rotation=1)
-    text("TEXT", name, x0 + length / 2, y0 + width / 2)
-    return (x0 - 0.28, y0 + width / 2), (x0 + length + 0.28, y0 + width / 2)
-
-
-return_shift_end, return_gate_end = turned_resistor("xrreturn", return_width, return_length, return_left, band_y)
-shift_gate_end, shift_tap_end = turned_resistor("xrshift", shift_width, shift_length, shift_left, band_y)
-
 # Load rows: row 1 gates at the bottom, row 2 gates at the top, vdd_load tie between
-band_top = max(band_mix["mix_n"] + 0.4, band_y + max(return_width, shift_width) + 0.61)
+band_top = band_mix["mix_n"] + 0.4
 load_well_bottom = snap(band_top + 1.2)
 LOAD_BOTTOM = snap(load_well_bottom + 1.0)
 LOAD_TIE = snap(LOAD_BOTTOM + load_finger + 0.8)
@@ -602,47 +590,32 @@ record_segment("vdd_load rail beside its label", "load", 1.0, ["Metal1", "Metal2
 cell_top = gate_y[1] + 0.145 + 1.0
 box("NWell", load_left - 0.84, load_well_bottom, load_right + 0.84, cell_top - 0.3)
 
-# Replica pair: a column each side of the first load row, mirrored
+# Level-shift diode: a column each side of the first load row, mirrored
 # The columns' n-wells keep 1.8 um from the load's, and their ties keep the
 # 3.2 um that buried layers of different nets need from the load's tie.
-replica_counts = {}
-column_well = load_right + 0.84 + 1.8
-column_width = row_width(REPLICA_COLUMN)
-left_column = place_row(list(reversed(REPLICA_COLUMN)), LOAD_BOTTOM, replica_counts,
-                        start=-(column_well + 0.4 + column_width))
-right_column = place_row(REPLICA_COLUMN, LOAD_BOTTOM, replica_counts, start=column_well + 0.4)
-for kind in ("xmrep_load", "xmrep_shift"):
-    if replica_counts.get(kind) != DEVICES[kind][4]:
-        raise ValueError(f"{kind}: {replica_counts.get(kind)} units placed, {DEVICES[kind][4]} in the table")
-replica_levels = strap_levels(LOAD_BOTTOM, replica_finger, ["rep", "shift"])
-replica_tie = snap(LOAD_BOTTOM + replica_finger + 0.8)
+shift_counts = {}
+left_column = place_row(list(reversed(SHIFT_COLUMN)), LOAD_BOTTOM, shift_counts, start=-column_outer)
+right_column = place_row(SHIFT_COLUMN, LOAD_BOTTOM, shift_counts, start=column_well + 0.4)
+if shift_counts.get("xmshift") != DEVICES["xmshift"][4]:
+    raise ValueError(f"xmshift: {shift_counts.get('xmshift')} units placed, {DEVICES['xmshift'][4]} in the table")
+shift_levels = strap_levels(LOAD_BOTTOM, shift_finger, ["cm_tap", "shift"])
+shift_tie = snap(LOAD_BOTTOM + shift_finger + 0.8)
 tie_inner = load_right + 0.84 + 3.2 + 0.3
-column_outer = column_well + 0.4 + column_width
-column_top = replica_tie + 1.0
+if tie_inner + 1.0 > column_outer:
+    raise ValueError("the level-shift column is too narrow for its cm_tap tie")
 stack = {}
 for sign, column in ((-1, left_column), (1, right_column)):
     for unit in column:
-        unit.land(replica_levels)
+        unit.land(shift_levels)
         unit.gate_contact("bottom")
         unit.short_to_gate("bottom", stripes=None if unit.dummy else [1])
-        unit.stubs("vdd", replica_tie, "source to vdd tie")
+        unit.stubs("cm_tap", shift_tie, "source to cm_tap tie")
     x0, x1 = sorted((sign * tie_inner, sign * column_outer))
-    tie_piece("ntap1", x0, replica_tie, x1, replica_tie + 1.0)
-
-    # vdd up from the injection row's tie, clear of the via stack at the inner unit
-    inner = column[0] if sign > 0 else column[-1]
-    x = sign * max(tie_inner + 0.5, abs(inner.centre) + 0.25 + 0.3 + 0.15)
-    if abs(x) + 0.15 > column_outer:
-        raise ValueError("the replica column is too narrow for its vdd riser")
-    box("Metal3", x - 0.15, VDD_TIE + 0.4, x + 0.15, replica_tie + 0.7)
-    via("Via2", x, VDD_TIE + 0.8)
-    via("Via1", x, replica_tie + 0.5)
-    via("Via2", x, replica_tie + 0.5)
-    box("Metal2", x - 0.3, replica_tie + 0.2, x + 0.3, replica_tie + 0.8)
+    tie_piece("ntap1", x0, shift_tie, x1, shift_tie + 1.0)
     x0, x1 = sorted((sign * column_well, sign * (column_outer + 0.4)))
-    box("NWell", x0, LOAD_BOTTOM - 0.6, x1, replica_tie + 1.3)
+    box("NWell", x0, LOAD_BOTTOM - 0.6, x1, shift_tie + 1.3)
     inner = column[0] if sign > 0 else column[-1]
-    for net, y, height in replica_levels:
+    for net, y, height in shift_levels:
         x0, x1 = sorted((sign * (column_well + 0.4), sign * column_outer))
         strap(net, y, height, x0, x1)
         # Via stack up to the Metal4 strap that joins the columns
@@ -651,40 +624,43 @@ for sign, column in ((-1, left_column), (1, right_column)):
         box("Metal3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
         via("Via3", x, y)
         stack.setdefault(net, []).append(x)
-for net, y, height in replica_levels:
+for net, y, height in shift_levels:
     box("Metal4", min(stack[net]) - 0.25, y - 0.25, max(stack[net]) + 0.25, y + 0.25)
-shift_y = next(y for net, y, height in replica_levels if net == "shift")
 
-# cm_gate: both load gate straps and the level shift's middle node
+# cm_gate: both load gate straps, out to the level-shift resistors' tops
 cm_gate_x = load_left - 1.8
 box("Metal3", cm_gate_x - 0.15, gate_y[0] - 0.145, cm_gate_x + 0.15, gate_y[1] + 0.145)
 for y in gate_y.values():
     via("Via2", cm_gate_x, y)
 text("Metal2.label", "cm_gate", cm_gate_x, gate_y[0])
-# The level shift's cm_gate ends rise in Metal1 to the nearest load gate bar
-jog_y = snap(band_top + 0.6)
-bars = [(unit.x + 0.6, unit.right - 0.6) for unit in load_rows[0] if not unit.dummy]
-for x, y in (return_gate_end, shift_gate_end):
-    target = min((min(max(x, low), high) for low, high in bars), key=lambda value: abs(value - x))
-    box("Metal1", x - 0.105, y - 0.2, x + 0.105, jog_y + 0.105)
-    box("Metal1", min(x, target) - 0.105, jog_y - 0.105, max(x, target) + 0.105, jog_y + 0.105)
-    box("Metal1", target - 0.105, jog_y - 0.105, target + 0.105, gate_y[0])
+resistor_middle = resistor_x + resistor_width / 2
+box("Metal2", -resistor_middle - 0.15, gate_y[1] - 0.145, resistor_middle + 0.15, gate_y[1] + 0.145)
 
-# cm_tap and shift ends
-x, y = shift_tap_end
-via("Via1", x, y)
-box("Metal2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-text("Metal2.label", "cm_tap", x, y)
-# shift rises in Metal3 just outside the left column, clear of its vdd riser
-x, y = return_shift_end
-shift_x = -(column_outer + 0.7)
-via("Via1", x, y)
-box("Metal2", min(x, shift_x) - 0.3, y - 0.3, max(x, shift_x) + 0.3, y + 0.3)
-via("Via2", shift_x, y)
-box("Metal2", shift_x - 0.3, shift_y - 0.25, -(column_well + 0.4), shift_y + 0.25)
-box("Metal3", shift_x - 0.15, y - 0.2, shift_x + 0.15, shift_y + 0.25)
-via("Via2", shift_x, shift_y)
-text("Metal2.label", "shift", x, y)
+# Level-shift resistors: xrreturn on the left, xrshift on the right, cm_gate at the top
+for name, sign in (("xrreturn", -1), ("xrshift", 1)):
+    width, length = DEVICES[name][1], DEVICES[name][2]
+    bottom = snap(gate_y[1] - 0.28 - length)
+    x0 = resistor_x if sign > 0 else -resistor_x - width
+    place("rppd", {"w": f"{width:g}u", "l": f"{length:g}u"}, x0, bottom)
+    text("TEXT", name, x0 + width / 2, bottom + length / 2)
+    middle = x0 + width / 2
+    for y in (bottom - 0.28, gate_y[1]):
+        box("Metal1", middle - 0.145, y - 0.145, middle + 0.145, y + 0.145)
+        via("Via1", middle, y)
+
+    # Bottom end up the riser to the column's strap
+    net = DEVICES[name][5][1]
+    end_y = bottom - 0.28
+    strap_y = next(y for level, y, height in shift_levels if level == net)
+    x = sign * riser_x
+    box("Metal2", min(middle, x) - 0.15, end_y - 0.145, max(middle, x) + 0.15, end_y + 0.145)
+    via("Via2", x, end_y)
+    box("Metal3", x - 0.15, end_y - 0.145, x + 0.15, strap_y + 0.25)
+    via("Via2", x, strap_y)
+    x0, x1 = sorted((x + sign * 0.15, sign * column_outer))
+    box("Metal2", x0, strap_y - 0.25, x1, strap_y + 0.25)
+    text("Metal2.label", net, x, end_y)
+    record_segment(f"{net} riser", "level_shift", 1.0, "Metal3", x - 0.15, end_y + 0.5, x + 0.15, strap_y - 0.5, "y")
 
 # mix verticals beside the s verticals, from the quad up through the load rows
 first = s_edge + 0.6 + MIX_VERTICAL / 2

@@ -18,7 +18,7 @@ UNITS = {
     "xmq1": 2, "xmq2": 2, "xmq3": 2, "xmq4": 2,
     "xmlp": 4, "xmln": 4,
     "xmip": 2, "xmin": 2, "xminj": 1,
-    "xmrep_load": 2, "xmrep_shift": 2,
+    "xmshift": 2,
     "xrcp": 2, "xrcn": 2,
     "xrshift": 1, "xrreturn": 1,
 }
@@ -31,15 +31,19 @@ GROUPS = {
     "transconductor pair": ["xmgp", "xmgn"],
     "injection pair and diode": ["xmip", "xmin", "xminj"],
     "load pair": ["xmlp", "xmln"],
-    "replica pair": ["xmrep_load", "xmrep_shift"],
     "CMFB resistors": ["xrcp", "xrcn"],
+}
+
+# Devices whose units mirror each other about x = 0
+AXIS = {
+    "level-shift diode": ["xmshift"],
 }
 
 # Rows that end in a dummy at each side
 ROWS = {
     "load rows": ["xmlp", "xmln"],
     "injection row": ["xmip", "xmin", "xminj"],
-    "replica pair": ["xmrep_load", "xmrep_shift"],
+    "level-shift columns": ["xmshift"],
     "quad row": ["xmq1", "xmq2", "xmq3", "xmq4"],
     "transconductor row": ["xmgp", "xmgn"],
     "CMFB resistors": ["xrcp", "xrcn"],
@@ -133,6 +137,14 @@ def check_group(name, devices, texts, dbu):
     return x * dbu, y * dbu
 
 
+def check_axis(name, devices, texts, dbu):
+    tolerance = GRID_UM / dbu + 1e-6
+    for device in devices:
+        x, y = centroid(texts[device])
+        if abs(x) > tolerance:
+            raise MatchingError(f"{name}: centroid of {device} lies {x * dbu:.3f} um off the axis")
+
+
 def check_row(name, devices, texts, dbu):
     """Every height the devices stand on is a row that ends in a dummy at each side."""
     units = [unit for device in devices for unit in texts[device]]
@@ -163,6 +175,9 @@ def check(path, cell=CELL):
     for name, devices in GROUPS.items():
         x, y = check_group(name, devices, texts, dbu)
         print(f"matching: {name} ({' '.join(devices)}) on one centroid at ({x:.3f}, {y:.3f}) um")
+    for name, devices in AXIS.items():
+        check_axis(name, devices, texts, dbu)
+        print(f"matching: {name} ({' '.join(devices)}) centred on x = 0")
     for name, devices in ROWS.items():
         length = check_row(name, devices, texts, dbu)
         print(f"matching: {name}: dummies at both ends of {length} units")

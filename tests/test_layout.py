@@ -17,8 +17,7 @@ ROWS = [
     (50.0, ["dummy", "xmlp.c", "xmln.c", "xmln.d", "xmlp.d", "dummy"]),
     (40.0, ["dummy", "xmlp.a", "xmln.a", "xmln.b", "xmlp.b", "dummy"]),
     (35.0, ["xrreturn", None, None, "xrshift"]),
-    (30.0, ["dummy", "xmrep_load.a", "xmrep_shift.a", "xmip.a", "xmin.a", "xminj",
-            "xmin.b", "xmip.b", "xmrep_shift.b", "xmrep_load.b", "dummy"]),
+    (30.0, ["dummy", "xmshift.a", "xmip.a", "xmin.a", "xminj", "xmin.b", "xmip.b", "xmshift.b", "dummy"]),
     (20.0, ["dummy", "xmq1.a", "xmq2.a", "xmq3.a", "xmq4.a",
             "xmq4.b", "xmq3.b", "xmq2.b", "xmq1.b", "dummy"]),
     (10.0, ["dummy", "xmgp.a", "xmgn.a", "xmgn.b", "xmgp.b",
@@ -85,7 +84,7 @@ def test_drawn_core_is_common_centroid(capsys):
     matching.check(GDS)
     output = capsys.readouterr().out
     assert "quad (xmq1 xmq2 xmq3 xmq4) on one centroid" in output
-    assert "replica pair (xmrep_load xmrep_shift) on one centroid" in output
+    assert "level-shift diode (xmshift) centred on x = 0" in output
     assert "load rows: dummies at both ends of 12 units" in output
 
 
@@ -112,6 +111,20 @@ def test_swapped_transconductor_half_fails(tmp_path):
     rows = changed_row(10.0, lambda names: swap(names, "xmgn.d", "xmgp.d"))
     with pytest.raises(matching.MatchingError, match="transconductor pair"):
         matching.check(write_core(tmp_path / "core.gds", rows))
+
+
+def test_level_shift_unit_off_the_axis_fails(tmp_path):
+    path = write_core(tmp_path / "core.gds")
+    moved = move_device(path, tmp_path / "moved.gds", "xmshift.b", 0.2, 0.0)
+    with pytest.raises(matching.MatchingError, match="level-shift diode: centroid of xmshift lies 0.100 um off"):
+        matching.check(moved)
+
+
+def test_drawn_level_shift_unit_moved_fails(tmp_path):
+    assert GDS.is_file(), f"{GDS} is missing: run make gds"
+    moved = move_device(GDS, tmp_path / "moved.gds", "xmshift.b", 0.2, 0.0)
+    with pytest.raises(matching.MatchingError, match="level-shift diode"):
+        matching.check(moved)
 
 
 def test_centroid_offset_of_one_grid_step_passes_and_two_fail(tmp_path):
