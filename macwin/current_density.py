@@ -29,8 +29,12 @@ PASSIVES = "bcs"
 TEMPERATURE = 85
 SUPPLY = 1.32
 
-PORTS = ["vdd", "supply_current", "vdd_port", "vdd_load_port", "vss_port", "inj_port", "s_p_port", "s_n_port",
-         "mix_p_port", "mix_n_port", "cm_sense_port", "cm_tap_port", "shift_port"]
+CORE_PORTS = ["gm_p", "gm_n", "lo_p", "lo_n", "s_p", "s_n", "mix_p", "mix_n", "cm_sense", "cm_tap", "cm_gate",
+              "shift", "inj", "vdd", "vdd_load", "vss"]
+PORTS = ["vdd", "supply_current"] + [f"{port}_port" for port in CORE_PORTS]
+
+# Largest sum of the currents into the core, which should be zero (mA)
+KIRCHHOFF_MA = 0.005
 
 
 class DensityError(Exception):
@@ -113,23 +117,30 @@ def read_ports(table):
 
 
 def branches(ports):
-    """Branch currents in mA from the core's port currents.
+    """Branch currents in mA from the currents into the core's ports.
 
-    Each side is taken as half of its pair, and the injection includes the
-    replica's current, which makes it a little high."""
-    if ports["inj_port"] < 0.02 or ports["vss_port"] < 1.0:
-        raise DensityError(f"the bias did not start: inj {ports['inj_port']:.3f} mA, vss {ports['vss_port']:.3f} mA")
-    transconductor = ports["vss_port"] / 2
+    Each side is taken as half of its pair. The load and the quad also carry
+    the level-shift current through the CMFB resistors, so both are a little
+    high."""
+    total = sum(ports[f"{port}_port"] for port in CORE_PORTS)
+    if abs(total) > KIRCHHOFF_MA:
+        raise DensityError(f"the port currents into the core sum to {total:.4f} mA, so a port is not probed")
+    vss = -ports["vss_port"]
+    inj = -ports["inj_port"]
+    shift = -ports["shift_port"]
+    if inj < 0.02 or vss < 1.0:
+        raise DensityError(f"the bias did not start: inj {inj:.3f} mA, vss {vss:.3f} mA")
+    if shift < 0.01:
+        raise DensityError(f"the bias sinks {shift:.3f} mA from shift, so the level shift is off")
     load = ports["vdd_load_port"] / 2
-    injection = (ports["vdd_port"] - ports["inj_port"]) / 2
     return {
-        "transconductor": transconductor,
-        "injection": injection,
-        "injection_diode": ports["inj_port"],
+        "transconductor": vss / 2,
+        "injection": (ports["vdd_port"] - inj) / 2,
+        "injection_diode": inj,
         "load": load,
         "quad": load / 2,
-        "cmfb": abs(ports["cm_sense_port"]) + abs(ports["cm_tap_port"]),
-        "level_shift": abs(ports["cm_tap_port"]) + abs(ports["shift_port"]),
+        "cmfb": abs(ports["cm_sense_port"]),
+        "level_shift": max(abs(ports["cm_tap_port"]), shift),
     }
 
 
