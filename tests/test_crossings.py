@@ -12,6 +12,7 @@ def write_headroom(path, iref=50e-6, degen_vds=0.35, degen_vdsat=0.15):
     columns = {
         "time": time,
         "iref": np.full_like(time, iref),
+        "bias_supply": np.full_like(time, 10.55 * iref),
         "startup": np.zeros_like(time),
         "pdiode_vds": np.full_like(time, 0.6),
         "pdiode_vdsat": np.full_like(time, 0.25),
@@ -34,6 +35,7 @@ def test_headroom_picks_the_least_margin(tmp_path):
     write_headroom(tmp_path)
     figures = post.bias_headroom(tmp_path)
     assert figures["iref_ua"] == pytest.approx(50.0)
+    assert figures["bias_supply_ua"] == pytest.approx(527.5)
     assert figures["degen_margin_mv"] == pytest.approx(200.0)
     assert figures["margin_min_mv"] == pytest.approx(200.0)
 
