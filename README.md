@@ -157,7 +157,7 @@ low-resistance rppd, 1.08 V and 85 C.
 ![Mixer core layout](doc/mixer_core_layout.png)
 
 `layout/mixer_core.py` draws the mixer core with the kit's PCells and
-`make gds` writes `build/gds/mixer_core.gds`, 55.7 x 63.9 um. One table at
+`make gds` writes `build/gds/mixer_core.gds`, 54.1 x 63.9 um (3,457 um2). One table at
 the top of the script, `DEVICES`, gives every device its PCell, width,
 length, fingers, the number of unit PCells it is drawn as, its nets and the
 current branch it carries. Every row is placed from that table and centred
@@ -168,13 +168,16 @@ on one vertical axis:
 | Transconductor | dummy, gp, gn, gn, gp, gp, gn, gn, gp, dummy | 4 a side |
 | Quad | dummy, q1, q2, q3, q4, q4, q3, q2, q1, dummy | 2 a device |
 | Injection, n-well on vdd | dummy, ip, in, diode, in, ip, dummy | 2 a side, the diode whole |
-| Resistor band | xrreturn, dummy, rcp, rcn, rcn, rcp, dummy, xrshift | CMFB 2 a side, level shift whole |
+| CMFB resistor band | dummy, rcp, rcn, rcn, rcp, dummy | 2 a side |
 | Load, two rows, n-well on vdd_load | dummy, lp, ln, ln, lp, dummy | 4 a side |
-| Replica columns, n-wells on vdd, beside the first load row | dummy, rep_load, rep_shift and its mirror | 2 a device |
+| Level-shift columns, n-wells on cm_tap, beside the first load row | dummy, shift and its mirror | 2 |
 
 The vss rail runs along the bottom, a substrate-tie ring closes round the
 NMOS rows, vdd's tie lies under the injection row and vdd_load's between the
-two load rows. Each transconductor unit has its own s vertical in Metal3
+two load rows. The level-shift resistors stand upright along the side
+edges, xrreturn on the left and xrshift on the right, with cm_gate at their
+tops and their lower ends carried up on Metal3 to the level-shift columns.
+Each transconductor unit has its own s vertical in Metal3
 straight up to the quad's and the injection row's s straps. The LO gates
 enter at the bottom of the quad on two straps that run under the same units,
 between vss shields, and the mix verticals start above them, so that each LO
@@ -186,8 +189,9 @@ looks at common centroid, so `python3 -m macwin.matching` reads the name text
 that the script places on every unit, takes the unit's position from the
 PCell instance under that text, and checks that each matched group (quad,
 quad pairs, transconductor pair, injection pair and diode, load pair,
-replica pair, CMFB resistors) has its units on one centroid within one grid
-step and dummies at its row ends. A text on no device fails the check.
+CMFB resistors) has its units on one centroid within one grid step and
+dummies at its row ends, and that the level-shift diode's two units lie
+symmetric about the axis. A text on no device fails the check.
 The layout fault, `tests/faults/quad_half_swapped.patch`, swaps two quad
 halves in the placement list. DRC and LVS pass on it, and the matching check
 catches it.
