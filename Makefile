@@ -12,7 +12,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/macwin.sim
 
 .PHONY: deps test pytest signoff conversion lna two_tone quad_currents isolation_floor bias_headroom crossings \
-	model_records datasheet_records datasheet datasheet_plots gds layout_png clean
+	model_records lo_drive compression datasheet_records datasheet datasheet_plots gds layout_png clean
 
 # Install the Python packages
 deps:
@@ -52,6 +52,18 @@ model_records: deps gds two_tone
 	-signoff sim signoff/macwin.toml model --corner $(CORNER_LIST) -j $(JOBS) --out $(RECORDS)/model
 	$(PYTHON) -m macwin.model_records simulate -j $(JOBS)
 	$(PYTHON) -m macwin.model_records write
+
+# Conversion gain over the LO drive at every corner, a record outside CI
+lo_drive: deps gds
+	rm -rf $(RECORDS)/lo_drive
+	$(PYTHON) -m macwin.drive_records simulate lo_drive -j $(JOBS)
+	$(PYTHON) -m macwin.drive_records write lo_drive
+
+# Transistor compression in both modes at every corner, a record outside CI
+compression: deps gds
+	rm -rf $(RECORDS)/compression
+	$(PYTHON) -m macwin.drive_records simulate compression -j $(JOBS)
+	$(PYTHON) -m macwin.drive_records write compression
 
 # Datasheet
 DATASHEET_RUNS = $(RECORDS)/datasheet

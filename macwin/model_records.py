@@ -30,8 +30,8 @@ SOURCE_OHM = 50.0
 RF_HZ = 2.4e9
 IF_HZ = 100e6
 
-# Transistor runs at tt, as power available from the 50 ohm source (dBm)
-COMPRESSION_DBM = {"hg": (-40, -34, -31, -28, -25, -22), "lg": (-40, -28, -24, -20, -17, -14, -11)}
+# Transistor compression levels, as power available from the 50 ohm source (dBm)
+COMPRESSION_DBM = {"hg": (-40, -34, -31, -28, -25, -22), "lg": (-40, -28, -24, -22, -20, -17, -14, -11, -8)}
 BAND_GHZ = (2.45, 2.5)
 BAND_DBM = -40
 TWO_TONE_DBM = (-33, -21, -17)
@@ -50,7 +50,7 @@ CHECK_DB = 0.01
 # The specification's allowance for the model's conversion gain, which the page applies to every figure
 AGREEMENT_DB = 1.0
 
-Run = namedtuple("Run", "name bench settings")
+Run = namedtuple("Run", "name bench settings corner", defaults=("tt",))
 Point = namedtuple("Point", "run folder figures failure")
 
 
@@ -70,8 +70,12 @@ def conversion_point(folder, window=post.WINDOW):
         raise MeasurementError(f"high_gain is {high_gain:g}, neither 0 nor 1")
     rf_hz = 1e9 * post.constant_column(table, "rf_ghz")
     lo_hz = 1e9 * post.constant_column(table, "lo_ghz")
+    lo_mv = post.constant_column(table, "lo_mv")
+    lo_edge_ps = post.constant_column(table, "lo_edge_ps")
     if not tone > 0 or not rf_hz > lo_hz > 0:
         raise MeasurementError(f"tone {tone:g} V, RF {rf_hz:g} Hz and LO {lo_hz:g} Hz make no conversion")
+    if not lo_mv > 0 or not 0 < lo_edge_ps < 0.5e12 / lo_hz:
+        raise MeasurementError(f"an LO of {lo_mv:g} mV with {lo_edge_ps:g} ps edges makes no square wave")
 
     # Measure the tone at the pins and at the IF
     time = table["time"]
@@ -80,6 +84,8 @@ def conversion_point(folder, window=post.WINDOW):
     figures["high_gain"] = high_gain
     figures["rf_ghz"] = 1e-9 * rf_hz
     figures["lo_ghz"] = 1e-9 * lo_hz
+    figures["lo_mv"] = lo_mv
+    figures["lo_edge_ps"] = lo_edge_ps
     figures["available_dbm"] = available_dbm(tone)
     figures["input_dbm"] = model.dbm(pins)
     figures["gain_db"] = post.db20(output / pins)
@@ -103,12 +109,14 @@ def level_name(power_dbm):
     return f"{'m' if power_dbm < 0 else ''}{abs(power_dbm):g}dbm"
 
 
+def compression_runs(corner="tt"):
+    return [Run(f"compression_{mode}_{level_name(level)}", "conversion_point",
+                {"tone": emf_amplitude(level), "high_gain": int(mode == "hg")}, corner)
+            for mode, levels in COMPRESSION_DBM.items() for level in levels]
+
+
 def planned_runs():
-    runs = []
-    for mode, levels in COMPRESSION_DBM.items():
-        for level in levels:
-            runs.append(Run(f"compression_{mode}_{level_name(level)}", "conversion_point",
-                            {"tone": emf_amplitude(level), "high_gain": int(mode == "hg")}))
+    runs = compression_runs()
     for ghz in BAND_GHZ:
         for mode in MODES:
             runs.append(Run(f"band_{mode}_{ghz:g}ghz", "conversion_point",
@@ -120,21 +128,21 @@ def planned_runs():
 
 
 def sim_command(run, root=POINT_RUNS):
-    command = ["signoff", "sim", CONFIG, run.bench, "--corner", "tt", "-j", "1", "--out", str(root / run.name)]
+    command = ["signoff", "sim", CONFIG, run.bench, "--corner", run.corner, "-j", "1", "--out", str(root / run.name)]
     for name, value in run.settings.items():
         command += ["--at", f"{name}={value:.7g}"]
     return command
 
 
-def simulate(runs, cores, root=POINT_RUNS):
+def simulate(runs, cores, root=POINT_RUNS, program="model_records"):
     """Run every point, cores at a time, each signoff sim on one core."""
     root.mkdir(parents=True, exist_ok=True)
 
     def one(run):
-        print(f"model_records: simulating {run.name}", flush=True)
+        print(f"{program}: simulating {run.name}", flush=True)
         with open(root / f"{run.name}.log", "w") as log:
             status = subprocess.run(sim_command(run, root), stdout=log, stderr=subprocess.STDOUT).returncode
-        print(f"model_records: {run.name} done, signoff sim exit {status}", flush=True)
+        print(f"{program}: {run.name} done, signoff sim exit {status}", flush=True)
         return status
 
     with ThreadPoolExecutor(max_workers=cores) as pool:
@@ -198,6 +206,13 @@ def check_setting(point, name, expected, tolerance):
     found = figure(point, name)
     if abs(found - expected) > tolerance:
         raise RecordError(f"{point.folder}: {name} is {found:g}, but the run was planned at {expected:g}")
+
+
+def check_level_point(point, mode, level):
+    if point.failure is None:
+        check_setting(point, "high_gain", int(mode == "hg"), 0)
+        check_setting(point, "available_dbm", level, 0.01)
+        check_setting(point, "rf_ghz", RF_HZ / 1e9, 1e-6)
 
 
 # Model testbench runs
@@ -397,10 +412,7 @@ def compression_record(model_figures, points):
         transistor = []
         for level in COMPRESSION_DBM[mode]:
             point = points[f"compression_{mode}_{level_name(level)}"]
-            if point.failure is None:
-                check_setting(point, "high_gain", int(mode == "hg"), 0)
-                check_setting(point, "available_dbm", level, 0.01)
-                check_setting(point, "rf_ghz", RF_HZ / 1e9, 1e-6)
+            check_level_point(point, mode, level)
             transistor.append((level, point))
         passed = [(figure(point, "input_dbm"), figure(point, "gain_db"))
                   for _, point in transistor if point.failure is None]

@@ -183,7 +183,8 @@ def point_columns(gain=4.0, pins=20e-3, rf_hz=2.4e9, lo_hz=2.3e9, high_gain=1.0,
     columns = {"time": time, "v(rf_p)": rf, "v(rf_n)": -rf, "v(if_p)": 0.65 + output, "v(if_n)": 0.65 - output,
                "iref": np.full_like(time, 50e-6), "tone": np.full_like(time, tone),
                "high_gain": np.full_like(time, high_gain), "rf_ghz": np.full_like(time, rf_hz / 1e9),
-               "lo_ghz": np.full_like(time, lo_hz / 1e9)}
+               "lo_ghz": np.full_like(time, lo_hz / 1e9), "lo_mv": np.full_like(time, 400.0),
+               "lo_edge_ps": np.full_like(time, 50.0)}
     for index in range(4):
         columns[f"quad_vds{index}"] = 0.2 + 0.05 * index + 0.05 * np.sin(2 * np.pi * lo_hz * time)
     return columns
@@ -197,6 +198,7 @@ def test_post_reads_the_gain_at_the_runs_own_frequencies(tmp_path, gain, rf_hz, 
     assert figures["input_dbm"] == pytest.approx(model.dbm(20e-3), abs=0.01)
     assert figures["available_dbm"] == pytest.approx(-40.0, abs=0.01)
     assert figures["rf_ghz"] == pytest.approx(rf_hz / 1e9)
+    assert (figures["lo_mv"], figures["lo_edge_ps"]) == (400.0, 50.0)
     assert figures["quad_vds_min_mv"] == pytest.approx(150.0, abs=1.0)
 
 
