@@ -136,6 +136,17 @@ below the transistor two-tone of `make two_tone`, and between 0.18 and
 largest gap, at the smallest tone, is more than the 1 dB that the gain is
 held to, and it errs on the safe side.
 
+`make lo_drive` and `make compression` run the transistors at the four
+corners on the extracted core. The tables of the third release are kept as
+`doc/records/lo_drive_release3.csv` and
+`doc/records/compression_transistor_release3.csv`, and `python3 -m
+macwin.drive_records summary lo_drive TABLE` (or `compression`) prints the
+summary of either. From 320 to 500 mV of LO drive the high-gain conversion
+gain rises by 2.1 dB (ss_cold) to 3.5 dB (ss_hot), against an aim of 1 dB,
+and 100 ps edges cost 0.5 to 0.6 dB at 400 mV. The low-gain input P1dB is
+-18.3 dBm (ss_hot) to -16.9 dBm (ff_cold), short of the -14 dBm target at
+every corner.
+
 ![IF spectrum at tt](doc/datasheet_if_spectrum.png)
 
 The IF spectrum above comes from the conversion run at tt of `make
@@ -217,6 +228,8 @@ The records below run outside CI. `JOBS=N` sets the cores that they use
 | `make bias_headroom` | The reference current and the beta multiplier's saturation margins at 1.08 and 1.32 V, -40 and 85 C |
 | `make crossings` | The shortest testbenches at the crossings of the ranges, in `build/crossings.rst` |
 | `make model_records` | The model at the four corners in `doc/records/model.csv`, and at tt its gain compression (`doc/records/compression.csv`), low-gain IIP3 over tone level and gain over frequency beside transistor runs, in `doc/model_records.rst` |
+| `make lo_drive` | The conversion gain in both modes at the four corners with the LO at 320, 400 and 500 mV peak differential and 50 ps edges, and at 400 mV with 100 ps edges, in `doc/records/lo_drive.csv` |
+| `make compression` | The transistor gain compression in both modes at the four corners and each mode's input P1dB, in `doc/records/compression_transistor.csv` |
 | `make datasheet_records` | The datasheet's testbenches at the four corners on the schematic core and on the extracted core, gathered into `doc/records/schematic.csv` and `doc/records/extracted.csv`, with the S11 and IF spectrum plots |
 | `make datasheet` | `doc/datasheet_results.rst` and the gain plot, from the recorded tables |
 | `make datasheet_plots` | The plots that need the model's tables, `doc/records/model.csv` and `doc/records/compression.csv`, and fails while they are missing |
@@ -256,7 +269,7 @@ folders' `cells.spice` files show that the mixer core is the extracted one.
 | circuits/ | One hand-written subcircuit a block: bias, lna, mixer_core, mixer, if_buffer, the lumped inductor and the macwin top level |
 | layout/ | The mixer core's layout script and the script that renders it |
 | benches/ | ngspice testbenches, the bench fixture (RF balun, LO drive, next-stage load), and the records and crossings configurations |
-| macwin/ | Python measurement code (`macwin.post` for the testbenches, `macwin.matching` for the layout, `macwin.records`, `macwin.crossings` and `macwin.model_records` for the records, `macwin.plot` for plots, `macwin.datasheet` for the datasheet's tables and plots), the cascade model (`macwin.model`) and its testbench (`macwin.model_bench`) |
+| macwin/ | Python measurement code (`macwin.post` for the testbenches, `macwin.matching` for the layout, `macwin.records`, `macwin.crossings`, `macwin.model_records` and `macwin.drive_records` for the records, `macwin.plot` for plots, `macwin.datasheet` for the datasheet's tables and plots), the cascade model (`macwin.model`) and its testbench (`macwin.model_bench`) |
 | tests/ | pytest tests, their input cases and the planted faults |
 | signoff/ | Sign-off configurations, locked limits and pending list |
 | doc/ | Datasheet and its recorded tables (doc/records/), design review, design notes, crossings, CI timing and pictures |
