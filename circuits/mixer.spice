@@ -5,11 +5,12 @@
 xcore gm_p gm_n lo_gate_p lo_gate_n s_p s_n mix_p mix_n cm_sense cm_tap cm_gate shift inj vdd vdd_load vss mixer_core
 
 * Source resonator
-* 20 nH in series with the MIM resonates the s nodes' capacitance, about
-* 0.5 pF each, at 2.4 GHz while the quad switches. The model bench prints the
-* resonance. The MIM keeps s_p and s_n apart at DC and at the IF.
-xlres s_p s_res inductor l=20n
-xcres s_res s_n cap_cmim w=30u l=30u
+* 15 nH in series with 3 pF resonates the s nodes' capacitance, about 0.66 pF
+* each on the extracted core, at 2.4 GHz while the quad switches. A large MIM
+* leaves most of the inductance to cancel that capacitance, which keeps the
+* tank's loss low. The MIM keeps s_p and s_n apart at DC and at the IF.
+xlres s_p s_res inductor l=15n
+xcres s_res s_n cap_cmim w=45u l=45u
 
 * Transconductor input coupling and bias
 * 3 pF against about 0.2 pF of gate, 10 kohm against the LNA tank

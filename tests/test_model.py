@@ -397,7 +397,7 @@ def test_decks_get_the_corner_after_their_title(tmp_path):
 
 
 def test_lres_is_read_from_the_mixer_netlist():
-    assert model_bench.source_inductance() == pytest.approx(20e-9)
+    assert model_bench.source_inductance() == pytest.approx(15e-9)
 
 
 def test_spice_numbers():
