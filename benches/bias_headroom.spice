@@ -13,7 +13,7 @@ rhg hg_source hg 1k
 vrf emf 0 0
 xrf emf rf_p rf_n rf_balun
 xlo lo_p lo_n lo_rest
-xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference supplies
+xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load bias_units supplies
 xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load 0 macwin
 xload if_p if_n if_load
 
@@ -22,7 +22,7 @@ xload if_p if_n if_load
 .control
 set wr_singlescale
 set wr_vecnames
-save v(reference) i(v.xsupply.vbias)
+save i(v.xsupply.vbias) v(bias_units)
 + @n.xdut.xbias.xmpdiode.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpdiode.nsg13_lv_pmos[vdss]
 + @n.xdut.xbias.xmpref.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpref.nsg13_lv_pmos[vdss]
 + @n.xdut.xbias.xmref.nsg13_lv_nmos[vds] @n.xdut.xbias.xmref.nsg13_lv_nmos[vdss]
@@ -32,7 +32,7 @@ save v(reference) i(v.xsupply.vbias)
 tran 1n 1u 0 2n
 
 * Collect the reference devices' drain-source and saturation voltages
-let iref = v(reference)
+let iref = i(v.xsupply.vbias) / v(bias_units)
 let bias_supply = i(v.xsupply.vbias)
 let pdiode_vds = @n.xdut.xbias.xmpdiode.nsg13_lv_pmos[vds]
 let pdiode_vdsat = @n.xdut.xbias.xmpdiode.nsg13_lv_pmos[vdss]

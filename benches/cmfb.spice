@@ -17,7 +17,7 @@ xrf emf rf_p rf_n rf_balun
 xlo lo_p lo_n lo_rest
 
 * Blocks as in the top level, with the mixer's common-mode loop open
-xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference supplies
+xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load bias_units supplies
 xbias v_lna v_gm v_lo inj shift sf v_sf vdd_bias 0 bias
 xlna rf_p rf_n lna_p lna_n hg v_lna vdd_lna 0 lna
 xmixer lna_p lna_n lo_p lo_n mix_p mix_n v_gm v_lo v_lo inj shift cm_sense cm_tap s_p s_n vdd_mixer vdd_load 0 mixer_open
@@ -32,7 +32,7 @@ itian 0 cm_tap dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 op
-let iref_op = v(reference)
+let iref_op = i(v.xsupply.vbias) / v(bias_units)
 set iref_value = "$&iref_op"
 ac dec 20 1e4 1e11
 alter vtian ac = 0

@@ -17,7 +17,7 @@ vpin_n balun_n rf_n 0
 
 * LO, IF load and circuit
 xlo lo_p lo_n lo_src_p lo_src_n lo_drive
-xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference supplies
+xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load bias_units supplies
 xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load 0 macwin
 xload if_p if_n if_load
 
@@ -47,7 +47,7 @@ set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(if_p) v(if_n) v(vdd) i(vdd)
 + v(xdut.mix_p) v(xdut.mix_n) v(xdut.xmixer.s_p) v(xdut.xmixer.s_n)
-+ v(reference) i(v.xsupply.vload)
++ i(v.xsupply.vbias) v(bias_units) i(v.xsupply.vload)
 + @n.xprobe_load_p.nsg13_lv_pmos[vds] @n.xprobe_load_p.nsg13_lv_pmos[vdss]
 + @n.xprobe_load_n.nsg13_lv_pmos[vds] @n.xprobe_load_n.nsg13_lv_pmos[vdss]
 + @n.xprobe_q1.nsg13_lv_nmos[vds] @n.xprobe_q1.nsg13_lv_nmos[vdss]
@@ -62,7 +62,7 @@ foreach mode hg lg
     alter vhg dc = 0
   end
   tran 2p 40n 0 4p
-  let iref = v(reference)
+  let iref = i(v.xsupply.vbias) / v(bias_units)
   let supply_power = v(vdd) * i(vdd)
 
   * Take a side's quad current from the load supply

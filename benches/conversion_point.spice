@@ -22,7 +22,7 @@ xrf emf rf_p rf_n rf_balun
 
 * LO, IF load and circuit
 xlo lo_p lo_n lo_src_p lo_src_n lo_drive frequency={lo_hz} amplitude={lo_peak / 2} edge={lo_edge}
-xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference supplies
+xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load bias_units supplies
 xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load 0 macwin
 xload if_p if_n if_load
 
@@ -41,11 +41,11 @@ vsetting_lo_edge setting_lo_edge 0 {lo_edge * 1e12}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rf_p) v(rf_n) v(if_p) v(if_n) v(reference)
+save v(rf_p) v(rf_n) v(if_p) v(if_n) i(v.xsupply.vbias) v(bias_units)
 + v(xdut.mix_p) v(xdut.mix_n) v(xdut.xmixer.s_p) v(xdut.xmixer.s_n)
 + v(setting_tone) v(setting_mode) v(setting_rf) v(setting_lo) v(setting_lo_peak) v(setting_lo_edge)
 tran 2p 40n 0 4p
-let iref = v(reference)
+let iref = i(v.xsupply.vbias) / v(bias_units)
 let tone = v(setting_tone)
 let high_gain = v(setting_mode)
 let rf_ghz = v(setting_rf)

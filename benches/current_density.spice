@@ -43,7 +43,7 @@ rhg vdd hg 1k
 vrf emf 0 0
 xrf emf rf_p rf_n rf_balun
 xlo lo_p lo_n lo_rest
-xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference supplies
+xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load bias_units supplies
 xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load 0 macwin
 xload if_p if_n if_load
 

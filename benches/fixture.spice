@@ -49,17 +49,27 @@ rload_n out_n 0 10k
 * Supply pads
 * The block supplies meet at the pads. Each has its own 0 V source, so a
 * bench reads every block's current as a supply current.
-.subckt supplies vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference
+.subckt supplies vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load bias_units
 vbias vdd vdd_bias 0
 vlna vdd vdd_lna 0
 vmixer vdd vdd_mixer 0
 vbuffer vdd vdd_buffer 0
 vload vdd vdd_load 0
 
-* Reference current, as a voltage
+* Reference units on the bias supply
 * The bias supply feeds 10.55 reference units: the PMOS diode and its pair,
 * two LNA units, the buffer gate bias, the NMOS reference, the v_gm replica,
 * the LO common-mode branch, the replica injection diode and its 1.55-unit
-* output. The start-up pull-up adds 1 to 3 uA.
-breference reference 0 v=i(vbias)/10.55
+* output. The start-up pull-up adds 1 to 3 uA. The count is a node voltage,
+* so every testbench divides by the same number. A controlled source that
+* computed the reference inside the circuit stopped the operating point
+* from converging.
+vunits bias_units 0 10.55
 .ends supplies
+
+* Operating point aid
+* With the level-shifted common-mode loop, gmin and source stepping failed
+* in the cmfb testbench and in the second mode of the transient testbenches,
+* and ngspice fell back to a transient operating point. 1 Tohm from every
+* node to ground lets the operating point converge directly.
+.option rshunt=1e12

@@ -17,7 +17,7 @@ vpin_n balun_n rf_n 0
 
 * LO, IF load and circuit
 xlo lo_p lo_n lo_src_p lo_src_n lo_drive
-xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference supplies
+xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load bias_units supplies
 xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load 0 macwin
 xload if_p if_n if_load
 
@@ -26,7 +26,7 @@ xload if_p if_n if_load
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rf_p) v(rf_n) v(lo_src_p) v(lo_src_n) v(reference)
+save v(rf_p) v(rf_n) v(lo_src_p) v(lo_src_n) i(v.xsupply.vbias) v(bias_units)
 
 * Run at the isolation testbench's tolerances, then at tighter ones
 foreach tolerance bench tight tighter
@@ -40,7 +40,7 @@ foreach tolerance bench tight tighter
     end
   end
   tran 2p 40n 0 4p
-  let iref = v(reference)
+  let iref = i(v.xsupply.vbias) / v(bias_units)
   wrdata isolation_{$tolerance}.txt v(lo_src_p) v(lo_src_n) v(rf_p) v(rf_n) iref
 end
 .endc

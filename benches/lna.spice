@@ -15,7 +15,7 @@ xrf emf rf_p rf_n rf_balun
 
 * LO held at its bias, IF load and circuit
 xlo lo_p lo_n lo_rest
-xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference supplies
+xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load bias_units supplies
 xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load 0 macwin
 xload if_p if_n if_load
 
@@ -25,7 +25,7 @@ set wr_vecnames
 
 * Noise at high gain, referred to the 50 ohm source
 op
-let iref_op = v(reference)
+let iref_op = i(v.xsupply.vbias) / v(bias_units)
   set iref_value = "$&iref_op"
 noise v(xdut.xmixer.xopen.gm_p, xdut.xmixer.xopen.gm_n) vrf lin 41 2.2g 2.6g
 setplot noise1
@@ -39,7 +39,7 @@ foreach mode hg lg
     alter vhg dc = 0
   end
   op
-  let iref_op = v(reference)
+  let iref_op = i(v.xsupply.vbias) / v(bias_units)
   set iref_value = "$&iref_op"
   ac lin 41 2.2g 2.6g
   let iref = $iref_value

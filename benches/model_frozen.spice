@@ -15,7 +15,7 @@ xrf emf rf_p rf_n rf_balun
 * Front end, wired as the top level
 * The quad gates' bias returns are apart, so a DC offset on each holds the
 * quad at one LO phase while the gates keep the real divider at RF.
-xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference supplies
+xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load bias_units supplies
 xbias v_lna v_gm v_lo inj shift sf v_sf vdd_bias 0 bias
 xlna rf_p rf_n lna_p lna_n hg v_lna vdd_lna 0 lna
 xmixer lna_p lna_n lo_p lo_n mix_p mix_n v_gm lo_bias_p lo_bias_n inj shift cm cm s_p s_n vdd_mixer vdd_load 0 mixer_open
@@ -38,9 +38,9 @@ set wr_vecnames
 * Record the LO at the quad gates
 * The time step is a 32nd of the LO period, so the linearized run holds
 * 32 phases in its last period.
-save v(xmixer.lo_gate_p) v(xmixer.lo_gate_n) v(v_lo) v(reference)
+save v(xmixer.lo_gate_p) v(xmixer.lo_gate_n) v(v_lo) i(v.xsupply.vbias) v(bias_units)
 tran 13.5870p 6.08696n 0 1p
-let iref = v(reference)
+let iref = i(v.xsupply.vbias) / v(bias_units)
 wrdata model_lo.txt v(xmixer.lo_gate_p) v(xmixer.lo_gate_n) v(v_lo) iref
 linearize v(xmixer.lo_gate_p) v(xmixer.lo_gate_n) v(v_lo)
 set lo_plot = $curplot
@@ -55,7 +55,7 @@ foreach phase 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   let offset = {$lo_plot}.offset_n[$phase]
   alter vphase_n dc = $&offset
   op
-  let iref_op = v(reference)
+  let iref_op = i(v.xsupply.vbias) / v(bias_units)
   set iref_value = "$&iref_op"
 
   * Drive the RF port
@@ -101,7 +101,7 @@ foreach mode hg lg
     alter vhg dc = 0
   end
   op
-  let iref_op = v(reference)
+  let iref_op = i(v.xsupply.vbias) / v(bias_units)
   set iref_value = "$&iref_op"
   alter vrf acmag = 1
   ac lin 31 2.2g 2.5g

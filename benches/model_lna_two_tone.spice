@@ -19,7 +19,7 @@ xrf emf2 rf_p rf_n rf_balun
 
 * LO held at its bias, IF load and circuit
 xlo lo_p lo_n lo_rest
-xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference supplies
+xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load bias_units supplies
 xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load 0 macwin
 xload if_p if_n if_load
 
@@ -28,7 +28,7 @@ xload if_p if_n if_load
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rf_p) v(rf_n) v(xdut.xmixer.xopen.gm_p) v(xdut.xmixer.xopen.gm_n) v(reference)
+save v(rf_p) v(rf_n) v(xdut.xmixer.xopen.gm_p) v(xdut.xmixer.xopen.gm_n) i(v.xsupply.vbias) v(bias_units)
 
 * Run high gain, then low gain
 * Low gain takes -20 dBm tones, because at -30 dBm its products fall near
@@ -41,7 +41,7 @@ foreach mode hg lg
     alter @vrf2[sin] = [ 0 0.06325 2.45e9 ]
   end
   tran 2p 30n 0 4p
-  let iref = v(reference)
+  let iref = i(v.xsupply.vbias) / v(bias_units)
   wrdata model_lna_{$mode}.txt v(rf_p) v(rf_n) v(xdut.xmixer.xopen.gm_p) v(xdut.xmixer.xopen.gm_n) iref
 end
 .endc

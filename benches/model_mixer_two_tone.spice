@@ -21,7 +21,7 @@ rtone_n tone2_n in_n 80
 * The LNA stays in for its share of the bias and supply.
 vrf emf 0 0
 xrf emf rf_p rf_n rf_balun
-xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference supplies
+xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load bias_units supplies
 xbias v_lna v_gm v_lo inj shift sf v_sf vdd_bias 0 bias
 xlna rf_p rf_n lna_p lna_n hg v_lna vdd_lna 0 lna
 xmixer in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo inj shift vdd_mixer vdd_load 0 mixer
@@ -34,9 +34,9 @@ xload if_p if_n if_load
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xmixer.xopen.gm_p) v(xmixer.xopen.gm_n) v(if_p) v(if_n) v(reference)
+save v(xmixer.xopen.gm_p) v(xmixer.xopen.gm_n) v(if_p) v(if_n) i(v.xsupply.vbias) v(bias_units)
 tran 2p 70n 0 4p
-let iref = v(reference)
+let iref = i(v.xsupply.vbias) / v(bias_units)
 wrdata model_mixer.txt v(xmixer.xopen.gm_p) v(xmixer.xopen.gm_n) v(if_p) v(if_n) iref
 .endc
 .end

@@ -13,7 +13,7 @@ rhg vdd hg 1k
 vrf emf 0 0
 xrf emf rf_p rf_n rf_balun
 xlo lo_p lo_n lo_rest
-xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference supplies
+xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load bias_units supplies
 xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load 0 macwin
 xload if_p if_n if_load
 
@@ -31,13 +31,13 @@ foreach ramp fast slow
   end
 
   * Save again, because reset drops the list
-  save i(vdd) v(reference) i(v.xsupply.vlna) i(v.xsupply.vmixer) i(v.xsupply.vbuffer) i(v.xsupply.vload)
+  save i(vdd) i(v.xsupply.vbias) v(bias_units) i(v.xsupply.vlna) i(v.xsupply.vmixer) i(v.xsupply.vbuffer) i(v.xsupply.vload)
   if $fast <> 0
     tran 10n 12u 0 20n
   else
     tran 1n 2u 0 1n
   end
-  let iref = v(reference)
+  let iref = i(v.xsupply.vbias) / v(bias_units)
   let lna = i(v.xsupply.vlna)
   let mixer = i(v.xsupply.vmixer) + i(v.xsupply.vload)
   let buffer = i(v.xsupply.vbuffer)

@@ -16,7 +16,7 @@ xrf emf2 rf_p rf_n rf_balun
 
 * LO, IF load and circuit
 xlo lo_p lo_n lo_src_p lo_src_n lo_drive
-xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load reference supplies
+xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load bias_units supplies
 xdut rf_p rf_n lo_p lo_n if_p if_n hg vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load 0 macwin
 xload if_p if_n if_load
 
@@ -25,10 +25,10 @@ xload if_p if_n if_load
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rf_p) v(rf_n) v(if_p) v(if_n) v(reference)
+save v(rf_p) v(rf_n) v(if_p) v(if_n) i(v.xsupply.vbias) v(bias_units)
 + v(xdut.mix_p) v(xdut.mix_n) v(xdut.xmixer.s_p) v(xdut.xmixer.s_n)
 tran 2p 140n 0 4p
-let iref = v(reference)
+let iref = i(v.xsupply.vbias) / v(bias_units)
 let quad_vds_pp = v(xdut.mix_p) - v(xdut.xmixer.s_p)
 let quad_vds_pn = v(xdut.mix_n) - v(xdut.xmixer.s_p)
 let quad_vds_np = v(xdut.mix_p) - v(xdut.xmixer.s_n)

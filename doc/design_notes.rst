@@ -220,10 +220,9 @@ estimate the plan used. The tank therefore resonates at 1.84 to 1.91 GHz,
 below the band. At 2.4 GHz the averaged admittance at the s nodes is
 7.5 mS of quad conductance and 1.7 mS of capacitive susceptance at tt, so
 about 0.2 dB of signal current is lost to the capacitance (0.2 to 0.3 dB over
-the corners, from the same runs). About 19 nH would centre the tank. Lres
-was not changed, because every row holds with margin and a new Lres would
-move every recorded figure. The testbench prints both figures at every
-corner, so a later change to the core or to Lres shows up there.
+the corners, from the same runs). About 19 nH would have centred the tank.
+The third release left Lres as it was, and the fourth replaced the tank
+(see below).
 
 LNA two-tone products at the simulator's floor
 ----------------------------------------------
@@ -241,3 +240,102 @@ the high-gain LNA's intercept depends on the tone level in a way that a
 cubic does not explain (-6.3 dBm at -25 dBm a tone against -10.2 dBm at
 -30 dBm, one-off runs at tt), so the high-gain IIP3 is quoted at -30 dBm
 a tone and binds nothing.
+
+Quad multiplying instead of switching
+-------------------------------------
+
+The third release's capacitive divider halved the LO, so each quad gate saw
+about 0.1 V, and the quad (0.45 mA in 40/0.13 um) sat in moderate
+inversion. ``make lo_drive`` on that release's extracted core
+(``doc/records/lo_drive_release3.csv``) gives a high-gain gain that rises by
+2.1 to 3.5 dB from 320 to 500 mV of LO over the corners, and 100 ps edges
+cost 0.5 to 0.6 dB. A quad of twice the width with the same divider did not
+help: one-off conversion runs on the schematic core at tt and ss_hot still
+rose by 3.2 to 3.3 dB. The shunt MIM is gone and the series MIM is 1.7 pF, so
+the gates see about 0.8 of the LO, and the quad is 80/0.13 um. On the
+extracted core ``make lo_drive`` (``doc/records/lo_drive.csv``) gives a rise
+of 0.54 to 0.80 dB from 320 to 500 mV at the four corners, and 100 ps edges
+cost 0.02 to 0.22 dB.
+
+Gain too high once the quad switched
+------------------------------------
+
+With the quad switching fully, the high-gain gain rose to about 26 dB and
+the low-gain gain to about 16 dB in one-off conversion runs on the
+schematic core at tt and ss_hot, which would have cost the low-gain
+compression point 4 dB. The CMFB resistors are now 3 um wide (about 190 ohm
+a side, from 280 ohm), which brings the gain back to 22.2 to 22.8 dB at
+400 mV of LO on the extracted core, except at ss_cold (19.9 to 20.5 dB),
+where the reference current is lowest (``make lo_drive``).
+
+Level shift that did not fit the supply
+---------------------------------------
+
+The first level shift hung a load-density PMOS diode and a second PMOS
+diode from vdd and took the shift from a divider between the sensed common
+mode and the foot of that stack. In an operating point of the schematic at
+tt the foot sat at 0.125 V, so its sink (one 5/2 um NMOS unit) was in triode
+and the stack carried 50 uA of the 150 uA meant for it, and at ss_cold two
+source-gate drops of about 0.62 V exceed the 1.08 V supply. The shift is
+now a divider across one PMOS diode whose source is the sensed common mode.
+With the diode's n-well on vdd_load the body effect raised its drop to
+0.56 V and left the sink at 0.137 V at ss_hot and ss_cold. The diode now has
+its own n-well on its source and is 40 um wide, which leaves the sink at
+0.22 V at ss_hot and ss_cold, and the shift is 0.180 to 0.204 V over the four
+corners (operating points of the schematic).
+
+Low-gain compression and the stack
+----------------------------------
+
+The target of -14 dBm comes from the stack at ss_hot. From the third
+release's runs, 1.08 V less the s node at the LO crest (about 0.335 V), the
+load's saturation voltage (0.218 V) and the quad's (0.176 V) leaves about
+0.35 V, so each side can swing about 0.175 V before a device leaves
+saturation, 0.35 V peak differential at the mix nodes. With 12 dB of
+low-gain gain from the RF pins, 0.35 V peak differential is reached at
+about -14 dBm available, so no level shift could take the low-gain input
+P1dB past about -14 dBm at that gain. The level shift hands about 0.19 V
+from the load to the quad, and the steering cascodes are now four times the
+main ones' width (from three), which lowers the low-gain gain and moves the
+gain step from about 9.7 to 11.2 to 11.5 dB. The quad's larger LO lifts the
+s node at the crest, so the stack bound is a guide only, and ``make
+compression`` judges the target on the extracted core.
+
+Buffer current source near triode
+---------------------------------
+
+At ss_hot the buffer's current sources had 0.331 V of drain-source voltage
+against a saturation voltage of 0.282 V, and bias.spice gave the output as
+0.64 to 0.70 V where ss_hot gave 0.749 V. The sources are now 360 um wide
+(from 240 um, with the diode widened to keep the ratio) and the gate-bias
+resistor is half as long (about 1.6 kohm). In operating points of the
+schematic, the sources keep 0.410 V against 0.247 V at ss_hot, and the
+output sits at 0.59 to 0.67 V over the corners.
+
+Source tank centred with a lossy inductor
+-----------------------------------------
+
+The redrawn core's s nodes carry 607 to 670 fF each on the extracted core
+(the wider quad adds to them), from the model testbench at the four
+corners. 20 nH with 0.66 pF in series centred the tank at 2.38 GHz at tt,
+but the high-gain gain fell by 0.19 dB against the same inductor with
+1.35 pF, tuned low to 2.17 GHz. The inductor's series loss at Q = 10 shunts
+the s nodes with about ωL_eff Q L_eff/L, where L_eff is the part of Lres
+left to cancel the s-node capacitance, so a small MIM wastes inductance.
+Lres is now 15 nH with the 3 pF MIM. The model testbench gives a resonance
+of 2.34 to 2.46 GHz over the corners, and at tt a high-gain gain of
+22.82 dB against 22.66 dB with 33 nH in the same circuit (``signoff sim
+signoff/macwin.toml model`` at the four corners, extracted core).
+
+Tank-shunt fault no longer caught
+---------------------------------
+
+The planted fault that swaps the LNA tank shunts' width and length raises
+the LNA gain by about 9 dB. On the third release it took the model's
+low-gain IIP3 to -15.4 to -17.0 dBm, below the row's -15 dBm. With the
+headroom of the fourth release the same fault gives -8.1 to -12.2 dBm
+(``signoff run signoff/macwin.toml``, its fault check), so the row no longer
+catches it. The design was not made weaker to catch it again. The fault
+stays in as a listed miss in ``signoff/pending``, and a second circuit fault
+that moves a model figure was added: the LNA input pair drawn with
+l=1.3u instead of 0.13u, which the noise-figure row catches.

@@ -268,3 +268,149 @@ the third release's runs, named in the table.
      - ``make datasheet_records`` runs the datasheet's testbenches at the
        four corners with ``--schematic`` and on the extracted core, and the
        datasheet gives a table for each.
+
+Fourth review
+-------------
+
+After the third release, the drawn core and its GDS, the circuits and their
+runs, and the project as a new user meets it were reviewed, together with the
+plan for the next three releases. The review made short simulations at tt
+and ss_hot of its own, and a held-out run of the conversion testbench with
+the LO at 320 and 500 mV and with 100 ps edges gave the figures in U1. No
+limit was eased. U7, U8, U10, U14 and U15 belong to later releases and stand
+open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The quad multiplied rather than switched. The high-gain gain on the
+       extracted core was 20.78, 22.64 and 24.17 dB with the LO at 320, 400
+       and 500 mV peak differential at tt, about 0.9 dB for every dB of LO,
+       and 100 ps edges cost 0.6 dB. The divider left 0.1 V of LO on each
+       gate of a quad at 0.45 mA in 40/0.13 um, in moderate inversion, while
+       the comment beside the quad said weak inversion.
+     - serious
+     - A 1.7 pF series MIM without the shunt MIM passes about 0.8 of the LO
+       to the gates, and the quad is twice as wide (80/0.13 um). The comment
+       says what the quad does now.
+     - ``make lo_drive``, before (``doc/records/lo_drive_release3.csv``) and
+       after (``doc/records/lo_drive.csv``), at the four corners.
+   * - U2
+     - The low-gain input P1dB was -17.5 dBm at tt. The resistive CMFB put
+       the load's whole source-gate drop across the load, and the quad kept
+       about 0.18 V with the LO running, so both modes compressed at about
+       0.23 V peak differential of IF. The buffer's current source had 49 mV
+       of room at ss_hot.
+     - serious
+     - A level shift between the sensed common mode and the load's gates
+       hands about 0.19 V from the load to the quad. The gain step is 11.4 dB
+       at tt, so the low-gain gain is lower. The buffer's sources are wider
+       and its gate bias lower.
+     - ``make compression``, before and after, at the four corners, and the
+       load and quad margins that the conversion testbench prints at every
+       corner.
+   * - U3
+     - A shift of the reference current times a resistor would give 0.151 V
+       at ss_cold and 0.256 V at ss_hot, the wrong way round for the load,
+       whose saturation voltage rises with temperature.
+     - serious
+     - The shift is a divider across a low-density PMOS diode, so it follows
+       the PMOS threshold, and the targets are saturation margins rather than
+       a voltage.
+     - The conversion testbench's margins at every corner.
+   * - U4
+     - The drawn core carried up to 2 mA through single vias and 0.3 um
+       lines, and 1.2 to 1.4 mA/um on the PCell stripes at tt, with no check
+       of current density anywhere.
+     - serious
+     - Via arrays at every landing, straps and verticals sized to their
+       current at the fast hot crossing, three vias a transconductor stripe.
+     - ``make current_density`` and its test in CI, with a narrowed strap
+       that it must catch.
+   * - U5
+     - The matching check read the name texts only, so a device moved 4 um
+       with its text left in place passed.
+     - serious
+     - Centroids come from the PCell instances under the texts, and a text
+       on no instance fails.
+     - ``tests/test_layout.py`` (a moved instance) and the layout fault.
+   * - U6
+     - Once more blocks are drawn, every testbench that read Iref, the
+       quad-current proxy or the block currents as device currents would
+       fail, because extraction renumbers devices.
+     - serious
+     - One supply port a block (vdd_bias, vdd_lna, vdd_mixer, vdd_buffer,
+       vdd_load), joined in the testbench fixture. The reference is the bias
+       supply's current over its 10.55 units, and the quad current comes
+       from the load supply.
+     - ``tests/test_decks.py``, which fails on any device-current probe in a
+       deck, and every testbench of ``signoff/macwin.toml``.
+   * - U7
+     - A 1 us wake time after power-down fails at three corners, because
+       the LNA's gate bias settles through 20 kohm and about 7.2 pF.
+     - serious
+     - The wake row is 2 us, and a faster wake must show its noise cost.
+     - Open: the power-down mode comes later.
+   * - U8
+     - The testbenches that wire blocks themselves would lose the wire loads
+       between blocks once those loads leave the drawn blocks.
+     - medium
+     - One interconnect subcircuit that every testbench instantiates.
+     - Open: comes with the drawn blocks.
+   * - U9
+     - The source tank resonated at 1.84 to 1.91 GHz, and its 33 nH would
+       be a winding that self-resonates near 2.8 GHz.
+     - medium
+     - 15 nH with a 3 pF series MIM, which leaves most of the inductance to
+       cancel the s nodes' capacitance and keeps the tank's loss low.
+     - The model testbench's resonance, printed at every corner.
+   * - U10
+     - With 200 fF of pad capacitance a pin the low-gain S11 at ss_hot was
+       -10.6 dB, and the input impedance moves between the modes.
+     - medium
+     - Lg centred between the modes, and S11 recorded with pad capacitance.
+     - Open: comes with the drawn LNA.
+   * - U11
+     - The s straps ran about 58 um of 0.3 um Metal2 (about 20 ohm a side),
+       a third of the core's box was empty, and each LO strap coupled 1.47 fF
+       to its own side's mix strap against 0.57 fF to the other.
+     - medium
+     - The core is redrawn with the load folded into two rows, every row on
+       one axis, short wide s verticals, and the LO straps between vss
+       shields under the quad.
+     - The area and the extracted couplings in the design notes.
+   * - U12
+     - The comments on the buffer's output level and on its sources'
+       saturation did not hold at ss_hot.
+     - minor
+     - The buffer was mended (U2) and its comments give the simulated range.
+     - The operating points in the design notes.
+   * - U13
+     - Damaged inputs gave figures or tracebacks: a waveform cut inside its
+       last field, a missing ngspice, an unset PDK_ROOT and a garbled
+       low-gain file for the plot.
+     - minor
+     - Each refuses with one clear line and prints no figure, and the model
+       testbench reads back its LO run and checks it.
+     - ``tests/test_measure.py``, ``tests/test_model.py`` and
+       ``tests/test_makefile.py``.
+   * - U14
+     - Without image rejection a low-IF receiver gets the SSB noise figure,
+       not the DSB one.
+     - noted
+     - A quadrature LO path, which the specification names as later work.
+     - Open. The model prints the SSB figure at every corner.
+   * - U15
+     - Extraction gives one device a finger, so every drawn block adds CPU
+       time to CI.
+     - minor
+     - Time one conversion run with every block extracted before the
+       blocks land.
+     - Open: comes with the drawn blocks.

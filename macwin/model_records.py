@@ -30,7 +30,8 @@ RF_HZ = 2.4e9
 IF_HZ = 100e6
 
 # Transistor compression levels, as power available from the 50 ohm source (dBm)
-COMPRESSION_DBM = {"hg": (-40, -34, -31, -28, -25, -22), "lg": (-40, -28, -24, -22, -20, -17, -14, -11, -8)}
+COMPRESSION_DBM = {"hg": (-40, -28, -25, -22, -19, -16, -13, -10),
+                   "lg": (-40, -24, -20, -17, -14, -11, -8, -5, -2, 1)}
 BAND_GHZ = (2.45, 2.5)
 BAND_DBM = -40
 TWO_TONE_DBM = (-33, -21, -17)
