@@ -22,7 +22,7 @@ so the IP needs no reference current or bias voltage from you.
 
    rf_p/rf_n --C--Lg--[LNA]--C--[mixer core]--C--[IF buffer]-- if_p/if_n
                        |            |    |
-                 hg -> steering     |    +-- lo_p/lo_n (capacitive divider)
+                 hg -> steering     |    +-- lo_p/lo_n (series MIM)
                                     |
                        Lres + C ----+ s_p, s_n
    bias: beta multiplier + start-up -> every block
@@ -52,9 +52,28 @@ Ports
    * - hg
      - in
      - Mode, CMOS level: high selects high gain, low selects low gain
-   * - vdd, vss
+   * - vdd_bias
      - supply
-     - 1.2 V nominal
+     - Bias block, 1.2 V nominal
+   * - vdd_lna
+     - supply
+     - LNA, 1.2 V nominal
+   * - vdd_mixer
+     - supply
+     - Mixer core's injection sources, 1.2 V nominal
+   * - vdd_load
+     - supply
+     - Mixer core's PMOS load and level shift, 1.2 V nominal
+   * - vdd_buffer
+     - supply
+     - IF buffer, 1.2 V nominal
+   * - vss
+     - supply
+     - Ground, shared by every block
+
+Join the five supply pins at the pads. Each block has its own pin so that
+its current can be measured alone, and the testbenches join them through
+0 V sources in the bench fixture.
 
 Operating conditions
 --------------------
@@ -67,7 +86,7 @@ Outside them the IP is not characterized.
 
    * - Condition
      - Range
-   * - Supply (vdd to vss)
+   * - Supply (every vdd pin to vss)
      - 1.08 to 1.32 V, 1.2 V nominal
    * - Temperature
      - -40 to 85 C
@@ -175,9 +194,8 @@ give a table for each.
 ``make datasheet_records`` runs the conversion, s11, startup, cmfb and
 isolation testbenches at the four corners, once on each core. The isolation
 testbench runs in its 10 mismatch samples at each corner, with the same
-seeds as the specification's rows. The recorded run took 18 minutes of wall
-time and 36 CPU minutes with two simulations at a time (``JOBS=2``). The
-target then gathers the figures into ``doc/records/schematic.csv`` and
+seeds as the specification's rows. The recorded run used three simulations
+at a time (``JOBS=3``). The target then gathers the figures into ``doc/records/schematic.csv`` and
 ``doc/records/extracted.csv``. It reads the view of every run from the
 netlist that the run simulated, so a run of the wrong core is refused, and
 it checks every figure against the value that signoff printed for its row.
@@ -202,8 +220,77 @@ testbench at the four corners with the extracted mixer core in its block
 simulations. The same target sets the model beside transistor runs at tt for
 gain compression, low-gain IIP3 over tone level and conversion gain from 2.4
 to 2.5 GHz, and the Model records document keeps those records. The
-recorded run took 20 minutes of wall time and 37 CPU minutes with two
-simulations at a time (``JOBS=2``).
+recorded run used four simulations at a time (``JOBS=4``).
+
+LO drive and compression
+------------------------
+
+``make lo_drive`` and ``make compression`` run the transistors on the
+extracted core at the four corners, with the RF at 2.4 GHz and the LO at
+2.3 GHz. The tables are ``doc/records/lo_drive.csv`` and
+``doc/records/compression_transistor.csv``.
+
+.. list-table:: Conversion gain (dB) over the LO drive, high gain, from ``make lo_drive``
+   :header-rows: 1
+
+   * - Corner
+     - 320 mV, 50 ps
+     - 400 mV, 50 ps
+     - 500 mV, 50 ps
+     - 400 mV, 100 ps
+   * - tt
+     - 22.42
+     - 22.82
+     - 23.09
+     - 22.65
+   * - ss_cold
+     - 19.94
+     - 20.22
+     - 20.50
+     - 20.20
+   * - ss_hot
+     - 22.23
+     - 22.71
+     - 23.03
+     - 22.49
+   * - ff_cold
+     - 21.96
+     - 22.27
+     - 22.50
+     - 22.16
+
+The low-gain gain moves by the same 0.54 to 0.80 dB from 320 to 500 mV. An
+LO between 320 and 500 mV peak differential therefore moves the gain by less
+than 1 dB at every corner.
+
+.. list-table:: Input 1 dB compression point (dBm available), from ``make compression``
+   :header-rows: 1
+
+   * - Corner
+     - High gain
+     - Low gain
+   * - tt
+     - -21.6
+     - -10.4
+   * - ss_cold
+     - -17.8
+     - -6.7
+   * - ss_hot
+     - -22.5
+     - -12.2
+   * - ff_cold
+     - -20.9
+     - -9.2
+
+Mixer core layout
+-----------------
+
+The drawn mixer core is 54.1 x 63.9 um (3,457 um2), from ``signoff run
+signoff/mixer_core.toml``. ``make current_density`` takes the core's port
+currents at ff, 85 C and 1.32 V with low-resistance passives and finds no
+metal or via over 1 mA per um of width or 0.2 mA a via, which are assumed
+limits because the kit's process specification cannot be read here. The
+most loaded element is an injection source stripe at 94% of its limit.
 
 Plots
 -----
@@ -239,9 +326,9 @@ Plots
 
    The model's conversion gain over input power at tt in both modes, referred
    to 100 ohm at the RF pins, drawn by ``make datasheet_plots`` from the
-   table of ``make model_records``. Its input 1 dB compression point is
-   -27.6 dBm in high gain and -17.6 dBm in low gain, against -27.3 dBm and
-   -17.5 dBm from transistor runs on the extracted core in the same record.
+   table of ``make model_records``. The model's input 1 dB compression
+   points, beside the transistor runs of the same record, are in the Model
+   records document.
 
 .. figure:: mixer_core_layout.png
 

@@ -19,13 +19,13 @@ drive the next stage. A beta multiplier with start-up biases every block.
 ```
  rf_p/rf_n --C--Lg--[LNA]-- lna_p/lna_n --C--[mixer core]-- mix_p/mix_n --C--[IF buffer]-- if_p/if_n
   (100 ohm)        Ld tank  |              | Gm pair    |                      PMOS followers
-                   hg --> steering          | injection  |<-- lo_p/lo_n (capacitive divider)
+                   hg --> steering          | injection  |<-- lo_p/lo_n (series MIM)
                                             | quad       |
-                             Lres + C ======| s_p, s_n   |  PMOS load + CMFB resistors
- bias: beta multiplier + start-up --> v_lna, v_gm (replica stack), v_lo, inj, v_sf, sf
+                             Lres + C ======| s_p, s_n   |  PMOS load + CMFB resistors + level shift
+ bias: beta multiplier + start-up --> v_lna, v_gm (replica stack), v_lo, inj, shift, v_sf, sf
 ```
 
-In low-gain mode, steering cascodes of three times the main cascodes' width
+In low-gain mode, steering cascodes of four times the main cascodes' width
 take most of the signal current to the supply. The LNA's input devices do not
 change between modes, so the input match holds in both.
 
@@ -37,7 +37,20 @@ change between modes, so the input match holds in both.
 | lo_p, lo_n | in | LO input, 400 mV peak differential from 2 x 50 ohm, AC coupled on chip |
 | if_p, if_n | out | IF output, for 1 pF and 10 kohm to vss on each side |
 | hg | in | Mode, CMOS level: high selects high gain, low selects low gain |
-| vdd, vss | supply | 1.2 V nominal |
+| vdd_bias | supply | Bias block, 1.2 V nominal |
+| vdd_lna | supply | LNA, 1.2 V nominal |
+| vdd_mixer | supply | Mixer core's injection sources, 1.2 V nominal |
+| vdd_load | supply | Mixer core's PMOS load, which also feeds the level shift, 1.2 V nominal |
+| vdd_buffer | supply | IF buffer, 1.2 V nominal |
+| vss | supply | Ground, shared by every block |
+
+Each block has its own supply pin, and you join them at the pads. The
+testbenches join them in the bench fixture through 0 V sources, so that
+every current is read as a supply current: the bias reference is the bias
+supply's current over the 10.55 reference units it feeds, and the quad
+current a side is half the load supply's current less the level shift's one
+unit. No testbench reads a device current, because extraction renumbers
+devices, and `tests/test_decks.py` fails on any deck that does.
 
 ## Results
 
@@ -55,27 +68,33 @@ core, each with the run that made it.
 
 | Figure | Limit | Result | Worst at | View | Run |
 |---|---|---|---|---|---|
-| Conversion gain, high gain | at least 16 dB | 21.7 to 22.6 dB | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
-| Gain step between modes | 8 to 12 dB | 9.2 to 10.0 dB | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
-| S11 from 2.3 to 2.5 GHz, high gain | at most -10 dB | -18.2 to -15.1 dB | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
-| S11 from 2.3 to 2.5 GHz, low gain | at most -10 dB | -16.4 to -12.8 dB | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
-| LO-to-RF isolation at 2.3 GHz, worst of 10 mismatch samples | at least 40 dB | 107.4 dB | ss_cold, sample 4 | extracted core | `signoff run signoff/macwin.toml` |
-| Supply power, high gain, tt | at most 26 mW | 18.0 mW | tt | extracted core | `signoff run signoff/macwin.toml` |
-| Bias reference after supply ramps of 10 ns and 10 us | at least 10 uA | 30.9 to 51.3 uA | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
-| Common-mode loop phase margin, whole circuit | at least 45 deg | 60.2 to 61.9 deg | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
-| Common-mode loop phase margin, core configuration | at least 45 deg | 60.1 to 62.0 deg | ss_cold | extracted core | `signoff run signoff/mixer_core.toml` |
-| IF offset, sigma of 10 mismatch samples | reported | 0.6 to 3.7 mV | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
-| Mix offset, sigma of 10 mismatch samples | reported | 1.8 to 2.8 mV | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
-| Mixer core area | reported | 4,524 um2 (112.3 x 40.3 um) | | layout | `signoff run signoff/mixer_core.toml` |
-| Quad current a side, LO running | none | 0.61 to 1.00 mA | ss_cold | schematic | `make quad_currents` |
-| LNA gain, RF pins to transconductor gates, high gain | none | 14.2 to 15.8 dB | ss_cold | schematic | `make lna` |
+| Conversion gain, high gain | at least 16 dB | 20.2 to 22.8 dB | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
+| Gain step between modes | 8 to 12 dB | 10.6 to 11.5 dB | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
+| S11 from 2.3 to 2.5 GHz, high gain | at most -10 dB | -18.6 to -15.3 dB | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
+| S11 from 2.3 to 2.5 GHz, low gain | at most -10 dB | -15.7 to -12.3 dB | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
+| LO-to-RF isolation at 2.3 GHz, worst of 10 mismatch samples | at least 40 dB | 102.8 dB | ss_hot, sample 4 | extracted core | `signoff run signoff/macwin.toml` |
+| Supply power, high gain, every supply, tt | at most 26 mW | 18.7 mW | tt | extracted core | `signoff run signoff/macwin.toml` |
+| Bias reference after supply ramps of 10 ns and 10 us | at least 10 uA | 30.7 to 50.2 uA | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
+| Common-mode loop phase margin, whole circuit | at least 45 deg | 84.4 to 86.8 deg | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
+| Common-mode loop phase margin, core configuration | at least 45 deg | 84.4 to 86.8 deg | ss_cold | extracted core | `signoff run signoff/mixer_core.toml` |
+| Load saturation margin, LO running, against half the low-gain IF swing plus 50 mV (57 to 59 mV) | none (the project's aim) | 98.6 to 165.4 mV | tt | extracted core | `signoff run signoff/macwin.toml` |
+| Quad saturation margin, LO running, against the same | none (the project's aim) | 82.9 to 178.9 mV | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
+| IF offset, sigma of 10 mismatch samples | reported | 0.6 to 2.7 mV | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
+| Mix offset, sigma of 10 mismatch samples | reported | 1.1 to 1.4 mV | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
+| Mixer core area | reported | 3,457 um2 (54.1 x 63.9 um), from 4,524 um2 (112.3 x 40.3 um) |  | layout | `signoff run signoff/mixer_core.toml` |
+| Core current density at ff, 85 C, 1.32 V, low-resistance passives | 1 mA/um and 0.2 mA a via (assumed) | no segment over, highest 94% (an injection stripe) |  | layout and schematic | `make current_density` |
+| Quad current a side, LO running, from the load supply | none | 0.76 to 1.21 mA | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
+| LNA gain, RF pins to transconductor gates, high gain | none | 14.2 to 15.9 dB | ss_cold | schematic | `make lna` |
 | LNA spot noise figure at 2.4 GHz, referred to 290 K, from .noise | none | 1.5 to 2.3 dB | ss_hot | schematic | `make lna` |
-| IIP3, low gain, transistor two-tone at about -27 dBm a tone | none (the row is the model's) | -7.4 dBm (tt), -8.1 dBm (ss_cold) | ss_cold | extracted core | `make two_tone` |
-| DSB noise figure, high gain, estimate from .noise | at most 7 dB (stretch 5.5 dB) | 2.4 to 3.4 dB | ss_hot | model | `signoff run signoff/macwin.toml` |
-| IIP3, low gain, referred to 100 ohm | at least -15 dBm | -8.8 to -7.6 dBm | ss_cold | model | `signoff run signoff/macwin.toml` |
-| Model conversion gain less the transistors', high gain | within 1 dB | +0.12 to +0.18 dB | ss_hot | model against extracted core | `signoff run signoff/macwin.toml` |
-| DSB noise figure, low gain, estimate from .noise | none | 8.0 to 9.7 dB | ss_hot | model | `signoff run signoff/macwin.toml` |
-| IIP3, high gain, referred to 100 ohm | none | -18.4 to -17.7 dBm | ss_hot | model | `signoff run signoff/macwin.toml` |
+| DSB noise figure, high gain, estimate from .noise | at most 7 dB (stretch 5.5 dB) | 2.3 to 3.2 dB | ss_hot | model | `signoff run signoff/macwin.toml` |
+| SSB noise figure, high gain, estimate from .noise | none | 5.3 to 6.3 dB | ss_hot | model | `signoff run signoff/macwin.toml` |
+| IIP3, low gain, referred to 100 ohm | at least -15 dBm | -3.5 to +0.1 dBm | ss_cold | model | `signoff run signoff/macwin.toml` |
+| Model conversion gain less the transistors', high gain | within 1 dB | -0.31 to -0.16 dB | ss_cold | model against extracted core | `signoff run signoff/macwin.toml` |
+| DSB noise figure, low gain, estimate from .noise | none | 9.1 to 10.5 dB | ss_cold | model | `signoff run signoff/macwin.toml` |
+| IIP3, high gain, referred to 100 ohm | none | -13.3 to -11.1 dBm | ff_cold | model | `signoff run signoff/macwin.toml` |
+| Source tank resonance, averaged over the LO cycle | within 5% of 2.4 GHz (the project's aim) | 2.34 to 2.46 GHz | ss_hot | model against extracted core | `signoff run signoff/macwin.toml` |
+
+The LO drive and compression records and the isolation floor are below.
 
 The isolation is a real leak, not the simulator's floor. `make
 isolation_floor` runs the isolation testbench at tt without mismatch and in
@@ -88,9 +107,9 @@ ss_cold) leaks about 0.9 uV at the RF pins.
 
 The IF outputs are AC coupled, so the IF offset is the buffer's own. It is
 the settled differential output at the operating point, and its sigma over
-the 10 samples is 3.2 mV at tt, 0.6 mV at ss_cold, 1.7 mV at ss_hot and
-3.7 mV at ff_cold. The mix offset is the mean of mix_p - mix_n with the LO
-running, which the quad pairs set. Its sigma is 2.6, 1.8, 2.8 and 2.4 mV at
+the 10 samples is 2.3 mV at tt, 0.6 mV at ss_cold, 1.2 mV at ss_hot and
+2.7 mV at ff_cold. The mix offset is the mean of mix_p - mix_n with the LO
+running, which the quad pairs set. Its sigma is 1.3, 1.1, 1.4 and 1.2 mV at
 the same corners.
 
 ### Model
@@ -137,15 +156,21 @@ largest gap, at the smallest tone, is more than the 1 dB that the gain is
 held to, and it errs on the safe side.
 
 `make lo_drive` and `make compression` run the transistors at the four
-corners on the extracted core. The tables of the third release are kept as
-`doc/records/lo_drive_release3.csv` and
-`doc/records/compression_transistor_release3.csv`, and `python3 -m
-macwin.drive_records summary lo_drive TABLE` (or `compression`) prints the
-summary of either. From 320 to 500 mV of LO drive the high-gain conversion
-gain rises by 2.1 dB (ss_cold) to 3.5 dB (ss_hot), against an aim of 1 dB,
-and 100 ps edges cost 0.5 to 0.6 dB at 400 mV. The low-gain input P1dB is
--18.3 dBm (ss_hot) to -16.9 dBm (ff_cold), short of the -14 dBm target at
-every corner.
+corners on the extracted core, outside CI. `python3 -m macwin.drive_records
+summary lo_drive TABLE` (or `compression`) prints the summary of either
+table.
+
+| Record | Third release | This release | Aim |
+|---|---|---|---|
+| High-gain gain rise from 320 to 500 mV of LO | 2.1 (ss_cold) to 3.5 dB (ss_hot) | 0.54 (ff_cold) to 0.80 dB (ss_hot) | within 1 dB at every corner |
+| Gain lost to 100 ps LO edges at 400 mV, high gain | 0.5 to 0.6 dB | 0.02 to 0.22 dB | none |
+| Low-gain input P1dB | -18.3 (ss_hot) to -16.9 dBm (ff_cold) | -12.2 (ss_hot) to -6.7 dBm (ss_cold) | -14 dBm or more at every corner |
+| High-gain input P1dB | -27.5 (ss_hot) to -26.9 dBm (ss_cold) | -22.5 (ss_hot) to -17.8 dBm (ss_cold) | none |
+
+The third release's tables are kept as `doc/records/lo_drive_release3.csv`
+and `doc/records/compression_transistor_release3.csv`, and this release's
+are `doc/records/lo_drive.csv` and `doc/records/compression_transistor.csv`.
+Both aims are met at every corner in this release.
 
 ![IF spectrum at tt](doc/datasheet_if_spectrum.png)
 
@@ -155,13 +180,16 @@ above the RF at the pins in high gain and 12.7 dB in low gain.
 
 ### Crossings
 
-`make crossings` runs the startup, s11, cmfb and conversion testbenches once
-at seven crossings of the supply, temperature and passive ranges, outside
-CI, and `doc/crossings.rst` records every figure. Every row is met there.
-The least conversion gain, 19.4 dB, comes at ss with low-resistance rppd,
-1.08 V and 85 C, and the worst S11 is -14.3 dB in high gain at ff with
-high-resistance rppd, 1.32 V and -40 C, and -12.6 dB in low gain at ss with
-low-resistance rppd, 1.08 V and 85 C.
+`make crossings` runs the startup, s11, cmfb, conversion and bias headroom
+testbenches once at seven crossings of the supply, temperature and passive
+ranges, outside CI, and `doc/crossings.rst` records every figure. The least
+conversion gain, 20.0 dB, comes at ss with low-resistance rppd, 1.08 V and
+-40 C, and the worst S11 is -14.6 dB in high gain at ff with
+high-resistance rppd, 1.32 V and -40 C, and -12.1 dB in low gain at ss with
+low-resistance rppd, 1.08 V and 85 C. One row is missed there: the gain step
+is 12.04 dB at ff, 1.32 V and 85 C with low-resistance rppd, against at most
+12 dB. It stands in `signoff/pending`, with the quad current's design target,
+which the three hot crossings with low-resistance rppd exceed.
 
 ## Layout
 
