@@ -333,7 +333,7 @@ Tank-shunt fault no longer caught
 The planted fault that swaps the LNA tank shunts' width and length raises
 the LNA gain by about 9 dB. On the third release it took the model's
 low-gain IIP3 to -15.4 to -17.0 dBm, below the row's -15 dBm. With the
-headroom of the fourth release the same fault gives -8.1 to -12.2 dBm
+headroom of the fourth release the same fault gives -8.1 to -13.2 dBm
 (``signoff run signoff/macwin.toml``, its fault check), so the row no longer
 catches it. The design was not made weaker to catch it again. The fault
 stays in as a listed miss in ``signoff/pending``, and a second circuit fault

@@ -100,10 +100,10 @@ The isolation is a real leak, not the simulator's floor. `make
 isolation_floor` runs the isolation testbench at tt without mismatch and in
 its 10 samples, each at the testbench's tolerances and at two tighter sets,
 and takes the leak's change between them as the floor. Without mismatch the
-extracted core gives 142.5 dB, the leak of its unequal LO couplings, over a
-floor of 197 dB. Every sample lies 42 dB or more above its floor, so no
-figure is quoted as a bound. The worst sample of the CI run (107.4 dB at
-ss_cold) leaks about 0.9 uV at the RF pins.
+extracted core gives 123.7 dB, the leak of its unequal LO couplings, over a
+floor of 177 dB. Every sample lies 30 dB or more above its floor, so no
+figure is quoted as a bound. The worst sample of the CI run is 102.8 dB at
+ss_hot.
 
 The IF outputs are AC coupled, so the IF offset is the buffer's own. It is
 the settled differential output at the operating point, and its sigma over
@@ -146,14 +146,17 @@ about 4 CPU minutes a corner.
 
 `make model_records` sets the model beside transistor runs at tt, on the
 extracted core, and the [model records](doc/model_records.rst) give every
-figure. The input 1 dB compression point is -27.6 dBm (model) against
--27.3 dBm (transistors) in high gain and -17.6 against -17.5 dBm in low
-gain. Over 2.4 to 2.5 GHz the model's gain lies 0.09 to 0.24 dB above the
-transistors'. Its low-gain IIP3 lies 0.65 dB (tt) and 0.68 dB (ss_cold)
-below the transistor two-tone of `make two_tone`, and between 0.18 and
-1.32 dB below the transistors over tone levels of -33 to -17 dBm. The
-largest gap, at the smallest tone, is more than the 1 dB that the gain is
-held to, and it errs on the safe side.
+figure. The input 1 dB compression point is -21.4 dBm (model) against
+-21.6 dBm (transistors) in high gain and -9.2 against -10.4 dBm in low gain,
+so in low gain the model lies 1.2 dB above the transistors, more than the
+1 dB that the gain is held to. Over 2.4 to 2.5 GHz the model's gain lies
+0.12 to 0.25 dB below the transistors'. Its low-gain IIP3 lies 0.75 dB (tt)
+and 1.43 dB (ss_cold) above the transistor two-tone of `make two_tone`, and
+between 0.11 dB below and 1.79 dB above the transistors over tone levels of
+-33 to -17 dBm. The gaps above 1 dB come where the quad leaves saturation at
+the larger tones (ss_cold, and -21 dBm a tone or more at tt), and there the
+model is optimistic, so its low-gain IIP3 is the small-signal figure and not
+a large-signal one.
 
 `make lo_drive` and `make compression` run the transistors at the four
 corners on the extracted core, outside CI. `python3 -m macwin.drive_records
@@ -175,8 +178,8 @@ Both aims are met at every corner in this release.
 ![IF spectrum at tt](doc/datasheet_if_spectrum.png)
 
 The IF spectrum above comes from the conversion run at tt of `make
-datasheet_records`, on the extracted core. The IF tone at 100 MHz is 22.6 dB
-above the RF at the pins in high gain and 12.7 dB in low gain.
+datasheet_records`, on the extracted core. The IF tone at 100 MHz is 22.8 dB
+above the RF at the pins in high gain and 11.4 dB in low gain.
 
 ### Crossings
 
@@ -273,7 +276,6 @@ The records below run outside CI. `JOBS=N` sets the cores that they use
 | `make current_density` | The core's current density at the fast hot crossing against the kit's DC limits |
 | `make lna` | The LNA's gain, step and noise figure at every corner |
 | `make two_tone` | The transistor two-tone run in low gain at tt and ss_cold |
-| `make quad_currents` | The quad current on each side inside the schematic core, with the LO running and at rest, beside the bias-block proxy that CI prints |
 | `make isolation_floor` | The isolation testbench's numerical floor at tt, without mismatch and in its samples |
 | `make bias_headroom` | The reference current and the beta multiplier's saturation margins at 1.08 and 1.32 V, -40 and 85 C |
 | `make crossings` | The shortest testbenches at the crossings of the ranges, in `build/crossings.rst` |
@@ -295,18 +297,27 @@ LVS and extraction, and judges its common-mode loop there. The locked limits
 in `signoff/macwin.limits.toml` and `signoff/mixer_core.limits.toml` are
 copied unchanged from the specification's own files.
 
-Both configurations end in SIGNOFF PASS, and `signoff/pending` is empty.
-The verdicts of the release runs (`signoff run --release`) and the time of
-the whole CI run are kept in `doc/ci.rst`.
+`signoff/mixer_core.toml` ends in SIGNOFF PASS. `signoff/macwin.toml` meets
+every row of the specification at the four corners and ends in SIGNOFF OPEN,
+because one planted fault is no longer caught and stands in
+`signoff/pending` as a listed miss (below). `signoff/pending` also lists the
+gain step missed at one crossing, the quad current's design target, the
+blocks not drawn yet and the review items that later releases answer. The
+verdicts of the release runs (`signoff run --release`) and the time of the
+whole CI run are kept in `doc/ci.rst`.
 
-Three faults are planted. `tests/faults/startup_gate_on_nb.patch` wires the
+Four faults are planted. `tests/faults/startup_gate_on_nb.patch` wires the
 start-up device's gate to the wrong node, and the startup row catches it at
-ss_cold. `tests/faults/tank_shunt_w_l_swapped.patch` draws the LNA's tank
-shunts with w and l swapped, which raises the LNA gain by about 9 dB, and
-the model's low-gain IIP3 falls to -15.4 to -17.0 dBm, below the row's
--15 dBm at every corner. `tests/faults/quad_half_swapped.patch` swaps two
-quad halves in the layout's placement list, and the matching check catches
-it.
+ss_cold. `tests/faults/input_pair_length.patch` draws the LNA input pair
+with l=1.3u instead of 0.13u, and the model's noise figure rises to 14.7 to
+18.2 dB, above the row's 7 dB at every corner.
+`tests/faults/tank_shunt_w_l_swapped.patch` draws the LNA's tank shunts with
+w and l swapped, which raises the LNA gain by about 9 dB. On the third
+release the model's low-gain IIP3 then fell below the row's -15 dBm, but
+with this release's headroom it stays at -8.1 to -13.2 dBm, so no row
+catches it. The design is not made weaker to catch it, and the fault stays
+in as a listed miss. `tests/faults/quad_half_swapped.patch` swaps two quad
+halves in the layout's placement list, and the matching check catches it.
 
 signoff labels the rows of `signoff/macwin.toml` "met on the schematic"
 because the bias, LNA and buffer in each testbench are schematics. The run
