@@ -339,3 +339,29 @@ catches it. The design was not made weaker to catch it again. The fault
 stays in as a listed miss in ``signoff/pending``, and a second circuit fault
 that moves a model figure was added: the LNA input pair drawn with
 l=1.3u instead of 0.13u, which the noise-figure row catches.
+
+Operating point lost with the level shift
+-----------------------------------------
+
+Once the level shift was in, ngspice's operating point failed gmin and
+source stepping in the cmfb testbench and in the second mode of the
+transient testbenches, and fell back to a transient operating point, which
+signoff noted at tt and ss_cold. A controlled source in the bench fixture
+that computed the reference current from the bias supply's current made it
+worse: with it, even the s11 testbench's operating point failed, and without
+it the same deck converged. The fixture now carries the count of reference
+units as a plain 10.55 V source that the testbenches divide by, and
+``.option rshunt=1e12`` puts 1 Tohm from every node to ground. Every
+operating point then converges directly, and the conversion gain, S11,
+start-up and phase margin at tt and ss_cold came out unchanged to the
+printed digits (one-off ``signoff sim`` runs before and after).
+
+Gain step past its limit at one crossing
+----------------------------------------
+
+The wider steering cascodes give a gain step of 10.6 to 11.5 dB over the
+four corners, but ``make crossings`` gives 12.04 dB at ff, 1.32 V and 85 C
+with low-resistance passives, against at most 12 dB. Slightly narrower
+steering cascodes would bring it back at the cost of a few tenths of a dB of
+low-gain compression, and every record would have to be run again. It is
+listed in ``signoff/pending`` until then.

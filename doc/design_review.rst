@@ -30,10 +30,9 @@ First review
      - Injection share 60%. v_gm comes from a replica stack in the bias block
        (scaled transconductor under a scaled quad device at v_lo with a scaled
        injection source). Injection devices have L of 0.5 um or more.
-     - The conversion, isolation and startup testbenches print a bias-block
-       proxy of the quad current at every corner, and ``make quad_currents``
-       records the current on each side inside the schematic core, with the
-       LO running and at rest (see T1).
+     - The conversion, isolation and startup testbenches print the quad
+       current a side at every corner, since the fourth release from the
+       load's own supply (see T1 and U6).
    * - R2
      - At ss_cold with 0.2 V peak of LO on each gate, the on quad device keeps
        only its saturation voltage at the LO crest, and the low-gain swing
@@ -172,11 +171,11 @@ the third release's runs, named in the table.
      - No testbench that a configuration runs reads a device inside the core.
        They print a quad-current proxy from the bias block's replica quad
        finger, which stays schematic, scaled to a side, and the s and mix net
-       voltages. ``make quad_currents`` records the real quad current on
-       each side with ``--schematic`` at the four corners.
+       voltages. The fourth release replaced the proxy with the load
+       supply's current (U6).
      - Every testbench of ``signoff/macwin.toml`` on the extracted core at
-       every corner, the start-up fault caught with the core drawn, and the
-       recorded quad currents.
+       every corner, the start-up fault caught with the core drawn, and
+       ``tests/test_decks.py``.
    * - T2
      - Nothing fails on a common-centroid slip. Two quad halves swapped in
        the placement list move two centroids 2.5 um apart, yet DRC is
