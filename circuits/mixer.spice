@@ -20,7 +20,7 @@ xrgp v_gm gm_p vss rppd w=0.5u l=19u
 xrgn v_gm gm_n vss rppd w=0.5u l=19u
 
 * LO coupling and bias
-* The 1.7 pF series MIM against two quad gates and the wire passes about 0.8
+* The 1.7 pF series MIM against two quad gates and the wire passes about 0.85
 * of the LO to the gates, so the quad switches fully at 320 mV. The gate bias
 * returns are separate ports, so the model testbench can hold the quad at a
 * frozen LO phase through the real coupling.

@@ -17,7 +17,7 @@ xmin s_n inj vdd vdd sg13_lv_pmos w=110u l=0.5u ng=22
 
 * Switching quad
 * About 0.5 mA per device at rest, in moderate inversion. The LO divider
-* gives the gates about 0.8 of the LO, and this width keeps the overdrive low
+* gives the gates about 0.85 of the LO, and this width keeps the overdrive low
 * enough that 320 mV of LO already steers the whole current.
 xmq1 mix_p lo_p s_p vss sg13_lv_nmos w=80u l=0.13u ng=16
 xmq2 mix_n lo_n s_p vss sg13_lv_nmos w=80u l=0.13u ng=16

@@ -252,7 +252,9 @@ inversion. ``make lo_drive`` on that release's extracted core
 cost 0.5 to 0.6 dB. A quad of twice the width with the same divider did not
 help: one-off conversion runs on the schematic core at tt and ss_hot still
 rose by 3.2 to 3.3 dB. The shunt MIM is gone and the series MIM is 1.7 pF, so
-the gates see about 0.8 of the LO, and the quad is 80/0.13 um. On the
+the gates see about 0.85 of the LO (a fundamental of 431 to 443 mV peak
+differential at the gates against 509 mV from the source, in the model
+testbench's LO runs of ``make model_records``), and the quad is 80/0.13 um. On the
 extracted core ``make lo_drive`` (``doc/records/lo_drive.csv``) gives a rise
 of 0.54 to 0.80 dB from 320 to 500 mV at the four corners, and 100 ps edges
 cost 0.02 to 0.22 dB.

@@ -296,7 +296,7 @@ open in ``signoff/pending``.
        gate of a quad at 0.45 mA in 40/0.13 um, in moderate inversion, while
        the comment beside the quad said weak inversion.
      - serious
-     - A 1.7 pF series MIM without the shunt MIM passes about 0.8 of the LO
+     - A 1.7 pF series MIM without the shunt MIM passes about 0.85 of the LO
        to the gates, and the quad is twice as wide (80/0.13 um). The comment
        says what the quad does now.
      - ``make lo_drive``, before (``doc/records/lo_drive_release3.csv``) and
