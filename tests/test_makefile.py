@@ -16,7 +16,9 @@ def run_make(folder, target, pdk_root):
     assert make, "make is not on the PATH"
     shutil.copy(ROOT / "Makefile", folder / "Makefile")
     shutil.copytree(ROOT / "layout", folder / "layout")
-    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    # Drop what a calling make passes down, so this make runs as a top-level one
+    inherited = {"PDK_ROOT", "MAKELEVEL", "MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES"}
+    environment = {name: value for name, value in os.environ.items() if name not in inherited}
     if pdk_root is not None:
         environment["PDK_ROOT"] = pdk_root
     print(f"running make {target} with PDK_ROOT={pdk_root!r}")
