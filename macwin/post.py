@@ -75,6 +75,8 @@ def least_margin_mv(table, prefix, count, window=WINDOW):
         raise MeasurementError(f"the run holds {len(names)} {prefix} columns, not {count}")
     time = table["time"]
     inside = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"no samples of {prefix} inside the window")
     return 1e3 * float(min(np.min(table[name][inside]) for name in names))
 
 

@@ -54,6 +54,21 @@ def conversion_columns(rf_diff=4e-3, if_diff=40e-3, common=0.65, iref=50e-6, sup
     return columns
 
 
+@pytest.mark.parametrize("levels", [(0.15, 0.16), (0.16, 0.15)])
+def test_least_margin_takes_the_lower_probe_in_both_orders(levels):
+    columns = conversion_columns()
+    columns["load_margin_p"] = np.full_like(columns["time"], levels[0])
+    columns["load_margin_n"] = np.full_like(columns["time"], levels[1])
+    assert post.least_margin_mv(columns, "load_margin", 2) == pytest.approx(150.0)
+
+
+def test_least_margin_needs_every_probe():
+    columns = conversion_columns()
+    del columns["quad_margin_4"]
+    with pytest.raises(measure.MeasurementError, match="3 quad_margin columns, not 4"):
+        post.least_margin_mv(columns, "quad_margin", 4)
+
+
 def test_tone_amplitude_is_peak_not_half_or_double():
     time = np.linspace(0, 20e-9, 5001)
     signal = 0.125 * np.cos(2 * np.pi * 100e6 * time) + 0.3
