@@ -42,6 +42,15 @@ the model testbench and its fault are in.
        ``signoff run signoff/mixer_core.toml`` with the layout fault
      - 730 s
      - 70 min
+   * - 4
+     - 8 cores
+     - ``bash .ci/run`` on a clean clone with an empty HOME: packages, the
+       GDS, 271 pytest tests (the current-density test among them),
+       ``signoff run signoff/macwin.toml`` with the model testbench and three
+       circuit faults, and ``signoff run signoff/mixer_core.toml`` with the
+       layout fault
+     - 1084 s
+     - 86 min
 
 The extracted core costs most of the growth from the first release. Its
 netlist holds 186 device instances and 81 capacitors where the schematic holds
@@ -56,8 +65,18 @@ inside the 105 that the budget allows. On 8 cores the run took 12 minutes.
 On 2 cores it would take about 35 minutes, past the 30-minute aim, which no
 run has measured.
 
+The fourth release's run adds a third circuit fault, which runs the model
+testbench at every corner again, and its redrawn core extracts to 230
+devices. Its 86 CPU minutes stay inside the 105 of the budget, and its
+18 minutes on 8 cores inside the 30-minute aim. The CPU time is the user
+time that ``time`` printed for the whole of ``.ci/run``.
+
 Release runs
 ------------
+
+The fourth release ran no ``signoff run --release``, because
+``signoff/pending`` is not empty, so the release bars cannot pass. The
+table below keeps the third release's runs.
 
 ``signoff run --release`` was run once on each configuration, in the work
 tree on 8 cores. Between those runs and the commit that the CI run above
