@@ -42,8 +42,8 @@ xl_source_p source_p vss inductor l=0.55n
 * Positive side cascodes and load
 * The main cascode is wide to hold the cascode node's impedance down, which
 * limits the input's Miller shift between modes. The steering device is
-* three times the main one, not twice, because that node's capacitance and
-* the Miller shift take about 1.2 dB off the ideal 9.5 dB step.
+* four times the main one, which gives a step of 10.6 to 11.5 dB over the
+* corners and takes the low-gain gain down for its compression point.
 xm_main_p out_p vdd cascode_p vss sg13_lv_nmos w=180u l=0.13u ng=36
 xm_steer_p vdd steer_p cascode_p vss sg13_lv_nmos w=720u l=0.13u ng=144
 
