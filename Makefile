@@ -126,7 +126,7 @@ layout_png: gds
 	$(CHECK_PDK)
 	$(KLAYOUT) -r layout/render.py
 
-# Core's DC current density at the fast hot crossing against the kit's limits
+# Core's DC current density at the fast hot crossing, on the nets of its GDS
 current_density: gds
 	$(PYTHON) -m macwin.current_density build/gds/mixer_core.gds
 

@@ -82,7 +82,7 @@ core, each with the run that made it.
 | IF offset, sigma of 10 mismatch samples | reported | 0.6 to 2.7 mV | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
 | Mix offset, sigma of 10 mismatch samples | reported | 1.1 to 1.4 mV | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
 | Mixer core area | reported | 3,457 um2 (54.1 x 63.9 um), from 4,524 um2 (112.3 x 40.3 um) |  | layout | `signoff run signoff/mixer_core.toml` |
-| Core current density at ff, 85 C, 1.32 V, low-resistance passives | 1 mA/um and 0.2 mA a via (assumed) | no segment over, highest 94% (an injection stripe) |  | layout and schematic | `make current_density` |
+| Core current density at ff, 85 C, 1.32 V, low-resistance passives | 1 mA/um and 0.2 mA a via (assumed) | four elements over (below), highest 140% (the vss rail beside its label) |  | layout and schematic | `make current_density` |
 | Quad current a side, LO running, from the load supply | none | 0.76 to 1.21 mA | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
 | LNA gain, RF pins to transconductor gates, high gain | none | 14.2 to 15.9 dB | ss_cold | schematic | `make lna` |
 | LNA spot noise figure at 2.4 GHz, referred to 290 K, from .noise | none | 1.5 to 2.3 dB | ss_hot | schematic | `make lna` |
@@ -240,12 +240,48 @@ catches it.
 
 No sign-off check looks at DC current density either. `make current_density`
 simulates the whole circuit at ff, 85 C and 1.32 V with low-resistance
-passives (`benches/current_density.spice`), takes each branch current from
-the core's port currents, and measures in the GDS the narrowest metal and
-the via count on every current path that the layout script records beside
-the GDS. The limits are an assumption, because the kit's process
-specification cannot be read here: 1 mA per um of width on Metal1 to Metal5
-and 0.2 mA a via at 125 C.
+passives (`benches/current_density.spice`) and reads the current into every
+port of the core. It then reads nothing from the GDS but its mask shapes and
+its port labels (the Metal1, Metal2 and Metal3 label layers). It traces each
+net through the metals and vias, finds every MOS finger (GatPoly over Activ,
+PMOS under pSD) and rppd resistor with its terminal nets, and looks each one
+up in a table at the top of `macwin/current_density.py` that gives the
+branch current for a device's gate and terminal nets. A branch is shared
+among its fingers by width and spread evenly over the contacts of each
+source and drain stripe. Each net is then solved as a mesh of metal tiles
+and vias at the kit's typical resistances, and every metal cross-section and
+every via cluster is checked:
+
+| Layer | Resistance | Limit at 125 C (assumed) |
+|---|---|---|
+| Metal1 | 0.110 ohm/sq | 1 mA per um of width |
+| Metal2 to Metal5 | 0.088 ohm/sq | 1 mA per um of width |
+| Via1 to Via4 | 9 ohm a via | 0.2 mA a via |
+| TopMetal1, TopMetal2 and their vias | 0.018 and 0.011 ohm/sq, 2.2 and 1.1 ohm a via | none, so current on them fails the check |
+
+The limits are an assumption, because the kit's process specification cannot
+be read here. Two more assumptions are made. A net's current leaves or enters
+at its port label, so a supply's whole current is taken to enter its rail at
+the label, because the route above the core is not drawn yet. The port
+currents do not show how the level shift's current divides between its diode
+and its resistors, so each path is given all of it. The check refuses, with
+one line, a missing or unreadable GDS or port table, a missing top cell, a
+port or device terminal net that carries current without a label, a device
+that the table does not cover, port currents that do not sum to zero and a
+bias that did not start.
+
+On this layout the check fails in four places, which
+`tests/test_current_density.py` keeps as a listed miss. Beside their labels
+the supply rails carry half their supply's current in Metal2 before the vias
+share it out: 1.74 mA on 1.6 um for vdd and for vdd_load (109% of the limit)
+and 3.37 mA on 2.4 um for vss (140%). The Metal1 strips that tie the
+transconductor row's two end dummies to the vss rail carry 0.196 mA on
+0.16 um (123%), in parallel with the Metal3 verticals. The planted fault
+`tests/faults/tie_single_via.patch` cuts the vdd and vdd_load tie arrays to
+one via each, which then carries 3.47 or 3.49 mA, and the test catches it.
+The same test file narrows an s vertical to 0.2 um over 0.5 um in a copy of
+the GDS, and the check finds 0.38 mA on 0.20 um there. `make current_density`
+takes 3.2 s, most of it in ngspice.
 
 The specification asks for a script of the project's own that measures the
 latch-up tie distance (LU.b) and the wide-line spacing rules (M1.e, Mn.e,
@@ -273,7 +309,7 @@ The records below run outside CI. `JOBS=N` sets the cores that they use
 |---|---|
 | `make gds` | The drawn mixer core, `build/gds/mixer_core.gds` |
 | `make layout_png` | `doc/mixer_core_layout.png`, rendered from the GDS |
-| `make current_density` | The core's current density at the fast hot crossing against the kit's DC limits |
+| `make current_density` | The core's current density at the fast hot crossing, solved on the nets of the GDS, against the assumed DC limits |
 | `make lna` | The LNA's gain, step and noise figure at every corner |
 | `make two_tone` | The transistor two-tone run in low gain at tt and ss_cold |
 | `make isolation_floor` | The isolation testbench's numerical floor at tt, without mismatch and in its samples |
