@@ -213,6 +213,12 @@ The isolation lies far above the isolation testbench's numerical floor,
 which ``make isolation_floor`` records. The supply power excludes the LO
 drive, and its limit holds at tt.
 
+A value that fails a binding limit at its own corner is followed by "fails
+the limit", and a failing corner that no cell of the table shows is named in
+the limit cell. Stretch limits mark nothing. ``make datasheet`` refuses a
+table that lacks any figure of its view at any corner, and then writes no
+file.
+
 .. include:: datasheet_results.rst
 
 The model's table comes from ``make model_records``, which runs the model

@@ -34,7 +34,7 @@ SAMPLE_STATISTICS = {
 
 Figure = namedtuple("Figure", "key unit about statistic digits", defaults=(None, 1))
 Record = namedtuple("Record", COLUMNS)
-Summary = namedtuple("Summary", "figure unit least least_corner typical greatest greatest_corner run")
+Summary = namedtuple("Summary", "figure unit least least_corner typical greatest greatest_corner run values")
 
 # Figures of the datasheet in the order of its tables
 FIGURES = [
@@ -314,6 +314,32 @@ def extremes(values):
     return least, greatest
 
 
+def view_figures(view):
+    """Figures of the results page that a table of the view must hold at every corner."""
+    benches = ("model",) if view == "model" else RECORDED_BENCHES
+    return [figure.key for figure in FIGURES if figure.key.split(".")[0] in benches]
+
+
+def check_complete(rows, path):
+    """Refuse a table that lacks one of its view's figures at a corner, or holds another view's."""
+    view = rows[0].view
+    held = {(row.figure, row.corner) for row in rows}
+    required = view_figures(view)
+    missing = {}
+    for key in required:
+        corners = [corner for corner in CORNERS if (key, corner) not in held]
+        if corners:
+            missing[key] = f"{key} at {', '.join(corners)}"
+    if missing:
+        listed = list(missing.values())
+        more = f" and {len(listed) - 3} more figures" if len(listed) > 3 else ""
+        raise DatasheetError(f"{path}: the {view} table has no {'; no '.join(listed[:3])}{more}")
+    allowed = set(required) | ({figure.key for figure in MODEL_PARAMETERS} if view == "model" else set())
+    foreign = sorted({row.figure for row in rows} - allowed)
+    if foreign:
+        raise DatasheetError(f"{path}: {', '.join(foreign)} belongs to no table of the {view} view")
+
+
 def summarize(rows):
     """Least, typical and greatest value of each figure over the corners, in table order."""
     by_figure = {}
@@ -330,7 +356,8 @@ def summarize(rows):
         least, greatest = extremes((corner, corners[corner].value) for corner in CORNERS)
         runs = list(dict.fromkeys(corners[corner].run for corner in CORNERS))
         summaries.append(Summary(figure.key, figure.unit, least[1], least[0], corners["tt"].value,
-                                 greatest[1], greatest[0], ", ".join(runs)))
+                                 greatest[1], greatest[0], ", ".join(runs),
+                                 tuple((corner, corners[corner].value) for corner in CORNERS)))
     return summaries
 
 
@@ -369,6 +396,32 @@ def binding_bound(rows, key, side):
     if not bounds:
         raise DatasheetError(f"no binding {side} for {key} in the signoff configuration")
     return max(bounds) if side == "min" else min(bounds)
+
+
+def binding_rows(rows):
+    """The bounds of each figure that gate, as (min, max, corners) with corners None for every corner."""
+    bounds = {}
+    for row in rows:
+        figure = FIGURE.get(row.get("figure"))
+        if figure is None or row.get("stretch") or ("min" not in row and "max" not in row):
+            continue
+
+        # A row over samples without a statistic holds every sample, which only the least can show
+        if row.get("samples") and row.get("statistic") != figure.statistic and not (
+                row.get("statistic") is None and figure.statistic == "least" and "max" not in row):
+            raise DatasheetError(f"row {row.get('name')} bounds {figure.key} over its samples, "
+                                 f"which the datasheet's {figure.statistic or 'single value'} cannot judge")
+        bounds.setdefault(figure.key, []).append((row.get("min"), row.get("max"), row.get("corners")))
+    return bounds
+
+
+def fails(bounds, value, corner):
+    for low, high, corners in bounds:
+        if corners is not None and corner not in corners:
+            continue
+        if (low is not None and value < low) or (high is not None and value > high):
+            return True
+    return False
 
 
 def limit_texts(rows):
@@ -422,13 +475,32 @@ VIEW_TEXT = {
 }
 
 
-def cell(summary, value, corner=None):
+FAILED = "fails the limit"
+
+
+def cell(summary, value, corner=None, failed=False):
     figure = FIGURE[summary.figure]
     text = f"{format_value(value, figure.digits)} {summary.unit}"
-    return f"{text} ({corner})" if corner else text
+    if corner:
+        text = f"{text} ({corner})"
+    return f"{text}, {FAILED}" if failed else text
 
 
-def results_page(tables, limits, sources):
+def judged_cells(summary, bounds):
+    """Least, typical and greatest cells, each marked where its value fails a bound at its corner.
+
+    A failing corner that no cell shows is named in the limit cell, so that no failure goes unmarked.
+    """
+    shown = ((summary.least, summary.least_corner, True), (summary.typical, "tt", False),
+             (summary.greatest, summary.greatest_corner, True))
+    cells = [cell(summary, value, corner if named else None, fails(bounds, value, corner))
+             for value, corner, named in shown]
+    unshown = [corner for corner, value in summary.values
+               if fails(bounds, value, corner) and corner not in {corner for _, corner, _ in shown}]
+    return cells, unshown
+
+
+def results_page(tables, limits, sources, bounds):
     names = [str(source) for source in sources]
     listed = names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
     lines = [
@@ -443,12 +515,11 @@ def results_page(tables, limits, sources):
         lines += [f"   * - {header}" if index == 0 else f"     - {header}" for index, header in
                   enumerate(("Figure", "Least", "Typical (tt)", "Greatest", "Limit", "Run"))]
         for summary in summaries:
-            fields = (FIGURE[summary.figure].about,
-                      cell(summary, summary.least, summary.least_corner),
-                      cell(summary, summary.typical),
-                      cell(summary, summary.greatest, summary.greatest_corner),
-                      limits[summary.figure],
-                      f"``{summary.run}``")
+            cells, unshown = judged_cells(summary, bounds.get(summary.figure, []))
+            limit = limits[summary.figure]
+            if unshown:
+                limit = f"{limit}, {FAILED} at {', '.join(unshown)}"
+            fields = (FIGURE[summary.figure].about, *cells, limit, f"``{summary.run}``")
             lines += [f"   * - {field}" if index == 0 else f"     - {field}" for index, field in enumerate(fields)]
         lines.append("")
     return "\n".join(lines)
@@ -461,10 +532,22 @@ def results(output, paths, config=CONFIG):
         view = rows[0].view
         if any(view == seen for seen, _ in tables):
             raise DatasheetError(f"{path}: a second table of the {view} view")
+        check_complete(rows, path)
         tables.append((view, summarize(rows)))
         print(f"datasheet: {path}, {view} view, {len(tables[-1][1])} figures", flush=True)
     tables.sort(key=lambda table: VIEWS.index(table[0]))
-    Path(output).write_text(results_page(tables, limit_texts(spec_rows(config)), paths))
+    spec = spec_rows(config)
+    bounds = binding_rows(spec)
+    page = results_page(tables, limit_texts(spec), paths, bounds)
+
+    # Report each failing figure, which the page marks
+    for view, summaries in tables:
+        for summary in summaries:
+            failing = [corner for corner, value in summary.values
+                       if fails(bounds.get(summary.figure, []), value, corner)]
+            if failing:
+                print(f"datasheet: {view} {summary.figure} fails its limit at {', '.join(failing)}", flush=True)
+    Path(output).write_text(page)
     print(f"datasheet: wrote {output}", flush=True)
 
 
