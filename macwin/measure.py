@@ -5,12 +5,21 @@ not measure, so a bench never prints a number from a broken run.
 """
 
 import math
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
 # Least reference current of a biased circuit, the startup row's limit
 IREF_MIN_UA = 10.0
+
+
+# Stop time and largest time step of one tran line of a deck under benches/
+Transient = namedtuple("Transient", "deck stop max_step")
+
+# Slack on the largest step for the printed digits, and on the stop time
+STEP_SLACK = 1e-3
+STOP_SLACK = 1e-9
 
 
 class MeasurementError(Exception):
@@ -61,6 +70,27 @@ def read_table(path, columns=None, least_rows=2):
     for name in columns or ():
         if name not in table:
             raise MeasurementError(f"{path}: no column {name}")
+    return table
+
+
+def read_transient(path, run, columns=None):
+    """Read a transient's wrdata file, refused unless it reaches the deck's stop time in the deck's steps.
+
+    ngspice never steps further than the tran line's largest step, so a longer step means that rows
+    are missing. A file cut on a whole line parses cleanly, and only its short end shows the cut.
+    """
+    table = read_table(path, columns)
+    time = table["time"]
+    steps = np.diff(time)
+    longest = int(np.argmax(steps))
+    if steps[longest] > run.max_step * (1 + STEP_SLACK):
+        raise MeasurementError(
+            f"{table.path}: {steps[longest]:.4g} s between rows at {time[longest]:.6g} s, longer than the "
+            f"{run.deck} deck's largest step of {run.max_step:g} s, so rows are missing")
+    if time[-1] < run.stop * (1 - STOP_SLACK):
+        raise MeasurementError(
+            f"{table.path}: the run ends at {time[-1]:.10g} s, short of the {run.deck} deck's stop time "
+            f"of {run.stop:g} s, so the file was cut")
     return table
 
 

@@ -15,7 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from macwin import model
-from macwin.measure import MeasurementError, read_table, tone_amplitude, worst_high, worst_low
+from macwin.measure import (
+    MeasurementError, Transient, read_table, read_transient, tone_amplitude, worst_high, worst_low)
 from macwin.post import LO_HZ, complex_column, reference_ua
 from macwin.post import conversion as transistor_conversion
 
@@ -36,6 +37,11 @@ MIXER_TONES = (2.4e9, 2.42e9)
 MIXER_IF_TONES = (100e6, 120e6)
 MIXER_PRODUCTS = (80e6, 140e6)
 MIXER_WINDOW = (20e-9, 70e-9)
+
+# Stop time and largest step of each deck's tran line, held to the decks by tests/test_decks.py
+LO_RUN = Transient("model_frozen", 6.08696e-9, 1e-12)
+LNA_TWO_TONE_RUN = Transient("model_lna_two_tone", 30e-9, 4e-12)
+MIXER_TWO_TONE_RUN = Transient("model_mixer_two_tone", 70e-9, 4e-12)
 
 # LO at the quad gates
 # The floor is a quarter of the fixture's 400 mV peak, so only an LO that never reached the gates is refused.
@@ -122,7 +128,7 @@ def lo_run(folder):
     The frozen phases sample the run's last LO period, so the LO must reach
     the gates and that period must repeat the one before it.
     """
-    table = read_table(folder / "model_lo.txt")
+    table = read_transient(folder / "model_lo.txt", LO_RUN)
     iref = reference_ua(table)
     time = table["time"]
     gates = table["v(xmixer.lo_gate_p)"] - table["v(xmixer.lo_gate_n)"]
@@ -254,7 +260,7 @@ def largest_product(amplitudes):
 
 
 def lna_two_tone(folder, mode):
-    table = read_table(folder / f"model_lna_{mode}.txt")
+    table = read_transient(folder / f"model_lna_{mode}.txt", LNA_TWO_TONE_RUN)
     reference_ua(table)
     time = table["time"]
     pins = table["v(rf_p)"] - table["v(rf_n)"]
@@ -266,7 +272,7 @@ def lna_two_tone(folder, mode):
 
 
 def mixer_two_tone(folder):
-    table = read_table(folder / "model_mixer.txt")
+    table = read_transient(folder / "model_mixer.txt", MIXER_TWO_TONE_RUN)
     reference_ua(table)
     time = table["time"]
     gates = table["v(xmixer.xopen.gm_p)"] - table["v(xmixer.xopen.gm_n)"]

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from macwin import datasheet, model, model_bench, post, records
-from macwin.measure import MeasurementError, read_table, tone_amplitude
+from macwin.measure import MeasurementError, Transient, read_table, read_transient, tone_amplitude
 
 RUN = "make model_records"
 CORNERS = datasheet.CORNERS
@@ -60,9 +60,13 @@ class RecordError(Exception):
 
 # Testbench post of conversion_point
 
+# Stop time and largest step of the deck's tran line, held to the deck by tests/test_decks.py
+POINT_RUN = Transient("conversion_point", 40e-9, 4e-12)
+
+
 def conversion_point(folder, window=post.WINDOW):
     """Gain of one conversion run, with the level, mode and frequencies that the run recorded."""
-    table = read_table(Path(folder) / "conversion_point.txt")
+    table = read_transient(Path(folder) / "conversion_point.txt", POINT_RUN)
     figures = {"iref_ua": post.reference_ua(table)}
     tone = post.constant_column(table, "tone")
     high_gain = post.constant_column(table, "high_gain")

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from macwin.measure import MeasurementError, read_table, spectrum
-from macwin.post import WINDOW, conversion_gain_db
+from macwin.measure import MeasurementError, read_transient, spectrum
+from macwin.post import CONVERSION_RUN, WINDOW, conversion_gain_db
 
 
 def if_spectrum(folder, output):
@@ -20,7 +20,7 @@ def if_spectrum(folder, output):
     # Measure both modes before printing, so a broken run prints nothing
     runs = []
     for mode, label in (("hg", "high gain"), ("lg", "low gain")):
-        table = read_table(Path(folder) / f"conversion_{mode}.txt")
+        table = read_transient(Path(folder) / f"conversion_{mode}.txt", CONVERSION_RUN)
         gain = conversion_gain_db(table)
         frequency, amplitude = spectrum(table["time"], table["v(if_p)"] - table["v(if_n)"],
                                         *WINDOW, resolution=1 / (WINDOW[1] - WINDOW[0]))

@@ -3,8 +3,10 @@
 Each bench deck writes its waveforms with wrdata into its run folder, and
 `python3 -m macwin.post BENCH [FOLDER]` prints the bench's figures as
 "name = value". A run whose bias reference did not start, or whose files
-can't be read, prints no figure and exits with status 1. The startup bench
-alone prints its reference current however low, because that is its figure.
+can't be read, prints no figure and exits with status 1, and so does a
+transient with rows missing or cut short of its deck's stop time. The
+startup bench alone prints its reference current however low, because that
+is its figure.
 """
 
 import os
@@ -14,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from macwin.measure import (
-    MeasurementError, check_bias, db20, phase_margin, read_table, reflection_db,
+    MeasurementError, Transient, check_bias, db20, phase_margin, read_table, read_transient, reflection_db,
     tian_loop_gain, tone_amplitude, tone_phasor, worst_low)
 
 RF_HZ = 2.4e9
@@ -26,6 +28,14 @@ REFERENCE_KELVIN = 290.0
 
 # Steady window of the transient benches, two IF periods after settling
 WINDOW = (20e-9, 40e-9)
+
+# Stop time and largest step of each deck's tran line, held to the decks by tests/test_decks.py
+CONVERSION_RUN = Transient("conversion", 40e-9, 4e-12)
+ISOLATION_RUN = Transient("isolation", 40e-9, 4e-12)
+ISOLATION_FLOOR_RUN = Transient("isolation_floor", 40e-9, 4e-12)
+STARTUP_RUNS = {"fast": Transient("startup", 2e-6, 1e-9), "slow": Transient("startup", 12e-6, 20e-9)}
+TWO_TONE_RUN = Transient("two_tone", 140e-9, 4e-12)
+BIAS_HEADROOM_RUN = Transient("bias_headroom", 1e-6, 2e-9)
 
 # Guard that the saturation margins keep above half the low-gain IF swing
 MARGIN_GUARD_V = 0.05
@@ -91,7 +101,7 @@ def conversion(folder):
     figures = {}
     gains = {}
     for mode in ("hg", "lg"):
-        table = read_table(folder / f"conversion_{mode}.txt")
+        table = read_transient(folder / f"conversion_{mode}.txt", CONVERSION_RUN)
         figures[f"iref_{mode}_ua"] = reference_ua(table)
         gains[mode] = conversion_gain_db(table)
         figures[f"gain_{mode}_db"] = gains[mode]
@@ -132,7 +142,7 @@ def isolation(folder, window=WINDOW):
     takes about 125 ns to settle. The mix offset is the window mean with the
     LO running.
     """
-    table = read_table(folder / "isolation.txt")
+    table = read_transient(folder / "isolation.txt", ISOLATION_RUN)
     iref = reference_ua(table)
     figures = {"iref_ua": worst_low([iref, check_bias(1e6 * float(np.min(table["iref_op"])))])}
     figures["lo_rf_isolation_db"] = isolation_db(table, window)
@@ -162,7 +172,7 @@ def isolation_floor(folder, window=WINDOW):
     figures = {}
     leaks = {}
     for run in ("bench", "tight", "tighter"):
-        table = read_table(folder / f"isolation_{run}.txt")
+        table = read_transient(folder / f"isolation_{run}.txt", ISOLATION_FLOOR_RUN)
         figures[f"iref_{run}_ua"] = reference_ua(table)
         figures[f"lo_rf_isolation_{run}_db"] = isolation_db(table, window)
         leaks[run] = lo_leak_phasor(table, window)
@@ -193,7 +203,7 @@ def startup(folder, settle=200e-9):
     """
     figures = {}
     for ramp in ("fast", "slow"):
-        table = read_table(folder / f"startup_{ramp}.txt")
+        table = read_transient(folder / f"startup_{ramp}.txt", STARTUP_RUNS[ramp])
         time = table["time"]
         end = (time[-1] - settle, time[-1])
         iref = 1e6 * window_mean(table, "iref", end)
@@ -268,7 +278,7 @@ def two_tone(folder, window=(40e-9, 140e-9), tones=(2.4e9, 2.41e9), reference=10
     and 120 MHz. The run must be well below compression for the extrapolation
     to hold, which the printed output swing lets you judge.
     """
-    table = read_table(folder / "two_tone.txt")
+    table = read_transient(folder / "two_tone.txt", TWO_TONE_RUN)
     figures = {"iref_ua": reference_ua(table)}
     time = table["time"]
     rf = differential(table, "v(rf_p)", "v(rf_n)")
@@ -290,7 +300,7 @@ def two_tone(folder, window=(40e-9, 140e-9), tones=(2.4e9, 2.41e9), reference=10
 
 def bias_headroom(folder, settle=100e-9):
     """Reference current and each reference device's drain-source margin, settled."""
-    table = read_table(folder / "bias_headroom.txt")
+    table = read_transient(folder / "bias_headroom.txt", BIAS_HEADROOM_RUN)
     time = table["time"]
     end = (time[-1] - settle, time[-1])
     figures = {"iref_ua": check_bias(1e6 * window_mean(table, "iref", end))}

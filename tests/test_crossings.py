@@ -5,10 +5,11 @@ import pytest
 
 from macwin import crossings, post
 from macwin.measure import MeasurementError
+from test_measure import deck_time
 
 
 def write_headroom(path, iref=50e-6, degen_vds=0.35, degen_vdsat=0.15):
-    time = np.linspace(0.0, 1e-6, 101)
+    time = deck_time(post.BIAS_HEADROOM_RUN)
     columns = {
         "time": time,
         "iref": np.full_like(time, iref),

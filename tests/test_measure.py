@@ -27,6 +27,11 @@ def write_table(path, columns):
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
+def deck_time(run):
+    """Uniform time points over a deck's tran line, at its largest step."""
+    return np.linspace(0.0, run.stop, math.ceil(run.stop / run.max_step * (1 - 1e-9)) + 1)
+
+
 def conversion_columns(rf_diff=4e-3, if_diff=40e-3, common=0.65, iref=50e-6, supply_ma=15.0, quad_ma=0.8,
                        nets=(0.30, 0.32, 0.66, 0.64)):
     """A 2.4 GHz differential RF and a 100 MHz differential IF on a common mode."""
@@ -167,7 +172,7 @@ STARTUP_CURRENTS = ("lna", "mixer", "buffer", "supply", "startup", "quad_proxy")
 @pytest.mark.parametrize("run", ["fast", "slow"])
 def test_startup_reports_the_lower_reference(tmp_path, run):
     for ramp in ("fast", "slow"):
-        time = np.linspace(0, 1e-6, 101)
+        time = deck_time(post.STARTUP_RUNS[ramp])
         level = 25e-6 if ramp == run else 50e-6
         write_table(tmp_path / f"startup_{ramp}.txt", {
             "time": time, "iref": np.full_like(time, level),
@@ -177,7 +182,7 @@ def test_startup_reports_the_lower_reference(tmp_path, run):
 
 def test_startup_reads_currents_at_the_end_of_the_ramp(tmp_path):
     for ramp in ("fast", "slow"):
-        time = np.linspace(0, 1e-6, 1001)
+        time = deck_time(post.STARTUP_RUNS[ramp])
         settled = np.where(time > 0.5e-6, 1.0, 0.0)
         write_table(tmp_path / f"startup_{ramp}.txt", {
             "time": time, "iref": 48e-6 * settled,
@@ -275,6 +280,83 @@ def test_inner_line_with_an_extra_field_is_refused(tmp_path):
         measure.read_table(tmp_path / "conversion_hg.txt")
 
 
+# Transients with rows missing or cut short
+
+def drop_rows(path, start, stop):
+    """Delete the rows whose time lies strictly between start and stop."""
+    lines = path.read_text().splitlines()
+    kept = lines[:1] + [line for line in lines[1:] if not start < float(line.split()[0]) < stop]
+    path.write_text("\n".join(kept) + "\n")
+    return len(lines) - len(kept)
+
+
+def cut_lines(path, count):
+    """Cut the file on a whole line, count lines before its end."""
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-count]) + "\n")
+
+
+def test_gapped_low_gain_run_prints_no_figure(tmp_path, capsys):
+    for mode in ("hg", "lg"):
+        write_table(tmp_path / f"conversion_{mode}.txt", conversion_columns())
+    dropped = drop_rows(tmp_path / "conversion_lg.txt", 10.6e-9, 28.3e-9)
+    print(f"dropped {dropped} rows from 10.6 to 28.3 ns")
+    assert post.main(["conversion", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert " = " not in captured.out
+    assert "conversion_lg.txt" in captured.err and "so rows are missing" in captured.err
+
+
+@pytest.mark.parametrize("count", [1, 400])
+def test_run_cut_on_a_whole_line_prints_no_figure(tmp_path, capsys, count):
+    for mode in ("hg", "lg"):
+        write_table(tmp_path / f"conversion_{mode}.txt", conversion_columns())
+    cut_lines(tmp_path / "conversion_hg.txt", count)
+    assert post.main(["conversion", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert " = " not in captured.out
+    assert "conversion_hg.txt: the run ends at" in captured.err
+    assert "short of the conversion deck's stop time of 4e-08 s" in captured.err
+
+
+def test_startup_ramps_are_held_to_their_own_runs(tmp_path, capsys):
+    """The fast ramp's file in the slow ramp's place ends at 2 us, short of the 12 us run."""
+    for ramp, run in (("fast", "slow"), ("slow", "fast")):
+        time = deck_time(post.STARTUP_RUNS[run])
+        write_table(tmp_path / f"startup_{ramp}.txt", {
+            "time": time, "iref": np.full_like(time, 48e-6),
+            **{name: np.full_like(time, 1e-3) for name in STARTUP_CURRENTS}})
+    assert post.main(["startup", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert " = " not in captured.out
+    assert "startup_fast.txt" in captured.err
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.5])
+def test_steps_up_to_the_largest_pass(tmp_path, scale):
+    run = measure.Transient("case", 1e-9, 10e-12)
+    time = np.linspace(0.0, run.stop, round(run.stop / (scale * run.max_step)) + 1)
+    write_table(tmp_path / "case.txt", {"time": time, "v(out)": np.sin(time * 1e10)})
+    assert measure.read_transient(tmp_path / "case.txt", run)["time"][-1] == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize("where", [0.05e-9, 0.5e-9, 0.95e-9])
+def test_one_long_step_anywhere_is_refused(tmp_path, where):
+    run = measure.Transient("case", 1e-9, 10e-12)
+    time = np.linspace(0.0, run.stop, 101)
+    time = time[np.abs(time - where) > 6e-12]
+    write_table(tmp_path / "case.txt", {"time": time, "v(out)": np.sin(time * 1e10)})
+    with pytest.raises(measure.MeasurementError, match=r"2e-11 s between rows .* largest step of 1e-11 s"):
+        measure.read_transient(tmp_path / "case.txt", run)
+
+
+def test_transient_without_a_time_scale_is_refused(tmp_path):
+    frequency = np.linspace(1e9, 2e9, 11)
+    write_table(tmp_path / "case.txt", {"frequency": frequency, "v(out)": frequency})
+    with pytest.raises(measure.MeasurementError, match="no column time"):
+        measure.read_transient(tmp_path / "case.txt", measure.Transient("case", 1e-9, 10e-12))
+
+
 @pytest.mark.parametrize("case", ["garbled_waveform.txt", "truncated_waveform.txt", "cut_waveform.txt"])
 def test_spectrum_plot_of_a_broken_low_gain_run_prints_nothing(tmp_path, capsys, case):
     write_table(tmp_path / "conversion_hg.txt", conversion_columns())
@@ -285,6 +367,16 @@ def test_spectrum_plot_of_a_broken_low_gain_run_prints_nothing(tmp_path, capsys,
     print(f"{case}: {captured.err.strip()}")
     assert captured.out == ""
     assert "conversion_lg.txt" in captured.err
+    assert not output.exists()
+
+
+def test_spectrum_plot_of_a_gapped_run_prints_nothing(tmp_path, capsys):
+    for mode in ("hg", "lg"):
+        write_table(tmp_path / f"conversion_{mode}.txt", conversion_columns())
+    drop_rows(tmp_path / "conversion_lg.txt", 10.6e-9, 28.3e-9)
+    output = tmp_path / "spectrum.png"
+    assert plot.main(["spectrum", str(tmp_path), str(output)]) == 1
+    assert capsys.readouterr().out == ""
     assert not output.exists()
 
 
@@ -413,7 +505,7 @@ def test_input_noise_below_the_source_is_refused():
 
 def test_startup_prints_a_reference_that_stayed_off(tmp_path, capsys):
     for ramp in ("fast", "slow"):
-        time = np.linspace(0, 1e-6, 101)
+        time = deck_time(post.STARTUP_RUNS[ramp])
         write_table(tmp_path / f"startup_{ramp}.txt", {
             "time": time, "iref": np.full_like(time, 0.5e-9 if ramp == "fast" else 48e-6),
             **{name: np.full_like(time, 1e-3) for name in STARTUP_CURRENTS}})

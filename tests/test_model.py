@@ -11,7 +11,7 @@ import pytest
 
 from macwin import model, model_bench
 from macwin.measure import MeasurementError, tone_amplitude
-from test_measure import conversion_columns, write_table
+from test_measure import conversion_columns, cut_lines, deck_time, drop_rows, write_table
 
 BOLTZMANN = 1.380649e-23
 
@@ -194,7 +194,7 @@ def lna_gate_noise(celsius, mode):
 
 def write_lo_run(folder, amplitude=0.25, growth=0.0, iref=50e-6):
     """14 LO periods at the quad gates, growing by the fraction growth each period."""
-    time = np.linspace(0.0, 14 / 2.3e9, 14 * 64 + 1)
+    time = deck_time(model_bench.LO_RUN)
     envelope = amplitude * (1.0 + growth) ** (time * 2.3e9 - 14)
     lo = 0.5 * envelope * np.sin(2 * np.pi * 2.3e9 * time)
     write_table(folder / "model_lo.txt", {
@@ -458,6 +458,31 @@ def test_lo_run_without_a_settled_lo_or_bias_prints_no_figure(tmp_path, capsys, 
     captured = capsys.readouterr()
     assert " = " not in captured.out
     assert message in captured.err
+
+
+@pytest.mark.parametrize("name, count", [("model_lo.txt", 1), ("model_lo.txt", 200), ("model_mixer.txt", 1),
+                                         ("model_lna_lg.txt", 1), ("conversion_lg.txt", 1)])
+def test_transient_cut_on_a_whole_line_prints_no_figure(tmp_path, capsys, name, count):
+    write_synthetic_run(tmp_path)
+    print(f"{name} cut {count} lines before its end")
+    cut_lines(tmp_path / name, count)
+    capsys.readouterr()
+    assert model_bench.main(["read", str(tmp_path), "27"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert f"{name}: the run ends at" in captured.err
+
+
+@pytest.mark.parametrize("name", ["model_lo.txt", "model_mixer.txt", "model_lna_hg.txt"])
+def test_gapped_transient_prints_no_figure(tmp_path, capsys, name):
+    write_synthetic_run(tmp_path)
+    capsys.readouterr()
+    stop = {"model_lo.txt": 5e-9, "model_mixer.txt": 40e-9, "model_lna_hg.txt": 20e-9}[name]
+    drop_rows(tmp_path / name, stop - 0.5e-9, stop)
+    assert model_bench.main(["read", str(tmp_path), "27"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert f"{name}: " in captured.err and "so rows are missing" in captured.err
 
 
 # Testbench without ngspice
