@@ -71,6 +71,51 @@ devices. Its 86 CPU minutes stay inside the 105 of the budget, and its
 18 minutes on 8 cores inside the 30-minute aim. The CPU time is the user
 time that ``time`` printed for the whole of ``.ci/run``.
 
+Model testbench cost
+--------------------
+
+The model testbench freezes the LO at 32 phases, because fewer phases save
+little time and move the model's gain. On the fourth release's circuit,
+``signoff sim signoff/macwin.toml model --corner tt,ss_cold,ss_hot,ff_cold
+-j 2 --out build/model_32`` took 1,095 CPU seconds (9.8 minutes on 2 cores).
+The times of the run folders' logs split it into the testbench's own
+conversion run (350 s), the mixer's two-tone run (311 s), the LNA's two-tone
+runs (226 s), the LO transient (85 s) and the 32 frozen phases (112 s), so
+the transients take 81% of it.
+
+Each corner's frozen-phase deck (``model_frozen.sp`` in the run folder) was
+then run again with ``ngspice -b`` in a copy of its folder, as it stands and
+with its phase list cut to every second and every fourth phase of the same
+LO record. The testbench's figures were taken from each copy with the phase
+list cut to match, and set against every figure that the signoff run
+printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frozen LO phases
+     - Frozen-phase decks, four corners
+     - Largest change from the signoff run
+   * - 32
+     - 179 CPU s
+     - None beyond the printed digits
+   * - 16
+     - 132 CPU s
+     - Model gain in both modes, and so gain_error_db, 0.050 dB (ss_cold).
+       Noise figures 0.006 dB or less, nf_dsb_db 0.001 dB. s-node
+       capacitance 1.3 fF and resonance 2.2 MHz (tt). IIP3 unchanged.
+   * - 8
+     - 97 CPU s
+     - Model gain 0.20 dB (ss_hot), low-gain DSB noise figure 0.03 dB
+       (ss_cold), s-node capacitance 4.3 fF and resonance 7.4 MHz (ss_hot).
+
+Sixteen phases would save 47 CPU seconds in each model run of four
+corners, about 4% of it, or about 95 CPU seconds in a CI run, whose two
+model faults rerun the testbench at every corner. The gain moves because
+the LO's higher harmonics alias onto the first Fourier coefficient, and the
+odd half of the signoff run's own phases moves it the other way (-0.047 dB
+at ss_cold), so the saving does not pay for the error.
+
 Release runs
 ------------
 

@@ -142,7 +142,10 @@ compares it with its own transistor conversion run at the same corner.
 the model within 1 dB either way, and `gain_difference_hg_db` prints it
 signed (model less transistors). The IIP3 adds the stages' third-order
 terms in voltage, referred to 100 ohm at the RF pins. The testbench takes
-about 4 CPU minutes a corner.
+about 4.5 CPU minutes a corner, most of it in its transient runs. It keeps
+32 frozen phases, because fewer save little of that time and move the
+model's gain, as the Model testbench cost section of the
+[CI runs](doc/ci.rst) shows.
 
 `make model_records` sets the model beside transistor runs at tt, on the
 extracted core, and the [model records](doc/model_records.rst) give every
