@@ -18,9 +18,9 @@ xlo lo_p lo_n lo_rest
 
 * Blocks as in the top level, with the mixer's common-mode loop open
 xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load bias_units supplies
-xbias v_lna v_gm v_lo inj shift sf v_sf vdd_bias 0 bias
+xbias v_lna v_gm v_lo shift sf v_sf vdd_bias 0 bias
 xlna rf_p rf_n lna_p lna_n hg v_lna vdd_lna 0 lna
-xmixer lna_p lna_n lo_p lo_n mix_p mix_n v_gm v_lo v_lo inj shift cm_sense cm_tap s_p s_n vdd_mixer vdd_load 0 mixer_open
+xmixer lna_p lna_n lo_p lo_n mix_p mix_n v_gm v_lo v_lo shift cm_sense cm_tap s_p s_n vdd_mixer vdd_load 0 mixer_open
 xbuffer mix_p mix_n if_p if_n v_sf sf vdd_buffer 0 if_buffer
 xload if_p if_n if_load
 

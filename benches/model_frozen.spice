@@ -16,9 +16,9 @@ xrf emf rf_p rf_n rf_balun
 * The quad gates' bias returns are apart, so a DC offset on each holds the
 * quad at one LO phase while the gates keep the real divider at RF.
 xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load bias_units supplies
-xbias v_lna v_gm v_lo inj shift sf v_sf vdd_bias 0 bias
+xbias v_lna v_gm v_lo shift sf v_sf vdd_bias 0 bias
 xlna rf_p rf_n lna_p lna_n hg v_lna vdd_lna 0 lna
-xmixer lna_p lna_n lo_p lo_n mix_p mix_n v_gm lo_bias_p lo_bias_n inj shift cm cm s_p s_n vdd_mixer vdd_load 0 mixer_open
+xmixer lna_p lna_n lo_p lo_n mix_p mix_n v_gm lo_bias_p lo_bias_n shift cm cm s_p s_n vdd_mixer vdd_load 0 mixer_open
 xbuffer mix_p mix_n if_p if_n v_sf sf vdd_buffer 0 if_buffer
 xlo lo_p lo_n lo_src_p lo_src_n lo_drive
 xload if_p if_n if_load

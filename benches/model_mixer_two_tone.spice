@@ -22,9 +22,9 @@ rtone_n tone2_n in_n 80
 vrf emf 0 0
 xrf emf rf_p rf_n rf_balun
 xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load bias_units supplies
-xbias v_lna v_gm v_lo inj shift sf v_sf vdd_bias 0 bias
+xbias v_lna v_gm v_lo shift sf v_sf vdd_bias 0 bias
 xlna rf_p rf_n lna_p lna_n hg v_lna vdd_lna 0 lna
-xmixer in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo inj shift vdd_mixer vdd_load 0 mixer
+xmixer in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo shift vdd_mixer vdd_load 0 mixer
 xbuffer mix_p mix_n if_p if_n v_sf sf vdd_buffer 0 if_buffer
 xlo lo_p lo_n lo_src_p lo_src_n lo_drive
 xload if_p if_n if_load

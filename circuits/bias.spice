@@ -1,6 +1,6 @@
 * Bias reference and distribution
 
-.subckt bias v_lna v_gm v_lo inj shift sf v_sf vdd vss
+.subckt bias v_lna v_gm v_lo shift sf v_sf vdd vss
 
 * Beta multiplier core
 * Every PMOS on pb is the unit w=48u l=2u, so each output is a whole
@@ -30,14 +30,8 @@ xmstart pb start nb vss sg13_lv_nmos w=1u l=1u
 xmlna1 v_lna pb vdd vdd sg13_lv_pmos w=48u l=2u ng=12
 xmlna2 v_lna pb vdd vdd sg13_lv_pmos w=48u l=2u ng=12
 
-* Injection reference, 2 x Iref sunk
-* Copies of the replica's own injection sink, so their errors cancel in the
-* quad current
-xminj1 inj nref vss vss sg13_lv_nmos w=5u l=2u ng=1
-xminj2 inj nref vss vss sg13_lv_nmos w=5u l=2u ng=1
-
 * Level-shift sink, 1 x Iref
-xmshift shift nref vss vss sg13_lv_nmos w=5u l=2u ng=1
+xmshift shift nref vss vss sg13_lv_nmos w=25u l=2u ng=5
 
 * IF buffer reference, 2 x Iref sunk
 xmsf1 sf nb vss vss sg13_lv_nmos w=20u l=2u ng=4
@@ -51,32 +45,25 @@ xmvsf v_sf pb vdd vdd sg13_lv_pmos w=48u l=2u ng=12
 xrvsf v_sf vss vss rppd w=1u l=6u
 
 * NMOS reference
-* long and strongly inverted, so the copies track within 3% over drain voltage
+* Wide for an overdrive near 0.16 V, so every copy stays saturated at
+* 1.08 V and 85 C
 xmpnref nref pb vdd vdd sg13_lv_pmos w=48u l=2u ng=12
-xmnref nref nref vss vss sg13_lv_nmos w=5u l=2u ng=1
+xmnref nref nref vss vss sg13_lv_nmos w=25u l=2u ng=5
 
-* Replica injection source
-* One finger of the core's injection devices at their current density. The
-* output is 7.75 um rather than 7.5 um, which lifts the quad current by 3% at
-* every corner and centres it between the ss_cold and ff_cold extremes.
-xmnrd inj_rep nref vss vss sg13_lv_nmos w=5u l=2u ng=1
-xmprd inj_rep inj_rep vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
-xmpri s_rep inj_rep vdd vdd sg13_lv_pmos w=7.75u l=0.5u ng=1
-
-* Replica stack for v_gm
-* One transconductor finger under one quad finger gated at v_lo, so s_rep
-* sits at the s-node voltage. The quad finger closes the loop and servoes
-* v_gm until the stack carries one sixteenth of a side's currents.
-xmpqr v_gm pb vdd vdd sg13_lv_pmos w=48u l=2u ng=12
-xmnqr v_gm v_lo s_rep vss sg13_lv_nmos w=5u l=0.13u ng=1
-xmngr s_rep v_gm vss vss sg13_lv_nmos w=10u l=0.13u ng=1
+* Transconductor gate bias
+* One transconductor finger under a quad-type device gated at v_lo, both at
+* the core's current density, so s_b sits near the core's s nodes at rest.
+* The loop servoes v_gm until the stack carries 2.5 reference units.
+xmpqr v_gm pb vdd vdd sg13_lv_pmos w=120u l=2u ng=30
+xmnqr v_gm v_lo s_b vss sg13_lv_nmos w=25u l=0.13u ng=5
+xmngr s_b v_gm vss vss sg13_lv_nmos w=10u l=0.13u ng=1
 * dominant pole of the loop, 0.9 pF
 xcgm v_gm vss cap_cmim w=25u l=25u
 
 * LO common mode
 * v_lo sits 0.43 of a load replica's source-gate drop below vdd, so s follows
 * the load and the quad keeps 0.41 to 0.46 V of drain-source voltage at rest.
-xmnlo lo_ref nref vss vss sg13_lv_nmos w=5u l=2u ng=1
+xmnlo lo_ref nref vss vss sg13_lv_nmos w=25u l=2u ng=5
 xmplo lo_ref lo_ref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
 xrlot vdd v_lo vss rppd w=0.5u l=46u
 xrlom v_lo lo_ref vss rppd w=0.5u l=61.5u
@@ -87,7 +74,6 @@ xclo v_lo vss cap_cmim w=25u l=25u
 xcw_v_lna v_lna vss cparasitic c=100f
 xcw_v_gm v_gm vss cparasitic c=100f
 xcw_v_lo v_lo vss cparasitic c=100f
-xcw_inj inj vss cparasitic c=100f
 xcw_shift shift vss cparasitic c=100f
 xcw_sf sf vss cparasitic c=100f
 xcw_v_sf v_sf vss cparasitic c=100f

@@ -1,8 +1,8 @@
 * Current-injection mixer
 
-.subckt mixer_open in_p in_n lo_p lo_n mix_p mix_n v_gm lo_bias_p lo_bias_n inj shift cm_sense cm_tap s_p s_n vdd vdd_load vss
+.subckt mixer_open in_p in_n lo_p lo_n mix_p mix_n v_gm lo_bias_p lo_bias_n shift cm_sense cm_tap s_p s_n vdd vdd_load vss
 
-xcore gm_p gm_n lo_gate_p lo_gate_n s_p s_n mix_p mix_n cm_sense cm_tap cm_gate shift inj vdd vdd_load vss mixer_core
+xcore gm_p gm_n lo_gate_p lo_gate_n s_p s_n mix_p mix_n cm_sense cm_tap cm_gate shift v_gm vdd vdd_load vss mixer_core
 
 * Source resonator
 * 15 nH in series with 3 pF resonates the s nodes' capacitance, about 0.66 pF
@@ -43,6 +43,6 @@ xcw_lo_gate_n lo_gate_n vss cparasitic c=15f
 
 * Closed common-mode loop
 * The cmfb testbench opens the loop with mixer_open alone.
-.subckt mixer in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo inj shift vdd vdd_load vss
-xopen in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo v_lo inj shift cm cm s_p s_n vdd vdd_load vss mixer_open
+.subckt mixer in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo shift vdd vdd_load vss
+xopen in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo v_lo shift cm cm s_p s_n vdd vdd_load vss mixer_open
 .ends mixer
