@@ -15,7 +15,7 @@
 
 * Core with a 0 V probe on every port
 * Each probe reads the current into the core at its port.
-.subckt mixer_core gm_p gm_n lo_p lo_n s_p s_n mix_p mix_n cm_sense cm_tap cm_gate shift v_gm vdd vdd_load vss
+.subckt mixer_core gm_p gm_n lo_p lo_n s_p s_n mix_p mix_n cm_sense cm_tap cm_gate shift gm_cm vdd vdd_load vss
 vprobe_gm_p gm_p core_gm_p 0
 vprobe_gm_n gm_n core_gm_n 0
 vprobe_lo_p lo_p core_lo_p 0
@@ -28,12 +28,12 @@ vprobe_cm_sense cm_sense core_cm_sense 0
 vprobe_cm_tap cm_tap core_cm_tap 0
 vprobe_cm_gate cm_gate core_cm_gate 0
 vprobe_shift shift core_shift 0
-vprobe_v_gm v_gm core_v_gm 0
+vprobe_gm_cm gm_cm core_gm_cm 0
 vprobe_vdd vdd core_vdd 0
 vprobe_vdd_load vdd_load core_vdd_load 0
 vprobe_vss vss core_vss 0
 xcore core_gm_p core_gm_n core_lo_p core_lo_n core_s_p core_s_n core_mix_p core_mix_n
-+ core_cm_sense core_cm_tap core_cm_gate core_shift core_v_gm core_vdd core_vdd_load core_vss mixer_core_drawn
++ core_cm_sense core_cm_tap core_cm_gate core_shift core_gm_cm core_vdd core_vdd_load core_vss mixer_core_drawn
 .ends mixer_core
 
 * Supply ramp, high gain, RF and LO at rest
@@ -63,7 +63,7 @@ save v(vdd) i(vdd)
 + v.xdut.xmixer.xopen.xcore.vprobe_mix_p#branch v.xdut.xmixer.xopen.xcore.vprobe_mix_n#branch
 + v.xdut.xmixer.xopen.xcore.vprobe_cm_sense#branch v.xdut.xmixer.xopen.xcore.vprobe_cm_tap#branch
 + v.xdut.xmixer.xopen.xcore.vprobe_cm_gate#branch v.xdut.xmixer.xopen.xcore.vprobe_shift#branch
-+ v.xdut.xmixer.xopen.xcore.vprobe_v_gm#branch v.xdut.xmixer.xopen.xcore.vprobe_vdd#branch
++ v.xdut.xmixer.xopen.xcore.vprobe_gm_cm#branch v.xdut.xmixer.xopen.xcore.vprobe_vdd#branch
 + v.xdut.xmixer.xopen.xcore.vprobe_vdd_load#branch v.xdut.xmixer.xopen.xcore.vprobe_vss#branch
 tran 5n 3u 0 10n
 let vdd = v(vdd)
@@ -80,12 +80,12 @@ let cm_sense_port = v.xdut.xmixer.xopen.xcore.vprobe_cm_sense#branch
 let cm_tap_port = v.xdut.xmixer.xopen.xcore.vprobe_cm_tap#branch
 let cm_gate_port = v.xdut.xmixer.xopen.xcore.vprobe_cm_gate#branch
 let shift_port = v.xdut.xmixer.xopen.xcore.vprobe_shift#branch
-let v_gm_port = v.xdut.xmixer.xopen.xcore.vprobe_v_gm#branch
+let gm_cm_port = v.xdut.xmixer.xopen.xcore.vprobe_gm_cm#branch
 let vdd_port = v.xdut.xmixer.xopen.xcore.vprobe_vdd#branch
 let vdd_load_port = v.xdut.xmixer.xopen.xcore.vprobe_vdd_load#branch
 let vss_port = v.xdut.xmixer.xopen.xcore.vprobe_vss#branch
 wrdata build/current_density/ports.txt vdd supply_current gm_p_port gm_n_port lo_p_port lo_n_port s_p_port
-+ s_n_port mix_p_port mix_n_port cm_sense_port cm_tap_port cm_gate_port shift_port v_gm_port vdd_port
++ s_n_port mix_p_port mix_n_port cm_sense_port cm_tap_port cm_gate_port shift_port gm_cm_port vdd_port
 + vdd_load_port vss_port
 .endc
 .end

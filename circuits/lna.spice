@@ -42,10 +42,12 @@ xl_source_p source_p vss inductor l=0.55n
 * Positive side cascodes and load
 * The main cascode is wide to hold the cascode node's impedance down, which
 * limits the input's Miller shift between modes. The steering device is
-* four times the main one, which gives a step of 10.6 to 11.5 dB over the
-* corners and takes the low-gain gain down for its compression point.
+* 3.5 times the main one. The step rises with the reference current, so
+* this width keeps it under 12 dB at ff, 1.32 V and 85 C with
+* low-resistance passives and takes the low-gain gain down for its
+* compression point.
 xm_main_p out_p vdd cascode_p vss sg13_lv_nmos w=180u l=0.13u ng=36
-xm_steer_p vdd steer_p cascode_p vss sg13_lv_nmos w=720u l=0.13u ng=144
+xm_steer_p vdd steer_p cascode_p vss sg13_lv_nmos w=630u l=0.13u ng=126
 
 * 1 pF of MIM tunes 3 nH to 2.4 GHz with the output's parasitics, and the
 * 97 ohm shunt sets the gain near 16 dB
@@ -65,7 +67,7 @@ xl_source_n source_n vss inductor l=0.55n
 
 * Negative side cascodes and load
 xm_main_n out_n vdd cascode_n vss sg13_lv_nmos w=180u l=0.13u ng=36
-xm_steer_n vdd steer_n cascode_n vss sg13_lv_nmos w=720u l=0.13u ng=144
+xm_steer_n vdd steer_n cascode_n vss sg13_lv_nmos w=630u l=0.13u ng=126
 xl_load_n vdd out_n inductor l=3n
 xc_tank_n out_n vdd cap_cmim w=26u l=26u
 xr_shunt_n out_n vdd vss rppd w=14u l=5u

@@ -2,7 +2,7 @@
 
 .subckt mixer_open in_p in_n lo_p lo_n mix_p mix_n v_gm lo_bias_p lo_bias_n shift cm_sense cm_tap s_p s_n vdd vdd_load vss
 
-xcore gm_p gm_n lo_gate_p lo_gate_n s_p s_n mix_p mix_n cm_sense cm_tap cm_gate shift v_gm vdd vdd_load vss mixer_core
+xcore gm_p gm_n lo_gate_p lo_gate_n s_p s_n mix_p mix_n cm_sense cm_tap cm_gate shift gm_cm vdd vdd_load vss mixer_core
 
 * Source resonator
 * 15 nH in series with 3 pF resonates the s nodes' capacitance, about 0.66 pF
@@ -13,11 +13,19 @@ xlres s_p s_res inductor l=15n
 xcres s_res s_n cap_cmim w=45u l=45u
 
 * Transconductor input coupling and bias
-* 3 pF against about 0.2 pF of gate, 10 kohm against the LNA tank
+* 3 pF against about 0.2 pF of gate. 2.7 kohm returns the gates to v_gm
+* within about 9 ns after a mode switch steps the LNA's output level, and
+* costs about 0.3 dB of LNA gain against the tank.
 xcinp in_p gm_p cap_cmim w=45u l=45u
 xcinn in_n gm_n cap_cmim w=45u l=45u
-xrgp v_gm gm_p vss rppd w=0.5u l=19u
-xrgn v_gm gm_n vss rppd w=0.5u l=19u
+xrgp v_gm gm_p vss rppd w=0.5u l=5u
+xrgn v_gm gm_n vss rppd w=0.5u l=5u
+
+* Gate common mode for the core's replica
+* The replica's transconductor finger follows the gates' level through a
+* step, so the injection follows the transconductor current.
+xrcm_p gm_p gm_cm vss rppd w=0.5u l=38u
+xrcm_n gm_n gm_cm vss rppd w=0.5u l=38u
 
 * LO coupling and bias
 * The 1.7 pF series MIM against two quad gates and the wire passes about 0.85

@@ -1,6 +1,6 @@
 * Mixer core
 
-.subckt mixer_core gm_p gm_n lo_p lo_n s_p s_n mix_p mix_n cm_sense cm_tap cm_gate shift v_gm vdd vdd_load vss
+.subckt mixer_core gm_p gm_n lo_p lo_n s_p s_n mix_p mix_n cm_sense cm_tap cm_gate shift gm_cm vdd vdd_load vss
 
 * Transconductor pair
 * About 2.2 mA per side at tt, wide so the drain still works down to 0.2 V
@@ -27,11 +27,12 @@ xmq4 mix_p lo_n s_n vss sg13_lv_nmos w=80u l=0.13u ng=16
 
 * Replica, one eighth of a side
 * Its quad pair is gated by the running LO, so s_rep rises with the LO as s
-* does, and its transconductor finger sees the core's drain voltage. Its
+* does, and its transconductor finger sees the core's drain voltage and the
+* common mode of the core's gates (gm_cm). Its
 * quad current drives the injection diode through the sense mirrors, which
 * makes the quad current a fixed share of the transconductor's own current
 * instead of the difference of two currents at different drain voltages.
-xmgr s_rep v_gm vss vss sg13_lv_nmos w=20u l=0.13u ng=2
+xmgr s_rep gm_cm vss vss sg13_lv_nmos w=20u l=0.13u ng=2
 xmqr1 d_rep lo_p s_rep vss sg13_lv_nmos w=10u l=0.13u ng=2
 xmqr2 d_rep lo_n s_rep vss sg13_lv_nmos w=10u l=0.13u ng=2
 xmir s_rep inj vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3

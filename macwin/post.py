@@ -36,6 +36,11 @@ ISOLATION_FLOOR_RUN = Transient("isolation_floor", 40e-9, 4e-12)
 STARTUP_RUNS = {"fast": Transient("startup", 2e-6, 1e-9), "slow": Transient("startup", 12e-6, 20e-9)}
 TWO_TONE_RUN = Transient("two_tone", 140e-9, 4e-12)
 BIAS_HEADROOM_RUN = Transient("bias_headroom", 1e-6, 2e-9)
+MODE_SWITCH_RUN = Transient("mode_switch", 320e-9, 4e-12)
+
+# Beta multiplier devices and every copy that bias_headroom probes
+HEADROOM_DEVICES = ("pdiode", "pref", "ref", "degen", "lna_source", "vsf_source", "nref_source", "gm_source",
+                    "nref", "shift_sink", "lo_sink", "sf_sink", "lo_diode", "gm_quad", "gm_finger")
 
 # Guard that the saturation margins keep above half the low-gain IF swing
 MARGIN_GUARD_V = 0.05
@@ -306,7 +311,7 @@ def bias_headroom(folder, settle=100e-9):
     figures = {"iref_ua": check_bias(1e6 * window_mean(table, "iref", end))}
     figures["bias_supply_ua"] = 1e6 * window_mean(table, "bias_supply", end)
     margins = []
-    for device in ("pdiode", "pref", "ref", "degen"):
+    for device in HEADROOM_DEVICES:
         vds = abs(window_mean(table, f"{device}_vds", end))
         vdsat = abs(window_mean(table, f"{device}_vdsat", end))
         figures[f"{device}_vds_mv"] = 1e3 * vds
@@ -314,6 +319,69 @@ def bias_headroom(folder, settle=100e-9):
         figures[f"{device}_margin_mv"] = 1e3 * (vds - vdsat)
         margins.append(figures[f"{device}_margin_mv"])
     figures["margin_min_mv"] = worst_low(margins)
+    return figures
+
+
+def period_means(time, values, period, start, stop):
+    """Mean of values over each whole period from start to stop, with the times the periods end."""
+    count = int(np.floor((stop - start) / period))
+    if count < 1:
+        raise MeasurementError(f"no whole period of {period:g} s between {start:g} and {stop:g} s")
+    edges = start + period * np.arange(count + 1)
+    if edges[0] < time[0] or edges[-1] > time[-1] * (1 + 1e-12):
+        raise MeasurementError(f"periods from {start:g} to {stop:g} s lie outside the run")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    at_edges = np.interp(edges, time, area)
+    return edges[1:], np.diff(at_edges) / period
+
+
+def settling_time(ends, means, switch, settled, tolerance):
+    """Time from the switch until the period means stay within tolerance of the settled value."""
+    outside = np.abs(means - settled) > tolerance * abs(settled)
+    if outside[-1]:
+        raise MeasurementError(f"the quad current is not within {tolerance:.0%} of {settled:g} by the end")
+    if not outside.any():
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    return float(ends[last] - switch)
+
+
+def switch_times(table, threshold):
+    """Times at which the mode pin falls and then rises through the threshold."""
+    time, pin = table["time"], table["v(hg)"]
+    above = pin > threshold
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    if len(changes) != 2 or not above[changes[0]] or above[changes[1]]:
+        raise MeasurementError(f"the mode pin does not fall once and then rise once ({len(changes)} crossings)")
+    crossings = []
+    for index in changes:
+        fraction = (threshold - pin[index]) / (pin[index + 1] - pin[index])
+        crossings.append(float(time[index] + fraction * (time[index + 1] - time[index])))
+    return crossings
+
+
+def mode_switch(folder, tolerance=0.01, settle=40e-9):
+    """Quad current, margins and common modes after a switch to low gain and back."""
+    table = read_transient(folder / "mode_switch.txt", MODE_SWITCH_RUN)
+    figures = {"iref_ua": reference_ua(table)}
+    time = table["time"]
+    switches = switch_times(table, float(np.max(table["v(hg)"])) / 2)
+    period = 1.0 / LO_HZ
+    ends = switches[1:] + [float(time[-1])]
+    for name, switch, end in zip(("to_lg", "to_hg"), switches, ends):
+        start = end - settle
+        settled = window_mean(table, "quad_proxy", (start, end))
+        times, means = period_means(time, table["quad_proxy"], period, switch, end)
+        figures[f"quad_{name}_ma"] = 1e3 * settled
+        figures[f"quad_step_{name}_ma"] = 1e3 * float(means[np.argmax(np.abs(means - settled))] - settled)
+        figures[f"quad_settle_{name}_ns"] = 1e9 * settling_time(times, means, switch, settled, tolerance)
+        for net in ("mix_cm", "lna_cm"):
+            times, means = period_means(time, table[net], period, switch, end)
+            level = window_mean(table, net, (start, end))
+            figures[f"{net}_step_{name}_mv"] = 1e3 * float(means[np.argmax(np.abs(means - level))] - level)
+        after = (switch, end)
+        figures[f"load_margin_{name}_mv"] = least_margin_mv(table, "load_margin", 2, after)
+        figures[f"quad_margin_{name}_mv"] = least_margin_mv(table, "quad_margin", 4, after)
     return figures
 
 
@@ -327,6 +395,7 @@ BENCHES = {
     "lna": lna,
     "two_tone": two_tone,
     "bias_headroom": bias_headroom,
+    "mode_switch": mode_switch,
 }
 
 

@@ -13,17 +13,13 @@ def write_headroom(path, iref=50e-6, degen_vds=0.35, degen_vdsat=0.15):
     columns = {
         "time": time,
         "iref": np.full_like(time, iref),
-        "bias_supply": np.full_like(time, 10.55 * iref),
-        "startup": np.zeros_like(time),
-        "pdiode_vds": np.full_like(time, 0.6),
-        "pdiode_vdsat": np.full_like(time, 0.25),
-        "pref_vds": np.full_like(time, 0.7),
-        "pref_vdsat": np.full_like(time, 0.25),
-        "ref_vds": np.full_like(time, 0.4),
-        "ref_vdsat": np.full_like(time, 0.2),
-        "degen_vds": np.full_like(time, degen_vds),
-        "degen_vdsat": np.full_like(time, degen_vdsat),
+        "bias_supply": np.full_like(time, 9.5 * iref),
     }
+    for device in post.HEADROOM_DEVICES:
+        columns[f"{device}_vds"] = np.full_like(time, 0.6)
+        columns[f"{device}_vdsat"] = np.full_like(time, 0.25)
+    columns["degen_vds"] = np.full_like(time, degen_vds)
+    columns["degen_vdsat"] = np.full_like(time, degen_vdsat)
     with open(path / "bias_headroom.txt", "w") as handle:
         handle.write(" ".join(columns) + "\n")
         for row in np.column_stack(list(columns.values())):
@@ -36,7 +32,7 @@ def test_headroom_picks_the_least_margin(tmp_path):
     write_headroom(tmp_path)
     figures = post.bias_headroom(tmp_path)
     assert figures["iref_ua"] == pytest.approx(50.0)
-    assert figures["bias_supply_ua"] == pytest.approx(527.5)
+    assert figures["bias_supply_ua"] == pytest.approx(475.0)
     assert figures["degen_margin_mv"] == pytest.approx(200.0)
     assert figures["margin_min_mv"] == pytest.approx(200.0)
 
@@ -44,6 +40,24 @@ def test_headroom_picks_the_least_margin(tmp_path):
 def test_headroom_margin_goes_negative_in_triode(tmp_path):
     write_headroom(tmp_path, degen_vds=0.08, degen_vdsat=0.16)
     assert post.bias_headroom(tmp_path)["margin_min_mv"] == pytest.approx(-80.0)
+
+
+def test_headroom_reads_every_copy(tmp_path):
+    write_headroom(tmp_path)
+    figures = post.bias_headroom(tmp_path)
+    assert all(f"{device}_margin_mv" in figures for device in post.HEADROOM_DEVICES)
+    assert figures["shift_sink_margin_mv"] == pytest.approx(350.0)
+
+
+def test_headroom_refuses_a_missing_copy(tmp_path):
+    write_headroom(tmp_path)
+    path = tmp_path / "bias_headroom.txt"
+    lines = path.read_text().splitlines()
+    index = lines[0].split().index("shift_sink_vdsat")
+    path.write_text("\n".join(" ".join(word for number, word in enumerate(line.split()) if number != index)
+                              for line in lines) + "\n")
+    with pytest.raises(MeasurementError):
+        post.bias_headroom(tmp_path)
 
 
 def test_headroom_refuses_a_reference_that_stayed_off(tmp_path):
