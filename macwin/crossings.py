@@ -26,16 +26,19 @@ FIGURES = {
     "s11": ("s11_hg_db", "s11_lg_db"),
     "cmfb": ("phase_margin_deg", "loop_gain_dc_db"),
     "conversion": ("gain_hg_db", "gain_lg_db", "gain_step_db", "power_hg_mw",
-                   "quad_proxy_hg_ma", "quad_vds_min_hg_mv", "quad_vds_min_lg_mv"),
+                   "quad_proxy_hg_ma", "quad_vds_min_hg_mv", "quad_vds_min_lg_mv", "margin_needed_mv",
+                   "load_margin_hg_mv", "load_margin_lg_mv", "quad_margin_hg_mv", "quad_margin_lg_mv"),
     "bias_headroom": ("iref_ua", "margin_min_mv", "degen_margin_mv"),
 }
 
 # Design targets that no locked row holds
 TARGETS = {
-    "startup.quad_proxy_fast_ma": (0.5, 1.1),
-    "conversion.quad_proxy_hg_ma": (0.5, 1.1),
     "bias_headroom.margin_min_mv": (100, None),
 }
+
+# Saturation margins held to half the low-gain IF swing plus the guard, which the same run prints
+MARGIN_TARGETS = ("load_margin_hg_mv", "load_margin_lg_mv", "quad_margin_hg_mv", "quad_margin_lg_mv")
+MARGIN_NEEDED = "margin_needed_mv"
 
 
 def crossing_names():
@@ -113,6 +116,12 @@ def rows(crossings):
                     low, high = TARGETS[key]
                     result = judge(value, low, high)
                     yield crossing, bench, name, text, f"{describe(low, high)} (target)", result
+                elif bench == "conversion" and name in MARGIN_TARGETS:
+                    needed = figures.get(MARGIN_NEEDED)
+                    if needed is None:
+                        yield crossing, bench, name, text, f"{MARGIN_NEEDED} (target)", "FAIL (no value)"
+                        continue
+                    yield crossing, bench, name, text, f">= {needed:.4g} (target)", judge(value, needed, None)
                 else:
                     yield crossing, bench, name, text, "", "FAIL (no value)" if value is None else "reported"
 

@@ -92,3 +92,26 @@ def test_table_columns_line_up():
     rule = table.splitlines()[0]
     assert all(len(line) <= len(rule) for line in table.splitlines())
     assert "long_name" in table
+
+
+def margin_rows(monkeypatch, figures):
+    monkeypatch.setattr(crossings, "binding_limits", lambda: {})
+    monkeypatch.setattr(crossings, "read_figures",
+                        lambda bench, crossing: figures if bench == "conversion" else {})
+    return {line[2]: line for line in crossings.rows(["ff_1v32_hot"]) if line[1] == "conversion"}
+
+
+def test_margins_are_held_to_the_needed_margin_of_their_run(monkeypatch):
+    rows = margin_rows(monkeypatch, {"margin_needed_mv": 60.0, "load_margin_hg_mv": 23.0,
+                                     "load_margin_lg_mv": 61.0, "quad_margin_hg_mv": 55.7,
+                                     "quad_margin_lg_mv": 88.0})
+    assert rows["load_margin_hg_mv"][5] == "FAIL"
+    assert rows["load_margin_lg_mv"][5] == "pass"
+    assert rows["quad_margin_hg_mv"][5] == "FAIL"
+    assert rows["quad_margin_lg_mv"][4] == ">= 60 (target)"
+
+
+def test_margins_without_the_needed_margin_fail(monkeypatch):
+    rows = margin_rows(monkeypatch, {"load_margin_hg_mv": 90.0, "load_margin_lg_mv": 95.0,
+                                     "quad_margin_hg_mv": 120.0, "quad_margin_lg_mv": 130.0})
+    assert all(rows[name][5] == "FAIL (no value)" for name in crossings.MARGIN_TARGETS)
