@@ -361,9 +361,85 @@ printed digits (one-off ``signoff sim`` runs before and after).
 Gain step past its limit at one crossing
 ----------------------------------------
 
-The wider steering cascodes give a gain step of 10.6 to 11.5 dB over the
-four corners, but ``make crossings`` gives 12.04 dB at ff, 1.32 V and 85 C
-with low-resistance passives, against at most 12 dB. Slightly narrower
-steering cascodes would bring it back at the cost of a few tenths of a dB of
-low-gain compression, and every record would have to be run again. It is
-listed in ``signoff/pending`` until then.
+The steering cascodes at four times the main ones gave a gain step of 10.6
+to 11.5 dB over the four corners, but ``make crossings`` gave 12.04 dB at
+ff, 1.32 V and 85 C with low-resistance passives, against at most 12 dB.
+The step rises with the reference current, which is highest there. One-off
+``signoff sim benches/crossings.toml conversion`` runs at that crossing on
+the schematic core gave 12.07 dB at four times, 11.37 dB at 3.5 times and
+10.58 dB at three times the main width. The steering cascodes are now 3.5
+times the main ones, which centres the step near 10.5 dB at the four
+corners.
+
+Quad current set by the difference of two currents
+--------------------------------------------------
+
+The quad current was the transconductor current less the injection, each
+mirrored from the bias block. The replica that set v_gm held its quad finger
+at twice the core's current density and gated it at v_lo at rest, so its
+drain sat at 362 mV while the core's s nodes sat at 415 mV at rest and
+498 mV with the LO running. With the kit's DIBL (6.7% more drain current
+for 85 mV more drain voltage in a 10/0.13 um device at the transconductor's
+gate voltage), the transconductor carried 2.25 mA a side against the 2.04 mA
+that the replica set, and the quad 1.16 mA against 0.94 mA at tt. These
+figures come from one-off ngspice runs of the whole schematic circuit at tt,
+averaged over 160 to 200 ns after the LO starts, because the 40 ns
+conversion testbench has not settled the transconductor gates by its window.
+
+Four fixes were tried in the same runs before the present one:
+
+- The replica quad finger at the core's density lifted the replica's drain
+  to 401 mV at rest, and the quad current fell only to 1.12 mA, because the
+  running LO lifts the s nodes by about 85 mV.
+- A replica of one eighth of a side inside the core, with its quad pair on
+  the running LO gates, followed the lift, but its quad pair's drains sat on
+  v_gm (524 mV), 58 mV above its source, so the pair entered triode and the
+  quad current was still 10% high. With an ideal 0.34 V between the pair's
+  drains and v_gm the quad current was within 0.4% of its target, so the
+  drain level was the only error left.
+- A sense diode on the replica's drains, mirrored into v_gm, closed a loop
+  that held the quad current within 2 to 6% of its target at tt and ss_cold,
+  but the loop had poles near 100 MHz and 1 GHz and no room for a
+  dominant-pole capacitor of sensible size.
+- The replica's drains on the injection diode itself made the injection a
+  fixed share of the replica's current, but that diode runs at the
+  injection's density and sat about 0.3 V below the mix nodes, so the
+  replica quad left saturation and the share drifted to 0.42 to 0.45.
+
+The core now holds the replica of one eighth of a side (xmgr, xmqr1,
+xmqr2, xmir), and a low-density PMOS diode on the replica's quad drains
+(xmrd) is mirrored through xmrm, xmnd and xmnm into the injection diode. The
+replica's quad pair keeps its drains within 0.15 to 0.18 V of the mix nodes,
+and every injection device mirrors the replica's quad current, so the core's
+quad current is 0.4 of its own transconductor current at any bias, with no
+difference of independent currents left. In the same one-off runs the
+ratio was 0.40 at tt, 0.41 at ss_cold, 0.38 at ff_cold and 0.40 at ff,
+1.32 V and 85 C with low-resistance passives. v_gm now comes from a
+transconductor finger under a quad-type device at the core's density,
+gated at v_lo, and its error only scales the whole mixer current.
+
+Transconductor gates slow after a mode switch
+---------------------------------------------
+
+A mode switch steps the LNA's output level by about 12 mV, because Ld's
+series resistance carries 3.5 mA in one mode and 0.7 mA in the other, and the
+coupling MIMs pass the step to the transconductor gates. With 10 kohm gate
+bias resistors ``signoff sim benches/records.toml mode_switch`` on the
+schematic core at tt gave a quad-current step of 0.18 mA to low gain and
+-0.23 mA to high gain, 1% settling after 84 and 82 ns, and a mix common mode
+that jumped 176 mV within about 1 ns of the switch to high gain, which left
+the load 46 mV inside triode for about 2 ns. The bias resistors are now
+2.7 kohm, and the replica's transconductor finger takes the common mode of
+the core's gates (gm_cm), so the injection follows the step. The same record
+then gives 1% settling after 38 and 33 ns. The 1 ns jump of the mix common
+mode is set by the common-mode loop's bandwidth and is about the same
+(170 mV), so the load still leaves saturation for about 2 ns after a switch
+to high gain.
+
+The lower resistance costs 0.1 dB of LNA gain and 0.35 dB of the model's
+noise estimate at tt (one-off ``signoff sim signoff/macwin.toml model`` runs
+on the schematic core, 3.23 against 2.86 dB at 2.7 and 10 kohm, of which
+taking gm_cm from the gates rather than from v_gm is 0.06 dB). The frozen-phase estimate counts the
+resistors' noise near the IF at the gates in every LO phase, although a
+balanced quad carries none of it to the differential IF, so the real cost is
+likely smaller, and the estimate stays far inside the 7 dB row.
