@@ -82,44 +82,73 @@ class DensityError(Exception):
 MIXER_CORE_DEVICES = [
     ("nmos", "gm_p", "s_p", "vss", "transconductor"),
     ("nmos", "gm_n", "s_n", "vss", "transconductor"),
+    ("nmos", "v_gm", "s_rep", "vss", "replica_transconductor"),
     ("pmos", "inj", "vdd", "s_p", "injection"),
     ("pmos", "inj", "vdd", "s_n", "injection"),
-    ("pmos", "inj", "vdd", "inj", "injection_diode"),
+    ("pmos", "inj", "vdd", "inj", "replica_unit"),
+    ("pmos", "inj", "vdd", "s_rep", "replica_injection"),
     ("nmos", "lo_p", "mix_p", "s_p", "quad"),
     ("nmos", "lo_n", "mix_n", "s_p", "quad"),
     ("nmos", "lo_p", "mix_n", "s_n", "quad"),
     ("nmos", "lo_n", "mix_p", "s_n", "quad"),
+    ("nmos", "lo_p", "d_rep", "s_rep", "replica_quad"),
+    ("nmos", "lo_n", "d_rep", "s_rep", "replica_quad"),
+    ("pmos", "d_rep", "vdd", "d_rep", "replica_unit"),
+    ("pmos", "d_rep", "vdd", "sense", "replica_unit"),
+    ("nmos", "sense", "sense", "vss", "replica_unit"),
+    ("nmos", "sense", "inj", "vss", "replica_unit"),
     ("pmos", "cm_gate", "vdd_load", "mix_p", "load"),
     ("pmos", "cm_gate", "vdd_load", "mix_n", "load"),
     ("rppd", None, "mix_p", "cm_sense", "cmfb"),
     ("rppd", None, "mix_n", "cm_sense", "cmfb"),
     ("pmos", "shift", "cm_tap", "shift", "level_shift"),
-    ("rppd", None, "cm_tap", "cm_gate", "level_shift"),
-    ("rppd", None, "cm_gate", "shift", "level_shift"),
 ]
+
+# Level-shift divider, two chains of unit segments
+SHIFT_CHAIN = ["cm_tap", "shift_a", "shift_b", "shift_c", "shift_d", "shift_e", "cm_gate"]
+RETURN_CHAIN = ["cm_gate", "return_a", "return_b", "return_c", "return_d", "return_e", "return_f", "shift"]
+for chain in (SHIFT_CHAIN, RETURN_CHAIN):
+    MIXER_CORE_DEVICES += [("rppd", None, high, low, "level_shift") for high, low in zip(chain, chain[1:])]
+
+# Mirror ratios, in units of the replica's quad current Q
+# Injection diode, sense diodes and sense mirrors carry Q each, the replica's
+# injection 1.5 Q, each injection source 12 Q and the replica's
+# transconductor 2.5 Q.
+REPLICA_UNIT = 1.0
+REPLICA_INJECTION = 1.5
+INJECTION = 12.0
+REPLICA_TRANSCONDUCTOR = 2.5
+VDD_UNITS = 2 * INJECTION + REPLICA_INJECTION + 3 * REPLICA_UNIT
+VSS_REPLICA_UNITS = REPLICA_TRANSCONDUCTOR + 2 * REPLICA_UNIT
 
 
 def mixer_core_branches(ports):
     """Branch currents in mA from the currents into the core's ports.
 
-    Each side is taken as half of its pair and each quad device as half of
-    its side, because the LO rests. The ports do not tell how the level
-    shift divides between its diode and its resistors, so each path is given
-    the whole shift current, and the cm_tap and shift labels take up the
-    excess."""
+    The vdd port feeds only the mirrors, so it gives Q. Each side is taken
+    as half of its pair and each quad device as half of its side, because
+    the LO rests. The ports do not tell how the level shift divides between
+    its diode and its resistors, so each path is given the whole shift
+    current, and the cm_tap and shift labels take up the excess."""
     vss = -ports["vss"]
-    inj = -ports["inj"]
+    unit = ports["vdd"] / VDD_UNITS
     shift = -ports["shift"]
-    if inj < 0.02 or vss < 1.0:
-        raise DensityError(f"the bias did not start: inj {inj:.3f} mA, vss {vss:.3f} mA")
+    if unit < 0.005 or vss < 1.0:
+        raise DensityError(f"the bias did not start: Q {unit:.4f} mA, vss {vss:.3f} mA")
     if shift < 0.01:
         raise DensityError(f"the bias sinks {shift:.3f} mA from shift, so the level shift is off")
-    injection = ports["vdd"] - inj
+    pair = vss - VSS_REPLICA_UNITS * unit
+    quad = (pair - 2 * INJECTION * unit - ports["s_p"] - ports["s_n"]) / 4
+    if quad <= 0:
+        raise DensityError(f"the port currents leave {4 * quad:.3f} mA for the quad")
     return {
-        "transconductor": vss / 2,
-        "injection": injection / 2,
-        "injection_diode": inj,
-        "quad": (vss - injection - ports["s_p"] - ports["s_n"]) / 4,
+        "transconductor": pair / 2,
+        "replica_transconductor": REPLICA_TRANSCONDUCTOR * unit,
+        "injection": INJECTION * unit,
+        "replica_injection": REPLICA_INJECTION * unit,
+        "replica_unit": REPLICA_UNIT * unit,
+        "quad": quad,
+        "replica_quad": REPLICA_UNIT * unit / 2,
         "load": ports["vdd_load"] / 2,
         "cmfb": -ports["cm_sense"] / 2,
         "level_shift": shift,
@@ -130,7 +159,7 @@ MIXER_CORE = Block(
     cell="mixer_core",
     deck="benches/current_density.spice",
     ports=["gm_p", "gm_n", "lo_p", "lo_n", "s_p", "s_n", "mix_p", "mix_n", "cm_sense", "cm_tap", "cm_gate",
-           "shift", "inj", "vdd", "vdd_load", "vss"],
+           "shift", "v_gm", "vdd", "vdd_load", "vss"],
     devices=MIXER_CORE_DEVICES,
     branches=mixer_core_branches,
 )

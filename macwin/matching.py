@@ -1,77 +1,68 @@
 """Common-centroid check of the drawn mixer core"""
 
 import sys
-from collections import defaultdict
+from collections import defaultdict, namedtuple
 from pathlib import Path
 
 import klayout.db as db
 
 CELL = "mixer_core"
 TEXT_LAYER = (63, 0)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+POLYRES = (128, 0)
 DEVICE_CELLS = ("nmos", "pmos", "rppd")
 GRID_UM = 0.005
 DUMMY = "dummy"
 
 # Units drawn for each schematic device
 UNITS = {
-    "xmgp": 4, "xmgn": 4,
+    "xmgp": 4, "xmgn": 4, "xmgr": 1,
     "xmq1": 2, "xmq2": 2, "xmq3": 2, "xmq4": 2,
-    "xmlp": 4, "xmln": 4,
-    "xmip": 2, "xmin": 2, "xminj": 1,
+    "xmqr1": 2, "xmqr2": 2,
+    "xmrd": 2, "xmrm": 2, "xmnd": 2, "xmnm": 2,
+    "xmip": 2, "xmin": 2, "xminj": 2, "xmir": 3,
     "xmshift": 2,
+    "xmlp": 4, "xmln": 4,
     "xrcp": 2, "xrcn": 2,
-    "xrshift": 1, "xrreturn": 1,
 }
+SHIFT_LEG = tuple(f"xrshift{index}" for index in range(1, 7))
+RETURN_LEG = tuple(f"xrreturn{index}" for index in range(1, 8))
+UNITS.update({name: 1 for name in SHIFT_LEG + RETURN_LEG})
 
-# Devices that must share one centroid
+# Matched groups: every unit of one size and orientation, and the members on one centroid
+# A member is a device, or a tuple of devices whose units are pooled.
 GROUPS = {
     "quad": ["xmq1", "xmq2", "xmq3", "xmq4"],
     "quad pair at s_p": ["xmq1", "xmq2"],
     "quad pair at s_n": ["xmq3", "xmq4"],
+    "replica quad pair": ["xmqr1", "xmqr2"],
     "transconductor pair": ["xmgp", "xmgn"],
-    "injection pair and diode": ["xmip", "xmin", "xminj"],
+    "injection pair": ["xmip", "xmin"],
+    "injection diode and replica injection": ["xminj", "xmir"],
+    "sense PMOS pair": ["xmrd", "xmrm"],
+    "sense NMOS pair": ["xmnd", "xmnm"],
     "load pair": ["xmlp", "xmln"],
     "CMFB resistors": ["xrcp", "xrcn"],
+    "level-shift divider": [SHIFT_LEG, RETURN_LEG],
 }
 
-# Devices whose units mirror each other about x = 0
-AXIS = {
-    "level-shift diode": ["xmshift"],
-}
+# Every group's centroid, and each of these devices', lies on the vertical
+# axis x = 0, so that the replica lies on its parents' centroid and each
+# side mirrors the other
+AXIS = ["xmgr", "xmshift"]
 
-# Rows that end in a dummy at each side
-ROWS = {
-    "load rows": ["xmlp", "xmln"],
-    "injection row": ["xmip", "xmin", "xminj"],
-    "level-shift columns": ["xmshift"],
-    "quad row": ["xmq1", "xmq2", "xmq3", "xmq4"],
-    "transconductor row": ["xmgp", "xmgn"],
-    "CMFB resistors": ["xrcp", "xrcn"],
-}
+# Device instances closer than this in x, and overlapping in y, stand in one row
+ROW_GAP_UM = 1.2
 
-# A dummy belongs to a row when its centre is this close to a unit's in y
-ROW_TOLERANCE_UM = 0.5
+Unit = namedtuple("Unit", "name device x y box size orientation")
 
 
 class MatchingError(Exception):
     pass
 
 
-def device_boxes(layout, top):
-    """Bounding boxes of the top cell's PCell device instances, in dbu."""
-    boxes = []
-    for instance in top.each_inst():
-        name = layout.cell(instance.cell_index).name.split("$")[0]
-        if name in DEVICE_CELLS:
-            boxes.append(instance.bbox())
-    return boxes
-
-
-def read_texts(path, cell=CELL):
-    """Return {device: [(unit, x, y), ...]} in dbu and the database unit.
-
-    A text names a unit, and the unit sits where the device instance under
-    the text has its bounding-box centre."""
+def read_layout(path, cell=CELL):
     path = Path(path)
     if not path.is_file():
         raise MatchingError(f"{path}: no such layout")
@@ -83,10 +74,56 @@ def read_texts(path, cell=CELL):
     top = layout.cell(cell)
     if top is None:
         raise MatchingError(f"{path}: no cell {cell}")
+    return layout, top
+
+
+def region(layout, cell, number):
+    index = layout.find_layer(*number)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def measure(layout, cell):
+    """Size of a device cell, in its own frame: (w, l, ng) of a MOS or (w, l) of a resistor, in um."""
+    dbu = layout.dbu
+    body = region(layout, cell, POLYRES)
+    if not body.is_empty():
+        box = body.bbox()
+        return ("w", round(box.width() * dbu, 3)), ("l", round(box.height() * dbu, 3))
+    gates = region(layout, cell, GATPOLY) & region(layout, cell, ACTIV)
+    boxes = [polygon.bbox() for polygon in gates.each()]
+    if not boxes:
+        raise MatchingError(f"device cell {cell.name} has no gate and no resistor body")
+    lengths = {box.width() for box in boxes}
+    if len(lengths) > 1:
+        raise MatchingError(f"device cell {cell.name} has gates of {len(lengths)} lengths")
+    width = sum(box.height() for box in boxes)
+    return ("w", round(width * dbu, 3)), ("l", round(boxes[0].width() * dbu, 3)), ("ng", len(boxes))
+
+
+def orientation(instance):
+    trans = instance.trans
+    return f"{'M' if trans.is_mirror() else 'R'}{trans.angle * 90}"
+
+
+def describe(size):
+    return " ".join(f"{key}={value:g}" for key, value in size)
+
+
+def read_units(path, cell=CELL):
+    """Return every device unit under its text, and the database unit.
+
+    Each device instance must carry exactly one text, and each text must
+    sit on exactly one device instance."""
+    layout, top = read_layout(path, cell)
+    dbu = layout.dbu
     index = layout.find_layer(*TEXT_LAYER)
     if index is None:
         raise MatchingError(f"{path}: no text layer {TEXT_LAYER[0]}/{TEXT_LAYER[1]}")
-    boxes = device_boxes(layout, top)
+    instances = [instance for instance in top.each_inst()
+                 if layout.cell(instance.cell_index).name.split("$")[0] in DEVICE_CELLS]
+    sizes = {}
     texts = defaultdict(list)
     for shape in top.shapes(index).each():
         if not shape.is_text():
@@ -96,91 +133,159 @@ def read_texts(path, cell=CELL):
         if device != DUMMY and device not in UNITS:
             raise MatchingError(f"{path}: unknown device text '{name}'")
         position = shape.text_pos
-        under = [item for item in boxes if item.contains(position)]
+        under = [number for number, instance in enumerate(instances) if instance.bbox().contains(position)]
         if not under:
-            raise MatchingError(f"text '{name}' at ({position.x * layout.dbu:.3f}, "
-                                f"{position.y * layout.dbu:.3f}) um sits on no device instance")
+            raise MatchingError(f"text '{name}' at ({position.x * dbu:.3f}, {position.y * dbu:.3f}) um "
+                                "sits on no device instance")
         if len(under) > 1:
             raise MatchingError(f"text '{name}' sits on {len(under)} device instances")
-        centre = under[0].center()
-        texts[device].append((name, centre.x, centre.y, under[0].bottom))
-    return texts, layout.dbu
+        texts[under[0]].append(name)
+
+    def where(instance):
+        centre = instance.bbox().center()
+        kind = layout.cell(instance.cell_index).name.split("$")[0]
+        return f"the {kind} at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) um"
+
+    for number, instance in enumerate(instances):
+        names = texts.get(number, [])
+        if len(names) > 1:
+            raise MatchingError(f"{where(instance)} carries {len(names)} texts: {', '.join(sorted(names))}")
+    for number, instance in enumerate(instances):
+        if number not in texts:
+            raise MatchingError(f"{where(instance)} carries no text")
+
+    units = []
+    for number, instance in enumerate(instances):
+        box = instance.bbox()
+        if instance.cell_index not in sizes:
+            sizes[instance.cell_index] = measure(layout, layout.cell(instance.cell_index))
+        name = texts[number][0]
+        units.append(Unit(name, name if name == DUMMY else name.split(".")[0], box.center().x, box.center().y,
+                          box, sizes[instance.cell_index], orientation(instance)))
+    return units, dbu
 
 
-def check_units(texts):
+def by_device(units):
+    found = defaultdict(list)
+    for unit in units:
+        found[unit.device].append(unit)
+    return found
+
+
+def check_units(devices):
     for device, count in UNITS.items():
-        names = [unit[0] for unit in texts.get(device, [])]
+        names = [unit.name for unit in devices.get(device, [])]
         if not names:
             raise MatchingError(f"device {device}: no text")
         if len(set(names)) != len(names):
             raise MatchingError(f"device {device}: a unit is named twice")
         if len(names) != count:
             raise MatchingError(f"device {device}: {len(names)} units, {count} expected")
+        check_alike(f"device {device}", devices[device])
+
+
+def check_alike(name, units):
+    """Every unit of the same size and orientation as the first."""
+    first = units[0]
+    for unit in units[1:]:
+        if unit.size != first.size:
+            raise MatchingError(f"{name}: {unit.name} is {describe(unit.size)}, {first.name} is {describe(first.size)}")
+        if unit.orientation != first.orientation:
+            raise MatchingError(f"{name}: {unit.name} is turned {unit.orientation}, "
+                                f"{first.name} {first.orientation}")
 
 
 def centroid(units):
-    return (sum(unit[1] for unit in units) / len(units), sum(unit[2] for unit in units) / len(units))
+    return (sum(unit.x for unit in units) / len(units), sum(unit.y for unit in units) / len(units))
 
 
-def check_group(name, devices, texts, dbu):
+def member_name(member):
+    return member if isinstance(member, str) else f"{member[0]} to {member[-1]}"
+
+
+def member_units(member, devices):
+    names = (member,) if isinstance(member, str) else member
+    return [unit for name in names for unit in devices[name]]
+
+
+def check_group(name, members, devices, dbu):
     tolerance = GRID_UM / dbu + 1e-6
-    centres = {device: centroid(texts[device]) for device in devices}
-    reference = devices[0]
-    for device in devices[1:]:
-        dx = centres[device][0] - centres[reference][0]
-        dy = centres[device][1] - centres[reference][1]
+    pools = [member_units(member, devices) for member in members]
+    check_alike(name, [unit for pool in pools for unit in pool])
+    centres = [centroid(pool) for pool in pools]
+    reference = member_name(members[0])
+    for member, centre in zip(members[1:], centres[1:]):
+        dx = centre[0] - centres[0][0]
+        dy = centre[1] - centres[0][1]
         if abs(dx) > tolerance or abs(dy) > tolerance:
             raise MatchingError(
-                f"{name}: centroids of {reference} and {device} differ by "
+                f"{name}: centroids of {reference} and {member_name(member)} differ by "
                 f"{dx * dbu:.3f} um in x and {dy * dbu:.3f} um in y")
-    x, y = centres[reference]
+    x, y = centres[0]
     return x * dbu, y * dbu
 
 
-def check_axis(name, devices, texts, dbu):
-    tolerance = GRID_UM / dbu + 1e-6
-    for device in devices:
-        x, y = centroid(texts[device])
-        if abs(x) > tolerance:
-            raise MatchingError(f"{name}: centroid of {device} lies {x * dbu:.3f} um off the axis")
+def check_axis(name, units, dbu):
+    x, y = centroid(units)
+    if abs(x) > GRID_UM / dbu + 1e-6:
+        raise MatchingError(f"{name}: centroid lies {x * dbu:.3f} um off the axis")
 
 
-def check_row(name, devices, texts, dbu):
-    """Every height the devices stand on is a row that ends in a dummy at each side."""
-    units = [unit for device in devices for unit in texts[device]]
-    levels = {unit[3] for unit in units}
-    tolerance = ROW_TOLERANCE_UM / dbu
-    count = 0
-    for level in sorted(levels):
-        in_row = [unit for device in devices + [DUMMY] for unit in texts.get(device, [])
-                  if abs(unit[3] - level) <= tolerance]
-        in_row.sort(key=lambda unit: unit[1])
-        names = [unit[0] for unit in in_row]
-        own = [index for index, unit in enumerate(in_row) if unit[0] != DUMMY and unit in units]
-        first, last = own[0], own[-1]
-        if first == 0 or names[first - 1] != DUMMY:
-            raise MatchingError(f"{name}: no dummy at the left end ({names[first]} is outermost)")
-        if last == len(in_row) - 1 or names[last + 1] != DUMMY:
-            raise MatchingError(f"{name}: no dummy at the right end ({names[last]} is outermost)")
-        in_row = in_row[first - 1:last + 2]
-        count += len(in_row)
-    return count
+def rows(units, dbu):
+    """Chains of units that overlap in y and stand less than ROW_GAP_UM apart in x, left to right."""
+    gap = ROW_GAP_UM / dbu
+    pending = sorted(units, key=lambda unit: (unit.box.left, unit.box.bottom))
+    found = []
+    for unit in pending:
+        joined = [row for row in found
+                  if any(other.box.bottom < unit.box.top and unit.box.bottom < other.box.top
+                         and unit.box.left - other.box.right <= gap for other in row)]
+        if not joined:
+            found.append([unit])
+            continue
+        merged = [unit] + [other for row in joined for other in row]
+        found = [row for row in found if row not in joined] + [merged]
+    found = [sorted(row, key=lambda unit: unit.box.left) for row in found]
+    return sorted(found, key=lambda row: (row[0].box.bottom, row[0].box.left))
+
+
+def place(row, dbu):
+    return (f"row at y = {row[0].box.bottom * dbu:.2f} um, "
+            f"x {row[0].box.left * dbu:.2f} to {row[-1].box.right * dbu:.2f} um")
+
+
+def check_rows(units, dbu):
+    """Every row that holds a device unit ends in a dummy at each side."""
+    checked = []
+    for row in rows(units, dbu):
+        names = [unit.name for unit in row]
+        if all(name == DUMMY for name in names):
+            continue
+        where = f"{place(row, dbu)} ({', '.join(name for name in names if name != DUMMY)})"
+        if names[0] != DUMMY:
+            raise MatchingError(f"{where}: no dummy at its left end, {names[0]} is outermost")
+        if names[-1] != DUMMY:
+            raise MatchingError(f"{where}: no dummy at its right end, {names[-1]} is outermost")
+        checked.append(row)
+    return checked
 
 
 def check(path, cell=CELL):
-    texts, dbu = read_texts(path, cell)
-    count = sum(len(units) for units in texts.values())
-    print(f"matching: {path}: {count} device texts in {cell}")
-    check_units(texts)
-    for name, devices in GROUPS.items():
-        x, y = check_group(name, devices, texts, dbu)
-        print(f"matching: {name} ({' '.join(devices)}) on one centroid at ({x:.3f}, {y:.3f}) um")
-    for name, devices in AXIS.items():
-        check_axis(name, devices, texts, dbu)
-        print(f"matching: {name} ({' '.join(devices)}) centred on x = 0")
-    for name, devices in ROWS.items():
-        length = check_row(name, devices, texts, dbu)
-        print(f"matching: {name}: dummies at both ends of {length} units")
+    units, dbu = read_units(path, cell)
+    print(f"matching: {path}: {len(units)} device instances in {cell}, one text on each")
+    devices = by_device(units)
+    check_units(devices)
+    print(f"matching: {len(UNITS)} devices, each with its units of one size and orientation")
+    for row in check_rows(units, dbu):
+        print(f"matching: {place(row, dbu)}: dummies at both ends of {len(row)} units")
+    for name, members in GROUPS.items():
+        x, y = check_group(name, members, devices, dbu)
+        check_axis(name, member_units(members[0], devices), dbu)
+        print(f"matching: {name} ({' '.join(member_name(member) for member in members)}) "
+              f"on one centroid at ({x:.3f}, {y:.3f}) um")
+    for device in AXIS:
+        check_axis(device, devices[device], dbu)
+        print(f"matching: {device} centred on x = 0")
 
 
 def main(argv):

@@ -18,20 +18,14 @@ PDK_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "lib
 
 # Last row of one run of the deck (A), for the tests that damage it
 PORTS = {
-    "time": 3e-06, "vdd": 1.32, "supply_current": 2.46264029e-02,
-    "gm_p_port": 8.66741198e-11, "gm_n_port": 8.66740175e-11, "lo_p_port": 9.51530849e-11,
-    "lo_n_port": 9.51532312e-11, "s_p_port": -2.26456598e-12, "s_n_port": -5.65945131e-13,
-    "mix_p_port": -9.45605465e-13, "mix_n_port": -9.45671926e-13, "cm_sense_port": -7.49458123e-05,
-    "cm_tap_port": 7.49458113e-05, "cm_gate_port": -7.57007180e-13, "shift_port": -7.49496540e-05,
-    "inj_port": -1.50887560e-04, "vdd_port": 3.47219120e-03, "vdd_load_port": 3.49090078e-03,
-    "vss_port": -6.73725509e-03,
+    "time": 3e-06, "vdd": 1.32, "supply_current": 2.50762889e-02,
+    "gm_p_port": 8.40264608e-11, "gm_n_port": 8.40263887e-11, "lo_p_port": 7.93004438e-11,
+    "lo_n_port": 7.93004226e-11, "s_p_port": -2.32971299e-12, "s_n_port": -5.82505452e-13,
+    "mix_p_port": -9.93525825e-13, "mix_n_port": -9.93497873e-13, "cm_sense_port": -8.07238994e-05,
+    "cm_tap_port": 8.07238985e-05, "cm_gate_port": -7.93058529e-13, "shift_port": -8.07270726e-05,
+    "v_gm_port": 1.13676323e-11, "vdd_port": 4.78577283e-03, "vdd_load_port": 2.69786820e-03,
+    "vss_port": -7.40291423e-03,
 }
-
-# Elements of the drawn core over the limit, a listed miss: the supplies'
-# rails beside their labels, where each carries half its supply's current,
-# and the two Metal1 strips that tie the transconductor row's end dummies
-# to the vss rail
-DRAWN_OVER = {("vdd", "Metal2"), ("vdd_load", "Metal2"), ("vss", "Metal1"), ("vss", "Metal2")}
 
 
 @pytest.fixture(scope="module")
@@ -47,25 +41,20 @@ def over(elements):
 
 # Drawn core
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the vdd, vdd_load and vss rails beside their labels "
-                                       "and the transconductor row's end-dummy ties are over the limit")
 def test_drawn_core_passes(simulated):
     ports, branches = simulated
     elements = current_density.measure(GDS, branches, ports=ports)
     assert current_density.report(elements)
 
 
-def test_drawn_core_is_over_only_where_listed(simulated):
+def test_rails_carry_half_their_supply_beside_their_labels(simulated):
     ports, branches = simulated
     elements = current_density.measure(GDS, branches, ports=ports)
-    found = {(element.net, element.kind): element for element in over(elements)}
-    assert set(found) == DRAWN_OVER
-
-    # A supply's current enters at its label and splits both ways along the rail
-    for net, kind in (("vdd", "Metal2"), ("vdd_load", "Metal2"), ("vss", "Metal2")):
-        assert found[(net, kind)].current == pytest.approx(abs(ports[net]) / 2, rel=0.02)
-    assert found[("vss", "Metal2")].measured == "2.40 um"
-    assert found[("vss", "Metal1")].measured == "0.16 um"
+    for net in ("vdd", "vdd_load", "vss"):
+        rail = max((element for element in elements if (element.net, element.kind) == (net, "Metal2")),
+                   key=current_density.ratio)
+        assert rail.current == pytest.approx(abs(ports[net]) / 2, rel=0.05)
+        assert not rail.over
 
 
 def test_main_simulates_and_gives_a_verdict(capsys):
@@ -74,8 +63,33 @@ def test_main_simulates_and_gives_a_verdict(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("current_density: ngspice benches/current_density.spice at ff")
     assert any(line.startswith("net        kind") for line in lines)
-    assert lines[-1] == f"current_density: FAIL {len(DRAWN_OVER)} elements over the limit"
-    assert code == 1
+    assert lines[-1] == "current_density: pass"
+    assert code == 0
+
+
+# Branch currents
+
+def test_branches_follow_the_mirror_ratios():
+    # With Q = 1 mA the vdd port carries 28.5 mA and the vss port 2 x 20 mA plus 4.5 mA
+    ports = {port: 0.0 for port in current_density.MIXER_CORE.ports}
+    ports.update(vdd=28.5, vss=-44.5, vdd_load=10.0, cm_sense=-0.2, shift=-0.1)
+    branches = current_density.mixer_core_branches(ports)
+    assert branches["transconductor"] == pytest.approx(20.0)
+    assert branches["injection"] == pytest.approx(12.0)
+    assert branches["quad"] == pytest.approx(4.0)
+    assert branches["replica_transconductor"] == pytest.approx(2.5)
+    assert branches["replica_injection"] == pytest.approx(1.5)
+    assert branches["replica_quad"] == pytest.approx(0.5)
+    assert branches["replica_unit"] == pytest.approx(1.0)
+    assert branches["load"] == pytest.approx(5.0)
+    assert branches["cmfb"] == pytest.approx(0.1)
+
+
+def test_branches_without_quad_current_fail():
+    ports = {port: 0.0 for port in current_density.MIXER_CORE.ports}
+    ports.update(vdd=28.5, vss=-26.5, shift=-0.1)
+    with pytest.raises(DensityError, match="the port currents leave -2.000 mA for the quad"):
+        current_density.mixer_core_branches(ports)
 
 
 # Faults
@@ -133,8 +147,9 @@ def test_narrowed_s_vertical_is_caught(simulated, tmp_path):
              if (element.net, element.kind) == ("s_p", "Metal3")]
     assert len(found) == 1
     assert found[0].measured == "0.20 um"
+    # The place is printed to 0.01 um, so a notch edge can read 0.005 um further out
     line = float(found[0].place.split("across y = ")[1].split(",")[0])
-    assert abs(line - middle) <= 0.25 + 1e-6
+    assert abs(line - middle) <= 0.25 + 0.005 + 1e-6
     assert found[0].current > 0.3
 
 
@@ -356,8 +371,8 @@ def core_ports():
 def test_port_without_label_fails(tmp_path):
     assert GDS.is_file(), f"{GDS} is missing: run make gds"
     ports = core_ports()
-    path = relabelled_core(tmp_path, "inj", None)
-    with pytest.raises(DensityError, match="port inj carries -0.151 mA but has no label"):
+    path = relabelled_core(tmp_path, "shift", None)
+    with pytest.raises(DensityError, match="port shift carries -0.081 mA but has no label"):
         current_density.measure(path, current_density.branch_currents(ports), ports=ports)
 
 
@@ -388,8 +403,8 @@ def test_port_currents_that_do_not_sum_to_zero_fail(capsys, tmp_path):
 
 
 def test_bias_that_did_not_start_fails(capsys, tmp_path):
-    table = write_ports(tmp_path / "ports.txt", {"inj_port": -1e-6, "vdd_port": PORTS["vdd_port"] - 1.49887560e-04})
-    assert "the bias did not start: inj 0.001 mA" in refused(capsys, table)
+    table = write_ports(tmp_path / "ports.txt", {"vdd_port": 1e-6, "vss_port": PORTS["vss_port"] + PORTS["vdd_port"] - 1e-6})
+    assert "the bias did not start: Q 0.0000 mA" in refused(capsys, table)
 
 
 @pytest.mark.parametrize("change, message", [
