@@ -291,16 +291,15 @@ than 1 dB at every corner.
 Mixer core layout
 -----------------
 
-The drawn mixer core is 54.1 x 63.9 um (3,457 um2), from ``signoff run
+The drawn mixer core is 60.8 x 82.1 um (4,988 um2), from ``signoff run
 signoff/mixer_core.toml``. ``make current_density`` takes the core's port
 currents at ff, 85 C and 1.32 V with low-resistance passives and solves the
 nets of the GDS for them, against 1 mA per um of width and 0.2 mA a via,
 which are assumed limits because the kit's process specification cannot be
-read here. Four elements are over. The vdd, vdd_load and vss rails carry
-half their supply's current in Metal2 beside their labels, where the supply
-is assumed to enter (109%, 109% and 140% of the limit), and the two Metal1
-strips that tie the transconductor row's end dummies to the vss rail carry
-0.196 mA on 0.16 um (123%).
+read here. No element is over. The highest is the injection row's s_p strap,
+1.01 mA on 1.15 um of Metal2 (88% of the limit), and the vss rail beside its
+label, where the supply is assumed to enter, carries 3.70 mA on 4.8 um
+(77%).
 
 Plots
 -----

@@ -152,22 +152,114 @@ gaps between them broke the nBuLay spacing (NBL.b, 1.5 um). The pieces now
 stand 0.5 um apart, and the script closes each gap with its own Activ,
 Metal1 and pSD or nBuLay.
 
-Unequal coupling in the first layout
-------------------------------------
+Unequal coupling at the quad straps
+-----------------------------------
 
-The first extraction (``signoff run signoff/mixer_core.toml``) showed lo_p
-coupling 1.91 fF into s_p against 0.51 fF from lo_n, cm_gate coupling 11.5
-fF into mix_p against 8.4 fF into mix_n, and inj coupling 4.9 fF into s_p
-against 3.6 fF into s_n. Such differences turn the LO and the common mode
-into a differential error at the quad. The quad straps are now ordered
-mix_p, s_p, s_n, mix_n, the CMFB resistors are drawn lower, and vdd shield
-straps run on both sides of the mix straps in the load and of the s straps
-in the injection row. A single shield was tried first and put 11 fF more on
-mix_p than on mix_n. The same run's extracted netlist now gives 0.57 and
-0.52 fF from lo_p and lo_n into s_p, 7.44 and 7.45 fF from cm_gate into
-mix_p and mix_n, and 3.13 and 3.09 fF from inj into s_p and s_n. The lo_p to
-s_n coupling is still 0.86 fF against 0.52 fF from lo_n, and gm_n carries
-0.85 fF more than gm_p, because its gate strap is the farther one.
+The fourth release's core ran the quad's straps vss, s_p, s_n, mix_p, mix_n
+from the bottom up. That put s_n beside mix_p, and its extraction gave 19.13
+fF from mix_p to s_n against 11.87 fF from mix_n to s_p, and 45.0 fF from
+s_p to vss against 36.1 fF from s_n. Such differences turn the LO and the
+common mode into a differential error at the quad. The straps now run mix_p,
+s_p, s_n, mix_n between two vss shields. The first extraction of the redrawn
+core (``signoff extract signoff/mixer_core.toml``) showed three more:
+cm_gate coupled 17.3 fF into mix_p against 9.9 fF into mix_n, because mix_p
+lay next to the gate strap in both load rows; inj coupled 11.1 fF into s_n
+against 5.0 fF into s_p, because s_n lay next to the injection row's gate
+strap; and mix_n coupled 1.5 fF more into s_p than mix_p into s_n, because
+an s_p vertical stood outermost on both sides, beside a mix vertical. The
+second load row now has mix_n next to its gate strap, thin vdd straps lie
+above and below the injection row's s straps, and the transconductor's
+halves are no longer mirror images, so that the outermost s verticals are
+s_n on the left and s_p on the right.
+
+The extracted netlist of ``signoff extract signoff/mixer_core.toml`` on this
+layout gives these couplings, each the sum of every capacitor between the
+two nets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Coupling (fF)
+     - Nets
+     - Coupling (fF)
+   * - mix_p to s_n
+     - 12.19
+     - mix_n to s_p
+     - 12.28
+   * - mix_p to s_p
+     - 18.89
+     - mix_n to s_n
+     - 18.82
+   * - s_p to vss
+     - 37.40
+     - s_n to vss
+     - 36.88
+   * - lo_p to mix_p
+     - 1.017
+     - lo_n to mix_p
+     - 1.018
+   * - lo_p to mix_n
+     - 0.938
+     - lo_n to mix_n
+     - 0.939
+   * - lo_p to s_p
+     - 1.334
+     - lo_n to s_p
+     - 1.340
+   * - lo_p to s_n
+     - 1.318
+     - lo_n to s_n
+     - 1.325
+   * - cm_gate to mix_p
+     - 13.36
+     - cm_gate to mix_n
+     - 13.90
+   * - inj to s_p
+     - 4.76
+     - inj to s_n
+     - 4.92
+
+Each mix net and each s net takes alike from both LO straps, within 0.01 fF,
+so the LO's differential coupling cancels at each of them. gm_n carries 0.84
+fF more to vss than gm_p (8.83 against 7.99 fF) and lo_n 1.16 fF more than
+lo_p (13.73 against 12.57 fF), because each is the farther of its pair from
+its row and nearer a vss strap.
+
+Dummy resistors left floating
+-----------------------------
+
+The fourth release's core shorted each CMFB dummy's heads on a Metal1 bar of
+its own, so the two dummies floated. LVS passed, because it drops shorted
+dummies. Every dummy resistor, the divider's too, now has its heads joined
+and tied to a substrate tie under the resistor band, and the extracted
+netlist shows each with every terminal on vss.
+
+Level-shift divider at the core's edges
+---------------------------------------
+
+The fourth release's core drew the level-shift divider as two resistors, 44
+and 52 um long, upright at the core's two side edges, 52 um apart and
+without dummies, so the ratio that sets the load's gate bias rested on two
+resistors that nothing matched. The divider is now 13 unit segments (rppd
+w=0.5u l=8u) in one row with a dummy at each end, the two legs interleaved
+in a palindromic order, and the matching check holds both legs to one
+centroid.
+
+Current density over the limit at the rails
+-------------------------------------------
+
+On the fourth release's core ``make current_density`` found four elements
+over the assumed 1 mA/um: the vss rail beside its label (3.37 mA on 2.4 um
+of Metal2), the vdd and vdd_load rails beside theirs (1.74 mA on 1.6 um
+each) and the Metal1 ties of the transconductor row's end dummies (0.195 mA
+on 0.16 um), which carried vss current in parallel with the row's own
+straps. The rails are now 4.8, 3.2 and 2.0 um wide, and the end dummies are
+tied on 0.63 um strips and no longer land on the row's vss straps, so they
+carry no current. The redrawn core injects 12 times the replica's quad
+current a side, so a source stripe between two injection fingers carries
+0.168 mA at the fast hot crossing, more than its 0.16 um of Metal1 may.
+Those stripes are now covered with 0.3 um of Metal1 over their whole length.
 
 Device currents lost after a reset
 ----------------------------------

@@ -81,8 +81,8 @@ core, each with the run that made it.
 | Quad saturation margin, LO running, against the same | none (the project's aim) | 82.9 to 178.9 mV | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
 | IF offset, sigma of 10 mismatch samples | reported | 0.6 to 2.7 mV | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
 | Mix offset, sigma of 10 mismatch samples | reported | 1.1 to 1.4 mV | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
-| Mixer core area | reported | 3,457 um2 (54.1 x 63.9 um), from 4,524 um2 (112.3 x 40.3 um) |  | layout | `signoff run signoff/mixer_core.toml` |
-| Core current density at ff, 85 C, 1.32 V, low-resistance passives | 1 mA/um and 0.2 mA a via (assumed) | four elements over (below), highest 140% (the vss rail beside its label) |  | layout and schematic | `make current_density` |
+| Mixer core area | reported | 4,988 um2 (60.8 x 82.1 um), from 3,457 um2 (54.1 x 63.9 um) |  | layout | `signoff run signoff/mixer_core.toml` |
+| Core current density at ff, 85 C, 1.32 V, low-resistance passives | 1 mA/um and 0.2 mA a via (assumed) | none over, highest 88% (the injection row's s_p strap) |  | layout and schematic | `make current_density` |
 | Quad current a side, LO running, from the load supply | none | 0.76 to 1.21 mA | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
 | LNA gain, RF pins to transconductor gates, high gain | none | 14.2 to 15.9 dB | ss_cold | schematic | `make lna` |
 | LNA spot noise figure at 2.4 GHz, referred to 290 K, from .noise | none | 1.5 to 2.3 dB | ss_hot | schematic | `make lna` |
@@ -202,41 +202,82 @@ which the three hot crossings with low-resistance rppd exceed.
 ![Mixer core layout](doc/mixer_core_layout.png)
 
 `layout/mixer_core.py` draws the mixer core with the kit's PCells and
-`make gds` writes `build/gds/mixer_core.gds`, 54.1 x 63.9 um (3,457 um2). One table at
-the top of the script, `DEVICES`, gives every device its PCell, width,
-length, fingers, the number of unit PCells it is drawn as, its nets and the
-current branch it carries. Every row is placed from that table and centred
-on one vertical axis:
+`make gds` writes `build/gds/mixer_core.gds`, 60.8 x 82.1 um (4,988 um2). One
+table at the top of the script, `DEVICES`, gives every device its PCell,
+width, length, fingers, the number of unit PCells it is drawn as and its
+nets. Every row is placed from that table and centred on one vertical axis,
+and every row or group of units ends in a dummy at each side:
 
 | Row, bottom up | Order, left to right | Units |
 |---|---|---|
-| Transconductor | dummy, gp, gn, gn, gp, gp, gn, gn, gp, dummy | 4 a side |
-| Quad | dummy, q1, q2, q3, q4, q4, q3, q2, q1, dummy | 2 a device |
-| Injection, n-well on vdd | dummy, ip, in, diode, in, ip, dummy | 2 a side, the diode whole |
-| CMFB resistor band | dummy, rcp, rcn, rcn, rcp, dummy | 2 a side |
+| Transconductor | dummy, gn, gp, gp, gn, gr, gp, gn, gn, gp, dummy | 4 a side, the replica's one at the centre |
+| Quad | dummy, q1, q2, q3, q4, qr1, qr2, qr2, qr1, q4, q3, q2, q1, dummy | 2 a device, the replica's pair in one-finger units at the centre |
+| Sense, n-well on vdd | dummy, rd, rm, rm, rd, dummy | 2 a device |
+| Sense NMOS, beside the sense row | dummy, nd, nm, dummy on the left, its mirror image on the right | 1 a device each side |
+| Injection, n-well on vdd | dummy, ip, in, ir, inj, ir, inj, ir, in, ip, dummy | 2 a side, the diode and the replica's injection in one-finger units |
+| Resistor band | dummy, rcp, rcn, dummy on the left, its mirror image on the right, and the divider between them | 2 a side |
+| Divider, in the resistor band | dummy, return1, shift1, return2, shift2, ..., shift6, return7, dummy | 13 unit segments |
 | Load, two rows, n-well on vdd_load | dummy, lp, ln, ln, lp, dummy | 4 a side |
-| Level-shift columns, n-wells on cm_tap, beside the first load row | dummy, shift and its mirror | 2 |
+| Level-shift columns, n-wells on cm_tap, beside the first load row | dummy, shift, dummy each side | 2 |
+
+Here gr, qr1, qr2, ir, rd, rm, nd and nm are the replica devices xmgr,
+xmqr1, xmqr2, xmir, xmrd, xmrm, xmnd and xmnm, and shiftN and returnN are the
+divider's xrshiftN and xrreturnN. The transconductor's halves are not mirror
+images, so that an s_n vertical is outermost on one side and an s_p vertical
+on the other, each beside a mix vertical of the other side. Both divider legs
+alternate in one palindromic order, so they share one centroid, and each leg
+is a chain that joins its segments at their heads, the xrreturn joints in
+Metal1 just outside the heads and the xrshift joints in Metal2 on them.
 
 The vss rail runs along the bottom, a substrate-tie ring closes round the
-NMOS rows, vdd's tie lies under the injection row and vdd_load's between the
-two load rows. The level-shift resistors stand upright along the side
-edges, xrreturn on the left and xrshift on the right, with cm_gate at their
-tops and their lower ends carried up on Metal3 to the level-shift columns.
-Each transconductor unit has its own s vertical in Metal3
-straight up to the quad's and the injection row's s straps. The LO gates
-enter at the bottom of the quad on two straps that run under the same units,
-between vss shields, and the mix verticals start above them, so that each LO
-strap couples alike to mix_p and mix_n.
+NMOS rows, vdd's tie lies between the sense and injection rows and
+vdd_load's between the two load rows. The rails are 4.8 um (vss), 3.2 um
+(vdd) and 2.0 um (vdd_load) wide, so that each carries half its supply's
+current beside its label, where the whole current is taken to enter. Each
+transconductor unit has its own s vertical in Metal3 straight up to the
+quad's and the injection row's s straps, and the replica's s_rep vertical
+runs up the axis in the same way. The replica's d_rep rises from the quad's
+centre to the sense row, and inj from the NMOS sense pair on each side to
+the injection row's gate strap. The LO gates enter at the bottom of the quad on two straps that run under
+the same units, between vss shields, and the quad's straps run mix_p, s_p,
+s_n, mix_n between two vss shields, so that each s strap has one mix strap
+beside it. In the injection row thin vdd straps lie above and below the s
+straps. The dummy resistors have their heads joined and tied to a substrate
+tie under the resistor band, so they sit at vss.
 
 `signoff run signoff/mixer_core.toml` holds the drawn core to the kit's DRC
-(zero errors), to its schematic by LVS, and extracts it. No sign-off check
-looks at common centroid, so `python3 -m macwin.matching` reads the name text
-that the script places on every unit, takes the unit's position from the
-PCell instance under that text, and checks that each matched group (quad,
-quad pairs, transconductor pair, injection pair and diode, load pair,
-CMFB resistors) has its units on one centroid within one grid step and
-dummies at its row ends, and that the level-shift diode's two units lie
-symmetric about the axis. A text on no device fails the check.
+(zero errors), to its schematic by LVS, and extracts it. `signoff extract
+signoff/mixer_core.toml` writes the extracted netlist alone, and the
+[design notes](doc/design_notes.rst) give its couplings at the quad.
+
+No sign-off check looks at common centroid, so `python3 -m macwin.matching`
+checks it on the GDS. It reads every nmos, pmos and rppd instance of the top
+cell and the name text that the script places on each. Exactly one text must
+sit on each instance and each text on exactly one instance, and a text names
+a device's unit (`xmq1.a`) or a dummy. The check measures each unit's size in
+the cell itself (w, l and ng from its gates, or w and l of a resistor body)
+and takes its orientation from the instance. It then requires that every
+device has all its units, of one size and orientation, and that every row
+ends in a dummy at each side. A row is the units that overlap in height and
+stand within 1.2 um of each other, so a row is judged on its own ends. Each
+matched group below must have units of one size and orientation and its
+members on one centroid within one grid step (0.005 um) on the axis, and the
+replica's transconductor unit and the level-shift diode must lie centred on
+the axis.
+
+| Group | Devices |
+|---|---|
+| Quad | xmq1, xmq2, xmq3, xmq4 |
+| Quad pairs | xmq1 and xmq2, xmq3 and xmq4 |
+| Replica quad pair | xmqr1, xmqr2 |
+| Transconductor pair | xmgp, xmgn |
+| Injection pair | xmip, xmin |
+| Injection diode and replica injection | xminj, xmir |
+| Sense pairs | xmrd and xmrm, xmnd and xmnm |
+| Load pair | xmlp, xmln |
+| CMFB resistors | xrcp, xrcn |
+| Level-shift divider | xrshift1 to xrshift6, xrreturn1 to xrreturn7 |
+
 The layout fault, `tests/faults/quad_half_swapped.patch`, swaps two quad
 halves in the placement list. DRC and LVS pass on it, and the matching check
 catches it.
@@ -245,15 +286,15 @@ No sign-off check looks at DC current density either. `make current_density`
 simulates the whole circuit at ff, 85 C and 1.32 V with low-resistance
 passives (`benches/current_density.spice`) and reads the current into every
 port of the core. It then reads nothing from the GDS but its mask shapes and
-its port labels (the Metal1, Metal2 and Metal3 label layers). It traces each
-net through the metals and vias, finds every MOS finger (GatPoly over Activ,
-PMOS under pSD) and rppd resistor with its terminal nets, and looks each one
-up in a table at the top of `macwin/current_density.py` that gives the
-branch current for a device's gate and terminal nets. A branch is shared
-among its fingers by width and spread evenly over the contacts of each
-source and drain stripe. Each net is then solved as a mesh of metal tiles
-and vias at the kit's typical resistances, and every metal cross-section and
-every via cluster is checked:
+its labels (the Metal1, Metal2 and Metal3 label layers), which name the ports
+and the core's inner nets. It traces each net through the metals and vias,
+finds every MOS finger (GatPoly over Activ, PMOS under pSD) and rppd resistor
+with its terminal nets, and looks each one up in a table at the top of
+`macwin/current_density.py` that gives the branch current for a device's gate
+and terminal nets. A branch is shared among its fingers by width and spread
+evenly over the contacts of each source and drain stripe. Each net is then
+solved as a mesh of metal tiles and vias at the kit's typical resistances, and
+every metal cross-section and every via cluster is checked:
 
 | Layer | Resistance | Limit at 125 C (assumed) |
 |---|---|---|
@@ -262,29 +303,50 @@ every via cluster is checked:
 | Via1 to Via4 | 9 ohm a via | 0.2 mA a via |
 | TopMetal1, TopMetal2 and their vias | 0.018 and 0.011 ohm/sq, 2.2 and 1.1 ohm a via | none, so current on them fails the check |
 
+The branches come from the port currents alone. The vdd port feeds only the
+mirrors, so it carries 28.5 Q, where Q is the replica's quad current:
+
+| Branch | Devices | Current each |
+|---|---|---|
+| Transconductor, a side | xmgp, xmgn | half of the vss port's current less 4.5 Q |
+| Replica transconductor | xmgr | 2.5 Q |
+| Injection, a side | xmip, xmin | 12 Q |
+| Replica injection | xmir | 1.5 Q |
+| Injection diode and sense mirrors | xminj, xmrd, xmrm, xmnd, xmnm | Q |
+| Quad, a device | xmq1 to xmq4 | half of its side's transconductor current less 12 Q, with the LO at rest |
+| Replica quad, a device | xmqr1, xmqr2 | Q / 2 |
+| Load, a side | xmlp, xmln | half of the vdd_load port's current |
+| CMFB, a side | xrcp, xrcn | half of the cm_sense port's current |
+| Level shift, each path | xmshift, each divider segment | the shift port's current |
+
 The limits are an assumption, because the kit's process specification cannot
 be read here. Two more assumptions are made. A net's current leaves or enters
-at its port label, so a supply's whole current is taken to enter its rail at
-the label, because the route above the core is not drawn yet. The port
-currents do not show how the level shift's current divides between its diode
-and its resistors, so each path is given all of it. The check refuses, with
-one line, a missing or unreadable GDS or port table, a missing top cell, a
-port or device terminal net that carries current without a label, a device
-that the table does not cover, port currents that do not sum to zero and a
-bias that did not start.
+at its label, so a supply's whole current is taken to enter its rail at the
+label, because the route above the core is not drawn yet. The port currents
+do not show how the level shift's current divides between its diode and its
+divider, so each path is given all of it. The check refuses, with one line, a
+missing or unreadable GDS or port table, a missing top cell, a port or device
+terminal net that carries current without a label, a device that the table
+does not cover, port currents that do not sum to zero, a bias that did not
+start and port currents that leave no current for the quad.
 
-On this layout the check fails in four places, which
-`tests/test_current_density.py` keeps as a listed miss. Beside their labels
-the supply rails carry half their supply's current in Metal2 before the vias
-share it out: 1.74 mA on 1.6 um for vdd and for vdd_load (109% of the limit)
-and 3.37 mA on 2.4 um for vss (140%). The Metal1 strips that tie the
-transconductor row's two end dummies to the vss rail carry 0.196 mA on
-0.16 um (123%), in parallel with the Metal3 verticals. The planted fault
+On this layout no element is over the limit. The highest uses are the
+injection row's s_p strap (1.01 mA on 1.15 um of Metal2, 88%), the single
+vias from the injection drain stripes to their s straps (0.168 mA, 84%), the
+s_rep vertical between the
+transconductor and quad rows (0.42 mA on 0.52 um, 81%) and the vss rail
+beside its label (3.70 mA on 4.8 um of Metal2, 77%). A source stripe between
+two injection fingers carries 0.168 mA, more than a 0.16 um stripe may, so the
+injection row's source stripes are covered with 0.3 um of Metal1 over their
+whole length. The transconductor row's end dummies are tied to the vss rail
+on their own 0.63 um strips and do not land on the row's vss straps, so no
+current passes through them. The planted fault
 `tests/faults/tie_single_via.patch` cuts the vdd and vdd_load tie arrays to
-one via each, which then carries 3.47 or 3.49 mA, and the test catches it.
-The same test file narrows an s vertical to 0.2 um over 0.5 um in a copy of
-the GDS, and the check finds 0.38 mA on 0.20 um there. `make current_density`
-takes 3.2 s, most of it in ngspice.
+one via each, which then carries 4.79 or 2.70 mA, and
+`tests/test_current_density.py` catches it. The same test file narrows an s
+vertical to 0.2 um over 0.5 um in a copy of the GDS, and the check finds
+0.48 mA on 0.20 um there. `make current_density` takes 3.4 s, most of it in
+ngspice.
 
 The specification asks for a script of the project's own that measures the
 latch-up tie distance (LU.b) and the wide-line spacing rules (M1.e, Mn.e,
