@@ -76,7 +76,7 @@ core, each with the run that made it.
 | Supply power, high gain, every supply, tt | at most 26 mW | 18.7 mW | tt | extracted core | `signoff run signoff/macwin.toml` |
 | Bias reference after supply ramps of 10 ns and 10 us | at least 10 uA | 30.7 to 50.2 uA | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
 | Common-mode loop phase margin, whole circuit | at least 45 deg | 84.4 to 86.8 deg | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
-| Common-mode loop phase margin, core configuration | at least 45 deg | 84.4 to 86.8 deg | ss_cold | extracted core | `signoff run signoff/mixer_core.toml` |
+| Common-mode loop phase margin, core configuration | at least 45 deg | 84.6 to 87.2 deg | ss_cold | extracted core | `signoff run signoff/mixer_core.toml` |
 | Load saturation margin, LO running, against half the low-gain IF swing plus 50 mV (57 to 59 mV) | none (the project's aim) | 98.6 to 165.4 mV | tt | extracted core | `signoff run signoff/macwin.toml` |
 | Quad saturation margin, LO running, against the same | none (the project's aim) | 82.9 to 178.9 mV | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
 | IF offset, sigma of 10 mismatch samples | reported | 0.6 to 2.7 mV | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
