@@ -13,7 +13,7 @@ AREA_BEFORE_UM2 = 54.08 * 63.93
 DEVICES = {
     "xmgp": ("nmos", 160, 0.13, 16, 4, ("vss", "gm_p", "s_p")),
     "xmgn": ("nmos", 160, 0.13, 16, 4, ("vss", "gm_n", "s_n")),
-    "xmgr": ("nmos", 20, 0.13, 2, 1, ("vss", "v_gm", "s_rep")),
+    "xmgr": ("nmos", 20, 0.13, 2, 1, ("vss", "gm_cm", "s_rep")),
     "xmq1": ("nmos", 80, 0.13, 16, 2, ("s_p", "lo_p", "mix_p")),
     "xmq2": ("nmos", 80, 0.13, 16, 2, ("s_p", "lo_n", "mix_n")),
     "xmq3": ("nmos", 80, 0.13, 16, 2, ("s_n", "lo_p", "mix_n")),
@@ -424,8 +424,8 @@ gm_levels = []
 for index in range(GM_LANDINGS):
     middle = GM_BOTTOM + gm_finger * (2 * index + 1) / (2 * GM_LANDINGS)
     gm_levels += [("vss", snap(middle - 0.5), 0.5), ("s", snap(middle + 0.5), 0.5)]
-# Gate straps below the row: gm_p nearest, then v_gm, then gm_n
-gate_straps = {"gm_p": GM_BOTTOM - 0.365, "v_gm": GM_BOTTOM - 1.165, "gm_n": GM_BOTTOM - 1.965}
+# Gate straps below the row: gm_p nearest, then gm_cm, then gm_n
+gate_straps = {"gm_p": GM_BOTTOM - 0.365, "gm_cm": GM_BOTTOM - 1.165, "gm_n": GM_BOTTOM - 1.965}
 for unit in gm_units:
     # Dummies do not land on the vss straps, so no current passes through their thin stripes
     if unit.dummy:
@@ -444,7 +444,7 @@ for unit in gm_units:
 for net, y, height in gm_levels:
     if net == "vss":
         strap("vss", y, height, gm_left, gm_right)
-# v_gm runs the whole row between the two gate straps, so both see it alike
+# gm_cm runs the whole row between the two gate straps, so both see it alike
 for net, y in gate_straps.items():
     box("Metal2", -EDGE - gm_right - 6.0, y - 0.145, gm_right, y + 0.145)
     text("Metal2.label", net, -EDGE - gm_right - 5.8, y)

@@ -82,7 +82,7 @@ class DensityError(Exception):
 MIXER_CORE_DEVICES = [
     ("nmos", "gm_p", "s_p", "vss", "transconductor"),
     ("nmos", "gm_n", "s_n", "vss", "transconductor"),
-    ("nmos", "v_gm", "s_rep", "vss", "replica_transconductor"),
+    ("nmos", "gm_cm", "s_rep", "vss", "replica_transconductor"),
     ("pmos", "inj", "vdd", "s_p", "injection"),
     ("pmos", "inj", "vdd", "s_n", "injection"),
     ("pmos", "inj", "vdd", "inj", "replica_unit"),
@@ -159,7 +159,7 @@ MIXER_CORE = Block(
     cell="mixer_core",
     deck="benches/current_density.spice",
     ports=["gm_p", "gm_n", "lo_p", "lo_n", "s_p", "s_n", "mix_p", "mix_n", "cm_sense", "cm_tap", "cm_gate",
-           "shift", "v_gm", "vdd", "vdd_load", "vss"],
+           "shift", "gm_cm", "vdd", "vdd_load", "vss"],
     devices=MIXER_CORE_DEVICES,
     branches=mixer_core_branches,
 )

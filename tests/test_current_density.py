@@ -23,7 +23,7 @@ PORTS = {
     "lo_n_port": 7.93004226e-11, "s_p_port": -2.32971299e-12, "s_n_port": -5.82505452e-13,
     "mix_p_port": -9.93525825e-13, "mix_n_port": -9.93497873e-13, "cm_sense_port": -8.07238994e-05,
     "cm_tap_port": 8.07238985e-05, "cm_gate_port": -7.93058529e-13, "shift_port": -8.07270726e-05,
-    "v_gm_port": 1.13676323e-11, "vdd_port": 4.78577283e-03, "vdd_load_port": 2.69786820e-03,
+    "gm_cm_port": 1.13676323e-11, "vdd_port": 4.78577283e-03, "vdd_load_port": 2.69786820e-03,
     "vss_port": -7.40291423e-03,
 }
 
