@@ -12,7 +12,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/macwin.sim
 
 .PHONY: deps test pytest signoff conversion lna two_tone isolation_floor bias_headroom crossings \
-	model_records lo_drive compression datasheet_records datasheet datasheet_plots gds layout_png current_density clean
+	model_records lo_drive compression mode_switch datasheet_records datasheet datasheet_plots gds layout_png current_density clean
 
 # Install the Python packages
 deps:
@@ -145,6 +145,10 @@ isolation_floor: deps gds
 # Reference current and device margins over the supply and temperature range
 bias_headroom: deps gds
 	signoff sim benches/records.toml bias_headroom -j $(JOBS)
+
+# Quad current and margins through a switch to low gain and back, a record outside CI
+mode_switch: deps gds
+	signoff sim benches/records.toml mode_switch --corner $(CORNER_LIST) -j $(JOBS) --out $(RECORDS)/mode_switch
 
 # Shortest benches at the crossings of the ranges, a record outside CI
 crossings: deps gds

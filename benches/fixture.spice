@@ -57,14 +57,14 @@ vbuffer vdd vdd_buffer 0
 vload vdd vdd_load 0
 
 * Reference units on the bias supply
-* The bias supply feeds 9.5 reference units: the PMOS diode and its pair,
+* The bias supply feeds 9.75 reference units: the PMOS diode and its pair,
 * two LNA units, the buffer gate bias, the NMOS reference, the LO
-* common-mode branch and the 2.5-unit transconductor gate bias. The
+* common-mode branch and the 2.75-unit transconductor gate bias. The
 * start-up pull-up adds 1 to 3 uA. The count is a node voltage,
 * so every testbench divides by the same number. A controlled source that
 * computed the reference inside the circuit stopped the operating point
 * from converging.
-vunits bias_units 0 9.5
+vunits bias_units 0 9.75
 .ends supplies
 
 * Operating point aid

@@ -53,8 +53,8 @@ xmnref nref nref vss vss sg13_lv_nmos w=25u l=2u ng=5
 * Transconductor gate bias
 * One transconductor finger under a quad-type device gated at v_lo, both at
 * the core's current density, so s_b sits near the core's s nodes at rest.
-* The loop servoes v_gm until the stack carries 2.5 reference units.
-xmpqr v_gm pb vdd vdd sg13_lv_pmos w=120u l=2u ng=30
+* The loop servoes v_gm until the stack carries 2.75 reference units.
+xmpqr v_gm pb vdd vdd sg13_lv_pmos w=132u l=2u ng=33
 xmnqr v_gm v_lo s_b vss sg13_lv_nmos w=25u l=0.13u ng=5
 xmngr s_b v_gm vss vss sg13_lv_nmos w=10u l=0.13u ng=1
 * dominant pole of the loop, 0.9 pF

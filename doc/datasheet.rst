@@ -10,7 +10,7 @@ Function
 --------
 
 A differential, inductively degenerated cascode LNA drives a Gilbert mixer
-through AC coupling. PMOS sources inject 55% of the transconductor current
+through AC coupling. PMOS sources inject 60% of the transconductor current
 into the quad's common-source nodes, so the quad switches a small current
 with a small overdrive, and a lumped inductor in series with a MIM capacitor
 resonates out the capacitance at those nodes. The quad drives a PMOS active

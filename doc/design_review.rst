@@ -413,3 +413,123 @@ open in ``signoff/pending``.
      - Time one conversion run with every block extracted before the
        blocks land.
      - Open: comes with the drawn blocks.
+
+Fifth review
+------------
+
+After the fourth release, its circuits and their waveforms, the redrawn core
+(with a copy extracted with wire resistance and planted layout changes
+against the project's own checks) and the project as a new user meets it
+were reviewed. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The current-density check measured only the boxes that the layout
+       script listed about itself, so a copy with the vdd and vdd_load tie
+       arrays cut to one via each and an s vertical narrowed between two
+       listed boxes passed it, DRC and LVS.
+     - serious
+     - The check traces the nets of the GDS through metal and vias, puts
+       the branch currents that the port currents give on the device
+       terminals, solves each net's resistive mesh, and holds every via and
+       every metal cross-section to the limits. The layout script writes
+       nothing about itself.
+     - ``make current_density`` and ``tests/test_current_density.py``,
+       with the planted single tie via (``tests/faults/tie_single_via.patch``)
+       and a narrowed s vertical that it must catch.
+   * - V2
+     - The quad strap order put s_n beside mix_p (19.13 against 11.87 fF),
+       and the notes gave couplings of an older layout.
+     - medium
+     - The straps are mirrored, and the notes give this layout's extracted
+       couplings.
+     - The extracted couplings in the design notes.
+   * - V3
+     - The level-shift resistors that set the shift's ratio stood 52 um
+       apart, without dummies and outside the matching check.
+     - medium
+     - Both legs are chains of one 8 um unit segment, interleaved in one row
+       in a palindromic order with end dummies.
+     - The matching check.
+   * - V4
+     - The matching check passed a text moved onto another device, did not
+       require one text a device, compared no sizes or orientation and
+       credited a column with another row's dummies.
+     - medium
+     - One text a device and one device a text, sizes and orientation
+       compared within a group, and each row judged on its own ends.
+     - ``tests/test_layout.py`` with each case.
+   * - V5
+     - Two CMFB dummy resistors floated.
+     - minor
+     - Every dummy resistor is tied to vss.
+     - LVS and the extracted netlist.
+   * - V6
+     - The quad current was the difference of two mirrored currents at
+       different drain voltages, 1.19 mA a side at tt against a
+       0.5 to 1.1 mA window, because the replica's drain sat below the
+       running s nodes.
+     - serious
+     - A replica of one eighth of a side in the core, its quad pair on the
+       running LO, drives the injection diode, so the quad current is 0.4
+       of the transconductor's own current.
+     - The quad current and margins that the conversion testbench prints at
+       every corner and ``make crossings`` at every crossing.
+   * - V7
+     - The long NMOS copies of the reference left saturation at 1.08 V and
+       85 C.
+     - serious
+     - The NMOS reference and its copies are five times wider, and every
+       copy's margin is probed.
+     - ``make bias_headroom``.
+   * - V8
+     - The gain step was 12.04 dB at ff, 1.32 V, 85 C with low-resistance
+       passives.
+     - medium
+     - Steering cascodes 3.5 times the main ones.
+     - ``make crossings``.
+   * - V9
+     - A mode switch stepped the transconductor gates by about 12 mV, and
+       the quad current recovered over about 100 ns.
+     - medium
+     - The gates return through 2.7 kohm, and the replica follows their
+       common mode. The load still leaves saturation for about 2 ns after a
+       switch to high gain, which stands in ``signoff/pending``.
+     - ``make mode_switch``.
+   * - V10
+     - ``make datasheet`` wrote a page without a deleted figure and printed
+       a failing value unmarked.
+     - serious
+     - A missing figure is refused before any file is written, and a value
+       that fails its limit is marked.
+     - ``tests/test_datasheet.py``.
+   * - V11
+     - A waveform with rows missing inside the window, and a model LO file
+       cut on a whole line, were accepted.
+     - serious
+     - Every transient that a post reads is refused if a step exceeds its
+       deck's largest step or it ends short of the deck's stop time.
+     - ``tests/test_measure.py``, ``tests/test_model.py`` and the
+       tran-line test in ``tests/test_decks.py``.
+   * - V12
+     - The pending row for the quad current and the notes on the steering
+       width gave figures of earlier releases.
+     - minor
+     - The row is gone with V6, and the notes give each width with its run.
+     - Reading.
+   * - V13
+     - The faults take 648 s of the 1165 s CI run, each rerunning the model
+       testbench at every corner.
+     - minor
+     - Fewer frozen LO phases were measured against the full run and save
+       too little to keep, because the transients take 81% of the
+       testbench. The faults stay, and the CI time is recorded.
+     - ``doc/ci.rst``.

@@ -7,7 +7,7 @@ high-linearity mode. The supply is 1.08 to 1.32 V over -40 to 85 C.
 
 A differential, inductively degenerated cascode LNA drives a Gilbert mixer
 through AC coupling. The mixer uses current injection: PMOS sources feed
-55% of the transconductor current into the quad's common-source nodes, so
+60% of the transconductor current into the quad's common-source nodes, so
 the quad switches a small current with a small overdrive, and a lumped
 inductor in series with a MIM capacitor resonates out the capacitance at
 those nodes. This is the technique of "A CMOS low-noise amplifier-mixer with
@@ -16,16 +16,23 @@ Bijari, University of Birjand, in Persian), section 3. The quad drives a PMOS
 active load with resistive common-mode feedback, and PMOS source followers
 drive the next stage. A beta multiplier with start-up biases every block.
 
+The injection is mirrored from a replica of one eighth of a side inside the
+core. Its quad pair is driven by the running LO and its transconductor
+finger follows the core's gates, so it sits at the core's own drain
+voltages, and its quad current drives the injection diode. The quad current
+is therefore a fixed share (0.4) of the transconductor's own current, not
+the difference of two currents mirrored at different drain voltages.
+
 ```
  rf_p/rf_n --C--Lg--[LNA]-- lna_p/lna_n --C--[mixer core]-- mix_p/mix_n --C--[IF buffer]-- if_p/if_n
   (100 ohm)        Ld tank  |              | Gm pair    |                      PMOS followers
                    hg --> steering          | injection  |<-- lo_p/lo_n (series MIM)
                                             | quad       |
                              Lres + C ======| s_p, s_n   |  PMOS load + CMFB resistors + level shift
- bias: beta multiplier + start-up --> v_lna, v_gm (replica stack), v_lo, inj, shift, v_sf, sf
+ bias: beta multiplier + start-up --> v_lna, v_gm (replica stack), v_lo, shift, v_sf, sf
 ```
 
-In low-gain mode, steering cascodes of four times the main cascodes' width
+In low-gain mode, steering cascodes of 3.5 times the main cascodes' width
 take most of the signal current to the supply. The LNA's input devices do not
 change between modes, so the input match holds in both.
 
@@ -39,7 +46,7 @@ change between modes, so the input match holds in both.
 | hg | in | Mode, CMOS level: high selects high gain, low selects low gain |
 | vdd_bias | supply | Bias block, 1.2 V nominal |
 | vdd_lna | supply | LNA, 1.2 V nominal |
-| vdd_mixer | supply | Mixer core's injection sources, 1.2 V nominal |
+| vdd_mixer | supply | Mixer core's injection sources and its replica's sense mirrors, 1.2 V nominal |
 | vdd_load | supply | Mixer core's PMOS load, which also feeds the level shift, 1.2 V nominal |
 | vdd_buffer | supply | IF buffer, 1.2 V nominal |
 | vss | supply | Ground, shared by every block |
@@ -47,7 +54,7 @@ change between modes, so the input match holds in both.
 Each block has its own supply pin, and you join them at the pads. The
 testbenches join them in the bench fixture through 0 V sources, so that
 every current is read as a supply current: the bias reference is the bias
-supply's current over the 10.55 reference units it feeds, and the quad
+supply's current over the 9.75 reference units it feeds, and the quad
 current a side is half the load supply's current less the level shift's one
 unit. No testbench reads a device current, because extraction renumbers
 devices, and `tests/test_decks.py` fails on any deck that does.
