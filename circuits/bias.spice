@@ -45,14 +45,16 @@ xmvsf v_sf pb vdd vdd sg13_lv_pmos w=48u l=2u ng=12
 xrvsf v_sf vss vss rppd w=1u l=6u
 
 * NMOS reference
-* Wide for an overdrive near 0.16 V, so every copy stays saturated at
-* 1.08 V and 85 C
+* Wide for an overdrive near 0.16 V, so every copy stays saturated at the
+* four corners. The level-shift sink keeps the least, about 33 mV at ss_hot.
 xmpnref nref pb vdd vdd sg13_lv_pmos w=48u l=2u ng=12
 xmnref nref nref vss vss sg13_lv_nmos w=25u l=2u ng=5
 
 * Transconductor gate bias
-* One transconductor finger under a quad-type device gated at v_lo, both at
-* the core's current density, so s_b sits near the core's s nodes at rest.
+* One transconductor finger under a quad-type device gated at v_lo, both
+* near the core's current density, so s_b sits near the core's s nodes at
+* rest. At 1.32 V v_lo rises above v_gm and the quad-type device leaves
+* saturation, and the stack then acts as a plain diode.
 * The loop servoes v_gm until the stack carries 2.75 reference units.
 xmpqr v_gm pb vdd vdd sg13_lv_pmos w=132u l=2u ng=33
 xmnqr v_gm v_lo s_b vss sg13_lv_nmos w=25u l=0.13u ng=5
@@ -62,7 +64,8 @@ xcgm v_gm vss cap_cmim w=25u l=25u
 
 * LO common mode
 * v_lo sits 0.43 of a load replica's source-gate drop below vdd, so s follows
-* the load and the quad keeps 0.41 to 0.46 V of drain-source voltage at rest.
+* the load and the quad keeps about 0.35 V of drain-source voltage with the
+* LO running at the four corners.
 xmnlo lo_ref nref vss vss sg13_lv_nmos w=25u l=2u ng=5
 xmplo lo_ref lo_ref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
 xrlot vdd v_lo vss rppd w=0.5u l=46u

@@ -16,7 +16,7 @@ xcres s_res s_n cap_cmim w=45u l=45u
 * 3 pF against about 0.2 pF of gate. 2.7 kohm returns the gates to v_gm
 * with a time constant of about 9 ns after a mode switch steps the LNA's
 * output level. Against 10 kohm it costs 0.1 dB of LNA gain and raises the
-* model's noise estimate by about 0.35 dB at tt.
+* model's noise estimate by about 0.37 dB at tt.
 xcinp in_p gm_p cap_cmim w=45u l=45u
 xcinn in_n gm_n cap_cmim w=45u l=45u
 xrgp v_gm gm_p vss rppd w=0.5u l=5u

@@ -3,7 +3,7 @@
 .subckt mixer_core gm_p gm_n lo_p lo_n s_p s_n mix_p mix_n cm_sense cm_tap cm_gate shift gm_cm vdd vdd_load vss
 
 * Transconductor pair
-* About 2.2 mA per side at tt, wide so the drain still works down to 0.2 V
+* About 2.4 mA per side at tt, wide so the drain still works down to 0.2 V
 xmgp s_p gm_p vss vss sg13_lv_nmos w=160u l=0.13u ng=16
 xmgn s_n gm_n vss vss sg13_lv_nmos w=160u l=0.13u ng=16
 
@@ -16,10 +16,10 @@ xmip s_p inj vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24
 xmin s_n inj vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24
 
 * Switching quad
-* 0.4 of the transconductor current, 0.3 to 0.7 mA per device with the LO
-* running, in moderate inversion. The LO divider gives the gates about 0.85
-* of the LO, and this width keeps the overdrive low enough that 320 mV of LO
-* already steers the whole current.
+* 0.4 of the transconductor current, 0.62 to 1.05 mA a side with the LO
+* running at the four corners, in moderate inversion. The LO divider gives
+* the gates about 0.85 of the LO, and this width keeps the overdrive low
+* enough that 320 mV of LO already steers the whole current.
 xmq1 mix_p lo_p s_p vss sg13_lv_nmos w=80u l=0.13u ng=16
 xmq2 mix_n lo_n s_p vss sg13_lv_nmos w=80u l=0.13u ng=16
 xmq3 mix_n lo_p s_n vss sg13_lv_nmos w=80u l=0.13u ng=16
@@ -28,10 +28,10 @@ xmq4 mix_p lo_n s_n vss sg13_lv_nmos w=80u l=0.13u ng=16
 * Replica, one eighth of a side
 * Its quad pair is gated by the running LO, so s_rep rises with the LO as s
 * does, and its transconductor finger sees the core's drain voltage and the
-* common mode of the core's gates (gm_cm). Its
-* quad current drives the injection diode through the sense mirrors, which
-* makes the quad current a fixed share of the transconductor's own current
-* instead of the difference of two currents at different drain voltages.
+* common mode of the core's gates (gm_cm). Its quad current drives the
+* injection diode through the sense mirrors, which makes the quad current a
+* fixed share of the transconductor's own current instead of the difference
+* of two currents at different drain voltages.
 xmgr s_rep gm_cm vss vss sg13_lv_nmos w=20u l=0.13u ng=2
 xmqr1 d_rep lo_p s_rep vss sg13_lv_nmos w=10u l=0.13u ng=2
 xmqr2 d_rep lo_n s_rep vss sg13_lv_nmos w=10u l=0.13u ng=2

@@ -79,166 +79,221 @@ for ff, so ff with wcs passives is tried at ff_cold's 1.32 V and -40 C.
 Results
 -------
 
-The figures below come from one run of ``make crossings JOBS=2`` on the
-extracted core of the fourth release. The least high-gain conversion gain is
-19.97 dB at ss_bcs_1v08_cold, against a limit of 16 dB. The worst S11 is
--14.6 dB in high gain at ff_wcs_1v32_cold and -12.1 dB in low gain at
-ss_bcs_1v08_hot, against -10 dB.
+The figures below come from one run of ``make crossings JOBS=4`` on the
+extracted core of this release, with the bias-headroom runs made again at
+the seven crossings by the same command's ``signoff sim`` line after the
+record's least margin was restricted to the reference and its copies, and
+the table gathered with ``--collect``. Every locked limit holds at every
+crossing. The least high-gain conversion gain is 20.11 dB at
+ss_bcs_1v08_cold, against a limit of 16 dB. The gain step spans 9.97 to
+11.32 dB, the highest at ff_1v32_hot, against 8 to 12 dB. The worst S11 is
+-14.45 dB in high gain at ff_wcs_1v32_cold and -12.30 dB in low gain at
+ss_bcs_1v08_hot, against -10 dB. Start-up succeeds after both supply ramps
+at every crossing, and the common-mode loop keeps 84.1 degrees of phase
+margin or more.
 
-One locked row is missed at a crossing. The gain step is 12.04 dB at
-ff_1v32_hot, against at most 12 dB, and 11.6 to 11.7 dB at the other two hot
-crossings with low-resistance rppd. The fourth release widened the steering
-cascodes to four times the main ones to lower the low-gain gain, which moved
-the step from 9.2 to 10.0 dB up to 10.6 to 11.5 dB over the corners. The miss
-stands in ``signoff/pending`` until the step is brought back, for example
-with slightly narrower steering cascodes, and the records are run again.
-
-The supply power reaches 33.0 mW at ff_1v32_hot. Its row holds at the
+The supply power reaches 34.5 mW at ff_1v32_hot. Its row holds at the
 typical corner and 1.2 V only, so the figure is reported here and not
 judged.
 
-The quad current goes above its 0.5 to 1.1 mA design target at the three hot
-crossings with low-resistance rppd: 1.54 mA at ss_bcs_1v08_hot, 1.62 mA at
-ff_1v08_hot and 1.89 mA at ff_1v32_hot (from the load supply, with the LO
-running), and 1.33 to 1.71 mA after the supply ramps. The reference is a
-constant-gm source, so its current rises with temperature and as the rppd
-resistance falls (31 to 76 uA over the crossings), and every current in the
-circuit follows it. Since the fourth release the figure is taken from the
-load supply, which counts the whole load current, where the third release's
-bias-block proxy read about 15% lower. No row of the specification holds the
-quad current, so the target miss is recorded and the design was left as it
-is.
+Three of the project's targets are missed, and each stands in
+``signoff/pending``:
 
-The least drain-source voltage above saturation among the beta
-multiplier's devices is 132 mV at ff_1v08_hot, against the record's own
-100 mV target. Start-up succeeds after both supply ramps at every crossing,
-and the common-mode loop keeps 84.3 degrees of phase margin or more. The gain step
-and the quad-current lines are the failures that make the target exit with
-status 1.
+- The quad current a side is 0.62 to 1.52 mA with the LO running and 0.55
+  to 1.44 mA after the supply ramps, above its 0.5 to 1.1 mA window at the
+  three hot crossings with low-resistance rppd. The quad current is 0.4 of
+  the transconductor current, which the constant-gm reference sets, and the
+  reference spans 31.1 to 77.3 uA over the crossings.
+- The load and quad saturation margins miss half the low-gain IF swing plus
+  50 mV at ff_1v08_hot and ff_1v32_hot, the least being 27.1 mV (load, high
+  gain, ff_1v32_hot). Every other crossing keeps 93 mV or more.
+- The level-shift sink keeps 84.6 mV above saturation at ss_bcs_1v08_cold
+  and is 34.4 mV below it at ss_bcs_1v08_hot, against the record's 100 mV
+  target. Every other copy of the reference keeps 100 mV or more at every
+  crossing. The transconductor gate-bias stack's margins are printed
+  beside them but not held to the target.
+
+These misses make the target exit with status 1.
 
 Table
 -----
 
-================  =============  ==================  ======  ===================  ========
-Crossing          Bench          Figure              Value   Limit                Result
-================  =============  ==================  ======  ===================  ========
-ss_1v08_cold      startup        iref_ua             30.67   >= 10                pass
-ss_1v08_cold      startup        quad_proxy_fast_ma  0.6048  0.5 to 1.1 (target)  pass
-ss_1v08_cold      startup        supply_fast_ma      8.576                        reported
-ss_1v08_cold      s11            s11_hg_db           -16.01  <= -10               pass
-ss_1v08_cold      s11            s11_lg_db           -14.16  <= -10               pass
-ss_1v08_cold      cmfb           phase_margin_deg    84.38   >= 45                pass
-ss_1v08_cold      cmfb           loop_gain_dc_db     30.31                        reported
-ss_1v08_cold      conversion     gain_hg_db          20.22   >= 16                pass
-ss_1v08_cold      conversion     gain_lg_db          9.592                        reported
-ss_1v08_cold      conversion     gain_step_db        10.63   8 to 12              pass
-ss_1v08_cold      conversion     power_hg_mw         9.588   <= 26 (tt only)      reported
-ss_1v08_cold      conversion     quad_proxy_hg_ma    0.7578  0.5 to 1.1 (target)  pass
-ss_1v08_cold      conversion     quad_vds_min_hg_mv  197.7                        reported
-ss_1v08_cold      conversion     quad_vds_min_lg_mv  222.2                        reported
-ss_1v08_cold      bias_headroom  iref_ua             30.67                        reported
-ss_1v08_cold      bias_headroom  margin_min_mv       272.7   >= 100 (target)      pass
-ss_1v08_cold      bias_headroom  degen_margin_mv     344                          reported
-ss_1v32_cold      startup        iref_ua             35.08   >= 10                pass
-ss_1v32_cold      startup        quad_proxy_fast_ma  0.6934  0.5 to 1.1 (target)  pass
-ss_1v32_cold      startup        supply_fast_ma      10.72                        reported
-ss_1v32_cold      s11            s11_hg_db           -16.48  <= -10               pass
-ss_1v32_cold      s11            s11_lg_db           -14.18  <= -10               pass
-ss_1v32_cold      cmfb           phase_margin_deg    84.75   >= 45                pass
-ss_1v32_cold      cmfb           loop_gain_dc_db     30.58                        reported
-ss_1v32_cold      conversion     gain_hg_db          22.38   >= 16                pass
-ss_1v32_cold      conversion     gain_lg_db          11.33                        reported
-ss_1v32_cold      conversion     gain_step_db        11.05   8 to 12              pass
-ss_1v32_cold      conversion     power_hg_mw         14.53   <= 26 (tt only)      reported
-ss_1v32_cold      conversion     quad_proxy_hg_ma    0.8363  0.5 to 1.1 (target)  pass
-ss_1v32_cold      conversion     quad_vds_min_hg_mv  225.3                        reported
-ss_1v32_cold      conversion     quad_vds_min_lg_mv  259                          reported
-ss_1v32_cold      bias_headroom  iref_ua             35.08                        reported
-ss_1v32_cold      bias_headroom  margin_min_mv       276.2   >= 100 (target)      pass
-ss_1v32_cold      bias_headroom  degen_margin_mv     567.6                        reported
-ff_1v08_hot       startup        iref_ua             69.25   >= 10                pass
-ff_1v08_hot       startup        quad_proxy_fast_ma  1.426   0.5 to 1.1 (target)  FAIL
-ff_1v08_hot       startup        supply_fast_ma      20.74                        reported
-ff_1v08_hot       s11            s11_hg_db           -16.53  <= -10               pass
-ff_1v08_hot       s11            s11_lg_db           -13.48  <= -10               pass
-ff_1v08_hot       cmfb           phase_margin_deg    88.79   >= 45                pass
-ff_1v08_hot       cmfb           loop_gain_dc_db     24.48                        reported
-ff_1v08_hot       conversion     gain_hg_db          22.56   >= 16                pass
-ff_1v08_hot       conversion     gain_lg_db          10.9                         reported
-ff_1v08_hot       conversion     gain_step_db        11.65   8 to 12              pass
-ff_1v08_hot       conversion     power_hg_mw         22.81   <= 26 (tt only)      reported
-ff_1v08_hot       conversion     quad_proxy_hg_ma    1.619   0.5 to 1.1 (target)  FAIL
-ff_1v08_hot       conversion     quad_vds_min_hg_mv  122.1                        reported
-ff_1v08_hot       conversion     quad_vds_min_lg_mv  161.4                        reported
-ff_1v08_hot       bias_headroom  iref_ua             69.25                        reported
-ff_1v08_hot       bias_headroom  margin_min_mv       131.9   >= 100 (target)      pass
-ff_1v08_hot       bias_headroom  degen_margin_mv     246                          reported
-ff_1v32_hot       startup        iref_ua             76.29   >= 10                pass
-ff_1v32_hot       startup        quad_proxy_fast_ma  1.707   0.5 to 1.1 (target)  FAIL
-ff_1v32_hot       startup        supply_fast_ma      24.63                        reported
-ff_1v32_hot       s11            s11_hg_db           -17.23  <= -10               pass
-ff_1v32_hot       s11            s11_lg_db           -12.41  <= -10               pass
-ff_1v32_hot       cmfb           phase_margin_deg    89.19   >= 45                pass
-ff_1v32_hot       cmfb           loop_gain_dc_db     25.31                        reported
-ff_1v32_hot       conversion     gain_hg_db          24.1    >= 16                pass
-ff_1v32_hot       conversion     gain_lg_db          12.06                        reported
-ff_1v32_hot       conversion     gain_step_db        12.04   8 to 12              FAIL
-ff_1v32_hot       conversion     power_hg_mw         32.96   <= 26 (tt only)      reported
-ff_1v32_hot       conversion     quad_proxy_hg_ma    1.887   0.5 to 1.1 (target)  FAIL
-ff_1v32_hot       conversion     quad_vds_min_hg_mv  144.4                        reported
-ff_1v32_hot       conversion     quad_vds_min_lg_mv  192.8                        reported
-ff_1v32_hot       bias_headroom  iref_ua             76.29                        reported
-ff_1v32_hot       bias_headroom  margin_min_mv       136     >= 100 (target)      pass
-ff_1v32_hot       bias_headroom  degen_margin_mv     465.3                        reported
-ss_bcs_1v08_cold  startup        iref_ua             39.97   >= 10                pass
-ss_bcs_1v08_cold  startup        quad_proxy_fast_ma  0.79    0.5 to 1.1 (target)  pass
-ss_bcs_1v08_cold  startup        supply_fast_ma      11.02                        reported
-ss_bcs_1v08_cold  s11            s11_hg_db           -16.45  <= -10               pass
-ss_bcs_1v08_cold  s11            s11_lg_db           -14.37  <= -10               pass
-ss_bcs_1v08_cold  cmfb           phase_margin_deg    84.35   >= 45                pass
-ss_bcs_1v08_cold  cmfb           loop_gain_dc_db     29.61                        reported
-ss_bcs_1v08_cold  conversion     gain_hg_db          19.97   >= 16                pass
-ss_bcs_1v08_cold  conversion     gain_lg_db          8.903                        reported
-ss_bcs_1v08_cold  conversion     gain_step_db        11.06   8 to 12              pass
-ss_bcs_1v08_cold  conversion     power_hg_mw         12.27   <= 26 (tt only)      reported
-ss_bcs_1v08_cold  conversion     quad_proxy_hg_ma    0.9628  0.5 to 1.1 (target)  pass
-ss_bcs_1v08_cold  conversion     quad_vds_min_hg_mv  202.8                        reported
-ss_bcs_1v08_cold  conversion     quad_vds_min_lg_mv  230.1                        reported
-ss_bcs_1v08_cold  bias_headroom  iref_ua             39.97                        reported
-ss_bcs_1v08_cold  bias_headroom  margin_min_mv       281     >= 100 (target)      pass
-ss_bcs_1v08_cold  bias_headroom  degen_margin_mv     310.4                        reported
-ss_bcs_1v08_hot   startup        iref_ua             64.76   >= 10                pass
-ss_bcs_1v08_hot   startup        quad_proxy_fast_ma  1.329   0.5 to 1.1 (target)  FAIL
-ss_bcs_1v08_hot   startup        supply_fast_ma      18.07                        reported
-ss_bcs_1v08_hot   s11            s11_hg_db           -19.18  <= -10               pass
-ss_bcs_1v08_hot   s11            s11_lg_db           -12.07  <= -10               pass
-ss_bcs_1v08_hot   cmfb           phase_margin_deg    88.13   >= 45                pass
-ss_bcs_1v08_hot   cmfb           loop_gain_dc_db     24.89                        reported
-ss_bcs_1v08_hot   conversion     gain_hg_db          21.96   >= 16                pass
-ss_bcs_1v08_hot   conversion     gain_lg_db          10.32                        reported
-ss_bcs_1v08_hot   conversion     gain_step_db        11.64   8 to 12              pass
-ss_bcs_1v08_hot   conversion     power_hg_mw         19.97   <= 26 (tt only)      reported
-ss_bcs_1v08_hot   conversion     quad_proxy_hg_ma    1.543   0.5 to 1.1 (target)  FAIL
-ss_bcs_1v08_hot   conversion     quad_vds_min_hg_mv  159.3                        reported
-ss_bcs_1v08_hot   conversion     quad_vds_min_lg_mv  195                          reported
-ss_bcs_1v08_hot   bias_headroom  iref_ua             64.76                        reported
-ss_bcs_1v08_hot   bias_headroom  margin_min_mv       150.9   >= 100 (target)      pass
-ss_bcs_1v08_hot   bias_headroom  degen_margin_mv     150.9                        reported
-ff_wcs_1v32_cold  startup        iref_ua             37.21   >= 10                pass
-ff_wcs_1v32_cold  startup        quad_proxy_fast_ma  0.8209  0.5 to 1.1 (target)  pass
-ff_wcs_1v32_cold  startup        supply_fast_ma      12.41                        reported
-ff_wcs_1v32_cold  s11            s11_hg_db           -14.56  <= -10               pass
-ff_wcs_1v32_cold  s11            s11_lg_db           -16.04  <= -10               pass
-ff_wcs_1v32_cold  cmfb           phase_margin_deg    86.38   >= 45                pass
-ff_wcs_1v32_cold  cmfb           loop_gain_dc_db     28.94                        reported
-ff_wcs_1v32_cold  conversion     gain_hg_db          22.84   >= 16                pass
-ff_wcs_1v32_cold  conversion     gain_lg_db          11.82                        reported
-ff_wcs_1v32_cold  conversion     gain_step_db        11.02   8 to 12              pass
-ff_wcs_1v32_cold  conversion     power_hg_mw         16.74   <= 26 (tt only)      reported
-ff_wcs_1v32_cold  conversion     quad_proxy_hg_ma    0.9644  0.5 to 1.1 (target)  pass
-ff_wcs_1v32_cold  conversion     quad_vds_min_hg_mv  168.6                        reported
-ff_wcs_1v32_cold  conversion     quad_vds_min_lg_mv  203.3                        reported
-ff_wcs_1v32_cold  bias_headroom  iref_ua             37.21                        reported
-ff_wcs_1v32_cold  bias_headroom  margin_min_mv       199     >= 100 (target)      pass
-ff_wcs_1v32_cold  bias_headroom  degen_margin_mv     658                          reported
-================  =============  ==================  ======  ===================  ========
+================  =============  ====================  ======  ===================  ========
+Crossing          Bench          Figure                Value   Limit                Result
+================  =============  ====================  ======  ===================  ========
+ss_1v08_cold      startup        iref_ua               31.08   >= 10                pass
+ss_1v08_cold      startup        quad_proxy_fast_ma    0.5532  0.5 to 1.1 (target)  pass
+ss_1v08_cold      startup        supply_fast_ma        8.967                        reported
+ss_1v08_cold      s11            s11_hg_db             -15.7   <= -10               pass
+ss_1v08_cold      s11            s11_lg_db             -14.41  <= -10               pass
+ss_1v08_cold      cmfb           phase_margin_deg      84.14   >= 45                pass
+ss_1v08_cold      cmfb           loop_gain_dc_db       29.95                        reported
+ss_1v08_cold      conversion     gain_hg_db            20.3    >= 16                pass
+ss_1v08_cold      conversion     gain_lg_db            10.33                        reported
+ss_1v08_cold      conversion     gain_step_db          9.972   8 to 12              pass
+ss_1v08_cold      conversion     power_hg_mw           10.05   <= 26 (tt only)      reported
+ss_1v08_cold      conversion     quad_proxy_hg_ma      0.6226  0.5 to 1.1 (target)  pass
+ss_1v08_cold      conversion     quad_vds_min_hg_mv    211.6                        reported
+ss_1v08_cold      conversion     quad_vds_min_lg_mv    230                          reported
+ss_1v08_cold      conversion     margin_needed_mv      57.41                        reported
+ss_1v08_cold      conversion     load_margin_hg_mv     160.3   >= 57.41 (target)    pass
+ss_1v08_cold      conversion     load_margin_lg_mv     174.8   >= 57.41 (target)    pass
+ss_1v08_cold      conversion     quad_margin_hg_mv     196.5   >= 57.41 (target)    pass
+ss_1v08_cold      conversion     quad_margin_lg_mv     214.6   >= 57.41 (target)    pass
+ss_1v08_cold      bias_headroom  iref_ua               31.08                        reported
+ss_1v08_cold      bias_headroom  margin_min_mv         122.8   >= 100 (target)      pass
+ss_1v08_cold      bias_headroom  degen_margin_mv       344                          reported
+ss_1v08_cold      bias_headroom  shift_sink_margin_mv  122.8                        reported
+ss_1v08_cold      bias_headroom  gm_quad_margin_mv     236.8                        reported
+ss_1v08_cold      bias_headroom  gm_finger_margin_mv   113.1                        reported
+ss_1v32_cold      startup        iref_ua               35.29   >= 10                pass
+ss_1v32_cold      startup        quad_proxy_fast_ma    0.5939  0.5 to 1.1 (target)  pass
+ss_1v32_cold      startup        supply_fast_ma        11.11                        reported
+ss_1v32_cold      s11            s11_hg_db             -16.29  <= -10               pass
+ss_1v32_cold      s11            s11_lg_db             -14.49  <= -10               pass
+ss_1v32_cold      cmfb           phase_margin_deg      84.38   >= 45                pass
+ss_1v32_cold      cmfb           loop_gain_dc_db       30.16                        reported
+ss_1v32_cold      conversion     gain_hg_db            22.31   >= 16                pass
+ss_1v32_cold      conversion     gain_lg_db            11.94                        reported
+ss_1v32_cold      conversion     gain_step_db          10.37   8 to 12              pass
+ss_1v32_cold      conversion     power_hg_mw           15.06   <= 26 (tt only)      reported
+ss_1v32_cold      conversion     quad_proxy_hg_ma      0.6559  0.5 to 1.1 (target)  pass
+ss_1v32_cold      conversion     quad_vds_min_hg_mv    244.3                        reported
+ss_1v32_cold      conversion     quad_vds_min_lg_mv    269.6                        reported
+ss_1v32_cold      conversion     margin_needed_mv      59.26                        reported
+ss_1v32_cold      conversion     load_margin_hg_mv     148.2   >= 59.26 (target)    pass
+ss_1v32_cold      conversion     load_margin_lg_mv     167.2   >= 59.26 (target)    pass
+ss_1v32_cold      conversion     quad_margin_hg_mv     220.1   >= 59.26 (target)    pass
+ss_1v32_cold      conversion     quad_margin_lg_mv     243.6   >= 59.26 (target)    pass
+ss_1v32_cold      bias_headroom  iref_ua               35.29                        reported
+ss_1v32_cold      bias_headroom  margin_min_mv         269.5   >= 100 (target)      pass
+ss_1v32_cold      bias_headroom  degen_margin_mv       567.6                        reported
+ss_1v32_cold      bias_headroom  shift_sink_margin_mv  345.9                        reported
+ss_1v32_cold      bias_headroom  gm_quad_margin_mv     33.55                        reported
+ss_1v32_cold      bias_headroom  gm_finger_margin_mv   306.5                        reported
+ff_1v08_hot       startup        iref_ua               71.02   >= 10                pass
+ff_1v08_hot       startup        quad_proxy_fast_ma    1.305   0.5 to 1.1 (target)  FAIL
+ff_1v08_hot       startup        supply_fast_ma        21.84                        reported
+ff_1v08_hot       s11            s11_hg_db             -16.52  <= -10               pass
+ff_1v08_hot       s11            s11_lg_db             -13.74  <= -10               pass
+ff_1v08_hot       cmfb           phase_margin_deg      88.37   >= 45                pass
+ff_1v08_hot       cmfb           loop_gain_dc_db       24.46                        reported
+ff_1v08_hot       conversion     gain_hg_db            22.85   >= 16                pass
+ff_1v08_hot       conversion     gain_lg_db            11.9                         reported
+ff_1v08_hot       conversion     gain_step_db          10.95   8 to 12              pass
+ff_1v08_hot       conversion     power_hg_mw           24.05   <= 26 (tt only)      reported
+ff_1v08_hot       conversion     quad_proxy_hg_ma      1.407   0.5 to 1.1 (target)  FAIL
+ff_1v08_hot       conversion     quad_vds_min_hg_mv    138.4                        reported
+ff_1v08_hot       conversion     quad_vds_min_lg_mv    171.8                        reported
+ff_1v08_hot       conversion     margin_needed_mv      60.01                        reported
+ff_1v08_hot       conversion     load_margin_hg_mv     36.23   >= 60.01 (target)    FAIL
+ff_1v08_hot       conversion     load_margin_lg_mv     56.58   >= 60.01 (target)    FAIL
+ff_1v08_hot       conversion     quad_margin_hg_mv     31.73   >= 60.01 (target)    FAIL
+ff_1v08_hot       conversion     quad_margin_lg_mv     58.59   >= 60.01 (target)    FAIL
+ff_1v08_hot       bias_headroom  iref_ua               71.02                        reported
+ff_1v08_hot       bias_headroom  margin_min_mv         108.3   >= 100 (target)      pass
+ff_1v08_hot       bias_headroom  degen_margin_mv       246                          reported
+ff_1v08_hot       bias_headroom  shift_sink_margin_mv  108.3                        reported
+ff_1v08_hot       bias_headroom  gm_quad_margin_mv     -42.96                       reported
+ff_1v08_hot       bias_headroom  gm_finger_margin_mv   142.5                        reported
+ff_1v32_hot       startup        iref_ua               77.3    >= 10                pass
+ff_1v32_hot       startup        quad_proxy_fast_ma    1.436   0.5 to 1.1 (target)  FAIL
+ff_1v32_hot       startup        supply_fast_ma        25.75                        reported
+ff_1v32_hot       s11            s11_hg_db             -17.32  <= -10               pass
+ff_1v32_hot       s11            s11_lg_db             -12.66  <= -10               pass
+ff_1v32_hot       cmfb           phase_margin_deg      88.76   >= 45                pass
+ff_1v32_hot       cmfb           loop_gain_dc_db       24.61                        reported
+ff_1v32_hot       conversion     gain_hg_db            24.32   >= 16                pass
+ff_1v32_hot       conversion     gain_lg_db            12.99                        reported
+ff_1v32_hot       conversion     gain_step_db          11.32   8 to 12              pass
+ff_1v32_hot       conversion     power_hg_mw           34.49   <= 26 (tt only)      reported
+ff_1v32_hot       conversion     quad_proxy_hg_ma      1.522   0.5 to 1.1 (target)  FAIL
+ff_1v32_hot       conversion     quad_vds_min_hg_mv    165.4                        reported
+ff_1v32_hot       conversion     quad_vds_min_lg_mv    205.6                        reported
+ff_1v32_hot       conversion     margin_needed_mv      61.82                        reported
+ff_1v32_hot       conversion     load_margin_hg_mv     27.09   >= 61.82 (target)    FAIL
+ff_1v32_hot       conversion     load_margin_lg_mv     52      >= 61.82 (target)    FAIL
+ff_1v32_hot       conversion     quad_margin_hg_mv     49.65   >= 61.82 (target)    FAIL
+ff_1v32_hot       conversion     quad_margin_lg_mv     83.5    >= 61.82 (target)    pass
+ff_1v32_hot       bias_headroom  iref_ua               77.3                         reported
+ff_1v32_hot       bias_headroom  margin_min_mv         124.8   >= 100 (target)      pass
+ff_1v32_hot       bias_headroom  degen_margin_mv       465.3                        reported
+ff_1v32_hot       bias_headroom  shift_sink_margin_mv  322.6                        reported
+ff_1v32_hot       bias_headroom  gm_quad_margin_mv     -202.1                       reported
+ff_1v32_hot       bias_headroom  gm_finger_margin_mv   250                          reported
+ss_bcs_1v08_cold  startup        iref_ua               40.61   >= 10                pass
+ss_bcs_1v08_cold  startup        quad_proxy_fast_ma    0.7338  0.5 to 1.1 (target)  pass
+ss_bcs_1v08_cold  startup        supply_fast_ma        11.55                        reported
+ss_bcs_1v08_cold  s11            s11_hg_db             -16.24  <= -10               pass
+ss_bcs_1v08_cold  s11            s11_lg_db             -14.63  <= -10               pass
+ss_bcs_1v08_cold  cmfb           phase_margin_deg      84.25   >= 45                pass
+ss_bcs_1v08_cold  cmfb           loop_gain_dc_db       29.52                        reported
+ss_bcs_1v08_cold  conversion     gain_hg_db            20.11   >= 16                pass
+ss_bcs_1v08_cold  conversion     gain_lg_db            9.713                        reported
+ss_bcs_1v08_cold  conversion     gain_step_db          10.39   8 to 12              pass
+ss_bcs_1v08_cold  conversion     power_hg_mw           12.88   <= 26 (tt only)      reported
+ss_bcs_1v08_cold  conversion     quad_proxy_hg_ma      0.8122  0.5 to 1.1 (target)  pass
+ss_bcs_1v08_cold  conversion     quad_vds_min_hg_mv    216.8                        reported
+ss_bcs_1v08_cold  conversion     quad_vds_min_lg_mv    239.4                        reported
+ss_bcs_1v08_cold  conversion     margin_needed_mv      57.24                        reported
+ss_bcs_1v08_cold  conversion     load_margin_hg_mv     160.2   >= 57.24 (target)    pass
+ss_bcs_1v08_cold  conversion     load_margin_lg_mv     174.4   >= 57.24 (target)    pass
+ss_bcs_1v08_cold  conversion     quad_margin_hg_mv     197.6   >= 57.24 (target)    pass
+ss_bcs_1v08_cold  conversion     quad_margin_lg_mv     216.1   >= 57.24 (target)    pass
+ss_bcs_1v08_cold  bias_headroom  iref_ua               40.61                        reported
+ss_bcs_1v08_cold  bias_headroom  margin_min_mv         84.59   >= 100 (target)      FAIL
+ss_bcs_1v08_cold  bias_headroom  degen_margin_mv       310.4                        reported
+ss_bcs_1v08_cold  bias_headroom  shift_sink_margin_mv  84.59                        reported
+ss_bcs_1v08_cold  bias_headroom  gm_quad_margin_mv     271                          reported
+ss_bcs_1v08_cold  bias_headroom  gm_finger_margin_mv   83.76                        reported
+ss_bcs_1v08_hot   startup        iref_ua               67.62   >= 10                pass
+ss_bcs_1v08_hot   startup        quad_proxy_fast_ma    1.302   0.5 to 1.1 (target)  FAIL
+ss_bcs_1v08_hot   startup        supply_fast_ma        19.29                        reported
+ss_bcs_1v08_hot   s11            s11_hg_db             -19.15  <= -10               pass
+ss_bcs_1v08_hot   s11            s11_lg_db             -12.3   <= -10               pass
+ss_bcs_1v08_hot   cmfb           phase_margin_deg      87.07   >= 45                pass
+ss_bcs_1v08_hot   cmfb           loop_gain_dc_db       25.26                        reported
+ss_bcs_1v08_hot   conversion     gain_hg_db            22.37   >= 16                pass
+ss_bcs_1v08_hot   conversion     gain_lg_db            11.43                        reported
+ss_bcs_1v08_hot   conversion     gain_step_db          10.95   8 to 12              pass
+ss_bcs_1v08_hot   conversion     power_hg_mw           21.38   <= 26 (tt only)      reported
+ss_bcs_1v08_hot   conversion     quad_proxy_hg_ma      1.435   0.5 to 1.1 (target)  FAIL
+ss_bcs_1v08_hot   conversion     quad_vds_min_hg_mv    181                          reported
+ss_bcs_1v08_hot   conversion     quad_vds_min_lg_mv    212.2                        reported
+ss_bcs_1v08_hot   conversion     margin_needed_mv      59.57                        reported
+ss_bcs_1v08_hot   conversion     load_margin_hg_mv     97.28   >= 59.57 (target)    pass
+ss_bcs_1v08_hot   conversion     load_margin_lg_mv     116.7   >= 59.57 (target)    pass
+ss_bcs_1v08_hot   conversion     quad_margin_hg_mv     105.5   >= 59.57 (target)    pass
+ss_bcs_1v08_hot   conversion     quad_margin_lg_mv     130.8   >= 59.57 (target)    pass
+ss_bcs_1v08_hot   bias_headroom  iref_ua               67.62                        reported
+ss_bcs_1v08_hot   bias_headroom  margin_min_mv         -34.45  >= 100 (target)      FAIL
+ss_bcs_1v08_hot   bias_headroom  degen_margin_mv       150.9                        reported
+ss_bcs_1v08_hot   bias_headroom  shift_sink_margin_mv  -34.45                       reported
+ss_bcs_1v08_hot   bias_headroom  gm_quad_margin_mv     201.4                        reported
+ss_bcs_1v08_hot   bias_headroom  gm_finger_margin_mv   42.52                        reported
+ff_wcs_1v32_cold  startup        iref_ua               37.23   >= 10                pass
+ff_wcs_1v32_cold  startup        quad_proxy_fast_ma    0.6372  0.5 to 1.1 (target)  pass
+ff_wcs_1v32_cold  startup        supply_fast_ma        12.81                        reported
+ff_wcs_1v32_cold  s11            s11_hg_db             -14.45  <= -10               pass
+ff_wcs_1v32_cold  s11            s11_lg_db             -16.39  <= -10               pass
+ff_wcs_1v32_cold  cmfb           phase_margin_deg      85.92   >= 45                pass
+ff_wcs_1v32_cold  cmfb           loop_gain_dc_db       28.41                        reported
+ff_wcs_1v32_cold  conversion     gain_hg_db            22.67   >= 16                pass
+ff_wcs_1v32_cold  conversion     gain_lg_db            12.33                        reported
+ff_wcs_1v32_cold  conversion     gain_step_db          10.34   8 to 12              pass
+ff_wcs_1v32_cold  conversion     power_hg_mw           17.31   <= 26 (tt only)      reported
+ff_wcs_1v32_cold  conversion     quad_proxy_hg_ma      0.6991  0.5 to 1.1 (target)  pass
+ff_wcs_1v32_cold  conversion     quad_vds_min_hg_mv    187.2                        reported
+ff_wcs_1v32_cold  conversion     quad_vds_min_lg_mv    212.8                        reported
+ff_wcs_1v32_cold  conversion     margin_needed_mv      59.7                         reported
+ff_wcs_1v32_cold  conversion     load_margin_hg_mv     93.22   >= 59.7 (target)     pass
+ff_wcs_1v32_cold  conversion     load_margin_lg_mv     113.1   >= 59.7 (target)     pass
+ff_wcs_1v32_cold  conversion     quad_margin_hg_mv     139.3   >= 59.7 (target)     pass
+ff_wcs_1v32_cold  conversion     quad_margin_lg_mv     164.2   >= 59.7 (target)     pass
+ff_wcs_1v32_cold  bias_headroom  iref_ua               37.23                        reported
+ff_wcs_1v32_cold  bias_headroom  margin_min_mv         192.4   >= 100 (target)      pass
+ff_wcs_1v32_cold  bias_headroom  degen_margin_mv       658                          reported
+ff_wcs_1v32_cold  bias_headroom  shift_sink_margin_mv  476.2                        reported
+ff_wcs_1v32_cold  bias_headroom  gm_quad_margin_mv     -162.5                       reported
+ff_wcs_1v32_cold  bias_headroom  gm_finger_margin_mv   328.1                        reported
+================  =============  ====================  ======  ===================  ========

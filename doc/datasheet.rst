@@ -149,9 +149,13 @@ compress the receiver.
 In low-gain mode, steering cascodes take most of the LNA's signal current to
 the supply. The LNA's input devices are the same in both modes, so the input
 match holds in both, and the S11 results show it. The mode pin drives two
-inverters inside the IP. Every testbench holds hg at one level through
-1 kohm for a whole run, so the time that the IP takes to settle after a mode
-change is not characterized.
+inverters inside the IP. Every CI testbench holds hg at one level through
+1 kohm for a whole run. The time that the IP takes to settle after a mode
+change is given by ``make mode_switch``, outside CI, at the four corners on
+the extracted core: the quad current settles within 1% of its final value
+27 to 45 ns after the switch, and the load leaves saturation for about 2 ns
+after a switch to high gain at tt and ff_cold. Allow 50 ns after a mode
+change before you rely on the gain.
 
 The bias starts by itself. The startup testbench ramps the supply from 0 V in
 10 ns and in 10 us with the LO and RF off, and the least reference current
@@ -195,7 +199,7 @@ give a table for each.
 isolation testbenches at the four corners, once on each core. The isolation
 testbench runs in its 10 mismatch samples at each corner, with the same
 seeds as the specification's rows. The recorded run used three simulations
-at a time (``JOBS=3``). The target then gathers the figures into ``doc/records/schematic.csv`` and
+at a time (``JOBS=4``). The target then gathers the figures into ``doc/records/schematic.csv`` and
 ``doc/records/extracted.csv``. It reads the view of every run from the
 netlist that the run simulated, so a run of the wrong core is refused, and
 it checks every figure against the value that signoff printed for its row.
@@ -245,27 +249,27 @@ extracted core at the four corners, with the RF at 2.4 GHz and the LO at
      - 500 mV, 50 ps
      - 400 mV, 100 ps
    * - tt
-     - 22.42
-     - 22.82
-     - 23.09
-     - 22.65
+     - 22.59
+     - 22.93
+     - 23.16
+     - 22.80
    * - ss_cold
-     - 19.94
-     - 20.22
-     - 20.50
-     - 20.20
+     - 20.06
+     - 20.30
+     - 20.53
+     - 20.29
    * - ss_hot
-     - 22.23
-     - 22.71
-     - 23.03
-     - 22.49
+     - 22.54
+     - 22.97
+     - 23.26
+     - 22.79
    * - ff_cold
-     - 21.96
-     - 22.27
-     - 22.50
+     - 21.97
+     - 22.22
+     - 22.41
      - 22.16
 
-The low-gain gain moves by the same 0.54 to 0.80 dB from 320 to 500 mV. An
+The low-gain gain moves by the same 0.43 to 0.71 dB from 320 to 500 mV. An
 LO between 320 and 500 mV peak differential therefore moves the gain by less
 than 1 dB at every corner.
 
@@ -276,17 +280,17 @@ than 1 dB at every corner.
      - High gain
      - Low gain
    * - tt
-     - -21.6
-     - -10.4
+     - -22.3
+     - -11.8
    * - ss_cold
-     - -17.8
-     - -6.7
+     - -18.3
+     - -7.5
    * - ss_hot
-     - -22.5
-     - -12.2
+     - -23.3
+     - -13.2
    * - ff_cold
-     - -20.9
-     - -9.2
+     - -21.5
+     - -10.3
 
 Mixer core layout
 -----------------
@@ -297,9 +301,9 @@ currents at ff, 85 C and 1.32 V with low-resistance passives and solves the
 nets of the GDS for them, against 1 mA per um of width and 0.2 mA a via,
 which are assumed limits because the kit's process specification cannot be
 read here. No element is over. The highest is the injection row's s_p strap,
-1.01 mA on 1.15 um of Metal2 (88% of the limit), and the vss rail beside its
-label, where the supply is assumed to enter, carries 3.70 mA on 4.8 um
-(77%).
+1.09 mA on 1.15 um of Metal2 (95% of the limit), and the vss rail beside its
+label, where the supply is assumed to enter, carries 4.03 mA on 4.8 um
+(84%).
 
 Plots
 -----

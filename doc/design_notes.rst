@@ -15,9 +15,11 @@ the RF pins to the transconductor gates was 8.2 dB at tt, 7.5 dB at ss_cold
 and 8.0 dB at ff_cold in the LNA's sizing runs, against 8 to 12 dB. The
 capacitance at the cascode node takes more of the high-gain current than of
 the low-gain split, and the input's Miller capacitance changes between the
-modes, which together cost about 1.2 dB of the ideal 9.5 dB. The steering
-device is now three times the main one. The lna testbench gives a step of
-9.2 to 10.0 dB over the four corners.
+modes, which together cost about 1.2 dB of the ideal 9.5 dB. The first
+release made the steering device three times the main one, and the lna
+testbench then gave a step of 9.2 to 10.0 dB over the four corners. Later
+releases changed the width again for the low-gain compression point and
+for the step at the hot crossings (see below).
 
 LNA input resistance low
 ------------------------
@@ -347,9 +349,11 @@ rose by 3.2 to 3.3 dB. The shunt MIM is gone and the series MIM is 1.7 pF, so
 the gates see about 0.85 of the LO (a fundamental of 431 to 443 mV peak
 differential at the gates against 509 mV from the source, in the model
 testbench's LO runs of ``make model_records``), and the quad is 80/0.13 um. On the
-extracted core ``make lo_drive`` (``doc/records/lo_drive.csv``) gives a rise
-of 0.54 to 0.80 dB from 320 to 500 mV at the four corners, and 100 ps edges
-cost 0.02 to 0.22 dB.
+fourth release's extracted core ``make lo_drive`` gave a rise of 0.54 to
+0.80 dB from 320 to 500 mV at the four corners, and 100 ps edges cost 0.02
+to 0.22 dB. With the quad current as a share of the transconductor's, the
+present ``doc/records/lo_drive.csv`` gives 0.43 to 0.72 dB and 0.01 to
+0.18 dB.
 
 Gain too high once the quad switched
 ------------------------------------
@@ -389,9 +393,11 @@ saturation, 0.35 V peak differential at the mix nodes. With 12 dB of
 low-gain gain from the RF pins, 0.35 V peak differential is reached at
 about -14 dBm available, so no level shift could take the low-gain input
 P1dB past about -14 dBm at that gain. The level shift hands about 0.19 V
-from the load to the quad, and the steering cascodes are now four times the
-main ones' width (from three), which lowers the low-gain gain and moves the
-gain step from about 9.7 to 11.2 to 11.5 dB. The quad's larger LO lifts the
+from the load to the quad, and the fourth release made the steering
+cascodes four times the main ones' width (from three), which lowered the
+low-gain gain and moved the gain step from about 9.7 to 11.2 to 11.5 dB.
+They are now 3.5 times (see the gain step at one crossing below). The
+quad's larger LO lifts the
 s node at the crest, so the stack bound is a guide only, and ``make
 compression`` judges the target on the extracted core.
 
@@ -444,7 +450,8 @@ signoff noted at tt and ss_cold. A controlled source in the bench fixture
 that computed the reference current from the bias supply's current made it
 worse: with it, even the s11 testbench's operating point failed, and without
 it the same deck converged. The fixture now carries the count of reference
-units as a plain 10.55 V source that the testbenches divide by, and
+units as a plain source that the testbenches divide by (10.55 V then,
+9.75 V since the replica moved into the core), and
 ``.option rshunt=1e12`` puts 1 Tohm from every node to ground. Every
 operating point then converges directly, and the conversion gain, S11,
 start-up and phase margin at tt and ss_cold came out unchanged to the
@@ -528,10 +535,56 @@ mode is set by the common-mode loop's bandwidth and is about the same
 (170 mV), so the load still leaves saturation for about 2 ns after a switch
 to high gain.
 
-The lower resistance costs 0.1 dB of LNA gain and 0.35 dB of the model's
+The lower resistance costs 0.1 dB of LNA gain and 0.37 dB of the model's
 noise estimate at tt (one-off ``signoff sim signoff/macwin.toml model`` runs
-on the schematic core, 3.23 against 2.86 dB at 2.7 and 10 kohm, of which
-taking gm_cm from the gates rather than from v_gm is 0.06 dB). The frozen-phase estimate counts the
-resistors' noise near the IF at the gates in every LO phase, although a
-balanced quad carries none of it to the differential IF, so the real cost is
-likely smaller, and the estimate stays far inside the 7 dB row.
+on the schematic core, 3.23 against 2.86 dB at 2.7 and 10 kohm), and taking
+gm_cm from the gates rather than from v_gm adds 0.06 dB (3.23 against
+3.17 dB). The frozen-phase estimate counts the resistors' noise near the IF
+at the gates in every LO phase, although a balanced quad carries none of it
+to the differential IF, so the real cost is likely smaller, and the
+estimate stays far inside the 7 dB row.
+
+The final record on the extracted core (``make mode_switch`` at the four
+corners) gives 1% settling after 27 to 45 ns and a least load margin of
+-56.2 mV at ff_cold and -29.7 mV at tt after a switch to high gain. Both
+miss the aims of two IF periods and of half the low-gain IF swing plus
+50 mV, after the three attempts above, and stand in ``signoff/pending``.
+
+Reference copies out of saturation when hot
+-------------------------------------------
+
+The NMOS reference and its copies were 5/2 um, strongly inverted, and at
+1.08 V and 85 C the level-shift sink sat 140 mV below its saturation voltage
+at ss_hot, so it carried 19% less than the reference. They are now 25/2 um.
+``make bias_headroom`` probes every copy through a one-finger device outside
+the circuit on the copy's nets, and ``make crossings`` runs it at every
+crossing. The level-shift sink now keeps 84.6 mV at ss, 1.08 V and -40 C with
+low-resistance passives and -34.4 mV at the same crossing at 85 C, where the
+reference is 67.6 uA, the shift diode's drop leaves the sink's drain at
+188 mV and the kit's model gives a saturation voltage of 223 mV even at this
+width. That crossing stands in ``signoff/pending``. The transconductor gate
+bias stack is printed beside the copies but kept out of their least margin:
+its quad-type device (xmnqr) is gated at v_lo, which rises with the supply
+above v_gm, so at 1.32 V it leaves saturation (-202 mV at ff, 85 C with
+low-resistance passives) and the stack then holds its transconductor finger
+near v_gm, as a plain diode would.
+
+Quad current above its window at the hot crossings
+--------------------------------------------------
+
+The quad current is 0.4 of a transconductor current that a constant-gm
+reference sets, and the reference spans 31.1 uA (ss, 1.08 V, -40 C) to
+77.3 uA (ff, 1.32 V, 85 C, low-resistance passives) over the crossings, 2.5
+to 1, while the 0.5 to 1.1 mA window spans 2.2 to 1, so no fixed share of
+the reference can hold both ends. Three designs were run at ff, 1.32 V and
+85 C with low-resistance passives: the fourth release's difference of
+mirrored currents gave 1.89 mA (extracted core), the present share at 2.5
+reference units of gate bias 1.40 mA (schematic core, one-off ``signoff sim
+benches/crossings.toml conversion``), and at 2.75 units 1.52 mA (extracted
+core, ``make crossings``). The least, 0.62 mA, is at ss, 1.08 V and -40 C.
+The 2.75 units keep the high-gain gain at 20 dB or more at every corner.
+The load and quad margins miss half the low-gain IF swing plus 50 mV at the
+two fast hot crossings (27.1 and 31.7 mV the least), because every current
+there is about 1.5 times its typical value, which raises the load's and the
+quad's saturation voltages. These stand in ``signoff/pending`` with the
+window.

@@ -347,8 +347,8 @@ open in ``signoff/pending``.
      - serious
      - One supply port a block (vdd_bias, vdd_lna, vdd_mixer, vdd_buffer,
        vdd_load), joined in the testbench fixture. The reference is the bias
-       supply's current over its 10.55 units, and the quad current comes
-       from the load supply.
+       supply's current over its count of units (9.75 now), and the quad
+       current comes from the load supply.
      - ``tests/test_decks.py``, which fails on any device-current probe in a
        deck, and every testbench of ``signoff/macwin.toml``.
    * - U7
@@ -480,7 +480,10 @@ were reviewed. No limit was eased.
      - serious
      - A replica of one eighth of a side in the core, its quad pair on the
        running LO, drives the injection diode, so the quad current is 0.4
-       of the transconductor's own current.
+       of the transconductor's own current: 0.62 to 1.05 mA at the four
+       corners. The constant-gm reference still takes it above 1.1 mA at
+       the three hot crossings with low-resistance rppd, which stands in
+       ``signoff/pending``.
      - The quad current and margins that the conversion testbench prints at
        every corner and ``make crossings`` at every crossing.
    * - V7
@@ -488,8 +491,11 @@ were reviewed. No limit was eased.
        85 C.
      - serious
      - The NMOS reference and its copies are five times wider, and every
-       copy's margin is probed.
-     - ``make bias_headroom``.
+       copy's margin is probed. The level-shift sink stays saturated at the
+       four corners but keeps less than the record's 100 mV when hot, and is
+       34 mV inside triode at the slow hot crossing with low-resistance
+       rppd, which stands in ``signoff/pending``.
+     - ``make bias_headroom`` and ``make crossings``.
    * - V8
      - The gain step was 12.04 dB at ff, 1.32 V, 85 C with low-resistance
        passives.
@@ -501,9 +507,11 @@ were reviewed. No limit was eased.
        the quad current recovered over about 100 ns.
      - medium
      - The gates return through 2.7 kohm, and the replica follows their
-       common mode. The load still leaves saturation for about 2 ns after a
-       switch to high gain, which stands in ``signoff/pending``.
-     - ``make mode_switch``.
+       common mode. The quad current settles within 1% in 27 to 45 ns, not
+       the two IF periods aimed at, and the load still leaves saturation for
+       about 2 ns after a switch to high gain at tt and ff_cold. Both stand
+       in ``signoff/pending``.
+     - ``make mode_switch``, before and after, in the design notes.
    * - V10
      - ``make datasheet`` wrote a page without a deleted figure and printed
        a failing value unmarked.
@@ -523,7 +531,8 @@ were reviewed. No limit was eased.
      - The pending row for the quad current and the notes on the steering
        width gave figures of earlier releases.
      - minor
-     - The row is gone with V6, and the notes give each width with its run.
+     - The pending rows give this release's figures with their runs, and the
+       notes give each steering width with its run.
      - Reading.
    * - V13
      - The faults take 648 s of the 1165 s CI run, each rerunning the model

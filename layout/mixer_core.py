@@ -566,7 +566,7 @@ injection_levels = strap_levels(INJECTION_BOTTOM, injection_finger, ["vdd", "s_p
                                 margin=0.1, thin=(0, 4))
 inj_y = INJECTION_BOTTOM + injection_finger + 0.365
 for unit in injection_units:
-    # A source stripe between two injection fingers carries about 0.17 mA at the fast hot corner
+    # A source stripe between two injection fingers carries about 0.18 mA at the fast hot corner
     unit.stubs(unit.source, VDD_TIE + VDD_RAIL, width=0.3)
     unit.gate_contact("top")
     if unit.dummy:

@@ -28,11 +28,14 @@ FIGURES = {
     "conversion": ("gain_hg_db", "gain_lg_db", "gain_step_db", "power_hg_mw",
                    "quad_proxy_hg_ma", "quad_vds_min_hg_mv", "quad_vds_min_lg_mv", "margin_needed_mv",
                    "load_margin_hg_mv", "load_margin_lg_mv", "quad_margin_hg_mv", "quad_margin_lg_mv"),
-    "bias_headroom": ("iref_ua", "margin_min_mv", "degen_margin_mv"),
+    "bias_headroom": ("iref_ua", "margin_min_mv", "degen_margin_mv", "shift_sink_margin_mv", "gm_quad_margin_mv",
+                      "gm_finger_margin_mv"),
 }
 
 # Design targets that no locked row holds
 TARGETS = {
+    "startup.quad_proxy_fast_ma": (0.5, 1.1),
+    "conversion.quad_proxy_hg_ma": (0.5, 1.1),
     "bias_headroom.margin_min_mv": (100, None),
 }
 

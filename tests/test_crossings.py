@@ -15,7 +15,7 @@ def write_headroom(path, iref=50e-6, degen_vds=0.35, degen_vdsat=0.15):
         "iref": np.full_like(time, iref),
         "bias_supply": np.full_like(time, 9.5 * iref),
     }
-    for device in post.HEADROOM_DEVICES:
+    for device in post.HEADROOM_DEVICES + post.HEADROOM_STACK:
         columns[f"{device}_vds"] = np.full_like(time, 0.6)
         columns[f"{device}_vdsat"] = np.full_like(time, 0.25)
     columns["degen_vds"] = np.full_like(time, degen_vds)
@@ -24,6 +24,18 @@ def write_headroom(path, iref=50e-6, degen_vds=0.35, degen_vdsat=0.15):
         handle.write(" ".join(columns) + "\n")
         for row in np.column_stack(list(columns.values())):
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def edit_column(path, name, value):
+    """Set every row of one column to value, or drop the column where value is None."""
+    lines = [line.split() for line in path.read_text().splitlines()]
+    index = lines[0].index(name)
+    for row in lines:
+        if value is None:
+            del row[index]
+        elif row is not lines[0]:
+            row[index] = value
+    path.write_text("\n".join(" ".join(row) for row in lines) + "\n")
 
 
 # Bias headroom post
@@ -45,17 +57,21 @@ def test_headroom_margin_goes_negative_in_triode(tmp_path):
 def test_headroom_reads_every_copy(tmp_path):
     write_headroom(tmp_path)
     figures = post.bias_headroom(tmp_path)
-    assert all(f"{device}_margin_mv" in figures for device in post.HEADROOM_DEVICES)
+    assert all(f"{device}_margin_mv" in figures for device in post.HEADROOM_DEVICES + post.HEADROOM_STACK)
     assert figures["shift_sink_margin_mv"] == pytest.approx(350.0)
+
+
+def test_headroom_least_margin_leaves_out_the_gate_bias_stack(tmp_path):
+    write_headroom(tmp_path)
+    edit_column(tmp_path / "bias_headroom.txt", "gm_quad_vds", "-0.1")
+    figures = post.bias_headroom(tmp_path)
+    assert figures["gm_quad_margin_mv"] == pytest.approx(-150.0)
+    assert figures["margin_min_mv"] == pytest.approx(200.0)
 
 
 def test_headroom_refuses_a_missing_copy(tmp_path):
     write_headroom(tmp_path)
-    path = tmp_path / "bias_headroom.txt"
-    lines = path.read_text().splitlines()
-    index = lines[0].split().index("shift_sink_vdsat")
-    path.write_text("\n".join(" ".join(word for number, word in enumerate(line.split()) if number != index)
-                              for line in lines) + "\n")
+    edit_column(tmp_path / "bias_headroom.txt", "shift_sink_vdsat", None)
     with pytest.raises(MeasurementError):
         post.bias_headroom(tmp_path)
 

@@ -75,31 +75,31 @@ core, each with the run that made it.
 
 | Figure | Limit | Result | Worst at | View | Run |
 |---|---|---|---|---|---|
-| Conversion gain, high gain | at least 16 dB | 20.2 to 22.8 dB | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
-| Gain step between modes | 8 to 12 dB | 10.6 to 11.5 dB | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
-| S11 from 2.3 to 2.5 GHz, high gain | at most -10 dB | -18.6 to -15.3 dB | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
-| S11 from 2.3 to 2.5 GHz, low gain | at most -10 dB | -15.7 to -12.3 dB | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
-| LO-to-RF isolation at 2.3 GHz, worst of 10 mismatch samples | at least 40 dB | 102.8 dB | ss_hot, sample 4 | extracted core | `signoff run signoff/macwin.toml` |
-| Supply power, high gain, every supply, tt | at most 26 mW | 18.7 mW | tt | extracted core | `signoff run signoff/macwin.toml` |
-| Bias reference after supply ramps of 10 ns and 10 us | at least 10 uA | 30.7 to 50.2 uA | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
-| Common-mode loop phase margin, whole circuit | at least 45 deg | 84.4 to 86.8 deg | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
-| Common-mode loop phase margin, core configuration | at least 45 deg | 84.6 to 87.2 deg | ss_cold | extracted core | `signoff run signoff/mixer_core.toml` |
-| Load saturation margin, LO running, against half the low-gain IF swing plus 50 mV (57 to 59 mV) | none (the project's aim) | 98.6 to 165.4 mV | tt | extracted core | `signoff run signoff/macwin.toml` |
-| Quad saturation margin, LO running, against the same | none (the project's aim) | 82.9 to 178.9 mV | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
-| IF offset, sigma of 10 mismatch samples | reported | 0.6 to 2.7 mV | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
-| Mix offset, sigma of 10 mismatch samples | reported | 1.1 to 1.4 mV | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
+| Conversion gain, high gain | at least 16 dB | 20.3 to 23.0 dB | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
+| Gain step between modes | 8 to 12 dB | 10.0 to 10.8 dB | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
+| S11 from 2.3 to 2.5 GHz, high gain | at most -10 dB | -18.5 to -15.2 dB | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
+| S11 from 2.3 to 2.5 GHz, low gain | at most -10 dB | -16.0 to -12.5 dB | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
+| LO-to-RF isolation at 2.3 GHz, worst of 10 mismatch samples | at least 40 dB | 106.2 dB | ss_hot, sample 2 | extracted core | `signoff run signoff/macwin.toml` |
+| Supply power, high gain, every supply, tt | at most 26 mW | 19.5 mW | tt | extracted core | `signoff run signoff/macwin.toml` |
+| Bias reference after supply ramps of 10 ns and 10 us | at least 10 uA | 31.1 to 51.4 uA | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
+| Common-mode loop phase margin, whole circuit | at least 45 deg | 84.1 to 86.5 deg | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
+| Common-mode loop phase margin, core configuration | at least 45 deg | 84.1 to 86.5 deg | ss_cold | extracted core | `signoff run signoff/mixer_core.toml` |
+| Load saturation margin, LO running, against half the low-gain IF swing plus 50 mV (57 to 60 mV) | none (the project's aim) | 89.8 to 160.3 mV | tt | extracted core | `signoff run signoff/macwin.toml` |
+| Quad saturation margin, LO running, against the same | none (the project's aim) | 108.9 to 196.6 mV | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
+| Quad current a side, LO running, from the load supply | 0.5 to 1.1 mA (the project's window) | 0.62 to 1.05 mA | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
+| IF offset, sigma of 10 mismatch samples | reported | 0.8 to 3.3 mV | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
+| Mix offset, sigma of 10 mismatch samples | reported | 0.9 to 1.1 mV | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
 | Mixer core area | reported | 4,988 um2 (60.8 x 82.1 um), from 3,457 um2 (54.1 x 63.9 um) |  | layout | `signoff run signoff/mixer_core.toml` |
-| Core current density at ff, 85 C, 1.32 V, low-resistance passives | 1 mA/um and 0.2 mA a via (assumed) | none over, highest 88% (the injection row's s_p strap) |  | layout and schematic | `make current_density` |
-| Quad current a side, LO running, from the load supply | none | 0.76 to 1.21 mA | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
-| LNA gain, RF pins to transconductor gates, high gain | none | 14.2 to 15.9 dB | ss_cold | schematic | `make lna` |
+| Core current density at ff, 85 C, 1.32 V, low-resistance passives | 1 mA/um and 0.2 mA a via (assumed) | none over, highest 95% (the injection row's s_p strap) |  | layout and schematic | `make current_density` |
+| LNA gain, RF pins to transconductor gates, high gain | none | 14.2 to 15.8 dB | ss_cold | schematic | `make lna` |
 | LNA spot noise figure at 2.4 GHz, referred to 290 K, from .noise | none | 1.5 to 2.3 dB | ss_hot | schematic | `make lna` |
-| DSB noise figure, high gain, estimate from .noise | at most 7 dB (stretch 5.5 dB) | 2.3 to 3.2 dB | ss_hot | model | `signoff run signoff/macwin.toml` |
-| SSB noise figure, high gain, estimate from .noise | none | 5.3 to 6.3 dB | ss_hot | model | `signoff run signoff/macwin.toml` |
-| IIP3, low gain, referred to 100 ohm | at least -15 dBm | -3.5 to +0.1 dBm | ss_cold | model | `signoff run signoff/macwin.toml` |
-| Model conversion gain less the transistors', high gain | within 1 dB | -0.31 to -0.16 dB | ss_cold | model against extracted core | `signoff run signoff/macwin.toml` |
-| DSB noise figure, low gain, estimate from .noise | none | 9.1 to 10.5 dB | ss_cold | model | `signoff run signoff/macwin.toml` |
-| IIP3, high gain, referred to 100 ohm | none | -13.3 to -11.1 dBm | ff_cold | model | `signoff run signoff/macwin.toml` |
-| Source tank resonance, averaged over the LO cycle | within 5% of 2.4 GHz (the project's aim) | 2.34 to 2.46 GHz | ss_hot | model against extracted core | `signoff run signoff/macwin.toml` |
+| DSB noise figure, high gain, estimate from .noise | at most 7 dB (stretch 5.5 dB) | 2.8 to 3.5 dB | ss_hot | model | `signoff run signoff/macwin.toml` |
+| SSB noise figure, high gain, estimate from .noise | none | 5.8 to 6.6 dB | ss_hot | model | `signoff run signoff/macwin.toml` |
+| IIP3, low gain, referred to 100 ohm | at least -15 dBm | -3.3 to -2.2 dBm | ff_cold | model | `signoff run signoff/macwin.toml` |
+| Model conversion gain less the transistors', high gain | within 1 dB | -0.23 to -0.11 dB | ss_cold | model against extracted core | `signoff run signoff/macwin.toml` |
+| DSB noise figure, low gain, estimate from .noise | none | 9.9 to 10.6 dB | ss_cold | model | `signoff run signoff/macwin.toml` |
+| IIP3, high gain, referred to 100 ohm | none | -14.9 to -13.2 dBm | ff_cold | model | `signoff run signoff/macwin.toml` |
+| Source tank resonance, averaged over the LO cycle | within 5% of 2.4 GHz (the project's aim) | 2.31 to 2.42 GHz | ss_hot | model against extracted core | `signoff run signoff/macwin.toml` |
 
 The LO drive and compression records and the isolation floor are below.
 
@@ -107,16 +107,16 @@ The isolation is a real leak, not the simulator's floor. `make
 isolation_floor` runs the isolation testbench at tt without mismatch and in
 its 10 samples, each at the testbench's tolerances and at two tighter sets,
 and takes the leak's change between them as the floor. Without mismatch the
-extracted core gives 123.7 dB, the leak of its unequal LO couplings, over a
-floor of 177 dB. Every sample lies 30 dB or more above its floor, so no
-figure is quoted as a bound. The worst sample of the CI run is 102.8 dB at
-ss_hot.
+extracted core gives 178.4 dB over a floor of 204.7 dB, because the redrawn
+core's LO couplings are balanced, so the leak in the samples comes from
+mismatch. Every sample lies 46 dB or more above its floor, so no figure is
+quoted as a bound. The worst sample of the CI run is 106.2 dB at ss_hot.
 
 The IF outputs are AC coupled, so the IF offset is the buffer's own. It is
 the settled differential output at the operating point, and its sigma over
-the 10 samples is 2.3 mV at tt, 0.6 mV at ss_cold, 1.2 mV at ss_hot and
-2.7 mV at ff_cold. The mix offset is the mean of mix_p - mix_n with the LO
-running, which the quad pairs set. Its sigma is 1.3, 1.1, 1.4 and 1.2 mV at
+the 10 samples is 2.8 mV at tt, 0.8 mV at ss_cold, 1.4 mV at ss_hot and
+3.3 mV at ff_cold. The mix offset is the mean of mix_p - mix_n with the LO
+running, which the quad pairs set. Its sigma is 1.0, 0.9, 1.1 and 0.9 mV at
 the same corners.
 
 ### Model
@@ -156,17 +156,18 @@ model's gain, as the Model testbench cost section of the
 
 `make model_records` sets the model beside transistor runs at tt, on the
 extracted core, and the [model records](doc/model_records.rst) give every
-figure. The input 1 dB compression point is -21.4 dBm (model) against
--21.6 dBm (transistors) in high gain and -9.2 against -10.4 dBm in low gain,
-so in low gain the model lies 1.2 dB above the transistors, more than the
+figure. The input 1 dB compression point is -23.2 dBm (model) against
+-22.3 dBm (transistors) in high gain and -11.6 against -11.8 dBm in low gain,
+so in high gain the model lies 0.95 dB below the transistors, inside the
 1 dB that the gain is held to. Over 2.4 to 2.5 GHz the model's gain lies
-0.12 to 0.25 dB below the transistors'. Its low-gain IIP3 lies 0.75 dB (tt)
-and 1.43 dB (ss_cold) above the transistor two-tone of `make two_tone`, and
-between 0.11 dB below and 1.79 dB above the transistors over tone levels of
--33 to -17 dBm. The gaps above 1 dB come where the quad leaves saturation at
-the larger tones (ss_cold, and -21 dBm a tone or more at tt), and there the
-model is optimistic, so its low-gain IIP3 is the small-signal figure and not
-a large-signal one.
+0.07 to 0.16 dB below the transistors' in high gain. Its low-gain IIP3 lies
+0.03 dB (tt) and 2.37 dB (ss_cold) above the transistor two-tone of `make
+two_tone`, and between 0.54 dB below and 0.66 dB above the transistors over
+tone levels of -33 to -17 dBm at tt. At ss_cold the quad keeps 129 mV of
+drain-source voltage in that two-tone run, so the gap is not the quad
+leaving saturation, and no run here has found its cause. The model is
+optimistic there, and the transistor two-tone at ss_cold (-5.4 dBm) still
+lies 9.6 dB inside the specification's -15 dBm.
 
 `make lo_drive` and `make compression` run the transistors at the four
 corners on the extracted core, outside CI. `python3 -m macwin.drive_records
@@ -175,10 +176,10 @@ table.
 
 | Record | Third release | This release | Aim |
 |---|---|---|---|
-| High-gain gain rise from 320 to 500 mV of LO | 2.1 (ss_cold) to 3.5 dB (ss_hot) | 0.54 (ff_cold) to 0.80 dB (ss_hot) | within 1 dB at every corner |
-| Gain lost to 100 ps LO edges at 400 mV, high gain | 0.5 to 0.6 dB | 0.02 to 0.22 dB | none |
-| Low-gain input P1dB | -18.3 (ss_hot) to -16.9 dBm (ff_cold) | -12.2 (ss_hot) to -6.7 dBm (ss_cold) | -14 dBm or more at every corner |
-| High-gain input P1dB | -27.5 (ss_hot) to -26.9 dBm (ss_cold) | -22.5 (ss_hot) to -17.8 dBm (ss_cold) | none |
+| High-gain gain rise from 320 to 500 mV of LO | 2.1 (ss_cold) to 3.5 dB (ss_hot) | 0.43 (ff_cold) to 0.72 dB (ss_hot) | within 1 dB at every corner |
+| Gain lost to 100 ps LO edges at 400 mV, high gain | 0.5 to 0.6 dB | 0.01 to 0.18 dB | none |
+| Low-gain input P1dB | -18.3 (ss_hot) to -16.9 dBm (ff_cold) | -13.2 (ss_hot) to -7.5 dBm (ss_cold) | -14 dBm or more at every corner |
+| High-gain input P1dB | -27.5 (ss_hot) to -26.9 dBm (ss_cold) | -23.3 (ss_hot) to -18.3 dBm (ss_cold) | none |
 
 The third release's tables are kept as `doc/records/lo_drive_release3.csv`
 and `doc/records/compression_transistor_release3.csv`, and this release's
@@ -188,21 +189,43 @@ Both aims are met at every corner in this release.
 ![IF spectrum at tt](doc/datasheet_if_spectrum.png)
 
 The IF spectrum above comes from the conversion run at tt of `make
-datasheet_records`, on the extracted core. The IF tone at 100 MHz is 22.8 dB
-above the RF at the pins in high gain and 11.4 dB in low gain.
+datasheet_records`, on the extracted core. The IF tone at 100 MHz is 22.9 dB
+above the RF at the pins in high gain and 12.2 dB in low gain.
 
 ### Crossings
 
 `make crossings` runs the startup, s11, cmfb, conversion and bias headroom
 testbenches once at seven crossings of the supply, temperature and passive
-ranges, outside CI, and `doc/crossings.rst` records every figure. The least
-conversion gain, 20.0 dB, comes at ss with low-resistance rppd, 1.08 V and
--40 C, and the worst S11 is -14.6 dB in high gain at ff with
-high-resistance rppd, 1.32 V and -40 C, and -12.1 dB in low gain at ss with
-low-resistance rppd, 1.08 V and 85 C. One row is missed there: the gain step
-is 12.04 dB at ff, 1.32 V and 85 C with low-resistance rppd, against at most
-12 dB. It stands in `signoff/pending`, with the quad current's design target,
-which the three hot crossings with low-resistance rppd exceed.
+ranges, outside CI, and `doc/crossings.rst` records every figure. Every
+locked limit holds at every crossing. The least conversion gain, 20.1 dB,
+comes at ss with low-resistance rppd, 1.08 V and -40 C, the gain step spans
+10.0 to 11.3 dB, and the worst S11 is -14.5 dB in high gain at ff with
+high-resistance rppd, 1.32 V and -40 C, and -12.3 dB in low gain at ss with
+low-resistance rppd, 1.08 V and 85 C. Three of the project's own targets are
+missed there, and each stands in `signoff/pending`: the quad current rises
+to 1.41 to 1.52 mA at the three hot crossings with low-resistance rppd,
+above its 1.1 mA window, the load and quad margins fall to 27 to 59 mV at
+the two fast hot crossings, and the level-shift sink is 34 mV inside triode
+at ss, 1.08 V and 85 C with low-resistance rppd.
+
+### Mode switch
+
+`make mode_switch` switches hg to low gain and back with the LO running, at
+the four corners on the extracted core, and prints the quad current, its
+step and its settling, the load and quad margins, and the common modes.
+
+| Figure | Result | Aim |
+|---|---|---|
+| Quad current within 1% of its settled value, after a switch either way | 27 to 45 ns | two IF periods (20 ns) |
+| Quad current step, period-averaged | -0.31 to +0.18 mA | none |
+| Least load margin after a switch to high gain | -56.2 mV (ff_cold) to 102.6 mV (ss_cold) | above half the low-gain IF swing plus 50 mV |
+
+The LNA's output level steps by 5 to 12 mV between the modes, because Ld's
+series resistance carries a different current in each, and the coupling
+MIMs pass the step to the transconductor gates. Within about 1 ns the mix
+common mode jumps by up to 163 mV, faster than the common-mode loop follows,
+and at tt and ff_cold the load leaves saturation for about 2 ns. Both misses
+stand in `signoff/pending`.
 
 ## Layout
 
@@ -338,21 +361,21 @@ does not cover, port currents that do not sum to zero, a bias that did not
 start and port currents that leave no current for the quad.
 
 On this layout no element is over the limit. The highest uses are the
-injection row's s_p strap (1.01 mA on 1.15 um of Metal2, 88%), the single
-vias from the injection drain stripes to their s straps (0.168 mA, 84%), the
-s_rep vertical between the
-transconductor and quad rows (0.42 mA on 0.52 um, 81%) and the vss rail
-beside its label (3.70 mA on 4.8 um of Metal2, 77%). A source stripe between
-two injection fingers carries 0.168 mA, more than a 0.16 um stripe may, so the
-injection row's source stripes are covered with 0.3 um of Metal1 over their
-whole length. The transconductor row's end dummies are tied to the vss rail
-on their own 0.63 um strips and do not land on the row's vss straps, so no
-current passes through them. The planted fault
-`tests/faults/tie_single_via.patch` cuts the vdd and vdd_load tie arrays to
-one via each, which then carries 4.79 or 2.70 mA, and
+injection row's s_p strap (1.09 mA on 1.15 um of Metal2, 95%), the single
+vias from the injection drain stripes to their s straps (0.182 mA, 91%), the
+s_rep vertical between the transconductor and quad rows (0.46 mA on
+0.52 um, 88%) and the vss rail beside its label (4.03 mA on 4.8 um of
+Metal2, 84%). A source stripe between two injection fingers carries
+0.182 mA, more than a 0.16 um stripe may, so the injection row's source
+stripes are covered with 0.3 um of Metal1 over their whole length. The
+transconductor row's end dummies are tied to the vss rail on their own
+0.63 um strips and do not land on the row's vss straps, so no current passes
+through them. The planted fault `tests/faults/tie_single_via.patch` cuts the
+vdd and vdd_load tie arrays to one via each, which then carries the whole
+supply current of its net, and
 `tests/test_current_density.py` catches it. The same test file narrows an s
 vertical to 0.2 um over 0.5 um in a copy of the GDS, and the check finds
-0.48 mA on 0.20 um there. `make current_density` takes 3.4 s, most of it in
+the vertical's current on 0.20 um there. `make current_density` takes 3.4 s, most of it in
 ngspice.
 
 The specification asks for a script of the project's own that measures the
@@ -385,8 +408,9 @@ The records below run outside CI. `JOBS=N` sets the cores that they use
 | `make lna` | The LNA's gain, step and noise figure at every corner |
 | `make two_tone` | The transistor two-tone run in low gain at tt and ss_cold |
 | `make isolation_floor` | The isolation testbench's numerical floor at tt, without mismatch and in its samples |
-| `make bias_headroom` | The reference current and the beta multiplier's saturation margins at 1.08 and 1.32 V, -40 and 85 C |
+| `make bias_headroom` | The reference current and the saturation margins of the beta multiplier, every copy of the reference and the transconductor gate-bias stack at 1.08 and 1.32 V, -40 and 85 C |
 | `make crossings` | The shortest testbenches at the crossings of the ranges, in `build/crossings.rst` |
+| `make mode_switch` | The quad current, its settling and the margins through a switch to low gain and back, at the four corners |
 | `make model_records` | The model at the four corners in `doc/records/model.csv`, and at tt its gain compression (`doc/records/compression.csv`), low-gain IIP3 over tone level and gain over frequency beside transistor runs, in `doc/model_records.rst` |
 | `make lo_drive` | The conversion gain in both modes at the four corners with the LO at 320, 400 and 500 mV peak differential and 50 ps edges, and at 400 mV with 100 ps edges, in `doc/records/lo_drive.csv` |
 | `make compression` | The transistor gain compression in both modes at the four corners and each mode's input P1dB, in `doc/records/compression_transistor.csv` |
@@ -407,25 +431,27 @@ copied unchanged from the specification's own files.
 
 `signoff/mixer_core.toml` ends in SIGNOFF PASS. `signoff/macwin.toml` meets
 every row of the specification at the four corners and ends in SIGNOFF OPEN,
-because one planted fault is no longer caught and stands in
-`signoff/pending` as a listed miss (below). `signoff/pending` also lists the
-gain step missed at one crossing, the quad current's design target, the
-blocks not drawn yet and the review items that later releases answer. The
-verdicts of the release runs (`signoff run --release`) and the time of the
-whole CI run are kept in `doc/ci.rst`.
+because one planted fault is not caught and stands in `signoff/pending` as a
+listed miss (below). `signoff/pending` also lists the project's targets that
+the crossings and the mode-switch record miss, the blocks not drawn yet and
+the review items that later releases answer. The verdicts of the release
+runs (`signoff run --release`) and the time of the whole CI run are kept in
+`doc/ci.rst`.
 
-Four faults are planted. `tests/faults/startup_gate_on_nb.patch` wires the
+Five faults are planted. `tests/faults/startup_gate_on_nb.patch` wires the
 start-up device's gate to the wrong node, and the startup row catches it at
 ss_cold. `tests/faults/input_pair_length.patch` draws the LNA input pair
-with l=1.3u instead of 0.13u, and the model's noise figure rises to 14.7 to
-18.2 dB, above the row's 7 dB at every corner.
+with l=1.3u instead of 0.13u, and the model's noise figure rises to
+15.4 to 18.9 dB, above the row's 7 dB at every corner.
 `tests/faults/tank_shunt_w_l_swapped.patch` draws the LNA's tank shunts with
 w and l swapped, which raises the LNA gain by about 9 dB. On the third
 release the model's low-gain IIP3 then fell below the row's -15 dBm, but
-with this release's headroom it stays at -8.1 to -13.2 dBm, so no row
-catches it. The design is not made weaker to catch it, and the fault stays
-in as a listed miss. `tests/faults/quad_half_swapped.patch` swaps two quad
-halves in the layout's placement list, and the matching check catches it.
+with the headroom of the fourth release on it stays at -13.9 to -9.2 dBm, so no
+row catches it. The design is not made weaker to catch it, and the fault
+stays in as a listed miss. `tests/faults/quad_half_swapped.patch` swaps two
+quad halves in the layout's placement list, and the matching check catches
+it. `tests/faults/tie_single_via.patch` cuts the vdd and vdd_load tie via
+arrays to one via each, and the current-density test catches it in CI.
 
 signoff labels the rows of `signoff/macwin.toml` "met on the schematic"
 because the bias, LNA and buffer in each testbench are schematics. The run
