@@ -51,6 +51,15 @@ the model testbench and its fault are in.
        layout fault
      - 1084 s
      - 86 min
+   * - 4, repaired
+     - 8 cores
+     - ``bash .ci/run`` on a clean clone with an empty HOME: packages, the
+       GDS, 376 pytest tests (the GDS-tracing current-density test with its
+       planted single tie via among them), ``signoff run signoff/macwin.toml``
+       with the model testbench and three circuit faults, and
+       ``signoff run signoff/mixer_core.toml`` with the layout fault
+     - 1362 s
+     - 119 min
 
 The extracted core costs most of the growth from the first release. Its
 netlist holds 186 device instances and 81 capacitors where the schematic holds
@@ -70,6 +79,18 @@ testbench at every corner again, and its redrawn core extracts to 230
 devices. Its 86 CPU minutes stay inside the 105 of the budget, and its
 18 minutes on 8 cores inside the 30-minute aim. The CPU time is the user
 time that ``time`` printed for the whole of ``.ci/run``.
+
+The repaired fourth release's core holds the replica and the unit-segment
+divider and extracts to more devices, and its run took 119 CPU minutes and
+23 minutes on 8 cores, inside the 30-minute aim but about twice the 12
+minutes aimed at before the remaining blocks are drawn. In that run the
+specification's rows took 562 s and the three faults 714 s, of which the
+two that rerun the model testbench at every corner take most. The 40
+isolation samples and the model testbench are set by locked rows and by the
+faults, which stay, and fewer frozen phases save little (below), so no part
+of the run was cut. The commit that this run checked differs from the one
+that records it here only in this page, the review table and the pending
+list's row for the CI time.
 
 Model testbench cost
 --------------------

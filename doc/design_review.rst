@@ -540,5 +540,6 @@ were reviewed. No limit was eased.
      - minor
      - Fewer frozen LO phases were measured against the full run and save
        too little to keep, because the transients take 81% of the
-       testbench. The faults stay, and the CI time is recorded.
+       testbench. The faults stay, and the CI time is recorded: 23 minutes
+       on 8 cores with the redrawn core, not the 12 aimed at.
      - ``doc/ci.rst``.
