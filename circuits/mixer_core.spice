@@ -39,8 +39,8 @@ xmir s_rep inj vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3
 
 * Replica sense mirrors
 * The diode runs at an eighth of the injection's density, so d_rep sits
-* within 0.15 to 0.18 V of the mix nodes and the replica quad keeps the
-* core's drain-source voltage.
+* 0.1 to 0.2 V below the mix nodes and the replica quad stays saturated
+* near the core's drain-source voltage.
 xmrd d_rep d_rep vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
 xmrm sense d_rep vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
 xmnd sense sense vss vss sg13_lv_nmos w=10u l=1u ng=2

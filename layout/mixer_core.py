@@ -265,6 +265,17 @@ class Unit:
     def drains(self):
         return [index for index in range(self.fingers + 1) if index % 2]
 
+    def wire_mirror(self, side, levels, diode):
+        """Gate contact on one side, drains and sources to their straps, and the diode's drains to its gate."""
+        bar = self.gate_contact(side)
+        if self.dummy:
+            self.short_to_gate(side)
+            return
+        self.land(levels)
+        if self.kind == diode:
+            self.short_to_gate(side, stripes=self.drains())
+        via("Via1", self.centre, bar)
+
 
 def unit_extent(length, fingers):
     return 0.3 + fingers * (length + 0.38)
@@ -519,14 +530,7 @@ nmos_outer = max(unit.right for unit in nmos_halves[1])
 d_rep_gate = SENSE_BOTTOM - 0.365
 for unit in sense_units:
     unit.stubs(unit.source, VDD_TIE)
-    bar = unit.gate_contact("bottom")
-    if unit.dummy:
-        unit.short_to_gate("bottom")
-        continue
-    unit.land(sense_levels)
-    if unit.kind == "xmrd":
-        unit.short_to_gate("bottom", stripes=unit.drains())
-    via("Via1", unit.centre, bar)
+    unit.wire_mirror("bottom", sense_levels, "xmrd")
 active_sense = [unit for unit in sense_units if not unit.dummy]
 strap("d_rep", d_rep_gate, 0.29, active_sense[0].x, active_sense[-1].right)
 sense_y, sense_height = level(sense_levels, "sense")
@@ -541,14 +545,7 @@ inj_verticals = []
 for half in nmos_halves:
     for unit in half:
         unit.stubs("vss", PTAP_STRIP + 1.0)
-        unit.gate_contact("top")
-        if unit.dummy:
-            unit.short_to_gate("top")
-            continue
-        unit.land(nmos_levels)
-        if unit.kind == "xmnd":
-            unit.short_to_gate("top", stripes=unit.drains())
-        via("Via1", unit.centre, nmos_gate)
+        unit.wire_mirror("top", nmos_levels, "xmnd")
     active = [unit for unit in half if not unit.dummy]
     box("Metal2", active[0].x, nmos_gate - 0.145, active[-1].right, nmos_gate + 0.145)
     strap("inj", *level(sense_levels, "d_rep"), active[0].x, active[-1].right)
@@ -568,14 +565,7 @@ inj_y = INJECTION_BOTTOM + injection_finger + 0.365
 for unit in injection_units:
     # A source stripe between two injection fingers carries about 0.18 mA at the fast hot corner
     unit.stubs(unit.source, VDD_TIE + VDD_RAIL, width=0.3)
-    unit.gate_contact("top")
-    if unit.dummy:
-        unit.short_to_gate("top")
-        continue
-    unit.land(injection_levels)
-    if unit.kind == "xminj":
-        unit.short_to_gate("top", stripes=unit.drains())
-    via("Via1", unit.centre, inj_y)
+    unit.wire_mirror("top", injection_levels, "xminj")
 strap("inj", inj_y, 0.29, main_left, main_right)
 text("Metal2.label", "inj", 0.0, inj_y)
 for net, y, height in injection_levels:

@@ -337,6 +337,11 @@ def period_means(time, values, period, start, stop):
     return edges[1:], np.diff(at_edges) / period
 
 
+def largest_step(means, level):
+    """The period mean farthest from level, less level, so the step keeps its sign."""
+    return float(means[np.argmax(np.abs(means - level))] - level)
+
+
 def settling_time(ends, means, switch, settled, tolerance):
     """Time from the switch until the period means stay within tolerance of the settled value."""
     outside = np.abs(means - settled) > tolerance * abs(settled)
@@ -375,12 +380,11 @@ def mode_switch(folder, tolerance=0.01, settle=40e-9):
         settled = window_mean(table, "quad_proxy", (start, end))
         times, means = period_means(time, table["quad_proxy"], period, switch, end)
         figures[f"quad_{name}_ma"] = 1e3 * settled
-        figures[f"quad_step_{name}_ma"] = 1e3 * float(means[np.argmax(np.abs(means - settled))] - settled)
+        figures[f"quad_step_{name}_ma"] = 1e3 * largest_step(means, settled)
         figures[f"quad_settle_{name}_ns"] = 1e9 * settling_time(times, means, switch, settled, tolerance)
         for net in ("mix_cm", "lna_cm"):
             times, means = period_means(time, table[net], period, switch, end)
-            level = window_mean(table, net, (start, end))
-            figures[f"{net}_step_{name}_mv"] = 1e3 * float(means[np.argmax(np.abs(means - level))] - level)
+            figures[f"{net}_step_{name}_mv"] = 1e3 * largest_step(means, window_mean(table, net, (start, end)))
         after = (switch, end)
         figures[f"load_margin_{name}_mv"] = least_margin_mv(table, "load_margin", 2, after)
         figures[f"quad_margin_{name}_mv"] = least_margin_mv(table, "quad_margin", 4, after)
