@@ -88,9 +88,12 @@ specification's rows took 562 s and the three faults 714 s, of which the
 two that rerun the model testbench at every corner take most. The 40
 isolation samples and the model testbench are set by locked rows and by the
 faults, which stay, and fewer frozen phases save little (below), so no part
-of the run was cut. The commit that this run checked differs from the one
-that records it here only in this page, the review table and the pending
-list's row for the CI time.
+of the run was cut. After a clean-up of the layout script, the decks'
+saturation probes and the mode-switch post, which left the GDS and the
+conversion figures at tt unchanged, ``bash .ci/run`` passed once more on a
+clean clone in 1483 s (126 CPU minutes), while a record run shared the
+machine for its first ten minutes. The commit that records it here changes
+only this page.
 
 Model testbench cost
 --------------------
