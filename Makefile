@@ -104,7 +104,7 @@ $(MODEL_TABLE) doc/records/compression.csv:
 	@echo "$@ is missing, and make model_records writes it" >&2
 	@exit 1
 
-# Draw the mixer core
+# Layout
 PDK_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT = KLAYOUT_PATH=$(PDK_KLAYOUT) klayout -zz
 
@@ -115,20 +115,27 @@ CHECK_PDK = @if [ -z "$(strip $(PDK_ROOT))" ]; then \
 		echo "PDK_ROOT=$(PDK_ROOT) holds no $(PDK_KLAYOUT) folder" >&2; exit 1; \
 	fi
 
-gds: build/gds/mixer_core.gds
+# Drawn blocks
+DRAWN = mixer_core
 
-build/gds/mixer_core.gds: layout/mixer_core.py
+gds: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/drawing.py
 	$(CHECK_PDK)
-	$(KLAYOUT) -r layout/mixer_core.py
+	$(KLAYOUT) -r layout/$*.py
 
-# Render the core for the documents
+# Render the drawn blocks for the documents
 layout_png: gds
 	$(CHECK_PDK)
-	$(KLAYOUT) -r layout/render.py
+	@for cell in $(DRAWN); do \
+		CELL=$$cell $(KLAYOUT) -r layout/render.py || exit 1; \
+	done
 
-# Core's DC current density at the fast hot crossing, on the nets of its GDS
+# Each drawn block's DC current density at the fast hot crossing, on the nets of its GDS
 current_density: gds
-	$(PYTHON) -m macwin.current_density build/gds/mixer_core.gds
+	@for cell in $(DRAWN); do \
+		$(PYTHON) -m macwin.current_density build/gds/$$cell.gds --cell $$cell || exit 1; \
+	done
 
 # Numerical floor of the isolation testbench, without mismatch and in its samples
 isolation_floor: deps gds

@@ -1,8 +1,9 @@
 * MACWIN common-mode loop testbench
 .include circuits/bias.spice
-.include circuits/lna.spice
 .include circuits/if_buffer.spice
 .include circuits/inductor.spice
+.include circuits/lna.spice
+.include circuits/interconnect.spice
 .include circuits/mixer.spice
 .include benches/fixture.spice
 
@@ -22,6 +23,7 @@ xbias v_lna v_gm v_lo shift sf v_sf vdd_bias 0 bias
 xlna rf_p rf_n lna_p lna_n hg v_lna vdd_lna 0 lna
 xmixer lna_p lna_n lo_p lo_n mix_p mix_n v_gm v_lo v_lo shift cm_sense cm_tap s_p s_n vdd_mixer vdd_load 0 mixer_open
 xbuffer mix_p mix_n if_p if_n v_sf sf vdd_buffer 0 if_buffer
+xwires rf_p rf_n lna_p lna_n mix_p mix_n if_p if_n v_lna v_gm v_lo shift sf v_sf 0 interconnect
 xload if_p if_n if_load
 
 * Tian probe from the resistor midpoint (return) to the level shift

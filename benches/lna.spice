@@ -1,5 +1,7 @@
 * MACWIN LNA gain and noise testbench
 .include circuits/inductor.spice
+.include circuits/lna.spice
+.include circuits/interconnect.spice
 .include circuits/mixer.spice
 .include circuits/macwin.spice
 .include benches/fixture.spice

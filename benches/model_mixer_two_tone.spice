@@ -1,5 +1,7 @@
 * MACWIN model testbench, mixer and buffer two-tone
 .include circuits/inductor.spice
+.include circuits/lna.spice
+.include circuits/interconnect.spice
 .include circuits/mixer.spice
 .include benches/fixture.spice
 
@@ -26,6 +28,7 @@ xbias v_lna v_gm v_lo shift sf v_sf vdd_bias 0 bias
 xlna rf_p rf_n lna_p lna_n hg v_lna vdd_lna 0 lna
 xmixer in_p in_n lo_p lo_n mix_p mix_n v_gm v_lo shift vdd_mixer vdd_load 0 mixer
 xbuffer mix_p mix_n if_p if_n v_sf sf vdd_buffer 0 if_buffer
+xwires rf_p rf_n lna_p lna_n mix_p mix_n if_p if_n v_lna v_gm v_lo shift sf v_sf 0 interconnect
 xlo lo_p lo_n lo_src_p lo_src_n lo_drive
 xload if_p if_n if_load
 

@@ -72,13 +72,4 @@ xrlot vdd v_lo vss rppd w=0.5u l=46u
 xrlom v_lo lo_ref vss rppd w=0.5u l=61.5u
 xclo v_lo vss cap_cmim w=25u l=25u
 
-* Wire loads
-* Each output crosses to its block, about 500 um at 0.2 fF/um
-xcw_v_lna v_lna vss cparasitic c=100f
-xcw_v_gm v_gm vss cparasitic c=100f
-xcw_v_lo v_lo vss cparasitic c=100f
-xcw_shift shift vss cparasitic c=100f
-xcw_sf sf vss cparasitic c=100f
-xcw_v_sf v_sf vss cparasitic c=100f
-
 .ends bias

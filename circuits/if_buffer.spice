@@ -28,16 +28,4 @@ xccouple_n gate_n in_n cap_cmim w=40u l=40u
 xrgate_p gate_p v_sf vss rppd w=0.5u l=100u
 xrgate_n gate_n v_sf vss rppd w=0.5u l=100u
 
-* Wire and well loads
-* in: 20 fF of wire from the mixer outputs (about 150 um) and 25 fF of MIM
-* bottom plate
-xcw_in_p in_p vss cparasitic c=45f
-xcw_in_n in_n vss cparasitic c=45f
-* out: 50 fF of wire to the pins
-xcw_out_p out_p vss cparasitic c=50f
-xcw_out_n out_n vss cparasitic c=50f
-* Follower n-well to substrate, about 250 um2
-xcwell_p out_p vss cparasitic c=40f
-xcwell_n out_n vss cparasitic c=40f
-
 .ends if_buffer

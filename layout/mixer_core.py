@@ -1,8 +1,12 @@
 # Mixer core layout
 
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import snap, Drawing  # noqa: E402
 
 OUTPUT = os.environ.get("MIXER_CORE_GDS", "build/gds/mixer_core.gds")
 AREA_BEFORE_UM2 = 54.08 * 63.93
@@ -84,71 +88,13 @@ VDD_RAIL = 3.2
 LOAD_RAIL = 2.0
 EDGE = 1.5
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "nBuLay": (32, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "pSD": (14, 0), "TEXT": (63, 0),
-    "Metal1.label": (8, 25), "Metal2.label": (10, 25), "Metal3.label": (30, 25),
-}
-
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("mixer_core")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+canvas = Drawing("mixer_core")
+layout, top, layer = canvas.layout, canvas.top, canvas.layer
+box, text, via, via_array, stripe_via, place = (
+    canvas.box, canvas.text, canvas.via, canvas.via_array, canvas.stripe_via, canvas.place)
 
 # Metal2 straps that a Metal3 vertical of the same net lands on
 straps = []
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(name, x0, y0, x1, y1):
-    top.shapes(layer[name]).insert(db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
-
-
-def text(name, string, x, y):
-    top.shapes(layer[name]).insert(db.DText(string, db.DTrans(db.DVector(snap(x), snap(y)))))
-
-
-def via(name, x, y):
-    x, y = snap(x), snap(y)
-    box(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def via_array(name, x0, y0, x1, y1, pitch=0.42):
-    """Fill a rectangle with 0.19 um vias, kept 0.06 um inside it."""
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    rows = max(1, int((y1 - y0 - 0.31) / pitch) + 1)
-    columns = max(1, int((x1 - x0 - 0.31) / pitch) + 1)
-    column_pitch = pitch
-    # Arrays of more than three rows and columns need 0.29 um between columns
-    if rows > 3 and columns > 3:
-        column_pitch = 0.48
-        columns = max(1, int((x1 - x0 - 0.31) / column_pitch) + 1)
-    xs = (x0 + x1) / 2 - (columns - 1) * column_pitch / 2
-    ys = (y0 + y1) / 2 - (rows - 1) * pitch / 2
-    for column in range(columns):
-        for row in range(rows):
-            via(name, xs + column * column_pitch, ys + row * pitch)
-    return columns * rows
-
-
-def stripe_via(x, y):
-    """Via1 on a 0.16 um source or drain stripe, with the pad that V1.c and V1.c1 need."""
-    box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    via("Via1", x, y)
-
-
-def place(pcell, params, x, y):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    if cell is None:
-        raise RuntimeError(f"PCell {pcell} not found in SG13_dev")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
-    return cell
 
 
 def strap(net, y, height, x0, x1, landing=True):

@@ -1,12 +1,12 @@
-# Mixer core picture
+# Block picture
 
 import os
 
-import klayout.db as db
 import klayout.lay as lay
 
-LAYOUT = os.environ.get("MIXER_CORE_GDS", "build/gds/mixer_core.gds")
-PICTURE = os.environ.get("MIXER_CORE_PNG", "doc/mixer_core_layout.png")
+CELL = os.environ.get("CELL", "mixer_core")
+LAYOUT = f"build/gds/{CELL}.gds"
+PICTURE = f"doc/{CELL}_layout.png"
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 if not os.path.isfile(LAYOUT):

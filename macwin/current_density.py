@@ -157,12 +157,14 @@ def mixer_core_branches(ports):
 
 MIXER_CORE = Block(
     cell="mixer_core",
-    deck="benches/current_density.spice",
+    deck="benches/current_density_mixer_core.spice",
     ports=["gm_p", "gm_n", "lo_p", "lo_n", "s_p", "s_n", "mix_p", "mix_n", "cm_sense", "cm_tap", "cm_gate",
            "shift", "gm_cm", "vdd", "vdd_load", "vss"],
     devices=MIXER_CORE_DEVICES,
     branches=mixer_core_branches,
 )
+
+BLOCKS = {block.cell: block for block in (MIXER_CORE,)}
 
 
 # Operating point
@@ -204,9 +206,9 @@ def write_includes(run, cell):
     (run / f"{cell}_drawn.spice").write_text("\n".join(renamed) + "\n")
 
 
-def simulate(block=MIXER_CORE, run=RUN):
+def simulate(block=MIXER_CORE):
     """Run the block's deck and return its port currents in mA."""
-    run = ROOT / run
+    run = ROOT / RUN / block.cell
     write_includes(run, block.cell)
     table = run / "ports.txt"
     if table.exists():
@@ -849,16 +851,20 @@ def report(elements, everything=False):
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m macwin.current_density")
     parser.add_argument("layout", nargs="?", default="build/gds/mixer_core.gds")
+    parser.add_argument("--cell", default="mixer_core", help="the drawn block, one of " + ", ".join(BLOCKS))
     parser.add_argument("--ports", help="port currents from an earlier run, instead of simulating")
     parser.add_argument("--all", action="store_true", help="list every element, not only those over")
     arguments = parser.parse_args(argv)
     try:
-        ports = read_ports(arguments.ports) if arguments.ports else simulate()
-        branches = branch_currents(ports)
+        if arguments.cell not in BLOCKS:
+            raise DensityError(f"no device table for cell {arguments.cell}")
+        block = BLOCKS[arguments.cell]
+        ports = read_ports(arguments.ports, block) if arguments.ports else simulate(block)
+        branches = branch_currents(ports, block)
         print("current_density: branch currents (mA): "
               + ", ".join(f"{name} {value:.3f}" for name, value in branches.items()))
         print(f"current_density: limits {METAL_MA_PER_UM} mA/um of metal and {VIA_MA} mA a via at 125 C, assumed")
-        elements = measure(arguments.layout, branches, ports=ports)
+        elements = measure(arguments.layout, branches, block, ports=ports)
     except DensityError as error:
         print(f"current_density: FAIL {error}")
         return 1

@@ -1,4 +1,4 @@
-"""Common-centroid check of the drawn mixer core"""
+"""Common-centroid check of a drawn block"""
 
 import sys
 from collections import defaultdict, namedtuple
@@ -6,7 +6,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-CELL = "mixer_core"
 TEXT_LAYER = (63, 0)
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -15,6 +14,7 @@ DEVICE_CELLS = ("nmos", "pmos", "rppd")
 GRID_UM = 0.005
 DUMMY = "dummy"
 
+# Mixer core
 # Units drawn for each schematic device
 UNITS = {
     "xmgp": 4, "xmgn": 4, "xmgr": 1,
@@ -57,12 +57,19 @@ ROW_GAP_UM = 1.2
 
 Unit = namedtuple("Unit", "name device x y box size orientation")
 
+# A block's tables: units a device, matched groups and devices centred on x = 0
+Block = namedtuple("Block", "cell units groups axis")
+
+MIXER_CORE = Block("mixer_core", UNITS, GROUPS, AXIS)
+
+BLOCKS = {block.cell: block for block in (MIXER_CORE,)}
+
 
 class MatchingError(Exception):
     pass
 
 
-def read_layout(path, cell=CELL):
+def read_layout(path, cell):
     path = Path(path)
     if not path.is_file():
         raise MatchingError(f"{path}: no such layout")
@@ -111,12 +118,12 @@ def describe(size):
     return " ".join(f"{key}={value:g}" for key, value in size)
 
 
-def read_units(path, cell=CELL):
+def read_units(path, block):
     """Return every device unit under its text, and the database unit.
 
     Each device instance must carry exactly one text, and each text must
     sit on exactly one device instance."""
-    layout, top = read_layout(path, cell)
+    layout, top = read_layout(path, block.cell)
     dbu = layout.dbu
     index = layout.find_layer(*TEXT_LAYER)
     if index is None:
@@ -130,7 +137,7 @@ def read_units(path, cell=CELL):
             continue
         name = shape.text_string
         device = name if name == DUMMY else name.split(".")[0]
-        if device != DUMMY and device not in UNITS:
+        if device != DUMMY and device not in block.units:
             raise MatchingError(f"{path}: unknown device text '{name}'")
         position = shape.text_pos
         under = [number for number, instance in enumerate(instances) if instance.bbox().contains(position)]
@@ -172,8 +179,8 @@ def by_device(units):
     return found
 
 
-def check_units(devices):
-    for device, count in UNITS.items():
+def check_units(devices, units):
+    for device, count in units.items():
         names = [unit.name for unit in devices.get(device, [])]
         if not names:
             raise MatchingError(f"device {device}: no text")
@@ -270,30 +277,33 @@ def check_rows(units, dbu):
     return checked
 
 
-def check(path, cell=CELL):
-    units, dbu = read_units(path, cell)
+def check(path, cell="mixer_core"):
+    if cell not in BLOCKS:
+        raise MatchingError(f"no matched groups are listed for cell {cell}")
+    block = BLOCKS[cell]
+    units, dbu = read_units(path, block)
     print(f"matching: {path}: {len(units)} device instances in {cell}, one text on each")
     devices = by_device(units)
-    check_units(devices)
-    print(f"matching: {len(UNITS)} devices, each with its units of one size and orientation")
+    check_units(devices, block.units)
+    print(f"matching: {len(block.units)} devices, each with its units of one size and orientation")
     for row in check_rows(units, dbu):
         print(f"matching: {place(row, dbu)}: dummies at both ends of {len(row)} units")
-    for name, members in GROUPS.items():
+    for name, members in block.groups.items():
         x, y = check_group(name, members, devices, dbu)
         check_axis(name, member_units(members[0], devices), dbu)
         print(f"matching: {name} ({' '.join(member_name(member) for member in members)}) "
               f"on one centroid at ({x:.3f}, {y:.3f}) um")
-    for device in AXIS:
+    for device in block.axis:
         check_axis(device, devices[device], dbu)
         print(f"matching: {device} centred on x = 0")
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m macwin.matching LAYOUT.gds", file=sys.stderr)
+    if len(argv) not in (1, 2):
+        print("usage: python3 -m macwin.matching LAYOUT.gds [CELL]", file=sys.stderr)
         return 2
     try:
-        check(argv[0])
+        check(*argv)
     except MatchingError as error:
         print(f"matching: FAIL {error}")
         return 1

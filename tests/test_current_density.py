@@ -61,7 +61,7 @@ def test_main_simulates_and_gives_a_verdict(capsys):
     assert GDS.is_file(), f"{GDS} is missing: run make gds"
     code = current_density.main([str(GDS)])
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0].startswith("current_density: ngspice benches/current_density.spice at ff")
+    assert lines[0].startswith("current_density: ngspice benches/current_density_mixer_core.spice at ff")
     assert any(line.startswith("net        kind") for line in lines)
     assert lines[-1] == "current_density: pass"
     assert code == 0
@@ -97,7 +97,8 @@ def test_branches_without_quad_current_fail():
 def test_tie_single_via_is_caught(simulated, tmp_path):
     ports, branches = simulated
     (tmp_path / "layout").mkdir()
-    shutil.copy(ROOT / "layout" / "mixer_core.py", tmp_path / "layout" / "mixer_core.py")
+    for script in ("mixer_core.py", "drawing.py"):
+        shutil.copy(ROOT / "layout" / script, tmp_path / "layout" / script)
     print("current_density test: applying", FAULT.name)
     subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, check=True)
     gds = tmp_path / "build" / "gds" / "mixer_core.gds"

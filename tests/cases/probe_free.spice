@@ -1,5 +1,7 @@
 * deck without device-current probes
 .include circuits/inductor.spice
+.include circuits/lna.spice
+.include circuits/interconnect.spice
 vdd vdd 0 1.2
 vrf rf 0 sin(0 10m 2.4g)
 * a commented probe reads nothing: @n.xm1.nsg13_lv_nmos[ids]

@@ -1,13 +1,15 @@
 * MACWIN mixer core port currents at the highest-current crossing
 * macwin.current_density runs this deck from the project's root after it has
-* written the two files under build/current_density: the kit's ff models with
+* written the two files under build/current_density/mixer_core: the kit's ff models with
 * low-resistance passives, and the core renamed mixer_core_drawn.
-.include build/current_density/osdi.spice
-.include build/current_density/models.spice
-.include build/current_density/mixer_core_drawn.spice
+.include build/current_density/mixer_core/osdi.spice
+.include build/current_density/mixer_core/models.spice
+.include build/current_density/mixer_core/mixer_core_drawn.spice
 .include circuits/inductor.spice
 .include circuits/bias.spice
+.include circuits/lna_core.spice
 .include circuits/lna.spice
+.include circuits/interconnect.spice
 .include circuits/if_buffer.spice
 .include circuits/mixer.spice
 .include circuits/macwin.spice
@@ -84,7 +86,7 @@ let gm_cm_port = v.xdut.xmixer.xopen.xcore.vprobe_gm_cm#branch
 let vdd_port = v.xdut.xmixer.xopen.xcore.vprobe_vdd#branch
 let vdd_load_port = v.xdut.xmixer.xopen.xcore.vprobe_vdd_load#branch
 let vss_port = v.xdut.xmixer.xopen.xcore.vprobe_vss#branch
-wrdata build/current_density/ports.txt vdd supply_current gm_p_port gm_n_port lo_p_port lo_n_port s_p_port
+wrdata build/current_density/mixer_core/ports.txt vdd supply_current gm_p_port gm_n_port lo_p_port lo_n_port s_p_port
 + s_n_port mix_p_port mix_n_port cm_sense_port cm_tap_port cm_gate_port shift_port gm_cm_port vdd_port
 + vdd_load_port vss_port
 .endc
