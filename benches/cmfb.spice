@@ -1,5 +1,7 @@
 * MACWIN common-mode loop testbench
 .include circuits/bias.spice
+.include circuits/lna_core.spice
+.include circuits/mixer_core.spice
 .include circuits/if_buffer.spice
 .include circuits/inductor.spice
 .include circuits/lna.spice

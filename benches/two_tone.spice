@@ -1,4 +1,8 @@
 * MACWIN low-gain two-tone testbench
+.include circuits/bias.spice
+.include circuits/lna_core.spice
+.include circuits/mixer_core.spice
+.include circuits/if_buffer.spice
 .include circuits/inductor.spice
 .include circuits/lna.spice
 .include circuits/interconnect.spice

@@ -65,15 +65,24 @@ class BenchError(Exception):
 # Simulations
 
 def compose_deck(template, header, netlist):
-    """The deck with the corner's header and cells after its title, and project includes made absolute."""
+    """The deck with the corner's header and cells after its title, and project includes made absolute.
+
+    The deck's own include of a block that the cell netlist defines is left
+    out, so the bench's cells are the ones simulated."""
     lines = Path(template).read_text().splitlines()
     if not lines:
         raise BenchError(f"{template}: empty deck")
+    netlist_text = Path(netlist).read_text() if Path(netlist).is_file() else ""
+    cells = set(re.findall(r"^\.subckt\s+(\S+)", netlist_text, re.IGNORECASE | re.MULTILINE))
     composed = [lines[0], f".include {header}", f".include {netlist}"]
     for line in lines[1:]:
         match = re.match(r"\.include\s+(\S+)\s*$", line, re.IGNORECASE)
         if match and not Path(match.group(1)).is_absolute():
-            line = f".include {ROOT / match.group(1)}"
+            included = Path(match.group(1))
+            if included.parent.name == "circuits" and included.stem in cells:
+                composed.append(f"* {line} left out, the cell netlist defines {included.stem}")
+                continue
+            line = f".include {ROOT / included}"
         composed.append(line)
     return "\n".join(composed) + "\n"
 

@@ -396,6 +396,18 @@ def test_decks_get_the_corner_after_their_title(tmp_path):
     assert lines[3] == f".include {model_bench.ROOT / 'circuits/mixer.spice'}"
 
 
+def test_decks_leave_out_their_copies_of_the_bench_cells(tmp_path):
+    deck = tmp_path / "deck.spice"
+    deck.write_text("* title\n.include circuits/bias.spice\n.include circuits/mixer_core.spice\n"
+                    ".include circuits/mixer.spice\n.end\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n.subckt mixer_core gm_p gm_n\n.ends\n")
+    lines = model_bench.compose_deck(deck, "/run/header.spice", cells).splitlines()
+    assert lines[3] == f".include {model_bench.ROOT / 'circuits/bias.spice'}"
+    assert lines[4].startswith("* .include circuits/mixer_core.spice left out")
+    assert lines[5] == f".include {model_bench.ROOT / 'circuits/mixer.spice'}"
+
+
 def test_lres_is_read_from_the_mixer_netlist():
     assert model_bench.source_inductance() == pytest.approx(15e-9)
 
