@@ -12,7 +12,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/macwin.sim
 
 .PHONY: deps test pytest signoff conversion lna two_tone isolation_floor bias_headroom crossings \
-	model_records lo_drive compression mode_switch datasheet_records datasheet datasheet_plots gds layout_png current_density clean
+	model_records lo_drive compression mode_switch s11_pads datasheet_records datasheet datasheet_plots gds layout_png current_density clean
 
 # Install the Python packages
 deps:
@@ -148,6 +148,16 @@ isolation_floor: deps gds
 		$(foreach sample,1 2 3 4 5 6 7 8 9 10,$(RECORDS)/isolation_floor/spec/isolation_floor/tt_sample_$(sample)) \
 		> $(RECORDS)/isolation_floor.md
 	cat $(RECORDS)/isolation_floor.md
+
+# Input match with 0, 100 and 200 fF of pad at each RF pin, at every corner
+S11_PADS = $(RECORDS)/s11_pads/spec/s11_pads
+s11_pads: deps gds
+	rm -rf $(RECORDS)/s11_pads
+	signoff sim benches/records.toml s11_pads --corner $(CORNER_LIST) -j $(JOBS) --out $(RECORDS)/s11_pads
+	$(PYTHON) -m macwin.records s11_pads \
+		$(foreach corner,$(CORNERS),$(foreach pad,0 100f 200f,$(S11_PADS)/$(corner)_pad_$(pad))) \
+		> doc/records/s11_pads.md
+	cat doc/records/s11_pads.md
 
 # Reference current and device margins over the supply and temperature range
 bias_headroom: deps gds

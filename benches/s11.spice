@@ -21,6 +21,11 @@ xrf emf balun_p balun_n rf_balun
 vpin_p balun_p rf_p 0
 vpin_n balun_n rf_n 0
 
+* Pad and ESD capacitance at each pin, none unless a record sets it
+.param pad=0
+cpad_p rf_p 0 {pad}
+cpad_n rf_n 0 {pad}
+
 * LO held at its bias, IF load and circuit
 xlo lo_p lo_n lo_rest
 xsupply vdd vdd_bias vdd_lna vdd_mixer vdd_buffer vdd_load bias_units supplies

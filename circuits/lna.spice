@@ -5,9 +5,12 @@
 
 xcore rf_p rf_n in_p in_n gate_p gate_n source_p source_n out_p out_n hg v_lna vdd vss lna_core
 
-* Gate inductors, 8 nH, from the input MIM to the gates
-xl_gate_p in_p gate_p inductor l=8n
-xl_gate_n in_n gate_n inductor l=8n
+* Gate inductors, from the input MIM to the gates
+* The input reactance moves by about 30 ohm between the modes and falls
+* with pad capacitance. 8.4 nH centres it between the modes with 100 fF of
+* pad a pin, so the match holds from no pad to 200 fF a pin.
+xl_gate_p in_p gate_p inductor l=8.4n
+xl_gate_n in_n gate_n inductor l=8.4n
 * About 150 um of wire from the winding to the input device's gates
 xcw_gate_p gate_p vss cparasitic c=30f
 xcw_gate_n gate_n vss cparasitic c=30f

@@ -192,6 +192,15 @@ def isolation_floor(folder, window=WINDOW):
     return figures
 
 
+def impedance_at(frequency, impedance, at):
+    """Impedance at a frequency that the sweep holds."""
+    frequency = np.asarray(frequency, dtype=float)
+    found = np.flatnonzero(np.abs(frequency - at) < 1e-6 * at)
+    if found.size != 1:
+        raise MeasurementError(f"the sweep holds {found.size} points at {at:g} Hz, not one")
+    return complex(np.asarray(impedance)[found[0]])
+
+
 def s11(folder, low=2.3e9, high=2.5e9):
     figures = {}
     for mode in ("hg", "lg"):
@@ -199,7 +208,11 @@ def s11(folder, low=2.3e9, high=2.5e9):
         figures[f"iref_{mode}_ua"] = reference_ua(table)
         voltage = complex_column(table, "vin")
         current = complex_column(table, "iin")
-        figures[f"s11_{mode}_db"] = reflection_db(table["frequency"], voltage / current, low, high)
+        impedance = voltage / current
+        figures[f"s11_{mode}_db"] = reflection_db(table["frequency"], impedance, low, high)
+        centre = impedance_at(table["frequency"], impedance, RF_HZ)
+        figures[f"zin_{mode}_real_ohm"] = centre.real
+        figures[f"zin_{mode}_imag_ohm"] = centre.imag
     figures["iref_ua"] = worst_low([figures["iref_hg_ua"], figures["iref_lg_ua"]])
     return figures
 

@@ -68,8 +68,29 @@ ISOLATION_FLOOR_HEADER = [
     "Run", "Isolation (dB)", "Isolation, tightest (dB)", "Floor (dB)", "Floor, tight (dB)",
     "Margin (dB)", "Quoted as"]
 
+def impedance(figures, mode, folder):
+    real = pick(figures, f"zin_{mode}_real_ohm", folder)
+    imaginary = pick(figures, f"zin_{mode}_imag_ohm", folder)
+    return f"{real:.1f} {'+' if imaginary >= 0 else '-'} j{abs(imaginary):.1f}"
+
+
+def s11_pads_rows(folder):
+    """One run of the input match: its corner and pad capacitance from the folder's name."""
+    match = re.fullmatch(r"(\w+?)_pad_(\w+)", Path(folder).name)
+    if not match:
+        raise MeasurementError(f"{folder}: no corner and pad capacitance in the folder's name")
+    figures = read_figures(folder)
+    return [match.group(1), match.group(2).replace("f", " fF") if match.group(2) != "0" else "0",
+            f"{pick(figures, 's11_hg_db', folder):.1f}", f"{pick(figures, 's11_lg_db', folder):.1f}",
+            impedance(figures, "hg", folder), impedance(figures, "lg", folder)]
+
+
+S11_PADS_HEADER = ["Corner", "Pad a pin", "S11, high gain (dB)", "S11, low gain (dB)",
+                   "Zin at 2.4 GHz, high gain (ohm)", "Zin at 2.4 GHz, low gain (ohm)"]
+
 RECORDS = {
     "isolation_floor": (ISOLATION_FLOOR_HEADER, isolation_floor_rows),
+    "s11_pads": (S11_PADS_HEADER, s11_pads_rows),
 }
 
 

@@ -570,6 +570,30 @@ def test_record_of_a_failed_run_prints_no_table(tmp_path, capsys):
     assert "|" not in capsys.readouterr().out
 
 
+def match_figures(s11_hg, s11_lg, zin_hg, zin_lg):
+    return {"s11_hg_db": s11_hg, "s11_lg_db": s11_lg, "zin_hg_real_ohm": zin_hg.real, "zin_hg_imag_ohm": zin_hg.imag,
+            "zin_lg_real_ohm": zin_lg.real, "zin_lg_imag_ohm": zin_lg.imag, "iref_ua": 50.0}
+
+
+def test_pad_record_names_corner_pad_and_impedance_signs(tmp_path, capsys):
+    write_post_log(tmp_path / "ss_hot_pad_200f", match_figures(-14.04, -10.96, 98.7 + 11.3j, 93.6 - 17.9j))
+    assert records.main(["s11_pads", str(tmp_path / "ss_hot_pad_200f")]) == 0
+    row = capsys.readouterr().out.splitlines()[-1]
+    assert row == "| ss_hot | 200 fF | -14.0 | -11.0 | 98.7 + j11.3 | 93.6 - j17.9 |"
+
+
+def test_pad_record_without_impedance_or_pad_fails(tmp_path, capsys):
+    figures = match_figures(-14.0, -11.0, 100 + 0j, 100 + 0j)
+    del figures["zin_lg_imag_ohm"]
+    write_post_log(tmp_path / "tt_pad_0", figures)
+    write_post_log(tmp_path / "tt", match_figures(-14.0, -11.0, 100 + 0j, 100 + 0j))
+    assert records.main(["s11_pads", str(tmp_path / "tt_pad_0")]) == 1
+    assert records.main(["s11_pads", str(tmp_path / "tt")]) == 1
+    error = capsys.readouterr().err
+    assert "no figure zin_lg_imag_ohm" in error
+    assert "no corner and pad capacitance" in error
+
+
 # Sign-off decks and the extracted core
 
 def signoff_decks():
@@ -592,3 +616,18 @@ def test_no_signoff_deck_reads_a_device_inside_the_core(deck):
     lines = [line for line in (ROOT / deck).read_text().splitlines() if not line.lstrip().startswith("*")]
     probes = [line for line in lines if re.search(r"@\S*\.xcore\.", line)]
     assert not probes, f"{deck} reads devices inside mixer_core: {probes}"
+
+
+# Input impedance at the band centre
+
+def test_impedance_is_read_at_the_band_centre():
+    frequency = np.linspace(2.2e9, 2.6e9, 81)
+    impedance = 100 + 1j * (frequency - 2.4e9) / 1e7
+    assert post.impedance_at(frequency, impedance, 2.4e9) == pytest.approx(100 + 0j)
+    assert post.impedance_at(frequency, impedance[::-1], 2.4e9) == pytest.approx(100 + 0j)
+
+
+def test_impedance_off_the_sweep_fails():
+    frequency = np.linspace(2.2e9, 2.6e9, 80)
+    with pytest.raises(measure.MeasurementError, match="holds 0 points at 2.4e\\+09 Hz"):
+        post.impedance_at(frequency, np.full(80, 100 + 0j), 2.4e9)
