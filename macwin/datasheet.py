@@ -120,21 +120,34 @@ def run_folders(runs, bench, corner, samples):
     return [spec / corner]
 
 
+LEAF_BLOCKS = ("bias", "lna_core", "mixer_core", "if_buffer")
+
+
 def run_view(folder):
-    """The mixer core that a run simulated, read from the cell netlist that signoff wrote."""
+    """The view that a run simulated, read from the cell netlist that signoff wrote.
+
+    A run is extracted when every leaf block is, and schematic when none is."""
     cells = Path(folder) / "cells.spice"
     if not cells.is_file():
         raise DatasheetError(f"{cells}: no cell netlist, so the view of the run is unknown")
     text = cells.read_text()
-    if not re.search(r"^\.subckt mixer_core\b", text, re.MULTILINE):
-        raise DatasheetError(f"{cells}: no mixer_core")
-    return "extracted" if re.search(r"^\* mixer_core, extracted", text, re.MULTILINE) else "schematic"
+    extracted = []
+    for block in LEAF_BLOCKS:
+        if not re.search(rf"^\.subckt {block}\b", text, re.MULTILINE):
+            raise DatasheetError(f"{cells}: no {block}")
+        if re.search(rf"^\* {block}, extracted", text, re.MULTILINE):
+            extracted.append(block)
+    if len(extracted) == len(LEAF_BLOCKS):
+        return "extracted"
+    if not extracted:
+        return "schematic"
+    raise DatasheetError(f"{cells}: only {', '.join(extracted)} extracted, so the run is in neither view")
 
 
 def check_view(folder, view):
     found = run_view(folder)
     if found != view:
-        raise DatasheetError(f"{folder}: the run simulated the {found} core, not the {view} one")
+        raise DatasheetError(f"{folder}: the run simulated the {found} view, not the {view} one")
 
 
 def collect(view, runs):
@@ -459,17 +472,18 @@ def limit_texts(rows):
 # Results page
 
 VIEW_TITLES = {
-    "schematic": "Schematic core",
-    "extracted": "Extracted core",
+    "schematic": "Schematic",
+    "extracted": "Extracted",
     "model": "Model",
 }
 
 VIEW_TEXT = {
-    "schematic": "The mixer core is its schematic, which carries no wire load because it is also the "
-                 "reference for LVS. The bias, LNA, IF buffer and the wires between the blocks carry the "
+    "schematic": "Every block is its schematic, which carries no wire load because it is also the "
+                 "reference for LVS. The wires between the blocks and out to the inductors carry the "
                  "PDK's wire-load estimates.",
-    "extracted": "The mixer core is the drawn layout, extracted with capacitance only. The other blocks "
-                 "and the wires between them are as in the schematic view. CI judges every row on this view.",
+    "extracted": "The bias block, the LNA core, the mixer core and the IF buffer are their drawn layouts, "
+                 "extracted with capacitance only. The inductors, the mixer's coupling and tank parts and "
+                 "the wires between the blocks are as in the schematic view. CI judges every row on this view.",
     "model": "The Python model composes the block simulations at each corner, so its figures are "
              "estimates. Its noise figure comes from .noise at frozen LO phases.",
 }

@@ -193,7 +193,7 @@ def check_extracted(folder):
     except datasheet.DatasheetError as error:
         raise RecordError(str(error)) from None
     if view != "extracted":
-        raise RecordError(f"{folder}: the run simulated the {view} core, not the extracted one")
+        raise RecordError(f"{folder}: the run simulated the {view} view, not the extracted one")
 
 
 def read_points(runs, root=POINT_RUNS):

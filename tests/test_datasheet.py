@@ -202,7 +202,9 @@ def test_committed_results_match_their_tables(monkeypatch, tmp_path):
 
 def fake_runs(root, view, isolation=(50.0, 47.0, 52.0), offsets=(1.0, -1.0, 3.0)):
     """Run folders as signoff sim leaves them, with samples that repeat the given values."""
-    header = "* mixer_core, extracted by Magic\n" if view == "extracted" else "* mixer_core\n"
+    blocks = ("bias", "lna_core", "mixer_core", "if_buffer")
+    cells = "".join((f"* {block}, extracted by Magic\n" if view == "extracted" else f"* {block}\n")
+                    + f".subckt {block} a b\n.ends\n" for block in blocks)
     plain = {
         "conversion": {"gain_hg_db": 22.0, "gain_lg_db": 12.0, "gain_step_db": 10.0, "power_hg_mw": 18.0},
         "s11": {"s11_hg_db": -15.0, "s11_lg_db": -13.0},
@@ -214,7 +216,7 @@ def fake_runs(root, view, isolation=(50.0, 47.0, 52.0), offsets=(1.0, -1.0, 3.0)
             samples = datasheet.SAMPLES if bench == "isolation" else 0
             for index, folder in enumerate(datasheet.run_folders(root, bench, corner, samples)):
                 folder.mkdir(parents=True)
-                (folder / "cells.spice").write_text(header + ".subckt mixer_core gm_p gm_n\n.ends\n")
+                (folder / "cells.spice").write_text(cells)
                 if bench == "isolation":
                     figures = {"lo_rf_isolation_db": isolation[index % len(isolation)],
                                "if_offset_mv": offsets[index % len(offsets)],
@@ -249,7 +251,7 @@ def test_collect_takes_the_worst_sample_and_the_sigma(tmp_path):
 
 def test_collect_refuses_the_wrong_view(tmp_path):
     fake_runs(tmp_path, "extracted")
-    with pytest.raises(DatasheetError, match="extracted core, not the schematic"):
+    with pytest.raises(DatasheetError, match="extracted view, not the schematic"):
         datasheet.collect("schematic", tmp_path)
 
 
@@ -340,3 +342,14 @@ def test_noise_plot_without_the_model_fails(tmp_path, capsys):
     status = datasheet.main(["noise", str(tmp_path / "noise.png"), str(tmp_path / "model.csv")])
     assert status == 1
     assert "model.csv: no such table" in capsys.readouterr().err
+
+
+def test_run_with_one_block_extracted_is_in_neither_view(tmp_path):
+    cells = "".join((f"* {block}, extracted by Magic\n" if block == "mixer_core" else f"* {block}\n")
+                    + f".subckt {block} a b\n.ends\n" for block in ("bias", "lna_core", "mixer_core", "if_buffer"))
+    (tmp_path / "cells.spice").write_text(cells)
+    with pytest.raises(DatasheetError, match="only mixer_core extracted"):
+        datasheet.run_view(tmp_path)
+    (tmp_path / "cells.spice").write_text(cells.replace(".subckt bias a b\n", ""))
+    with pytest.raises(DatasheetError, match="no bias"):
+        datasheet.run_view(tmp_path)

@@ -13,8 +13,10 @@ from test_measure import write_table
 from test_model import model_gain, write_frozen_run
 
 CASES = Path(__file__).parent / "cases"
-EXTRACTED = "* The cells of bench model\n* mixer_core, extracted by Magic\n.subckt mixer_core gm_p gm_n\n.ends\n"
-SCHEMATIC = "* The cells of bench model\n.subckt mixer_core gm_p gm_n\n.ends\n"
+BLOCKS = ("bias", "lna_core", "mixer_core", "if_buffer")
+EXTRACTED = "* The cells of bench model\n" + "".join(
+    f"* {block}, extracted by Magic\n.subckt {block} a b\n.ends\n" for block in BLOCKS)
+SCHEMATIC = "* The cells of bench model\n" + "".join(f".subckt {block} a b\n.ends\n" for block in BLOCKS)
 
 
 def run_folder(path, cells=EXTRACTED, post=None, run=None):
@@ -254,7 +256,7 @@ def test_folder_without_any_log_fails(tmp_path):
 
 def test_run_of_the_schematic_core_fails(tmp_path):
     folder = run_folder(tmp_path / "tt", cells=SCHEMATIC, post="gain_db = 22.6\n")
-    with pytest.raises(RecordError, match="schematic core, not the extracted one"):
+    with pytest.raises(RecordError, match="schematic view, not the extracted one"):
         model_records.read_point(Run("band_hg_2.5ghz", "conversion_point", {}), folder)
 
 
