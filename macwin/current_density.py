@@ -164,7 +164,51 @@ MIXER_CORE = Block(
     branches=mixer_core_branches,
 )
 
-BLOCKS = {block.cell: block for block in (MIXER_CORE,)}
+# IF buffer
+# Each gate bias resistor is a chain of four segments from its gate to v_sf.
+IF_BUFFER_DEVICES = [
+    ("pmos", "sf", "vdd", "out_p", "source"),
+    ("pmos", "sf", "vdd", "out_n", "source"),
+    ("pmos", "sf", "vdd", "sf", "diode"),
+    ("pmos", "gate_p", "out_p", "vss", "follower"),
+    ("pmos", "gate_n", "out_n", "vss", "follower"),
+]
+for side in ("p", "n"):
+    chain = [f"gate_{side}", f"gate_{side}_a", f"gate_{side}_b", f"gate_{side}_c", "v_sf"]
+    IF_BUFFER_DEVICES += [("rppd", None, low, high, "gate_bias") for high, low in zip(chain, chain[1:])]
+
+
+def if_buffer_branches(ports):
+    """Branch currents in mA from the currents into the buffer's ports.
+
+    The diode's current leaves at sf, the sources take the rest of vdd and
+    the followers all of vss. The ports cannot tell the two sides apart, so
+    each side is given half of its pair."""
+    diode = -ports["sf"]
+    sources = ports["vdd"] - diode
+    followers = -ports["vss"]
+    if diode < 0.005:
+        raise DensityError(f"the bias did not start: the diode carries {diode:.4f} mA")
+    if sources <= 0 or followers <= 0:
+        raise DensityError(f"the port currents leave {sources:.3f} mA for the sources "
+                           f"and {followers:.3f} mA for the followers")
+    return {
+        "diode": diode,
+        "source": sources / 2,
+        "follower": followers / 2,
+        "gate_bias": ports["v_sf"] / 2,
+    }
+
+
+IF_BUFFER = Block(
+    cell="if_buffer",
+    deck="benches/current_density_if_buffer.spice",
+    ports=["in_p", "in_n", "out_p", "out_n", "v_sf", "sf", "vdd", "vss"],
+    devices=IF_BUFFER_DEVICES,
+    branches=if_buffer_branches,
+)
+
+BLOCKS = {block.cell: block for block in (MIXER_CORE, IF_BUFFER)}
 
 
 # Operating point

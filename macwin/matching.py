@@ -62,7 +62,23 @@ Block = namedtuple("Block", "cell units groups axis")
 
 MIXER_CORE = Block("mixer_core", UNITS, GROUPS, AXIS)
 
-BLOCKS = {block.cell: block for block in (MIXER_CORE,)}
+# IF buffer
+# The gate resistors are mirrored about the axis, not interleaved, so they
+# form one pooled member, whose units must be alike and whose joint centroid
+# lies on x = 0.
+IF_BUFFER = Block(
+    "if_buffer",
+    units={"xmfollow_p": 2, "xmfollow_n": 2, "xmsource_p": 2, "xmsource_n": 2, "xmdiode": 1,
+           "xrgate_p": 4, "xrgate_n": 4},
+    groups={
+        "follower pair": ["xmfollow_p", "xmfollow_n"],
+        "source pair": ["xmsource_p", "xmsource_n"],
+        "gate resistors": [("xrgate_p", "xrgate_n")],
+    },
+    axis=["xmdiode"],
+)
+
+BLOCKS = {block.cell: block for block in (MIXER_CORE, IF_BUFFER)}
 
 
 class MatchingError(Exception):

@@ -13,6 +13,7 @@ from macwin.current_density import Block, DensityError, Element
 
 ROOT = Path(__file__).parent.parent
 GDS = ROOT / "build" / "gds" / "mixer_core.gds"
+IF_BUFFER_GDS = ROOT / "build" / "gds" / "if_buffer.gds"
 FAULT = ROOT / "tests" / "faults" / "tie_single_via.patch"
 PDK_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
@@ -67,6 +68,40 @@ def test_main_simulates_and_gives_a_verdict(capsys):
     assert code == 0
 
 
+# Drawn IF buffer
+
+@pytest.fixture(scope="module")
+def buffer_simulated():
+    assert IF_BUFFER_GDS.is_file(), f"{IF_BUFFER_GDS} is missing: run make gds"
+    ports = current_density.simulate(current_density.IF_BUFFER)
+    return ports, current_density.branch_currents(ports, current_density.IF_BUFFER)
+
+
+def test_drawn_if_buffer_passes(buffer_simulated):
+    ports, branches = buffer_simulated
+    elements = current_density.measure(IF_BUFFER_GDS, branches, current_density.IF_BUFFER, ports=ports)
+    assert current_density.report(elements)
+
+
+def test_if_buffer_rails_carry_half_their_supply_beside_their_labels(buffer_simulated):
+    ports, branches = buffer_simulated
+    elements = current_density.measure(IF_BUFFER_GDS, branches, current_density.IF_BUFFER, ports=ports)
+    for net in ("vdd", "vss"):
+        rail = max((element for element in elements if (element.net, element.kind) == (net, "Metal2")),
+                   key=current_density.ratio)
+        assert rail.current == pytest.approx(abs(ports[net]) / 2, rel=0.05)
+        assert not rail.over
+
+
+def test_main_gives_the_if_buffer_a_verdict(capsys):
+    assert IF_BUFFER_GDS.is_file(), f"{IF_BUFFER_GDS} is missing: run make gds"
+    code = current_density.main([str(IF_BUFFER_GDS), "--cell", "if_buffer"])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("current_density: ngspice benches/current_density_if_buffer.spice at ff")
+    assert lines[-1] == "current_density: pass"
+    assert code == 0
+
+
 # Branch currents
 
 def test_branches_follow_the_mirror_ratios():
@@ -90,6 +125,34 @@ def test_branches_without_quad_current_fail():
     ports.update(vdd=28.5, vss=-26.5, shift=-0.1)
     with pytest.raises(DensityError, match="the port currents leave -2.000 mA for the quad"):
         current_density.mixer_core_branches(ports)
+
+
+def buffer_ports(**values):
+    ports = {port: 0.0 for port in current_density.IF_BUFFER.ports}
+    ports.update(values)
+    return ports
+
+
+def test_buffer_branches_split_the_supplies():
+    # 3.1 mA in at vdd, of which 0.1 mA leaves at sf, and 2.9 mA out at vss
+    ports = buffer_ports(vdd=3.1, sf=-0.1, out_p=-0.06, out_n=-0.04, vss=-2.9, v_sf=2e-6)
+    branches = current_density.if_buffer_branches(ports)
+    assert branches["diode"] == pytest.approx(0.1)
+    assert branches["source"] == pytest.approx(1.5)
+    assert branches["follower"] == pytest.approx(1.45)
+    assert branches["gate_bias"] == pytest.approx(1e-6)
+
+
+def test_buffer_branches_with_the_vss_sign_swapped_fail():
+    ports = buffer_ports(vdd=3.1, sf=-0.1, vss=2.9)
+    with pytest.raises(DensityError, match="leave 3.000 mA for the sources and -2.900 mA for the followers"):
+        current_density.if_buffer_branches(ports)
+
+
+def test_buffer_branches_without_bias_fail():
+    ports = buffer_ports(vdd=2e-6, sf=-1e-6, vss=-1e-6)
+    with pytest.raises(DensityError, match="the bias did not start: the diode carries 0.0000 mA"):
+        current_density.if_buffer_branches(ports)
 
 
 # Faults

@@ -9,6 +9,7 @@ from macwin import matching
 
 ROOT = Path(__file__).parent.parent
 GDS = ROOT / "build" / "gds" / "mixer_core.gds"
+IF_BUFFER_GDS = ROOT / "build" / "gds" / "if_buffer.gds"
 UNIT_GAP = 0.6
 GROUP_GAP = 3.0
 
@@ -131,7 +132,7 @@ def edited(source, target, change):
     """Copy a layout with change(layout, top, texts) applied."""
     layout = db.Layout()
     layout.read(str(source))
-    top = layout.cell("mixer_core")
+    top = layout.top_cell()
     change(layout, top, top.shapes(layout.find_layer(*matching.TEXT_LAYER)))
     layout.write(str(target))
     return target
@@ -234,6 +235,49 @@ def test_drawn_divider_segment_moved_fails(tmp_path):
     moved = move_device(GDS, tmp_path / "moved.gds", "xrshift3", 0.3, 0.0)
     with pytest.raises(matching.MatchingError, match="level-shift divider: centroids of xrshift1 to xrshift6 and"):
         matching.check(moved)
+
+
+# Drawn IF buffer
+
+def test_drawn_if_buffer_passes(capsys):
+    assert IF_BUFFER_GDS.is_file(), f"{IF_BUFFER_GDS} is missing: run make gds"
+    matching.check(IF_BUFFER_GDS, "if_buffer")
+    output = capsys.readouterr().out
+    assert "follower pair (xmfollow_p xmfollow_n) on one centroid at (0.000," in output
+    assert "source pair (xmsource_p xmsource_n) on one centroid at (0.000," in output
+    assert "gate resistors (xrgate_p to xrgate_n) on one centroid at (0.000," in output
+    assert "xmdiode centred on x = 0" in output
+    assert output.count("dummies at both ends") == 7
+
+
+def test_drawn_if_buffer_follower_moved_fails(tmp_path):
+    assert IF_BUFFER_GDS.is_file(), f"{IF_BUFFER_GDS} is missing: run make gds"
+    moved = move_device(IF_BUFFER_GDS, tmp_path / "moved.gds", "xmfollow_p.a", 0.0, 2.0)
+    with pytest.raises(matching.MatchingError,
+                       match="follower pair: centroids of xmfollow_p and xmfollow_n differ by 0.000 um in x and -1.000 um in y"):
+        matching.check(moved, "if_buffer")
+
+
+def test_drawn_if_buffer_source_moved_fails(tmp_path):
+    assert IF_BUFFER_GDS.is_file(), f"{IF_BUFFER_GDS} is missing: run make gds"
+    moved = move_device(IF_BUFFER_GDS, tmp_path / "moved.gds", "xmsource_n.b", 0.2, 0.0)
+    with pytest.raises(matching.MatchingError,
+                       match="source pair: centroids of xmsource_p and xmsource_n differ by 0.100 um in x"):
+        matching.check(moved, "if_buffer")
+
+
+def test_drawn_if_buffer_resistor_moved_fails(tmp_path):
+    assert IF_BUFFER_GDS.is_file(), f"{IF_BUFFER_GDS} is missing: run make gds"
+    moved = move_device(IF_BUFFER_GDS, tmp_path / "moved.gds", "xrgate_n.c", 0.4, 0.0)
+    with pytest.raises(matching.MatchingError, match="gate resistors: centroid lies 0.050 um off the axis"):
+        matching.check(moved, "if_buffer")
+
+
+def test_drawn_if_buffer_diode_moved_fails(tmp_path):
+    assert IF_BUFFER_GDS.is_file(), f"{IF_BUFFER_GDS} is missing: run make gds"
+    moved = move_device(IF_BUFFER_GDS, tmp_path / "moved.gds", "xmdiode", 0.1, 0.0)
+    with pytest.raises(matching.MatchingError, match="xmdiode: centroid lies 0.100 um off the axis"):
+        matching.check(moved, "if_buffer")
 
 
 # Known answers
