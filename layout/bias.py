@@ -1,0 +1,628 @@
+# Bias block layout
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import snap, Drawing  # noqa: E402
+
+OUTPUT = os.environ.get("BIAS_GDS", "build/gds/bias.gds")
+
+# Devices: PCell, total width, length, fingers, units drawn, nets
+# Units are drawn as separate PCells of width / units and fingers / units.
+# Nets are (source, gate, drain) for MOS, (top, bottom) for resistors.
+DEVICES = {
+    "xmpdiode": ("pmos", 48, 2, 12, 4, ("vdd", "pb", "pb")),
+    "xmpref": ("pmos", 48, 2, 12, 4, ("vdd", "pb", "nb")),
+    "xmlna1": ("pmos", 48, 2, 12, 4, ("vdd", "pb", "v_lna")),
+    "xmlna2": ("pmos", 48, 2, 12, 4, ("vdd", "pb", "v_lna")),
+    "xmvsf": ("pmos", 48, 2, 12, 4, ("vdd", "pb", "v_sf")),
+    "xmpnref": ("pmos", 48, 2, 12, 4, ("vdd", "pb", "nref")),
+    "xmpqr": ("pmos", 132, 2, 33, 11, ("vdd", "pb", "v_gm")),
+    "xmref": ("nmos", 20, 2, 4, 2, ("vss", "nb", "nb")),
+    "xmsf1": ("nmos", 20, 2, 4, 2, ("vss", "nb", "sf")),
+    "xmsf2": ("nmos", 20, 2, 4, 2, ("vss", "nb", "sf")),
+    "xmdegen": ("nmos", 80, 2, 16, 8, ("degen", "nb", "pb")),
+    "xmnref": ("nmos", 25, 2, 5, 5, ("vss", "nref", "nref")),
+    "xmshift": ("nmos", 25, 2, 5, 5, ("vss", "nref", "shift")),
+    "xmnlo": ("nmos", 25, 2, 5, 5, ("vss", "nref", "lo_ref")),
+    "xmpullup": ("pmos", 0.5, 10, 1, 1, ("vdd", "vss", "start")),
+    "xmsense": ("nmos", 2, 1, 1, 1, ("vss", "nb", "start")),
+    "xmstart": ("nmos", 1, 1, 1, 1, ("nb", "start", "pb")),
+    "xmnqr": ("nmos", 25, 0.13, 5, 1, ("s_b", "v_lo", "v_gm")),
+    "xmngr": ("nmos", 10, 0.13, 1, 1, ("vss", "v_gm", "s_b")),
+    "xmplo": ("pmos", 10, 0.5, 1, 1, ("vdd", "lo_ref", "lo_ref")),
+    "xrdegen": ("rppd", 2, 14.8, 1, 1, ("degen", "vss")),
+    "xrvsf": ("rppd", 1, 6, 1, 1, ("v_sf", "vss")),
+}
+
+# LO divider: both legs from one segment, so their ratio is 3 to 4
+# The segment is 61.5 um / 4, which draws xrlot 0.27% long (46.125 um),
+# inside the 1% that LVS allows for merged series resistors.
+SEGMENT = (0.5, 15.375)
+DEVICES["xrlot"] = ("rppd", SEGMENT[0], 3 * SEGMENT[1], 1, 3, ("vdd", "v_lo"))
+DEVICES["xrlom"] = ("rppd", SEGMENT[0], 4 * SEGMENT[1], 1, 4, ("v_lo", "lo_ref"))
+
+# PMOS array on pb, rows from the centre outwards, units of three fingers
+# Each row below the centre is the row above it turned half round, so every
+# device's units pair up about the array's centre, and xmpqr's odd unit
+# takes the centre itself.
+PMOS_CENTRE = ["xmpqr", "xmpref", "xmpdiode", "xmpqr", "xmpdiode", "xmpref", "xmpqr"]
+PMOS_UPPER = [["xmlna1", "xmpnref", "xmpqr", "xmpdiode", "xmpqr", "xmvsf", "xmlna2"],
+              ["xmpqr", "xmlna2", "xmvsf", "xmpref", "xmpnref", "xmlna1", "xmpqr"]]
+PMOS_ROWS = [row[::-1] for row in PMOS_UPPER[::-1]] + [PMOS_CENTRE] + PMOS_UPPER
+
+# NMOS reference on nb, two rows of two-finger units, the lower row the upper turned round
+NB_UPPER = ["xmdegen", "xmsf1", "xmdegen", "xmref", "xmdegen", "xmsf2", "xmdegen"]
+NB_ROWS = [NB_UPPER[::-1], NB_UPPER]
+
+# NMOS reference on nref, one row of single fingers
+# Five units a device cannot pair up about the centre, so the order is one
+# in which the three centroids still coincide and no unit touches its own kind.
+NREF_ROW = ["xmshift", "xmnref", "xmnlo", "xmnref", "xmnlo", "xmshift", "xmnlo", "xmnref",
+            "xmshift", "xmnlo", "xmshift", "xmnref", "xmshift", "xmnref", "xmnlo"]
+
+# Divider: xrlom and xrlot alternate, the three xrlot segments inside
+DIVIDER_ROW = ["dummy", "xrlom", "xrlot", "xrlom", "xrlot", "xrlom", "xrlot", "xrlom", "dummy"]
+
+# Small rows beside the divider and in the well's foot
+STARTUP_ROW = ["dummy", "xmsense", "xmstart", "dummy"]
+STACK_ROW = ["dummy", "xmnqr", "xmngr", "dummy"]
+LO_DIODE_ROW = ["dummy", "xmplo", "dummy"]
+PULLUP_ROW = ["dummy", "xmpullup", "dummy"]
+DEGEN_ROW = ["dummy", "xrdegen", "dummy"]
+VSF_ROW = ["dummy", "xrvsf", "dummy"]
+
+# Spacing (um)
+GAP = 0.6
+GATE_GAP = 1.3
+ROW_GAP = 1.6
+RESISTOR_GAP = 1.0
+TIE = 1.0
+TIE_SPACE = 0.8
+STRAP_SPACE = 0.24
+STRAP_MAX = 1.0
+LINE = 0.3
+LINE_PITCH = 0.6
+VERTICAL = 0.5
+VSS_RAIL = 2.0
+VDD_RAIL = 2.0
+EDGE = 1.0
+
+canvas = Drawing("bias")
+layout, top = canvas.layout, canvas.top
+canvas.layer["TopVia1"] = layout.layer(125, 0)
+canvas.layer["TopMetal1"] = layout.layer(126, 0)
+box, text, via, via_array, stripe_via, place = (
+    canvas.box, canvas.text, canvas.via, canvas.via_array, canvas.stripe_via, canvas.place)
+
+# Metal2 shapes that a Metal3 vertical of the same net lands on
+straps = []
+
+
+def strap(net, y, height, x0, x1):
+    box("Metal2", x0, y - height / 2, x1, y + height / 2)
+    straps.append((net, min(x0, x1), y - height / 2, max(x0, x1), y + height / 2))
+
+
+def vertical(net, x, y0, y1, width=VERTICAL):
+    """A Metal3 vertical with a Via2 array on every strap of its net that it crosses."""
+    left, right = x - width / 2, x + width / 2
+    box("Metal3", left, y0, right, y1)
+    landed = 0
+    for strap_net, x0, bottom, x1, top_edge in straps:
+        if strap_net != net or bottom >= y1 or top_edge <= y0:
+            continue
+        low, high = max(left, x0), min(right, x1)
+        if high - low >= 0.31:
+            landed += via_array("Via2", low, max(bottom, y0), high, min(top_edge, y1))
+    if landed < 2:
+        raise ValueError(f"the {net} vertical at x = {x:.2f} lands on {landed} straps")
+
+
+# Transistor unit
+class Unit:
+    def __init__(self, name, kind, x, bottom, neighbour):
+        self.name = name
+        self.kind = kind
+        self.dummy = kind == "dummy"
+        self.pcell, width, self.length, fingers, units, nets = DEVICES[neighbour]
+        self.finger = width / fingers
+        self.fingers = 1 if self.dummy else fingers // units
+        supply = "vdd" if self.pcell == "pmos" else "vss"
+        self.source, self.gate, self.drain = (supply,) * 3 if self.dummy else nets
+        self.x = x
+        self.bottom = bottom
+        self.top = bottom + self.finger
+        self.pitch = self.length + 0.38
+        self.extent = unit_extent(neighbour, self.fingers)
+        place(self.pcell, {"w": f"{self.finger * self.fingers:g}u", "l": f"{self.length:g}u",
+                           "ng": self.fingers}, x, bottom)
+        # Unit pSD layers closer than 0.31 um must merge, so each spans its gaps
+        if self.pcell == "pmos":
+            box("pSD", x - GAP / 2, bottom - 0.3, x + self.extent + GAP / 2, self.top + 0.3)
+        text("TEXT", name, x + self.extent / 2, bottom + self.finger / 2)
+
+    def stripes(self):
+        for index in range(self.fingers + 1):
+            yield self.x + 0.15 + index * self.pitch, self.source if index % 2 == 0 else self.drain
+
+    def gates(self):
+        return [self.x + 0.34 + self.length / 2 + index * self.pitch for index in range(self.fingers)]
+
+    @property
+    def centre(self):
+        return self.x + self.extent / 2
+
+    @property
+    def right(self):
+        return self.x + self.extent
+
+    def land(self, levels):
+        """Via1 from every stripe to the strap of its net."""
+        for x, net in self.stripes():
+            for strap_net, y, height in levels:
+                if strap_net == net:
+                    stripe_via(x, y)
+
+    def gate_contact(self, side):
+        """Poly bar, contacts and a 0.29 um Metal1 strip 0.22 um past the Activ edge."""
+        sign = -1 if side == "bottom" else 1
+        edge = self.bottom if side == "bottom" else self.top
+        centre = edge + sign * 0.365
+        gates = self.gates()
+        poly_left = min(gates[0] - self.length / 2, gates[0] - 0.15)
+        poly_right = max(gates[-1] + self.length / 2, gates[-1] + 0.15)
+        box("GatPoly", poly_left, edge + sign * 0.10, poly_right, edge + sign * 0.515)
+        for x in gates:
+            box("Cont", x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
+        # A single short gate needs a wider strip for the 0.09 um2 of M1.d
+        reach = max(0.13, 0.16 - (gates[-1] - gates[0]) / 2)
+        box("Metal1", gates[0] - reach, centre - 0.145, gates[-1] + reach, centre + 0.145)
+        return centre
+
+    def short_to_gate(self, side, stripes=None):
+        """Join source and drain stripes to the gate strip in Metal1."""
+        edge = self.bottom if side == "bottom" else self.top
+        strip = edge - 0.23 if side == "bottom" else edge + 0.23
+        chosen = [x for index, (x, net) in enumerate(self.stripes()) if stripes is None or index in stripes]
+        for x in chosen:
+            box("Metal1", x - 0.08, edge, x + 0.08, strip)
+        centre = edge - 0.365 if side == "bottom" else edge + 0.365
+        gates = self.gates()
+        box("Metal1", min(chosen[0] - 0.08, gates[0] - 0.13), centre - 0.145,
+            max(chosen[-1] + 0.08, gates[-1] + 0.13), centre + 0.145)
+
+    def stubs(self, net, y):
+        """Stripes of net carried on in Metal1 to a tie or rail at height y."""
+        for x, stripe_net in self.stripes():
+            if stripe_net == net:
+                box("Metal1", x - 0.08, y, x + 0.08, self.bottom if y < self.bottom else self.top)
+
+    def riser(self, x, y, side="top"):
+        """A Metal1 riser from a stripe or the gate strip to a Via1 at height y."""
+        start = self.top if side == "top" else self.bottom
+        box("Metal1", x - 0.08, start, x + 0.08, y)
+        stripe_via(x, y)
+
+    def drains(self):
+        return [index for index in range(self.fingers + 1) if index % 2]
+
+
+def unit_extent(kind, fingers):
+    return 0.3 + fingers * (DEVICES[kind][2] + 0.38)
+
+
+def neighbours(names):
+    """Each entry with the device whose size it takes: a dummy takes its neighbour's."""
+    kinds = []
+    for index, name in enumerate(names):
+        if name == "dummy":
+            kinds.append((name, names[index + 1] if index == 0 else names[index - 1]))
+        else:
+            kinds.append((name, name))
+    return kinds
+
+
+def width_of(kind, neighbour):
+    if DEVICES[neighbour][0] == "rppd":
+        return DEVICES[neighbour][1] / DEVICES[neighbour][4]
+    return unit_extent(neighbour, 1 if kind == "dummy" else DEVICES[kind][3] // DEVICES[kind][4])
+
+
+def row_width(names, gap=GAP):
+    return sum(width_of(*pair) for pair in neighbours(names)) + gap * (len(names) - 1)
+
+
+def unit_names(kinds, counts):
+    names = []
+    for kind in kinds:
+        counts[kind] = counts.get(kind, 0) + 1
+        if kind == "dummy" or DEVICES[kind][4] == 1:
+            names.append(kind)
+        else:
+            names.append(f"{kind}.{'abcdefghijk'[counts[kind] - 1]}")
+    return names
+
+
+def place_row(names, bottom, counts, left=None, gap=GAP):
+    """Place a row from left, or centred on x = 0, and name each device's units in turn."""
+    x = snap(-row_width(names, gap) / 2 if left is None else left)
+    units = []
+    for name, (kind, neighbour) in zip(unit_names(names, counts), neighbours(names)):
+        units.append(Unit(name, kind, x, bottom, neighbour))
+        x = snap(x + width_of(kind, neighbour) + gap)
+    return units
+
+
+def check_counts(counts):
+    for kind, count in counts.items():
+        if kind != "dummy" and count != DEVICES[kind][4]:
+            raise ValueError(f"{kind}: {count} units placed, {DEVICES[kind][4]} in the table")
+
+
+def strap_levels(bottom, finger, nets, margin=0.2):
+    """Spread one horizontal strap per net over a finger, bottom first."""
+    room = finger - 2 * margin - STRAP_SPACE * (len(nets) - 1)
+    height = snap(min(room / len(nets), STRAP_MAX))
+    if height < 0.3:
+        raise ValueError(f"finger of {finger} um too short for {len(nets)} straps")
+    space = (finger - 2 * margin - height * len(nets)) / max(len(nets) - 1, 1)
+    return [(net, snap(bottom + margin + height / 2 + index * (height + space)), height)
+            for index, net in enumerate(nets)]
+
+
+def row_nets(units, first=()):
+    nets = list(first)
+    for unit in units:
+        for net in (unit.source, unit.drain):
+            if net not in nets:
+                nets.append(net)
+    return nets
+
+
+def tie_piece(pcell, x0, y0, x1, y1):
+    place(pcell, {"w": f"{x1 - x0:.3f}u", "l": f"{y1 - y0:.3f}u"}, x0, y0)
+    box("Metal1", x0, y0, x1, y1)
+
+
+def tie_strip(pcell, net, x0, y0, x1, y1, reach=None):
+    """A tie with a Metal2 strip over it, out to x = +-reach, that verticals of its net land on."""
+    tie_piece(pcell, x0, y0, x1, y1)
+    via_array("Via1", x0, y0, x1, y1)
+    strap(net, (y0 + y1) / 2, y1 - y0, -reach if reach else x0, reach if reach else x1)
+
+
+def resistor(name, x, bottom, width, length):
+    """An rppd with its text, returning its centre and its two head heights."""
+    place("rppd", {"w": f"{width:g}u", "l": f"{length:g}u"}, x, bottom)
+    text("TEXT", name, x + width / 2, bottom + length / 2)
+    return x + width / 2, bottom - 0.28, bottom + length + 0.28
+
+
+def head_pad(x, y, net, width=0.5):
+    """Via1 array from a resistor head to a Metal2 pad that a vertical lands on."""
+    box("Metal1", x - width / 2, y - 0.15, x + width / 2, y + 0.15)
+    via_array("Via1", x - width / 2, y - 0.15, x + width / 2, y + 0.15)
+    strap(net, y, 0.4, x - width / 2 - 0.1, x + width / 2 + 0.1)
+
+
+# Vertical plan, bottom up
+pmos_finger = DEVICES["xmpdiode"][1] / DEVICES["xmpdiode"][3]
+nb_finger = DEVICES["xmref"][1] / DEVICES["xmref"][3]
+nref_finger = DEVICES["xmnref"][1] / DEVICES["xmnref"][3]
+divider_width, segment = SEGMENT
+
+BAND = VSS_RAIL + 1.5
+band_top = BAND + segment + 0.43 + 0.67
+VLO_LINE = snap(band_top + 0.5)
+VDD_LINE = snap(VLO_LINE + LINE_PITCH)
+NREF_BOTTOM = snap(VDD_LINE + 1.3)
+NREF_TIE = snap(NREF_BOTTOM + nref_finger + TIE_SPACE)
+NB_BOTTOM = snap(NREF_TIE + TIE + TIE_SPACE)
+NB_TOP_BOTTOM = snap(NB_BOTTOM + nb_finger + GATE_GAP)
+NB_TIE = snap(NB_TOP_BOTTOM + nb_finger + TIE_SPACE)
+WELL = snap(NB_TIE + TIE + 1.0)
+PULLUP_BOTTOM = snap(WELL + 1.2)
+PULLUP_FINGER = DEVICES["xmpullup"][1]
+WELL_TIE = snap(PULLUP_BOTTOM + PULLUP_FINGER + TIE_SPACE)
+PMOS_BOTTOM = snap(WELL_TIE + TIE + TIE_SPACE + GATE_GAP)
+pmos_pitch = pmos_finger + GATE_GAP
+pmos_bottoms = [snap(PMOS_BOTTOM + index * pmos_pitch) for index in range(len(PMOS_ROWS))]
+VDD_TIE = snap(pmos_bottoms[-1] + pmos_finger + GATE_GAP + 0.4)
+
+# PMOS array, gates alternately at the top and the bottom of each row
+pmos_counts = {}
+pmos_rows = [place_row(["dummy"] + row + ["dummy"], bottom, pmos_counts)
+             for row, bottom in zip(PMOS_ROWS, pmos_bottoms)]
+check_counts(pmos_counts)
+pmos_left, pmos_right = pmos_rows[0][0].x, pmos_rows[0][-1].right
+for index, row in enumerate(pmos_rows):
+    side = "top" if index % 2 == 0 else "bottom"
+    levels = strap_levels(row[0].bottom, pmos_finger, row_nets(row, ("vdd",)))
+    for unit in row:
+        unit.land(levels)
+        bar = unit.gate_contact(side)
+        if unit.dummy:
+            unit.short_to_gate(side)
+        else:
+            via("Via1", unit.centre, bar)
+    for net, y, height in levels:
+        strap(net, y, height, pmos_left, pmos_right)
+    strap("pb", bar, 0.29, pmos_left, pmos_right)
+half_width = snap(-pmos_left + 0.84 + EDGE)
+
+# Well foot: the start-up pull-up, its gate on the substrate strip below
+pullup_counts = {}
+pullup = place_row(PULLUP_ROW, PULLUP_BOTTOM, pullup_counts, left=pmos_left)
+check_counts(pullup_counts)
+for unit in pullup:
+    bar = unit.gate_contact("bottom")
+    unit.stubs("vdd", WELL_TIE)
+    if unit.dummy:
+        unit.short_to_gate("bottom")
+    else:
+        box("Metal1", unit.gates()[0] - 0.16, NB_TIE + TIE - 0.2, unit.gates()[0] + 0.16, bar)
+        start_x, net = list(unit.stripes())[1]
+        start_y = snap(unit.bottom + PULLUP_FINGER / 2)
+        stripe_via(start_x, start_y)
+        strap("start", start_y, 0.5, start_x - 0.3, start_x + 0.3)
+pullup_right = pullup[-1].right
+
+tie_strip("ntap1", "vdd", -half_width + EDGE, WELL_TIE, half_width - EDGE, WELL_TIE + TIE)
+tie_piece("ntap1", -half_width + EDGE, VDD_TIE, half_width - EDGE, VDD_TIE + VDD_RAIL)
+via_array("Via1", -half_width + EDGE, VDD_TIE, half_width - EDGE, VDD_TIE + VDD_RAIL)
+strap("vdd", VDD_TIE + VDD_RAIL / 2, VDD_RAIL, -half_width, half_width)
+text("Metal2.label", "vdd", 0.0, VDD_TIE + VDD_RAIL / 2)
+box("NWell", -half_width + EDGE - 0.3, WELL, half_width - EDGE + 0.3, VDD_TIE + VDD_RAIL + 0.3)
+
+# NMOS reference on nb: gates between the rows, sources of vss out to the ties above and below
+nb_counts = {}
+nb_rows = [place_row(["dummy"] + row + ["dummy"], bottom, nb_counts)
+           for row, bottom in zip(NB_ROWS, (NB_BOTTOM, NB_TOP_BOTTOM))]
+check_counts(nb_counts)
+nb_left, nb_right = nb_rows[0][0].x, nb_rows[0][-1].right
+nb_levels = [strap_levels(row[0].bottom, nb_finger, ["degen", "pb", "nb", "sf"]) for row in nb_rows]
+for row, levels, side, tie in zip(nb_rows, nb_levels, ("top", "bottom"), (NREF_TIE + TIE, NB_TIE)):
+    for unit in row:
+        unit.land(levels)
+        unit.stubs("vss", tie)
+        bar = unit.gate_contact(side)
+        if unit.dummy:
+            unit.short_to_gate(side)
+        else:
+            via("Via1", unit.centre, bar)
+        if unit.kind == "xmref":
+            unit.short_to_gate(side, stripes=unit.drains())
+    for net, y, height in levels:
+        strap(net, y, height, nb_left, nb_right)
+nb_gate_low, nb_gate_high = NB_BOTTOM + nb_finger + 0.365, NB_TOP_BOTTOM - 0.365
+strap("nb", (nb_gate_low + nb_gate_high) / 2, nb_gate_high - nb_gate_low + 0.29, nb_left, nb_right)
+
+# NMOS reference on nref: gates below the row, sources up to the tie
+nref_counts = {}
+nref_row = place_row(["dummy"] + NREF_ROW + ["dummy"], NREF_BOTTOM, nref_counts)
+check_counts(nref_counts)
+nref_left, nref_right = nref_row[0].x, nref_row[-1].right
+nref_levels = strap_levels(NREF_BOTTOM, nref_finger, ["nref", "shift", "lo_ref"])
+for unit in nref_row:
+    unit.land(nref_levels)
+    unit.stubs("vss", NREF_TIE)
+    bar = unit.gate_contact("bottom")
+    if unit.dummy:
+        unit.short_to_gate("bottom")
+    else:
+        via("Via1", unit.centre, bar)
+    if unit.kind == "xmnref":
+        unit.short_to_gate("bottom", stripes=unit.drains())
+for net, y, height in nref_levels:
+    strap(net, y, height, nref_left, nref_right)
+strap("nref", NREF_BOTTOM - 0.365, 0.29, nref_left, nref_right)
+text("Metal2.label", "shift", nref_right - 1.0, next(y for net, y, h in nref_levels if net == "shift"))
+
+# Substrate ties between the NMOS groups and under the well
+tie_strip("ptap1", "vss", -half_width + EDGE, NREF_TIE, half_width - EDGE, NREF_TIE + TIE, reach=half_width)
+tie_strip("ptap1", "vss", -half_width + EDGE, NB_TIE, half_width - EDGE, NB_TIE + TIE, reach=half_width)
+
+# Divider at the centre of the band
+# xrlot runs vdd, then down and up through its segments to v_lo at its
+# right-hand end, and xrlom from there back to lo_ref at the left. The
+# xrlot joints run in Metal2 on the heads, the xrlom joints in Metal1 just
+# outside them, so that neither crosses the other.
+divider_span = len(DIVIDER_ROW) * divider_width + (len(DIVIDER_ROW) - 1) * RESISTOR_GAP
+divider_counts = {}
+divider = []
+for index, (name, kind) in enumerate(zip(unit_names(DIVIDER_ROW, divider_counts), DIVIDER_ROW)):
+    x = snap(-divider_span / 2 + index * (divider_width + RESISTOR_GAP))
+    divider.append((kind, *resistor(name, x, BAND, divider_width, segment)))
+check_counts(divider_counts)
+heads = {}
+for kind, middle, low, high in divider:
+    if kind == "dummy":
+        box("Metal1", middle - 0.2, 0.5, middle + 0.2, high)
+    else:
+        heads.setdefault(kind, []).append((middle, low, high))
+lot, lom = heads["xrlot"], heads["xrlom"]
+
+
+def metal2_joint(first, second, y):
+    for x in (first, second):
+        box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        via("Via1", x, y)
+    box("Metal2", first - 0.15, y - 0.15, second + 0.15, y + 0.15)
+
+
+def metal1_joint(first, second, y, out):
+    for x in (first, second):
+        box("Metal1", x - 0.15, min(y, out), x + 0.15, max(y, out))
+    box("Metal1", first - 0.15, out - 0.15, second + 0.15, out + 0.15)
+
+
+metal2_joint(lot[1][0], lot[2][0], lot[1][2])
+metal2_joint(lot[0][0], lot[1][0], lot[0][1])
+metal1_joint(lot[2][0], lom[3][0], lot[2][1], lot[2][1] - 0.52)
+metal1_joint(lom[2][0], lom[3][0], lom[3][2], lom[3][2] + 0.52)
+metal1_joint(lom[1][0], lom[2][0], lom[1][1], lom[1][1] - 0.52)
+metal1_joint(lom[0][0], lom[1][0], lom[0][2], lom[0][2] + 0.52)
+v_lo_y = lot[2][1] - 0.52
+head_pad((lot[2][0] + lom[3][0]) / 2, v_lo_y, "v_lo", width=0.6)
+head_pad(lot[0][0], lot[0][2], "vdd")
+head_pad(lom[0][0], lom[0][1], "lo_ref")
+
+# LO diode in its own well left of the divider, gate and drain to lo_ref at the bottom
+plo_counts = {}
+plo_right = snap(divider[0][1] - divider_width / 2 - 0.2 - 1.5 - 0.5)
+lo_diode = place_row(LO_DIODE_ROW, BAND, plo_counts, left=plo_right - row_width(LO_DIODE_ROW))
+check_counts(plo_counts)
+plo_finger = DEVICES["xmplo"][1]
+plo_tie = snap(BAND + plo_finger + TIE_SPACE)
+for unit in lo_diode:
+    bar = unit.gate_contact("bottom")
+    unit.stubs("vdd", plo_tie)
+    if unit.dummy:
+        unit.short_to_gate("bottom")
+    else:
+        unit.short_to_gate("bottom", stripes=unit.drains())
+        via("Via1", unit.centre, bar)
+        box("Metal2", unit.centre - 0.2, bar - 0.2, lom[0][0] + 0.35, lom[0][1] + 0.2)
+plo_left = lo_diode[0].x
+tie_strip("ntap1", "vdd", plo_left, plo_tie, plo_right, plo_tie + TIE)
+box("NWell", plo_left - 0.5, BAND - 0.9, plo_right + 0.5, plo_tie + TIE + 0.3)
+
+# Start-up devices left of the LO diode, with a Metal2 line a net above them
+startup_counts = {}
+startup_right = snap(plo_left - 0.5 - 1.5)
+startup = place_row(STARTUP_ROW, BAND, startup_counts, left=startup_right - row_width(STARTUP_ROW))
+check_counts(startup_counts)
+startup_top = max(unit.top for unit in startup)
+startup_lines = {net: snap(startup_top + 1.0 + index * LINE_PITCH)
+                 for index, net in enumerate(("start", "nb", "pb"))}
+startup_pins = {net: [] for net in startup_lines}
+for unit in startup:
+    bar = unit.gate_contact("top")
+    unit.stubs("vss", 0.5)
+    if unit.dummy:
+        unit.short_to_gate("top")
+        continue
+    unit.riser(unit.gates()[0], startup_lines[unit.gate], side="top")
+    startup_pins[unit.gate].append(unit.gates()[0])
+    for x, net in unit.stripes():
+        if net in startup_lines:
+            unit.riser(x, startup_lines[net])
+            startup_pins[net].append(x)
+
+# Transconductor replica stack right of the divider, gates at the top
+stack_counts = {}
+stack = place_row(STACK_ROW, BAND, stack_counts, left=snap(divider[-1][1] + divider_width / 2 + 0.2 + 1.5))
+check_counts(stack_counts)
+quad, finger = stack[1], stack[2]
+stack_levels = strap_levels(BAND, quad.finger, ["s_b", "v_gm"])
+for unit in stack:
+    bar = unit.gate_contact("top")
+    unit.stubs("vss", 0.5)
+    if unit.dummy:
+        unit.short_to_gate("top")
+    else:
+        unit.land(stack_levels)
+stack_right = stack[-1].right
+for net, y, height in stack_levels:
+    strap(net, y, height, quad.x, finger.right + (0.3 if net == "v_gm" else 0.0))
+box("Metal1", quad.centre - 0.08, quad.top + 0.365, quad.centre + 0.08, VLO_LINE)
+stripe_via(quad.centre, VLO_LINE)
+finger_bar = finger.top + 0.365
+via("Via1", finger.centre, finger_bar)
+strap("v_gm", finger_bar, 0.29, finger.centre - 0.3, finger.centre + 0.3)
+strap("v_lo", VLO_LINE, LINE, (lot[2][0] + lom[3][0]) / 2 - 0.3, quad.centre + 0.3)
+
+# Resistor rows right of the stack
+vsf_left = snap(stack_right + 1.7)
+degen_left = snap(vsf_left + 3 * DEVICES["xrvsf"][1] + 2 * RESISTOR_GAP + 1.7)
+resistor_ends = {}
+for row, left in ((VSF_ROW, vsf_left), (DEGEN_ROW, degen_left)):
+    device = row[1]
+    width, length = DEVICES[device][1], DEVICES[device][2]
+    for index, name in enumerate(row):
+        middle, low, high = resistor(name, snap(left + index * (width + RESISTOR_GAP)), BAND, width, length)
+        box("Metal1", middle - 0.2, 0.5, middle + 0.2, high if name == "dummy" else low)
+        if name != "dummy":
+            head_pad(middle, high, DEVICES[device][5][0], width=min(width, 1.0))
+            resistor_ends[device] = (middle, high)
+
+# Supply rail and substrate tie at the bottom, with the MIM plates landed on it
+tie_piece("ptap1", -half_width, 0.0, half_width, 1.0)
+via_array("Via1", -half_width, 0.0, half_width, 1.0)
+strap("vss", VSS_RAIL / 2, VSS_RAIL, -half_width, half_width)
+box("Metal3", -half_width, 0.0, half_width, VSS_RAIL)
+via_array("Via2", -half_width, 0.0, half_width, VSS_RAIL)
+text("Metal2.label", "vss", 0.0, VSS_RAIL / 2)
+
+# MIM capacitors over the band and the NMOS rows, bottom plates on vss
+MIM = 25.0
+MIM_GAP = 1.2
+for name, x in (("xclo", -MIM - MIM_GAP / 2), ("xcgm", MIM_GAP / 2)):
+    place("cmim", {"w": f"{MIM:g}u", "l": f"{MIM:g}u"}, x, 0.6)
+    text("TEXT", name, x + MIM / 2, snap((band_top + NREF_BOTTOM) / 2))
+plate = MIM + MIM_GAP / 2 + 0.6
+box("Metal4", -plate + 0.2, 0.2, plate - 0.2, VSS_RAIL - 0.2)
+via_array("Via3", -plate + 0.2, 0.2, plate - 0.2, VSS_RAIL - 0.2)
+via_array("Via4", -plate + 0.2, 0.2, plate - 0.2, VSS_RAIL - 0.2)
+ISLAND = snap(0.6 + MIM + 0.6 + 1.4)
+
+
+def top_plate(x_plate, x_island):
+    """TopMetal1 from a MIM's top plate to an island, and a via stack down to Metal3."""
+    box("TopMetal1", x_plate - 0.82, 0.6 + MIM - 1.5, x_plate + 0.82, ISLAND + 0.82)
+    box("TopMetal1", min(x_plate, x_island) - 0.82, ISLAND - 0.82, max(x_plate, x_island) + 0.82, ISLAND + 0.82)
+    box("Metal5", x_island - 0.5, ISLAND - 0.5, x_island + 0.5, ISLAND + 0.5)
+    box("TopVia1", x_island - 0.21, ISLAND - 0.21, x_island + 0.21, ISLAND + 0.21)
+    box("Metal4", x_island - 0.5, ISLAND - 0.5, x_island + 0.5, ISLAND + 0.5)
+    via_array("Via4", x_island - 0.5, ISLAND - 0.5, x_island + 0.5, ISLAND + 0.5)
+    via_array("Via3", x_island - 0.5, ISLAND - 0.5, x_island + 0.5, ISLAND + 0.5)
+    box("Metal3", x_island - 0.5, ISLAND - 0.5, x_island + 0.5, ISLAND + 0.5)
+
+
+# Verticals: each lands on every strap of its net that it crosses
+pmos_top = pmos_rows[-1][0].top + GATE_GAP
+start_x = snap(start_x)
+v_lo_x = (lot[2][0] + lom[3][0]) / 2
+VERTICALS = [
+    ("pb", -11.6, startup_lines["pb"] - 0.2, pmos_top),
+    ("nb", -10.6, startup_lines["nb"] - 0.2, pmos_top),
+    ("start", start_x, startup_lines["start"] - 0.2, start_y + 0.3),
+    ("nref", -7.5, NREF_BOTTOM - 0.6, pmos_top),
+    ("lo_ref", lom[0][0], lom[0][1] - 0.2, NREF_BOTTOM + nref_finger),
+    ("vdd", lot[0][0], lot[0][2] - 0.2, VDD_TIE + VDD_RAIL),
+    ("vdd", plo_left + 0.4, plo_tie, VDD_LINE + 0.2),
+    ("vdd", -24.0, WELL_TIE, VDD_TIE + VDD_RAIL),
+    ("vdd", 24.0, WELL_TIE, VDD_TIE + VDD_RAIL),
+    ("v_lo", v_lo_x, v_lo_y - 0.2, ISLAND),
+    ("v_lna", 6.0, PMOS_BOTTOM, pmos_top),
+    ("v_gm", finger.centre, BAND, pmos_top),
+    ("v_sf", resistor_ends["xrvsf"][0], resistor_ends["xrvsf"][1] - 0.2, pmos_top),
+    ("degen", resistor_ends["xrdegen"][0], resistor_ends["xrdegen"][1] - 0.2, NB_TOP_BOTTOM + nb_finger),
+    ("sf", 21.5, NB_BOTTOM, NB_TOP_BOTTOM + nb_finger),
+    ("vss", -half_width + 0.5, VSS_RAIL, NB_TIE + TIE),
+    ("vss", half_width - 0.5, VSS_RAIL, NB_TIE + TIE),
+]
+for net, y in startup_lines.items():
+    x = next(x for vertical_net, x, *ends in VERTICALS if vertical_net == net)
+    strap(net, y, LINE, min(startup_pins[net]) - 0.2, x + 0.35)
+strap("vdd", VDD_LINE, LINE, plo_left + 0.1, lot[0][0] + 0.3)
+for row in nb_levels:
+    for net, y, height in row:
+        if net == "degen":
+            strap(net, y, height, nb_right, resistor_ends["xrdegen"][0] + 0.4)
+top_plate(-MIM_GAP / 2 - 2.0, v_lo_x)
+top_plate(finger.centre, finger.centre)
+for net, x, y0, y1 in VERTICALS:
+    vertical(net, x, y0, y1, width=1.0 if net in ("vdd", "vss") else VERTICAL)
+
+# Port and net labels on metal, with their schematic names
+for net, x, y0, y1 in VERTICALS:
+    if net not in ("vdd", "vss", "sf"):
+        text("Metal3.label", net, x, y1 - 0.3)
+text("Metal2.label", "sf", 21.5, next(y for net, y, height in nb_levels[1] if net == "sf"))
+text("Metal2.label", "shift", nref_right - 1.0, next(y for net, y, height in nref_levels if net == "shift"))
+text("Metal2.label", "s_b", quad.centre, next(y for net, y, height in stack_levels if net == "s_b"))
+
+canvas.write(OUTPUT)
