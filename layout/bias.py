@@ -65,11 +65,14 @@ NREF_ROW = ["xmshift", "xmnref", "xmnlo", "xmnref", "xmnlo", "xmshift", "xmnlo",
 # Divider: xrlom and xrlot alternate, the three xrlot segments inside
 DIVIDER_ROW = ["dummy", "xrlom", "xrlot", "xrlom", "xrlot", "xrlom", "xrlot", "xrlom", "dummy"]
 
-# Small rows beside the divider and in the well's foot
+# Small rows beside the divider
 STARTUP_ROW = ["dummy", "xmsense", "xmstart", "dummy"]
 STACK_ROW = ["dummy", "xmnqr", "xmngr", "dummy"]
 LO_DIODE_ROW = ["dummy", "xmplo", "dummy"]
 PULLUP_ROW = ["dummy", "xmpullup", "dummy"]
+# The pull-up matches nothing, so its dummies are short: at its own 10 um
+# length they would triple the row
+DUMMY_SIZE = {"xmpullup": (0.5, 0.5)}
 DEGEN_ROW = ["dummy", "xrdegen", "dummy"]
 VSF_ROW = ["dummy", "xrvsf", "dummy"]
 
@@ -128,6 +131,8 @@ class Unit:
         self.dummy = kind == "dummy"
         self.pcell, width, self.length, fingers, units, nets = DEVICES[neighbour]
         self.finger = width / fingers
+        if self.dummy and neighbour in DUMMY_SIZE:
+            self.finger, self.length = DUMMY_SIZE[neighbour]
         self.fingers = 1 if self.dummy else fingers // units
         supply = "vdd" if self.pcell == "pmos" else "vss"
         self.source, self.gate, self.drain = (supply,) * 3 if self.dummy else nets
@@ -135,7 +140,7 @@ class Unit:
         self.bottom = bottom
         self.top = bottom + self.finger
         self.pitch = self.length + 0.38
-        self.extent = unit_extent(neighbour, self.fingers)
+        self.extent = 0.3 + self.fingers * self.pitch
         place(self.pcell, {"w": f"{self.finger * self.fingers:g}u", "l": f"{self.length:g}u",
                            "ng": self.fingers}, x, bottom)
         # Unit pSD layers closer than 0.31 um must merge, so each spans its gaps
@@ -227,6 +232,8 @@ def neighbours(names):
 def width_of(kind, neighbour):
     if DEVICES[neighbour][0] == "rppd":
         return DEVICES[neighbour][1] / DEVICES[neighbour][4]
+    if kind == "dummy" and neighbour in DUMMY_SIZE:
+        return 0.3 + DUMMY_SIZE[neighbour][1] + 0.38
     return unit_extent(neighbour, 1 if kind == "dummy" else DEVICES[kind][3] // DEVICES[kind][4])
 
 
@@ -323,10 +330,8 @@ NB_BOTTOM = snap(NREF_TIE + TIE + TIE_SPACE)
 NB_TOP_BOTTOM = snap(NB_BOTTOM + nb_finger + GATE_GAP)
 NB_TIE = snap(NB_TOP_BOTTOM + nb_finger + TIE_SPACE)
 WELL = snap(NB_TIE + TIE + 1.0)
-PULLUP_BOTTOM = snap(WELL + 1.2)
-PULLUP_FINGER = DEVICES["xmpullup"][1]
-WELL_TIE = snap(PULLUP_BOTTOM + PULLUP_FINGER + TIE_SPACE)
-PMOS_BOTTOM = snap(WELL_TIE + TIE + TIE_SPACE + GATE_GAP)
+WELL_TIE = snap(WELL + 0.4)
+PMOS_BOTTOM = snap(WELL_TIE + TIE + TIE_SPACE)
 pmos_pitch = pmos_finger + GATE_GAP
 pmos_bottoms = [snap(PMOS_BOTTOM + index * pmos_pitch) for index in range(len(PMOS_ROWS))]
 VDD_TIE = snap(pmos_bottoms[-1] + pmos_finger + GATE_GAP + 0.4)
@@ -352,23 +357,7 @@ for index, row in enumerate(pmos_rows):
     strap("pb", bar, 0.29, pmos_left, pmos_right)
 half_width = snap(-pmos_left + 0.84 + EDGE)
 
-# Well foot: the start-up pull-up, its gate on the substrate strip below
-pullup_counts = {}
-pullup = place_row(PULLUP_ROW, PULLUP_BOTTOM, pullup_counts, left=pmos_left)
-check_counts(pullup_counts)
-for unit in pullup:
-    bar = unit.gate_contact("bottom")
-    unit.stubs("vdd", WELL_TIE)
-    if unit.dummy:
-        unit.short_to_gate("bottom")
-    else:
-        box("Metal1", unit.gates()[0] - 0.16, NB_TIE + TIE - 0.2, unit.gates()[0] + 0.16, bar)
-        start_x, net = list(unit.stripes())[1]
-        start_y = snap(unit.bottom + PULLUP_FINGER / 2)
-        stripe_via(start_x, start_y)
-        strap("start", start_y, 0.5, start_x - 0.3, start_x + 0.3)
-pullup_right = pullup[-1].right
-
+# The array is taller than the 20 um that LU.a allows from a well tie, so it has one at each end
 tie_strip("ntap1", "vdd", -half_width + EDGE, WELL_TIE, half_width - EDGE, WELL_TIE + TIE)
 tie_piece("ntap1", -half_width + EDGE, VDD_TIE, half_width - EDGE, VDD_TIE + VDD_RAIL)
 via_array("Via1", -half_width + EDGE, VDD_TIE, half_width - EDGE, VDD_TIE + VDD_RAIL)
@@ -511,6 +500,28 @@ for unit in startup:
             unit.riser(x, startup_lines[net])
             startup_pins[net].append(x)
 
+# Start-up pull-up in its own well above the lines, its gate out to the vss vertical
+pullup_counts = {}
+pullup_bottom = snap(startup_lines["pb"] + 1.4)
+pullup = place_row(PULLUP_ROW, pullup_bottom, pullup_counts,
+                   left=snap(startup_right - row_width(PULLUP_ROW)))
+check_counts(pullup_counts)
+pullup_left, pullup_right = pullup[0].x, pullup[-1].right
+pullup_tie = snap(pullup_bottom + DEVICES["xmpullup"][1] + TIE_SPACE)
+for unit in pullup:
+    bar = unit.gate_contact("bottom")
+    unit.stubs("vdd", pullup_tie)
+    if unit.dummy:
+        unit.short_to_gate("bottom")
+        continue
+    via("Via1", unit.centre, bar)
+    strap("vss", bar, 0.29, -half_width, unit.centre + 0.2)
+    x, net = list(unit.stripes())[1]
+    unit.riser(x, startup_lines["start"], side="bottom")
+    startup_pins["start"].append(x)
+tie_strip("ntap1", "vdd", pullup_left, pullup_tie, pullup_right, pullup_tie + TIE)
+box("NWell", pullup_left - 0.5, pullup_bottom - 0.9, pullup_right + 0.5, pullup_tie + TIE + 0.3)
+
 # Transconductor replica stack right of the divider, gates at the top
 stack_counts = {}
 stack = place_row(STACK_ROW, BAND, stack_counts, left=snap(divider[-1][1] + divider_width / 2 + 0.2 + 1.5))
@@ -583,18 +594,17 @@ def top_plate(x_plate, x_island):
 
 # Verticals: each lands on every strap of its net that it crosses
 pmos_top = pmos_rows[-1][0].top + GATE_GAP
-start_x = snap(start_x)
 v_lo_x = (lot[2][0] + lom[3][0]) / 2
 VERTICALS = [
     ("pb", -11.6, startup_lines["pb"] - 0.2, pmos_top),
     ("nb", -10.6, startup_lines["nb"] - 0.2, pmos_top),
-    ("start", start_x, startup_lines["start"] - 0.2, start_y + 0.3),
     ("nref", -7.5, NREF_BOTTOM - 0.6, pmos_top),
     ("lo_ref", lom[0][0], lom[0][1] - 0.2, NREF_BOTTOM + nref_finger),
     ("vdd", lot[0][0], lot[0][2] - 0.2, VDD_TIE + VDD_RAIL),
     ("vdd", plo_left + 0.4, plo_tie, VDD_LINE + 0.2),
     ("vdd", -24.0, WELL_TIE, VDD_TIE + VDD_RAIL),
     ("vdd", 24.0, WELL_TIE, VDD_TIE + VDD_RAIL),
+    ("vdd", pullup_left + 0.6, pullup_tie, VDD_LINE + 0.2),
     ("v_lo", v_lo_x, v_lo_y - 0.2, ISLAND),
     ("v_lna", 6.0, PMOS_BOTTOM, pmos_top),
     ("v_gm", finger.centre, BAND, pmos_top),
@@ -605,9 +615,9 @@ VERTICALS = [
     ("vss", half_width - 0.5, VSS_RAIL, NB_TIE + TIE),
 ]
 for net, y in startup_lines.items():
-    x = next(x for vertical_net, x, *ends in VERTICALS if vertical_net == net)
-    strap(net, y, LINE, min(startup_pins[net]) - 0.2, x + 0.35)
-strap("vdd", VDD_LINE, LINE, plo_left + 0.1, lot[0][0] + 0.3)
+    ends = [x for vertical_net, x, *others in VERTICALS if vertical_net == net] + startup_pins[net]
+    strap(net, y, LINE, min(ends) - 0.2, max(ends) + 0.35)
+strap("vdd", VDD_LINE, LINE, pullup_left + 0.1, lot[0][0] + 0.3)
 for row in nb_levels:
     for net, y, height in row:
         if net == "degen":
@@ -623,6 +633,7 @@ for net, x, y0, y1 in VERTICALS:
         text("Metal3.label", net, x, y1 - 0.3)
 text("Metal2.label", "sf", 21.5, next(y for net, y, height in nb_levels[1] if net == "sf"))
 text("Metal2.label", "shift", nref_right - 1.0, next(y for net, y, height in nref_levels if net == "shift"))
+text("Metal2.label", "start", max(startup_pins["start"]), startup_lines["start"])
 text("Metal2.label", "s_b", quad.centre, next(y for net, y, height in stack_levels if net == "s_b"))
 
 canvas.write(OUTPUT)

@@ -9,8 +9,13 @@ import klayout.db as db
 TEXT_LAYER = (63, 0)
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
+MIM = (36, 0)
 POLYRES = (128, 0)
-DEVICE_CELLS = ("nmos", "pmos", "rppd")
+DEVICE_CELLS = ("nmos", "pmos", "rppd", "cmim")
+# A MIM lies on the top metals over other devices, so a text is read as a
+# MIM's only where no transistor or resistor lies under it, and MIMs stand
+# in no row
+OVER_CELLS = ("cmim",)
 GRID_UM = 0.005
 DUMMY = "dummy"
 
@@ -55,14 +60,35 @@ AXIS = ["xmgr", "xmshift"]
 # Device instances closer than this in x, and overlapping in y, stand in one row
 ROW_GAP_UM = 1.2
 
-Unit = namedtuple("Unit", "name device x y box size orientation")
+Unit = namedtuple("Unit", "name device x y box size orientation cell")
 
 # A block's tables: units a device, matched groups and devices centred on x = 0
 Block = namedtuple("Block", "cell units groups axis")
 
 MIXER_CORE = Block("mixer_core", UNITS, GROUPS, AXIS)
 
-BLOCKS = {block.cell: block for block in (MIXER_CORE,)}
+# Bias block
+BIAS_UNITS = {
+    "xmpdiode": 4, "xmpref": 4, "xmlna1": 4, "xmlna2": 4, "xmvsf": 4, "xmpnref": 4, "xmpqr": 11,
+    "xmref": 2, "xmsf1": 2, "xmsf2": 2, "xmdegen": 8,
+    "xmnref": 5, "xmshift": 5, "xmnlo": 5,
+    "xmpullup": 1, "xmsense": 1, "xmstart": 1, "xmnqr": 1, "xmngr": 1, "xmplo": 1,
+    "xrdegen": 1, "xrvsf": 1, "xrlot": 3, "xrlom": 4,
+    "xcgm": 1, "xclo": 1,
+}
+
+BIAS_GROUPS = {
+    "beta multiplier PMOS mirror": ["xmpdiode", "xmpref"],
+    "PMOS copies on pb": ["xmpdiode", "xmlna1", "xmlna2", "xmvsf", "xmpnref", "xmpqr"],
+    "beta multiplier NMOS pair": ["xmref", "xmdegen"],
+    "NMOS copies on nb": ["xmref", "xmsf1", "xmsf2"],
+    "NMOS copies on nref": ["xmnref", "xmshift", "xmnlo"],
+    "LO divider": ["xrlot", "xrlom"],
+}
+
+BIAS = Block("bias", BIAS_UNITS, BIAS_GROUPS, [])
+
+BLOCKS = {block.cell: block for block in (MIXER_CORE, BIAS)}
 
 
 class MatchingError(Exception):
@@ -95,6 +121,8 @@ def measure(layout, cell):
     """Size of a device cell, in its own frame: (w, l, ng) of a MOS or (w, l) of a resistor, in um."""
     dbu = layout.dbu
     body = region(layout, cell, POLYRES)
+    if body.is_empty():
+        body = region(layout, cell, MIM)
     if not body.is_empty():
         box = body.bbox()
         return ("w", round(box.width() * dbu, 3)), ("l", round(box.height() * dbu, 3))
@@ -128,8 +156,10 @@ def read_units(path, block):
     index = layout.find_layer(*TEXT_LAYER)
     if index is None:
         raise MatchingError(f"{path}: no text layer {TEXT_LAYER[0]}/{TEXT_LAYER[1]}")
-    instances = [instance for instance in top.each_inst()
-                 if layout.cell(instance.cell_index).name.split("$")[0] in DEVICE_CELLS]
+    def kind_of(instance):
+        return layout.cell(instance.cell_index).name.split("$")[0]
+
+    instances = [instance for instance in top.each_inst() if kind_of(instance) in DEVICE_CELLS]
     sizes = {}
     texts = defaultdict(list)
     for shape in top.shapes(index).each():
@@ -141,6 +171,9 @@ def read_units(path, block):
             raise MatchingError(f"{path}: unknown device text '{name}'")
         position = shape.text_pos
         under = [number for number, instance in enumerate(instances) if instance.bbox().contains(position)]
+        below = [number for number in under if kind_of(instances[number]) not in OVER_CELLS]
+        if below:
+            under = below
         if not under:
             raise MatchingError(f"text '{name}' at ({position.x * dbu:.3f}, {position.y * dbu:.3f}) um "
                                 "sits on no device instance")
@@ -150,8 +183,7 @@ def read_units(path, block):
 
     def where(instance):
         centre = instance.bbox().center()
-        kind = layout.cell(instance.cell_index).name.split("$")[0]
-        return f"the {kind} at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) um"
+        return f"the {kind_of(instance)} at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) um"
 
     for number, instance in enumerate(instances):
         names = texts.get(number, [])
@@ -168,7 +200,7 @@ def read_units(path, block):
             sizes[instance.cell_index] = measure(layout, layout.cell(instance.cell_index))
         name = texts[number][0]
         units.append(Unit(name, name if name == DUMMY else name.split(".")[0], box.center().x, box.center().y,
-                          box, sizes[instance.cell_index], orientation(instance)))
+                          box, sizes[instance.cell_index], orientation(instance), kind_of(instance)))
     return units, dbu
 
 
@@ -286,7 +318,7 @@ def check(path, cell="mixer_core"):
     devices = by_device(units)
     check_units(devices, block.units)
     print(f"matching: {len(block.units)} devices, each with its units of one size and orientation")
-    for row in check_rows(units, dbu):
+    for row in check_rows([unit for unit in units if unit.cell not in OVER_CELLS], dbu):
         print(f"matching: {place(row, dbu)}: dummies at both ends of {len(row)} units")
     for name, members in block.groups.items():
         x, y = check_group(name, members, devices, dbu)

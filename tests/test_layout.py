@@ -9,6 +9,7 @@ from macwin import matching
 
 ROOT = Path(__file__).parent.parent
 GDS = ROOT / "build" / "gds" / "mixer_core.gds"
+BIAS_GDS = ROOT / "build" / "gds" / "bias.gds"
 UNIT_GAP = 0.6
 GROUP_GAP = 3.0
 
@@ -127,11 +128,11 @@ def write_core(path, rows=ROWS, cell="mixer_core", bare=(), sizes=None):
     return core.write(path)
 
 
-def edited(source, target, change):
+def edited(source, target, change, cell="mixer_core"):
     """Copy a layout with change(layout, top, texts) applied."""
     layout = db.Layout()
     layout.read(str(source))
-    top = layout.cell("mixer_core")
+    top = layout.cell(cell)
     change(layout, top, top.shapes(layout.find_layer(*matching.TEXT_LAYER)))
     layout.write(str(target))
     return target
@@ -142,16 +143,18 @@ def text_at(texts, name):
 
 
 def instance_under(layout, top, point):
-    return next(instance for instance in top.each_inst()
-                if layout.cell(instance.cell_index).name.split("$")[0] in matching.DEVICE_CELLS
-                and instance.bbox().contains(point))
+    """The device instance under a point, a transistor or resistor before a MIM over it."""
+    found = [instance for instance in top.each_inst()
+             if layout.cell(instance.cell_index).name.split("$")[0] in matching.DEVICE_CELLS
+             and instance.bbox().contains(point)]
+    return min(found, key=lambda instance: instance.bbox().area())
 
 
-def move_device(source, target, name, dx, dy):
+def move_device(source, target, name, dx, dy, cell="mixer_core"):
     """Copy a layout with the device under the text name moved by (dx, dy) um, its text left in place."""
     def change(layout, top, texts):
         instance_under(layout, top, text_at(texts, name).text_pos).transform(db.DTrans(db.DVector(dx, dy)))
-    return edited(source, target, change)
+    return edited(source, target, change, cell)
 
 
 def move_text(source, target, name, onto):
@@ -234,6 +237,53 @@ def test_drawn_divider_segment_moved_fails(tmp_path):
     moved = move_device(GDS, tmp_path / "moved.gds", "xrshift3", 0.3, 0.0)
     with pytest.raises(matching.MatchingError, match="level-shift divider: centroids of xrshift1 to xrshift6 and"):
         matching.check(moved)
+
+
+# Drawn bias block
+
+def test_drawn_bias_passes(capsys):
+    assert BIAS_GDS.is_file(), f"{BIAS_GDS} is missing: run make gds"
+    matching.check(BIAS_GDS, "bias")
+    output = capsys.readouterr().out
+    for group in ("beta multiplier PMOS mirror (xmpdiode xmpref)",
+                  "PMOS copies on pb (xmpdiode xmlna1 xmlna2 xmvsf xmpnref xmpqr)",
+                  "beta multiplier NMOS pair (xmref xmdegen)", "NMOS copies on nb (xmref xmsf1 xmsf2)",
+                  "NMOS copies on nref (xmnref xmshift xmnlo)", "LO divider (xrlot xrlom)"):
+        assert f"matching: {group} on one centroid at (0.000," in output
+    # Five PMOS rows, two nb rows, the nref row, the divider and six small rows
+    assert output.count("dummies at both ends") == 15
+
+
+def test_drawn_bias_mirror_unit_moved_fails(tmp_path):
+    assert BIAS_GDS.is_file(), f"{BIAS_GDS} is missing: run make gds"
+    moved = move_device(BIAS_GDS, tmp_path / "moved.gds", "xmpref.a", 0.2, 0.0, cell="bias")
+    with pytest.raises(matching.MatchingError,
+                       match="beta multiplier PMOS mirror: centroids of xmpdiode and xmpref differ by -?0.050 um in x"):
+        matching.check(moved, "bias")
+
+
+def test_drawn_bias_nref_unit_moved_fails(tmp_path):
+    assert BIAS_GDS.is_file(), f"{BIAS_GDS} is missing: run make gds"
+    moved = move_device(BIAS_GDS, tmp_path / "moved.gds", "xmnlo.c", -0.3, 0.0, cell="bias")
+    with pytest.raises(matching.MatchingError, match="NMOS copies on nref: centroids of xmnref and xmnlo differ"):
+        matching.check(moved, "bias")
+
+
+def test_drawn_bias_divider_segment_moved_fails(tmp_path):
+    assert BIAS_GDS.is_file(), f"{BIAS_GDS} is missing: run make gds"
+    moved = move_device(BIAS_GDS, tmp_path / "moved.gds", "xrlot.b", 0.0, 0.5, cell="bias")
+    with pytest.raises(matching.MatchingError, match="LO divider: centroids of xrlot and xrlom differ"):
+        matching.check(moved, "bias")
+
+
+def test_drawn_bias_capacitor_without_text_fails(tmp_path):
+    assert BIAS_GDS.is_file(), f"{BIAS_GDS} is missing: run make gds"
+
+    def change(layout, top, texts):
+        texts.erase(text_at(texts, "xcgm"))
+    bare = edited(BIAS_GDS, tmp_path / "bare.gds", change, cell="bias")
+    with pytest.raises(matching.MatchingError, match="the cmim at .* carries no text"):
+        matching.check(bare, "bias")
 
 
 # Known answers
