@@ -198,11 +198,26 @@ class Unit:
         box("Metal1", min(chosen[0] - 0.08, gates[0] - 0.13), centre - 0.145,
             max(chosen[-1] + 0.08, gates[-1] + 0.13), centre + 0.145)
 
-    def stubs(self, net, y):
-        """Stripes of net carried on in Metal1 to a tie or rail at height y."""
+    def stubs(self, net, y, width=0.16):
+        """Stripes of net carried on in Metal1 to a tie or rail at height y.
+
+        A stub wider than the stripe runs its whole length, because the
+        stripe carries its whole current where it leaves the finger."""
         for x, stripe_net in self.stripes():
-            if stripe_net == net:
+            if stripe_net != net:
+                continue
+            if width > 0.16:
+                box("Metal1", x - width / 2, y, x + width / 2, self.top if y < self.bottom else self.bottom)
+            else:
                 box("Metal1", x - 0.08, y, x + 0.08, self.bottom if y < self.bottom else self.top)
+
+    def land_wide(self, levels, width):
+        """A widened stripe and a Via1 array at every strap of its net."""
+        for x, net in self.stripes():
+            for strap_net, y, height in levels:
+                if strap_net == net:
+                    box("Metal1", x - width / 2, self.bottom, x + width / 2, self.top)
+                    via_array("Via1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
     def riser(self, x, y, side="top"):
         """A Metal1 riser from a stripe or the gate strip to a Via1 at height y."""
@@ -528,11 +543,15 @@ stack = place_row(STACK_ROW, BAND, stack_counts, left=snap(divider[-1][1] + divi
 check_counts(stack_counts)
 quad, finger = stack[1], stack[2]
 stack_levels = strap_levels(BAND, quad.finger, ["s_b", "v_gm"])
+# The replica finger carries its whole 2.75 reference units in one drain
+# and one source stripe, so both are widened and landed with via arrays
 for unit in stack:
     bar = unit.gate_contact("top")
-    unit.stubs("vss", 0.5)
+    unit.stubs("vss", 0.5, width=0.3 if unit is finger else 0.16)
     if unit.dummy:
         unit.short_to_gate("top")
+    elif unit is finger:
+        unit.land_wide(stack_levels, 0.3)
     else:
         unit.land(stack_levels)
 stack_right = stack[-1].right
@@ -634,6 +653,12 @@ for net, x, y0, y1 in VERTICALS:
 text("Metal2.label", "sf", 21.5, next(y for net, y, height in nb_levels[1] if net == "sf"))
 text("Metal2.label", "shift", nref_right - 1.0, next(y for net, y, height in nref_levels if net == "shift"))
 text("Metal2.label", "start", max(startup_pins["start"]), startup_lines["start"])
+# The divider's inner joints, for the current-density check
+text("Metal2.label", "lot_a", (lot[0][0] + lot[1][0]) / 2, lot[0][1])
+text("Metal2.label", "lot_b", (lot[1][0] + lot[2][0]) / 2, lot[1][2])
+text("Metal1.label", "lom_a", (lom[2][0] + lom[3][0]) / 2, lom[3][2] + 0.52)
+text("Metal1.label", "lom_b", (lom[1][0] + lom[2][0]) / 2, lom[1][1] - 0.52)
+text("Metal1.label", "lom_c", (lom[0][0] + lom[1][0]) / 2, lom[0][2] + 0.52)
 text("Metal2.label", "s_b", quad.centre, next(y for net, y, height in stack_levels if net == "s_b"))
 
 canvas.write(OUTPUT)

@@ -164,7 +164,84 @@ MIXER_CORE = Block(
     branches=mixer_core_branches,
 )
 
-BLOCKS = {block.cell: block for block in (MIXER_CORE,)}
+# Bias block
+# Each PMOS on pb and each NMOS on nb or nref carries one reference unit,
+# except the copies that feed other blocks, which the ports give.
+BIAS_DEVICES = [
+    ("pmos", "pb", "vdd", "pb", "reference"),
+    ("pmos", "pb", "vdd", "nb", "reference"),
+    ("pmos", "pb", "vdd", "v_lna", "lna"),
+    ("pmos", "pb", "vdd", "v_sf", "reference"),
+    ("pmos", "pb", "vdd", "nref", "reference"),
+    ("pmos", "pb", "vdd", "v_gm", "transconductor_replica"),
+    ("nmos", "nb", "nb", "vss", "reference"),
+    ("nmos", "nb", "pb", "degen", "reference"),
+    ("nmos", "nb", "sf", "vss", "buffer"),
+    ("rppd", None, "degen", "vss", "reference"),
+    ("rppd", None, "v_sf", "vss", "reference"),
+    ("nmos", "nref", "nref", "vss", "reference"),
+    ("nmos", "nref", "shift", "vss", "level_shift"),
+    ("nmos", "nref", "lo_ref", "vss", "reference"),
+    ("pmos", "lo_ref", "vdd", "lo_ref", "reference"),
+    ("nmos", "v_lo", "v_gm", "s_b", "transconductor_replica"),
+    ("nmos", "v_gm", "s_b", "vss", "transconductor_replica"),
+    ("pmos", "vss", "vdd", "start", "pull_up"),
+    ("nmos", "nb", "start", "vss", "pull_up"),
+    ("nmos", "start", "pb", "nb", "start_up"),
+]
+
+# LO divider, two chains of equal segments
+LO_TOP_CHAIN = ["vdd", "lot_a", "lot_b", "v_lo"]
+LO_MIDDLE_CHAIN = ["v_lo", "lom_a", "lom_b", "lom_c", "lo_ref"]
+for chain in (LO_TOP_CHAIN, LO_MIDDLE_CHAIN):
+    BIAS_DEVICES += [("rppd", None, high, low, "reference") for high, low in zip(chain, chain[1:])]
+
+# Reference units on the bias supply, as in the testbench fixture
+BIAS_UNITS = 9.75
+TRANSCONDUCTOR_REPLICA_UNITS = 2.75
+# The pull-up draws 1 to 3 uA with the start node held low, which no port
+# separates from the reference, so it is given the top of that range
+PULL_UP_MA = 0.003
+
+
+def bias_branches(ports):
+    """Branch currents in mA from the currents into the bias block's ports.
+
+    The reference is the vdd port over its count of units, which counts the
+    pull-up in too, 3 uA in some 500. The ports do not tell how the LO
+    common-mode branch divides between its diode and its divider, so each
+    is given the whole reference."""
+    missing = [port for port in BIAS.ports if port not in ports]
+    if missing:
+        raise DensityError(f"no current for the bias ports {', '.join(missing)}")
+    unit = ports["vdd"] / BIAS_UNITS
+    if unit < 0.01:
+        raise DensityError(f"the bias did not start: reference {unit:.4f} mA")
+    lna, buffer, shift = -ports["v_lna"], ports["sf"], ports["shift"]
+    for name, current in (("v_lna", lna), ("sf", buffer), ("shift", shift)):
+        if current < 0.5 * unit:
+            raise DensityError(f"port {name} carries {current:.4f} mA the wrong way or too little "
+                               f"beside the reference of {unit:.4f} mA")
+    return {
+        "reference": unit,
+        "lna": lna,
+        "buffer": buffer,
+        "level_shift": shift,
+        "transconductor_replica": TRANSCONDUCTOR_REPLICA_UNITS * unit,
+        "pull_up": PULL_UP_MA,
+        "start_up": 0.0,
+    }
+
+
+BIAS = Block(
+    cell="bias",
+    deck="benches/current_density_bias.spice",
+    ports=["v_lna", "v_gm", "v_lo", "shift", "sf", "v_sf", "vdd", "vss"],
+    devices=BIAS_DEVICES,
+    branches=bias_branches,
+)
+
+BLOCKS = {block.cell: block for block in (MIXER_CORE, BIAS)}
 
 
 # Operating point

@@ -92,6 +92,68 @@ def test_branches_without_quad_current_fail():
         current_density.mixer_core_branches(ports)
 
 
+# Drawn bias block
+
+BIAS_GDS = ROOT / "build" / "gds" / "bias.gds"
+
+
+@pytest.fixture(scope="module")
+def bias_simulated():
+    assert BIAS_GDS.is_file(), f"{BIAS_GDS} is missing: run make gds"
+    ports = current_density.simulate(current_density.BIAS)
+    return ports, current_density.branch_currents(ports, current_density.BIAS)
+
+
+def test_drawn_bias_passes(bias_simulated):
+    ports, branches = bias_simulated
+    elements = current_density.measure(BIAS_GDS, branches, current_density.BIAS, ports=ports)
+    assert current_density.report(elements)
+    assert {element.net for element in elements} >= {"vdd", "vss", "pb", "nb", "nref", "v_gm", "lot_a", "lom_c"}
+
+
+def bias_ports(**changes):
+    # A reference of 0.1 mA: 0.975 mA in at vdd, 2 units out at v_lna, 2 in at sf and 1 at shift
+    ports = {port: 0.0 for port in current_density.BIAS.ports}
+    ports.update(vdd=0.975, v_lna=-0.2, sf=0.2, shift=0.1, vss=-1.075)
+    ports.update(changes)
+    return ports
+
+
+def test_bias_branches_follow_the_units():
+    branches = current_density.bias_branches(bias_ports())
+    assert branches["reference"] == pytest.approx(0.1)
+    assert branches["lna"] == pytest.approx(0.2)
+    assert branches["buffer"] == pytest.approx(0.2)
+    assert branches["level_shift"] == pytest.approx(0.1)
+    assert branches["transconductor_replica"] == pytest.approx(0.275)
+    assert branches["pull_up"] == pytest.approx(0.003)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"v_lna": 0.2, "vss": -1.475}, "port v_lna carries -0.2000 mA the wrong way"),
+    ({"sf": -0.2, "vss": -0.675}, "port sf carries -0.2000 mA the wrong way"),
+    ({"vdd": 0.005, "vss": -0.105}, "the bias did not start: reference 0.0005 mA"),
+])
+def test_bias_branches_refuse_a_reversed_or_dead_port(changes, message):
+    with pytest.raises(DensityError, match=message):
+        current_density.bias_branches(bias_ports(**changes))
+
+
+def test_bias_branches_refuse_a_missing_port():
+    ports = bias_ports()
+    del ports["shift"]
+    with pytest.raises(DensityError, match="no current for the bias ports shift"):
+        current_density.bias_branches(ports)
+
+
+def test_bias_port_table_without_a_port_fails(tmp_path):
+    table = tmp_path / "ports.txt"
+    columns = ["time", "vdd", "supply_current"] + [f"{port}_port" for port in current_density.BIAS.ports[:-1]]
+    table.write_text(" " + " ".join(columns) + "\n " + " ".join(["0"] * len(columns)) + "\n")
+    with pytest.raises(DensityError, match="unexpected columns"):
+        current_density.read_ports(table, current_density.BIAS)
+
+
 # Faults
 
 def test_tie_single_via_is_caught(simulated, tmp_path):
