@@ -79,7 +79,6 @@ VSF_ROW = ["dummy", "xrvsf", "dummy"]
 # Spacing (um)
 GAP = 0.6
 GATE_GAP = 1.3
-ROW_GAP = 1.6
 RESISTOR_GAP = 1.0
 TIE = 1.0
 TIE_SPACE = 0.8
@@ -118,7 +117,8 @@ def vertical(net, x, y0, y1, width=VERTICAL):
             continue
         low, high = max(left, x0), min(right, x1)
         if high - low >= 0.31:
-            landed += via_array("Via2", low, max(bottom, y0), high, min(top_edge, y1))
+            via_array("Via2", low, max(bottom, y0), high, min(top_edge, y1))
+            landed += 1
     if landed < 2:
         raise ValueError(f"the {net} vertical at x = {x:.2f} lands on {landed} straps")
 
@@ -329,7 +329,7 @@ def head_pad(x, y, net, width=0.5):
     strap(net, y, 0.4, x - width / 2 - 0.1, x + width / 2 + 0.1)
 
 
-# Vertical plan, bottom up
+# Plan the heights, bottom up
 pmos_finger = DEVICES["xmpdiode"][1] / DEVICES["xmpdiode"][3]
 nb_finger = DEVICES["xmref"][1] / DEVICES["xmref"][3]
 nref_finger = DEVICES["xmnref"][1] / DEVICES["xmnref"][3]
@@ -351,7 +351,7 @@ pmos_pitch = pmos_finger + GATE_GAP
 pmos_bottoms = [snap(PMOS_BOTTOM + index * pmos_pitch) for index in range(len(PMOS_ROWS))]
 VDD_TIE = snap(pmos_bottoms[-1] + pmos_finger + GATE_GAP + 0.4)
 
-# PMOS array, gates alternately at the top and the bottom of each row
+# Place the PMOS array, gates alternately at the top and the bottom of each row
 pmos_counts = {}
 pmos_rows = [place_row(["dummy"] + row + ["dummy"], bottom, pmos_counts)
              for row, bottom in zip(PMOS_ROWS, pmos_bottoms)]
@@ -372,7 +372,8 @@ for index, row in enumerate(pmos_rows):
     strap("pb", bar, 0.29, pmos_left, pmos_right)
 half_width = snap(-pmos_left + 0.84 + EDGE)
 
-# The array is taller than the 20 um that LU.a allows from a well tie, so it has one at each end
+# Tie the well at both ends of the array
+# The array is taller than the 20 um that LU.a allows from a well tie.
 tie_strip("ntap1", "vdd", -half_width + EDGE, WELL_TIE, half_width - EDGE, WELL_TIE + TIE)
 tie_piece("ntap1", -half_width + EDGE, VDD_TIE, half_width - EDGE, VDD_TIE + VDD_RAIL)
 via_array("Via1", -half_width + EDGE, VDD_TIE, half_width - EDGE, VDD_TIE + VDD_RAIL)
@@ -380,7 +381,7 @@ strap("vdd", VDD_TIE + VDD_RAIL / 2, VDD_RAIL, -half_width, half_width)
 text("Metal2.label", "vdd", 0.0, VDD_TIE + VDD_RAIL / 2)
 box("NWell", -half_width + EDGE - 0.3, WELL, half_width - EDGE + 0.3, VDD_TIE + VDD_RAIL + 0.3)
 
-# NMOS reference on nb: gates between the rows, sources of vss out to the ties above and below
+# Place the nb rows, gates between them, vss sources out to the ties above and below
 nb_counts = {}
 nb_rows = [place_row(["dummy"] + row + ["dummy"], bottom, nb_counts)
            for row, bottom in zip(NB_ROWS, (NB_BOTTOM, NB_TOP_BOTTOM))]
@@ -403,7 +404,7 @@ for row, levels, side, tie in zip(nb_rows, nb_levels, ("top", "bottom"), (NREF_T
 nb_gate_low, nb_gate_high = NB_BOTTOM + nb_finger + 0.365, NB_TOP_BOTTOM - 0.365
 strap("nb", (nb_gate_low + nb_gate_high) / 2, nb_gate_high - nb_gate_low + 0.29, nb_left, nb_right)
 
-# NMOS reference on nref: gates below the row, sources up to the tie
+# Place the nref row, gates below it, sources up to the tie
 nref_counts = {}
 nref_row = place_row(["dummy"] + NREF_ROW + ["dummy"], NREF_BOTTOM, nref_counts)
 check_counts(nref_counts)
@@ -422,13 +423,12 @@ for unit in nref_row:
 for net, y, height in nref_levels:
     strap(net, y, height, nref_left, nref_right)
 strap("nref", NREF_BOTTOM - 0.365, 0.29, nref_left, nref_right)
-text("Metal2.label", "shift", nref_right - 1.0, next(y for net, y, h in nref_levels if net == "shift"))
 
-# Substrate ties between the NMOS groups and under the well
+# Tie the substrate between the NMOS groups and under the well
 tie_strip("ptap1", "vss", -half_width + EDGE, NREF_TIE, half_width - EDGE, NREF_TIE + TIE, reach=half_width)
 tie_strip("ptap1", "vss", -half_width + EDGE, NB_TIE, half_width - EDGE, NB_TIE + TIE, reach=half_width)
 
-# Divider at the centre of the band
+# Place the divider at the centre of the band
 # xrlot runs vdd, then down and up through its segments to v_lo at its
 # right-hand end, and xrlom from there back to lo_ref at the left. The
 # xrlot joints run in Metal2 on the heads, the xrlom joints in Metal1 just
@@ -473,7 +473,7 @@ head_pad((lot[2][0] + lom[3][0]) / 2, v_lo_y, "v_lo", width=0.6)
 head_pad(lot[0][0], lot[0][2], "vdd")
 head_pad(lom[0][0], lom[0][1], "lo_ref")
 
-# LO diode in its own well left of the divider, gate and drain to lo_ref at the bottom
+# Place the LO diode in its own well left of the divider, gate and drain to lo_ref at the bottom
 plo_counts = {}
 plo_right = snap(divider[0][1] - divider_width / 2 - 0.2 - 1.5 - 0.5)
 lo_diode = place_row(LO_DIODE_ROW, BAND, plo_counts, left=plo_right - row_width(LO_DIODE_ROW))
@@ -493,7 +493,7 @@ plo_left = lo_diode[0].x
 tie_strip("ntap1", "vdd", plo_left, plo_tie, plo_right, plo_tie + TIE)
 box("NWell", plo_left - 0.5, BAND - 0.9, plo_right + 0.5, plo_tie + TIE + 0.3)
 
-# Start-up devices left of the LO diode, with a Metal2 line a net above them
+# Place the start-up devices left of the LO diode, with a Metal2 line a net above them
 startup_counts = {}
 startup_right = snap(plo_left - 0.5 - 1.5)
 startup = place_row(STARTUP_ROW, BAND, startup_counts, left=startup_right - row_width(STARTUP_ROW))
@@ -515,7 +515,7 @@ for unit in startup:
             unit.riser(x, startup_lines[net])
             startup_pins[net].append(x)
 
-# Start-up pull-up in its own well above the lines, its gate out to the vss vertical
+# Place the pull-up in its own well above the lines, its gate out to the vss vertical
 pullup_counts = {}
 pullup_bottom = snap(startup_lines["pb"] + 1.4)
 pullup = place_row(PULLUP_ROW, pullup_bottom, pullup_counts,
@@ -537,7 +537,7 @@ for unit in pullup:
 tie_strip("ntap1", "vdd", pullup_left, pullup_tie, pullup_right, pullup_tie + TIE)
 box("NWell", pullup_left - 0.5, pullup_bottom - 0.9, pullup_right + 0.5, pullup_tie + TIE + 0.3)
 
-# Transconductor replica stack right of the divider, gates at the top
+# Place the transconductor replica stack right of the divider, gates at the top
 stack_counts = {}
 stack = place_row(STACK_ROW, BAND, stack_counts, left=snap(divider[-1][1] + divider_width / 2 + 0.2 + 1.5))
 check_counts(stack_counts)
@@ -564,7 +564,7 @@ via("Via1", finger.centre, finger_bar)
 strap("v_gm", finger_bar, 0.29, finger.centre - 0.3, finger.centre + 0.3)
 strap("v_lo", VLO_LINE, LINE, (lot[2][0] + lom[3][0]) / 2 - 0.3, quad.centre + 0.3)
 
-# Resistor rows right of the stack
+# Place the resistor rows right of the stack
 vsf_left = snap(stack_right + 1.7)
 degen_left = snap(vsf_left + 3 * DEVICES["xrvsf"][1] + 2 * RESISTOR_GAP + 1.7)
 resistor_ends = {}
@@ -578,7 +578,7 @@ for row, left in ((VSF_ROW, vsf_left), (DEGEN_ROW, degen_left)):
             head_pad(middle, high, DEVICES[device][5][0], width=min(width, 1.0))
             resistor_ends[device] = (middle, high)
 
-# Supply rail and substrate tie at the bottom, with the MIM plates landed on it
+# Draw the vss rail and its substrate tie
 tie_piece("ptap1", -half_width, 0.0, half_width, 1.0)
 via_array("Via1", -half_width, 0.0, half_width, 1.0)
 strap("vss", VSS_RAIL / 2, VSS_RAIL, -half_width, half_width)
@@ -586,7 +586,7 @@ box("Metal3", -half_width, 0.0, half_width, VSS_RAIL)
 via_array("Via2", -half_width, 0.0, half_width, VSS_RAIL)
 text("Metal2.label", "vss", 0.0, VSS_RAIL / 2)
 
-# MIM capacitors over the band and the NMOS rows, bottom plates on vss
+# Place the MIMs over the band and the NMOS rows, bottom plates down to the vss rail
 MIM = 25.0
 MIM_GAP = 1.2
 for name, x in (("xclo", -MIM - MIM_GAP / 2), ("xcgm", MIM_GAP / 2)):
@@ -611,7 +611,7 @@ def top_plate(x_plate, x_island):
     box("Metal3", x_island - 0.5, ISLAND - 0.5, x_island + 0.5, ISLAND + 0.5)
 
 
-# Verticals: each lands on every strap of its net that it crosses
+# Run the verticals, each landing on every strap of its net that it crosses
 pmos_top = pmos_rows[-1][0].top + GATE_GAP
 v_lo_x = (lot[2][0] + lom[3][0]) / 2
 VERTICALS = [
@@ -646,14 +646,14 @@ top_plate(finger.centre, finger.centre)
 for net, x, y0, y1 in VERTICALS:
     vertical(net, x, y0, y1, width=1.0 if net in ("vdd", "vss") else VERTICAL)
 
-# Port and net labels on metal, with their schematic names
+# Label the ports and inner nets on metal with their schematic names
 for net, x, y0, y1 in VERTICALS:
     if net not in ("vdd", "vss", "sf"):
         text("Metal3.label", net, x, y1 - 0.3)
 text("Metal2.label", "sf", 21.5, next(y for net, y, height in nb_levels[1] if net == "sf"))
 text("Metal2.label", "shift", nref_right - 1.0, next(y for net, y, height in nref_levels if net == "shift"))
 text("Metal2.label", "start", max(startup_pins["start"]), startup_lines["start"])
-# The divider's inner joints, for the current-density check
+# Name the divider's inner joints for the current-density check
 text("Metal2.label", "lot_a", (lot[0][0] + lot[1][0]) / 2, lot[0][1])
 text("Metal2.label", "lot_b", (lot[1][0] + lot[2][0]) / 2, lot[1][2])
 text("Metal1.label", "lom_a", (lom[2][0] + lom[3][0]) / 2, lom[3][2] + 0.52)
