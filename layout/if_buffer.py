@@ -370,6 +370,7 @@ MIM_BOTTOM = 0.6
 for gate, net, sign in (("gate_p", "in_p", -1), ("gate_n", "in_n", 1)):
     left = mim_inner if sign > 0 else -mim_inner - mim_width
     place("cmim", {"w": f"{mim_width:g}u", "l": f"{mim_length:g}u"}, left, MIM_BOTTOM)
+    text("TEXT", "xccouple_p" if sign < 0 else "xccouple_n", left + mim_width / 2, MIM_BOTTOM + mim_length / 2)
     x, y = sign * stack_x, gate_y[gate]
     # Top plate out over the MIM's edge in TopMetal1, then down a via stack to Metal2
     inner_edge = left if sign > 0 else left + mim_width
