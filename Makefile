@@ -116,7 +116,7 @@ CHECK_PDK = @if [ -z "$(strip $(PDK_ROOT))" ]; then \
 	fi
 
 # Drawn blocks
-DRAWN = mixer_core
+DRAWN = mixer_core lna_core
 
 gds: $(DRAWN:%=build/gds/%.gds)
 
