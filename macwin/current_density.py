@@ -164,7 +164,64 @@ MIXER_CORE = Block(
     branches=mixer_core_branches,
 )
 
-BLOCKS = {block.cell: block for block in (MIXER_CORE,)}
+# LNA core
+LNA_CORE_PORTS = ["rf_p", "rf_n", "in_p", "in_n", "gate_p", "gate_n", "source_p", "source_n", "out_p", "out_n",
+                  "hg", "v_lna", "vdd", "vss"]
+LNA_CORE_DEVICES = [
+    ("nmos", "v_lna", "v_lna", "vss", "replica"),
+    ("rppd", None, "v_lna", "in_p", "bias"),
+    ("rppd", None, "v_lna", "in_n", "bias"),
+    ("nmos", "hg", "steer_p", "vss", "mode"),
+    ("nmos", "hg", "steer_n", "vss", "mode"),
+    ("pmos", "hg", "vdd", "steer_p", "mode"),
+    ("pmos", "hg", "vdd", "steer_n", "mode"),
+]
+for letter in "pn":
+    LNA_CORE_DEVICES += [
+        ("nmos", f"gate_{letter}", f"cascode_{letter}", f"source_{letter}", f"input_{letter}"),
+        ("nmos", "vdd", f"out_{letter}", f"cascode_{letter}", f"main_{letter}"),
+        ("nmos", f"steer_{letter}", "vdd", f"cascode_{letter}", f"steer_{letter}"),
+        ("rppd", None, "vdd", f"out_{letter}", f"shunt_{letter}"),
+    ]
+
+
+def lna_core_branches(ports):
+    """Branch currents in mA from the currents into the LNA core's ports.
+
+    The deck runs in high gain, where the steering devices are off, so each
+    main device carries its input device's current, and the shunt carries
+    the part of it that the load inductor does not. In low gain a steering
+    device takes most of the input current through its own drain straps to
+    vdd, and no port of a high-gain run tells how much, so it is given the
+    whole input current, and the cascode labels take up the excess."""
+    missing = [port for port in LNA_CORE_PORTS if port not in ports]
+    if missing:
+        raise DensityError(f"no current for the port {', '.join(missing)}")
+    branches = {"replica": ports["v_lna"], "bias": 0.0, "mode": 0.0}
+    if ports["v_lna"] < 0.01:
+        raise DensityError(f"the bias gives the replica {ports['v_lna']:.4f} mA, so the LNA is off")
+    for letter in "pn":
+        current = -ports[f"source_{letter}"]
+        shunt = current - ports[f"out_{letter}"]
+        if current < 0.5:
+            raise DensityError(f"input device {letter} carries {current:.3f} mA, so the LNA is off")
+        if shunt < 0:
+            raise DensityError(f"out_{letter} takes {ports[f'out_{letter}']:.3f} mA, more than the "
+                               f"{current:.3f} mA of its input device")
+        branches.update({f"input_{letter}": current, f"main_{letter}": current,
+                         f"steer_{letter}": current, f"shunt_{letter}": shunt})
+    return branches
+
+
+LNA_CORE = Block(
+    cell="lna_core",
+    deck="benches/current_density_lna_core.spice",
+    ports=LNA_CORE_PORTS,
+    devices=LNA_CORE_DEVICES,
+    branches=lna_core_branches,
+)
+
+BLOCKS = {block.cell: block for block in (MIXER_CORE, LNA_CORE)}
 
 
 # Operating point

@@ -62,7 +62,23 @@ Block = namedtuple("Block", "cell units groups axis")
 
 MIXER_CORE = Block("mixer_core", UNITS, GROUPS, AXIS)
 
-BLOCKS = {block.cell: block for block in (MIXER_CORE,)}
+# LNA core
+# Each matched pair is a cross quad of two units a device, and the MIM
+# capacitors are not among the device cells that the check reads.
+LNA_CORE_UNITS = {
+    "xm_in_p": 2, "xm_in_n": 2, "xm_main_p": 2, "xm_main_n": 2, "xm_steer_p": 2, "xm_steer_n": 2,
+    "xr_shunt_p": 2, "xr_shunt_n": 2, "xm_replica": 1, "xr_bias_p": 1, "xr_bias_n": 1,
+    "xm_mode_n_p": 1, "xm_mode_n_n": 1, "xm_mode_p_p": 1, "xm_mode_p_n": 1,
+}
+LNA_CORE_GROUPS = {
+    "input pair": ["xm_in_p", "xm_in_n"],
+    "main cascode pair": ["xm_main_p", "xm_main_n"],
+    "steering pair": ["xm_steer_p", "xm_steer_n"],
+    "shunt resistors": ["xr_shunt_p", "xr_shunt_n"],
+}
+LNA_CORE = Block("lna_core", LNA_CORE_UNITS, LNA_CORE_GROUPS, ["xm_replica"])
+
+BLOCKS = {block.cell: block for block in (MIXER_CORE, LNA_CORE)}
 
 
 class MatchingError(Exception):

@@ -13,6 +13,7 @@ from macwin.current_density import Block, DensityError, Element
 
 ROOT = Path(__file__).parent.parent
 GDS = ROOT / "build" / "gds" / "mixer_core.gds"
+LNA_GDS = ROOT / "build" / "gds" / "lna_core.gds"
 FAULT = ROOT / "tests" / "faults" / "tie_single_via.patch"
 PDK_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
@@ -90,6 +91,78 @@ def test_branches_without_quad_current_fail():
     ports.update(vdd=28.5, vss=-26.5, shift=-0.1)
     with pytest.raises(DensityError, match="the port currents leave -2.000 mA for the quad"):
         current_density.mixer_core_branches(ports)
+
+
+# Drawn LNA core
+
+@pytest.fixture(scope="module")
+def lna_simulated():
+    assert LNA_GDS.is_file(), f"{LNA_GDS} is missing: run make gds"
+    ports = current_density.simulate(current_density.LNA_CORE)
+    return ports, current_density.branch_currents(ports, current_density.LNA_CORE)
+
+
+def test_drawn_lna_core_passes(lna_simulated):
+    ports, branches = lna_simulated
+    elements = current_density.measure(LNA_GDS, branches, current_density.LNA_CORE, ports=ports)
+    assert current_density.report(elements)
+
+
+def test_lna_core_sources_carry_the_input_current(lna_simulated):
+    ports, branches = lna_simulated
+    elements = current_density.measure(LNA_GDS, branches, current_density.LNA_CORE, ports=ports)
+    for net in ("source_p", "source_n"):
+        bus = max((element for element in elements if (element.net, element.kind) == (net, "Metal4")),
+                  key=current_density.ratio)
+        assert bus.current == pytest.approx(-ports[net] / 2, rel=0.05)
+        assert not bus.over
+
+
+def lna_ports(**values):
+    """Made-up LNA core port currents in mA: 5 and 4 mA leave at the sources, 0.15 mA enters at v_lna."""
+    ports = {port: 0.0 for port in current_density.LNA_CORE.ports}
+    ports.update(source_p=-5.0, source_n=-4.0, out_p=4.8, out_n=3.7, v_lna=0.15, vdd=0.5, vss=-0.15)
+    ports.update(values)
+    return ports
+
+
+def test_lna_core_branches_follow_the_port_currents():
+    branches = current_density.lna_core_branches(lna_ports())
+    assert branches["input_p"] == pytest.approx(5.0)
+    assert branches["input_n"] == pytest.approx(4.0)
+    assert branches["main_p"] == pytest.approx(5.0)
+    assert branches["steer_n"] == pytest.approx(4.0)
+    assert branches["shunt_p"] == pytest.approx(0.2)
+    assert branches["shunt_n"] == pytest.approx(0.3)
+    assert branches["replica"] == pytest.approx(0.15)
+    assert branches["bias"] == 0.0 and branches["mode"] == 0.0
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"source_p": 5.0}, "input device p carries -5.000 mA, so the LNA is off"),
+    ({"source_n": -0.1}, "input device n carries 0.100 mA, so the LNA is off"),
+    ({"out_p": 6.0}, "out_p takes 6.000 mA, more than the 5.000 mA of its input device"),
+    ({"v_lna": 0.0}, "the bias gives the replica 0.0000 mA, so the LNA is off"),
+])
+def test_lna_core_branches_refuse_currents_of_an_lna_that_is_off(values, message):
+    with pytest.raises(DensityError, match=message):
+        current_density.lna_core_branches(lna_ports(**values))
+
+
+def test_lna_core_branches_refuse_a_missing_port():
+    ports = lna_ports()
+    del ports["out_n"]
+    with pytest.raises(DensityError, match="no current for the port out_n"):
+        current_density.lna_core_branches(ports)
+
+
+def test_main_simulates_the_lna_core(capsys):
+    assert LNA_GDS.is_file(), f"{LNA_GDS} is missing: run make gds"
+    code = current_density.main([str(LNA_GDS), "--cell", "lna_core"])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("current_density: ngspice benches/current_density_lna_core.spice at ff")
+    assert lines[-1] == "current_density: pass"
+    assert code == 0
 
 
 # Faults

@@ -9,6 +9,7 @@ from macwin import matching
 
 ROOT = Path(__file__).parent.parent
 GDS = ROOT / "build" / "gds" / "mixer_core.gds"
+LNA_GDS = ROOT / "build" / "gds" / "lna_core.gds"
 UNIT_GAP = 0.6
 GROUP_GAP = 3.0
 
@@ -128,10 +129,10 @@ def write_core(path, rows=ROWS, cell="mixer_core", bare=(), sizes=None):
 
 
 def edited(source, target, change):
-    """Copy a layout with change(layout, top, texts) applied."""
+    """Copy a layout with change(layout, top, texts) applied to its top cell."""
     layout = db.Layout()
     layout.read(str(source))
-    top = layout.cell("mixer_core")
+    top = layout.top_cell()
     change(layout, top, top.shapes(layout.find_layer(*matching.TEXT_LAYER)))
     layout.write(str(target))
     return target
@@ -234,6 +235,36 @@ def test_drawn_divider_segment_moved_fails(tmp_path):
     moved = move_device(GDS, tmp_path / "moved.gds", "xrshift3", 0.3, 0.0)
     with pytest.raises(matching.MatchingError, match="level-shift divider: centroids of xrshift1 to xrshift6 and"):
         matching.check(moved)
+
+
+# Drawn LNA core
+
+def test_drawn_lna_core_passes(capsys):
+    assert LNA_GDS.is_file(), f"{LNA_GDS} is missing: run make gds"
+    matching.check(LNA_GDS, "lna_core")
+    output = capsys.readouterr().out
+    print(output)
+    for group in ("input pair (xm_in_p xm_in_n)", "main cascode pair (xm_main_p xm_main_n)",
+                  "steering pair (xm_steer_p xm_steer_n)", "shunt resistors (xr_shunt_p xr_shunt_n)"):
+        assert f"{group} on one centroid at (0.000," in output
+    assert "xm_replica centred on x = 0" in output
+    assert output.count("dummies at both ends") == 13
+
+
+def test_drawn_lna_core_input_unit_moved_fails(tmp_path):
+    assert LNA_GDS.is_file(), f"{LNA_GDS} is missing: run make gds"
+    moved = move_device(LNA_GDS, tmp_path / "moved.gds", "xm_in_p.a", 0.0, 1.0)
+    with pytest.raises(matching.MatchingError,
+                       match="input pair: centroids of xm_in_p and xm_in_n differ by 0.000 um in x and -0.500 um in y"):
+        matching.check(moved, "lna_core")
+
+
+def test_drawn_lna_core_shunt_unit_moved_fails(tmp_path):
+    assert LNA_GDS.is_file(), f"{LNA_GDS} is missing: run make gds"
+    moved = move_device(LNA_GDS, tmp_path / "moved.gds", "xr_shunt_n.b", 0.4, 0.0)
+    with pytest.raises(matching.MatchingError,
+                       match="shunt resistors: centroids of xr_shunt_p and xr_shunt_n differ by 0.200 um in x"):
+        matching.check(moved, "lna_core")
 
 
 # Known answers
