@@ -105,7 +105,28 @@ BIAS_GROUPS = {
 
 BIAS = Block("bias", BIAS_UNITS, BIAS_GROUPS, [])
 
-BLOCKS = {block.cell: block for block in (MIXER_CORE, BIAS, IF_BUFFER)}
+# LNA core
+# Each matched pair is a cross quad of two units a device, and each MIM
+# pair is mirrored about the axis.
+LNA_CORE_UNITS = {
+    "xc_in_p": 1, "xc_in_n": 1, "xc_tank_p": 1, "xc_tank_n": 1, "xc_steer_p": 1, "xc_steer_n": 1,
+    "xc_replica": 1, "xc_main_gate": 1,
+    "xm_in_p": 2, "xm_in_n": 2, "xm_main_p": 2, "xm_main_n": 2, "xm_steer_p": 2, "xm_steer_n": 2,
+    "xr_shunt_p": 2, "xr_shunt_n": 2, "xm_replica": 1, "xr_bias_p": 1, "xr_bias_n": 1,
+    "xm_mode_n_p": 1, "xm_mode_n_n": 1, "xm_mode_p_p": 1, "xm_mode_p_n": 1,
+}
+LNA_CORE_GROUPS = {
+    "input pair": ["xm_in_p", "xm_in_n"],
+    "main cascode pair": ["xm_main_p", "xm_main_n"],
+    "steering pair": ["xm_steer_p", "xm_steer_n"],
+    "shunt resistors": ["xr_shunt_p", "xr_shunt_n"],
+    "input MIMs": [("xc_in_p", "xc_in_n")],
+    "tank MIMs": [("xc_tank_p", "xc_tank_n")],
+    "steering gate MIMs": [("xc_steer_p", "xc_steer_n")],
+}
+LNA_CORE = Block("lna_core", LNA_CORE_UNITS, LNA_CORE_GROUPS, ["xm_replica"])
+
+BLOCKS = {block.cell: block for block in (BIAS, LNA_CORE, MIXER_CORE, IF_BUFFER)}
 
 
 class MatchingError(Exception):

@@ -14,6 +14,7 @@ from macwin.current_density import Block, DensityError, Element
 ROOT = Path(__file__).parent.parent
 GDS = ROOT / "build" / "gds" / "mixer_core.gds"
 IF_BUFFER_GDS = ROOT / "build" / "gds" / "if_buffer.gds"
+LNA_GDS = ROOT / "build" / "gds" / "lna_core.gds"
 FAULT = ROOT / "tests" / "faults" / "tie_single_via.patch"
 PDK_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
@@ -102,31 +103,6 @@ def test_main_gives_the_if_buffer_a_verdict(capsys):
     assert code == 0
 
 
-# Branch currents
-
-def test_branches_follow_the_mirror_ratios():
-    # With Q = 1 mA the vdd port carries 28.5 mA and the vss port 2 x 20 mA plus 4.5 mA
-    ports = {port: 0.0 for port in current_density.MIXER_CORE.ports}
-    ports.update(vdd=28.5, vss=-44.5, vdd_load=10.0, cm_sense=-0.2, shift=-0.1)
-    branches = current_density.mixer_core_branches(ports)
-    assert branches["transconductor"] == pytest.approx(20.0)
-    assert branches["injection"] == pytest.approx(12.0)
-    assert branches["quad"] == pytest.approx(4.0)
-    assert branches["replica_transconductor"] == pytest.approx(2.5)
-    assert branches["replica_injection"] == pytest.approx(1.5)
-    assert branches["replica_quad"] == pytest.approx(0.5)
-    assert branches["replica_unit"] == pytest.approx(1.0)
-    assert branches["load"] == pytest.approx(5.0)
-    assert branches["cmfb"] == pytest.approx(0.1)
-
-
-def test_branches_without_quad_current_fail():
-    ports = {port: 0.0 for port in current_density.MIXER_CORE.ports}
-    ports.update(vdd=28.5, vss=-26.5, shift=-0.1)
-    with pytest.raises(DensityError, match="the port currents leave -2.000 mA for the quad"):
-        current_density.mixer_core_branches(ports)
-
-
 def buffer_ports(**values):
     ports = {port: 0.0 for port in current_density.IF_BUFFER.ports}
     ports.update(values)
@@ -153,6 +129,56 @@ def test_buffer_branches_without_bias_fail():
     ports = buffer_ports(vdd=2e-6, sf=-1e-6, vss=-1e-6)
     with pytest.raises(DensityError, match="the bias did not start: the diode carries 0.0000 mA"):
         current_density.if_buffer_branches(ports)
+# Branch currents
+
+def test_branches_follow_the_mirror_ratios():
+    # With Q = 1 mA the vdd port carries 28.5 mA and the vss port 2 x 20 mA plus 4.5 mA
+    ports = {port: 0.0 for port in current_density.MIXER_CORE.ports}
+    ports.update(vdd=28.5, vss=-44.5, vdd_load=10.0, cm_sense=-0.2, shift=-0.1)
+    branches = current_density.mixer_core_branches(ports)
+    assert branches["transconductor"] == pytest.approx(20.0)
+    assert branches["injection"] == pytest.approx(12.0)
+    assert branches["quad"] == pytest.approx(4.0)
+    assert branches["replica_transconductor"] == pytest.approx(2.5)
+    assert branches["replica_injection"] == pytest.approx(1.5)
+    assert branches["replica_quad"] == pytest.approx(0.5)
+    assert branches["replica_unit"] == pytest.approx(1.0)
+    assert branches["load"] == pytest.approx(5.0)
+    assert branches["cmfb"] == pytest.approx(0.1)
+
+
+def test_branches_without_quad_current_fail():
+    ports = {port: 0.0 for port in current_density.MIXER_CORE.ports}
+    ports.update(vdd=28.5, vss=-26.5, shift=-0.1)
+    with pytest.raises(DensityError, match="the port currents leave -2.000 mA for the quad"):
+        current_density.mixer_core_branches(ports)
+
+
+# Drawn LNA core
+
+@pytest.fixture(scope="module")
+def lna_simulated():
+    assert LNA_GDS.is_file(), f"{LNA_GDS} is missing: run make gds"
+    ports = current_density.simulate(current_density.LNA_CORE)
+    return ports, current_density.branch_currents(ports, current_density.LNA_CORE)
+
+
+def test_drawn_lna_core_passes(lna_simulated):
+    ports, branches = lna_simulated
+    elements = current_density.measure(LNA_GDS, branches, current_density.LNA_CORE, ports=ports)
+    assert current_density.report(elements)
+
+
+def test_lna_core_sources_carry_the_input_current(lna_simulated):
+    ports, branches = lna_simulated
+    elements = current_density.measure(LNA_GDS, branches, current_density.LNA_CORE, ports=ports)
+    for net in ("source_p", "source_n"):
+        bus = max((element for element in elements if (element.net, element.kind) == (net, "Metal4")),
+                  key=current_density.ratio)
+        assert bus.current == pytest.approx(-ports[net] / 2, rel=0.05)
+        assert not bus.over
+
+
 # Drawn bias block
 
 BIAS_GDS = ROOT / "build" / "gds" / "bias.gds"
@@ -213,6 +239,51 @@ def test_bias_port_table_without_a_port_fails(tmp_path):
     table.write_text(" " + " ".join(columns) + "\n " + " ".join(["0"] * len(columns)) + "\n")
     with pytest.raises(DensityError, match="unexpected columns"):
         current_density.read_ports(table, current_density.BIAS)
+def lna_ports(**values):
+    """Made-up LNA core port currents in mA: 5 and 4 mA leave at the sources, 0.15 mA enters at v_lna."""
+    ports = {port: 0.0 for port in current_density.LNA_CORE.ports}
+    ports.update(source_p=-5.0, source_n=-4.0, out_p=4.8, out_n=3.7, v_lna=0.15, vdd=0.5, vss=-0.15)
+    ports.update(values)
+    return ports
+
+
+def test_lna_core_branches_follow_the_port_currents():
+    branches = current_density.lna_core_branches(lna_ports())
+    assert branches["input_p"] == pytest.approx(5.0)
+    assert branches["input_n"] == pytest.approx(4.0)
+    assert branches["main_p"] == pytest.approx(5.0)
+    assert branches["steer_n"] == pytest.approx(4.0)
+    assert branches["shunt_p"] == pytest.approx(0.2)
+    assert branches["shunt_n"] == pytest.approx(0.3)
+    assert branches["replica"] == pytest.approx(0.15)
+    assert branches["bias"] == 0.0 and branches["mode"] == 0.0
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"source_p": 5.0}, "input device p carries -5.000 mA, so the LNA is off"),
+    ({"source_n": -0.1}, "input device n carries 0.100 mA, so the LNA is off"),
+    ({"out_p": 6.0}, "out_p takes 6.000 mA, more than the 5.000 mA of its input device"),
+    ({"v_lna": 0.0}, "the bias gives the replica 0.0000 mA, so the LNA is off"),
+])
+def test_lna_core_branches_refuse_currents_of_an_lna_that_is_off(values, message):
+    with pytest.raises(DensityError, match=message):
+        current_density.lna_core_branches(lna_ports(**values))
+
+
+def test_lna_core_branches_refuse_a_missing_port():
+    ports = lna_ports()
+    del ports["out_n"]
+    with pytest.raises(DensityError, match="no current for the port out_n"):
+        current_density.lna_core_branches(ports)
+
+
+def test_main_simulates_the_lna_core(capsys):
+    assert LNA_GDS.is_file(), f"{LNA_GDS} is missing: run make gds"
+    code = current_density.main([str(LNA_GDS), "--cell", "lna_core"])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("current_density: ngspice benches/current_density_lna_core.spice at ff")
+    assert lines[-1] == "current_density: pass"
+    assert code == 0
 
 
 # Faults

@@ -11,6 +11,7 @@ ROOT = Path(__file__).parent.parent
 GDS = ROOT / "build" / "gds" / "mixer_core.gds"
 IF_BUFFER_GDS = ROOT / "build" / "gds" / "if_buffer.gds"
 BIAS_GDS = ROOT / "build" / "gds" / "bias.gds"
+LNA_GDS = ROOT / "build" / "gds" / "lna_core.gds"
 UNIT_GAP = 0.6
 GROUP_GAP = 3.0
 
@@ -129,11 +130,11 @@ def write_core(path, rows=ROWS, cell="mixer_core", bare=(), sizes=None):
     return core.write(path)
 
 
-def edited(source, target, change, cell=None):
-    """Copy a layout with change(layout, top, texts) applied."""
+def edited(source, target, change):
+    """Copy a layout with change(layout, top, texts) applied to its top cell."""
     layout = db.Layout()
     layout.read(str(source))
-    top = layout.cell(cell) if cell else layout.top_cell()
+    top = layout.top_cell()
     change(layout, top, top.shapes(layout.find_layer(*matching.TEXT_LAYER)))
     layout.write(str(target))
     return target
@@ -151,11 +152,11 @@ def instance_under(layout, top, point):
     return min(found, key=lambda instance: instance.bbox().area())
 
 
-def move_device(source, target, name, dx, dy, cell=None):
+def move_device(source, target, name, dx, dy):
     """Copy a layout with the device under the text name moved by (dx, dy) um, its text left in place."""
     def change(layout, top, texts):
         instance_under(layout, top, text_at(texts, name).text_pos).transform(db.DTrans(db.DVector(dx, dy)))
-    return edited(source, target, change, cell)
+    return edited(source, target, change)
 
 
 def move_text(source, target, name, onto):
@@ -298,7 +299,7 @@ def test_drawn_bias_passes(capsys):
 
 def test_drawn_bias_mirror_unit_moved_fails(tmp_path):
     assert BIAS_GDS.is_file(), f"{BIAS_GDS} is missing: run make gds"
-    moved = move_device(BIAS_GDS, tmp_path / "moved.gds", "xmpref.a", 0.2, 0.0, cell="bias")
+    moved = move_device(BIAS_GDS, tmp_path / "moved.gds", "xmpref.a", 0.2, 0.0)
     with pytest.raises(matching.MatchingError,
                        match="beta multiplier PMOS mirror: centroids of xmpdiode and xmpref differ by -?0.050 um in x"):
         matching.check(moved, "bias")
@@ -306,14 +307,14 @@ def test_drawn_bias_mirror_unit_moved_fails(tmp_path):
 
 def test_drawn_bias_nref_unit_moved_fails(tmp_path):
     assert BIAS_GDS.is_file(), f"{BIAS_GDS} is missing: run make gds"
-    moved = move_device(BIAS_GDS, tmp_path / "moved.gds", "xmnlo.c", -0.3, 0.0, cell="bias")
+    moved = move_device(BIAS_GDS, tmp_path / "moved.gds", "xmnlo.c", -0.3, 0.0)
     with pytest.raises(matching.MatchingError, match="NMOS copies on nref: centroids of xmnref and xmnlo differ"):
         matching.check(moved, "bias")
 
 
 def test_drawn_bias_divider_segment_moved_fails(tmp_path):
     assert BIAS_GDS.is_file(), f"{BIAS_GDS} is missing: run make gds"
-    moved = move_device(BIAS_GDS, tmp_path / "moved.gds", "xrlot.b", 0.0, 0.5, cell="bias")
+    moved = move_device(BIAS_GDS, tmp_path / "moved.gds", "xrlot.b", 0.0, 0.5)
     with pytest.raises(matching.MatchingError, match="LO divider: centroids of xrlot and xrlom differ"):
         matching.check(moved, "bias")
 
@@ -323,9 +324,37 @@ def test_drawn_bias_capacitor_without_text_fails(tmp_path):
 
     def change(layout, top, texts):
         texts.erase(text_at(texts, "xcgm"))
-    bare = edited(BIAS_GDS, tmp_path / "bare.gds", change, cell="bias")
+    bare = edited(BIAS_GDS, tmp_path / "bare.gds", change)
     with pytest.raises(matching.MatchingError, match="the cmim at .* carries no text"):
         matching.check(bare, "bias")
+# Drawn LNA core
+
+def test_drawn_lna_core_passes(capsys):
+    assert LNA_GDS.is_file(), f"{LNA_GDS} is missing: run make gds"
+    matching.check(LNA_GDS, "lna_core")
+    output = capsys.readouterr().out
+    print(output)
+    for group in ("input pair (xm_in_p xm_in_n)", "main cascode pair (xm_main_p xm_main_n)",
+                  "steering pair (xm_steer_p xm_steer_n)", "shunt resistors (xr_shunt_p xr_shunt_n)"):
+        assert f"{group} on one centroid at (0.000," in output
+    assert "xm_replica centred on x = 0" in output
+    assert output.count("dummies at both ends") == 13
+
+
+def test_drawn_lna_core_input_unit_moved_fails(tmp_path):
+    assert LNA_GDS.is_file(), f"{LNA_GDS} is missing: run make gds"
+    moved = move_device(LNA_GDS, tmp_path / "moved.gds", "xm_in_p.a", 0.0, 1.0)
+    with pytest.raises(matching.MatchingError,
+                       match="input pair: centroids of xm_in_p and xm_in_n differ by 0.000 um in x and -0.500 um in y"):
+        matching.check(moved, "lna_core")
+
+
+def test_drawn_lna_core_shunt_unit_moved_fails(tmp_path):
+    assert LNA_GDS.is_file(), f"{LNA_GDS} is missing: run make gds"
+    moved = move_device(LNA_GDS, tmp_path / "moved.gds", "xr_shunt_n.b", 0.4, 0.0)
+    with pytest.raises(matching.MatchingError,
+                       match="shunt resistors: centroids of xr_shunt_p and xr_shunt_n differ by 0.200 um in x"):
+        matching.check(moved, "lna_core")
 
 
 # Known answers
