@@ -6,11 +6,11 @@
 xcore rf_p rf_n in_p in_n gate_p gate_n source_p source_n out_p out_n hg v_lna vdd vss lna_core
 
 * Gate inductors, from the input MIM to the gates
-* The input reactance moves by about 30 ohm between the modes and falls
-* with pad capacitance. 8.4 nH centres it between the modes with 100 fF of
-* pad a pin, so the match holds from no pad to 200 fF a pin.
-xl_gate_p in_p gate_p inductor l=8.4n
-xl_gate_n in_n gate_n inductor l=8.4n
+* The drawn core's input reactance is about 24 ohm higher in high gain than
+* in low gain, and pad capacitance lowers both. 7.6 nH centres the two modes
+* with 100 fF of pad a pin, so the match holds from no pad to 200 fF a pin.
+xl_gate_p in_p gate_p inductor l=7.6n
+xl_gate_n in_n gate_n inductor l=7.6n
 * About 150 um of wire from the winding to the input device's gates
 xcw_gate_p gate_p vss cparasitic c=30f
 xcw_gate_n gate_n vss cparasitic c=30f
