@@ -137,6 +137,46 @@ and MIM) at the matching worst or best case.
      - 1.32 V
      - -40 C
 
+Input match and pads
+--------------------
+
+The RF pins meet pads and ESD protection, whose capacitance to vss lowers
+the input reactance. Lg (7.6 nH) centres the input between the two modes
+with 100 fF a pin, and the match holds from no pad to 200 fF a pin, so you
+can place up to 200 fF of pad and ESD capacitance on each RF pin. The table
+gives the worst S11 from 2.3 to 2.5 GHz in each mode, referred to 100 ohm
+differential, with every block extracted, from ``make s11_pads``
+(``doc/records/s11_pads.md`` holds every run and the input impedance at
+2.4 GHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pad a pin
+     - High gain, tt
+     - High gain, worst
+     - Low gain, tt
+     - Low gain, worst
+   * - 0
+     - -14.0 dB
+     - -13.5 dB (ss_cold, ff_cold)
+     - -17.0 dB
+     - -14.9 dB (ss_cold)
+   * - 100 fF
+     - -15.8 dB
+     - -15.1 dB (ff_cold)
+     - -15.4 dB
+     - -14.6 dB (ss_hot)
+   * - 200 fF
+     - -17.9 dB
+     - -17.0 dB (ff_cold)
+     - -14.0 dB
+     - -13.4 dB (ss_hot)
+
+At tt the input impedance at 2.4 GHz is 95.8 + j23.9 ohm in high gain and
+84.2 - j0.2 ohm in low gain with no pad, and 100.8 + j9.7 ohm and
+82.8 - j10.7 ohm with 200 fF a pin.
+
 Using the modes
 ---------------
 
@@ -152,7 +192,8 @@ match holds in both, and the S11 results show it. The mode pin drives two
 inverters inside the IP. Every CI testbench holds hg at one level through
 1 kohm for a whole run. The time that the IP takes to settle after a mode
 change is given by ``make mode_switch``, outside CI, at the four corners on
-the extracted core: the quad current settles within 1% of its final value
+the fourth release's circuit with the mixer core alone extracted: the quad
+current settles within 1% of its final value
 27 to 45 ns after the switch, and the load leaves saturation for about 2 ns
 after a switch to high gain at tt and ff_cold. Allow 50 ns after a mode
 change before you rely on the gain.
@@ -173,17 +214,19 @@ give a table for each.
    * - View
      - What is simulated
      - Run
-   * - Schematic core
-     - Every block is its hand-written transistor schematic. The bias, LNA,
-       IF buffer and the wires between the blocks carry the PDK's wire-load
-       estimates (cparasitic). The mixer core's schematic carries none,
-       because it is also the reference for LVS.
+   * - Schematic
+     - Every block is its hand-written transistor schematic. The leaf
+       blocks carry no wire load, because their schematics are also the
+       reference for LVS. The wires between the blocks and out to the
+       inductors carry the PDK's wire-load estimates (cparasitic).
      - ``signoff sim signoff/macwin.toml BENCH --schematic``, recorded by
        ``make datasheet_records``
-   * - Extracted core
-     - The mixer core is the drawn layout, extracted with capacitance only.
-       The other blocks and the wires between them are as in the schematic
-       view. CI judges every row of the specification on this view.
+   * - Extracted
+     - The bias block, the LNA core, the mixer core and the IF buffer are
+       their drawn layouts, extracted with capacitance only. The inductors,
+       the mixer's coupling and tank parts and the wires between the blocks
+       are as in the schematic view. CI judges every row of the
+       specification on this view.
      - ``signoff sim signoff/macwin.toml BENCH``, recorded by
        ``make datasheet_records``
    * - Model
@@ -196,12 +239,13 @@ give a table for each.
        ``make model_records``
 
 ``make datasheet_records`` runs the conversion, s11, startup, cmfb and
-isolation testbenches at the four corners, once on each core. The isolation
+isolation testbenches at the four corners, once in each view. The isolation
 testbench runs in its 10 mismatch samples at each corner, with the same
 seeds as the specification's rows. The recorded run used three simulations
-at a time (``JOBS=4``). The target then gathers the figures into ``doc/records/schematic.csv`` and
+at a time (``JOBS=3``). The target then gathers the figures into ``doc/records/schematic.csv`` and
 ``doc/records/extracted.csv``. It reads the view of every run from the
-netlist that the run simulated, so a run of the wrong core is refused, and
+netlist that the run simulated, so a run of the wrong view, or one with only
+some blocks extracted, is refused, and
 it checks every figure against the value that signoff printed for its row.
 ``make datasheet`` writes the tables below from those two files in a few
 seconds.
@@ -225,9 +269,12 @@ file.
 
 .. include:: datasheet_results.rst
 
-The model's table comes from ``make model_records``, which runs the model
-testbench at the four corners with the extracted mixer core in its block
-simulations. The same target sets the model beside transistor runs at tt for
+The model's table comes from ``make model_records``, which ran the model
+testbench at the four corners on the fourth release's circuit, with the
+mixer core alone extracted in its block simulations. It has not been run
+again with every block drawn. The README gives the model's figures of
+``signoff sim signoff/macwin.toml model`` at the four corners with every
+block extracted. The same target sets the model beside transistor runs at tt for
 gain compression, low-gain IIP3 over tone level and conversion gain from 2.4
 to 2.5 GHz, and the Model records document keeps those records. The
 recorded run used four simulations at a time (``JOBS=4``).
@@ -235,8 +282,9 @@ recorded run used four simulations at a time (``JOBS=4``).
 LO drive and compression
 ------------------------
 
-``make lo_drive`` and ``make compression`` run the transistors on the
-extracted core at the four corners, with the RF at 2.4 GHz and the LO at
+``make lo_drive`` and ``make compression`` ran the transistors at the four
+corners on the fourth release's circuit, with the mixer core alone extracted,
+and have not been run again with every block drawn. They ran with the RF at 2.4 GHz and the LO at
 2.3 GHz. The tables are ``doc/records/lo_drive.csv`` and
 ``doc/records/compression_transistor.csv``.
 
@@ -311,20 +359,20 @@ Plots
 .. figure:: datasheet_s11.png
 
    S11 referred to 100 ohm differential in both modes at the four corners,
-   extracted core, from the s11 runs of ``make datasheet_records``. The
+   every block extracted, from the s11 runs of ``make datasheet_records``. The
    shaded band is 2.3 to 2.5 GHz, where the specification holds S11 to
    -10 dB (dashed).
 
 .. figure:: datasheet_if_spectrum.png
 
-   Differential IF spectrum in both modes at tt, extracted core, with a
+   Differential IF spectrum in both modes at tt, every block extracted, with a
    2.4 GHz tone at -40 dBm against a 2.3 GHz LO, from the conversion run of
    ``make datasheet_records``.
 
 .. figure:: datasheet_gain.png
 
-   Conversion gain over the corners in both modes, schematic core, extracted
-   core and model, drawn by ``make datasheet`` from the tables of
+   Conversion gain over the corners in both modes, schematic, extracted and
+   model (the fourth release's record), drawn by ``make datasheet`` from the tables of
    ``make datasheet_records`` and ``make model_records``. The dotted line is
    the specification's 16 dB in high-gain mode.
 
@@ -346,3 +394,15 @@ Plots
 .. figure:: mixer_core_layout.png
 
    The drawn mixer core, rendered from the GDS by ``make layout_png``.
+
+.. figure:: lna_core_layout.png
+
+   The drawn LNA core, rendered by ``make layout_png``.
+
+.. figure:: bias_layout.png
+
+   The drawn bias block, rendered by ``make layout_png``.
+
+.. figure:: if_buffer_layout.png
+
+   The drawn IF buffer, rendered by ``make layout_png``.

@@ -588,3 +588,90 @@ two fast hot crossings (27.1 and 31.7 mV the least), because every current
 there is about 1.5 times its typical value, which raises the load's and the
 quad's saturation voltages. These stand in ``signoff/pending`` with the
 window.
+
+Testbenches broken by the LNA split
+-----------------------------------
+
+Once the LNA became a level above its drawn core, ``signoff sim
+signoff/mixer_core.toml cmfb`` stopped with "unknown subckt ... lna_core",
+because that configuration lists the mixer core alone and the cmfb testbench
+included only the blocks it wired itself. Every testbench now includes the
+schematics of all four leaf blocks. signoff drops its copy of any block that
+a configuration lists and supplies its own, so the same testbench serves the
+whole circuit and each block's configuration. The model testbench composes
+its own decks and leaves out its include of any block that the cell netlist
+already defines, so its block simulations use the extracted cells.
+
+LNA bias current high with wider input fingers
+----------------------------------------------
+
+The input pair was first redrawn as 40 fingers of 9.75 um against the
+replica's three 4 um fingers. An operating point of the lna testbench gave
+4.23 mA a side at tt instead of 3.49 mA, and ``signoff sim
+signoff/macwin.toml lna`` gave 0.7 dB more gain, because the narrow-width
+effect sets the mirror ratio as well as the width. The input pair now has 52
+fingers of 7.5 um and the replica two of 6 um, which gives 3.57 mA a side at
+tt.
+
+LNA core current density over the limit when first drawn
+--------------------------------------------------------
+
+``python3 -m macwin.current_density build/gds/lna_core.gds --cell lna_core``
+first found 27 elements over the limit. Single Via1 cuts carried up to 0.2 mA
+a stripe, the cascode straps took 1.75 mA to one track, the source and output
+labels sat in the middle of a bus landing, and the tanks' TopMetal1 tabs
+formed a parallel path on the output buses. Each stripe now lands with a
+column of up to three vias, each cascode row has a second landing track
+joined on Metal4, the labels sit at the landing's edge, the buses are 3.6 um
+wide and the tanks land on a dead end of the bus. The check passes with a
+worst use of 95%, which counts the steering device with the whole input
+current so that both modes are covered.
+
+Input match lost on the drawn LNA core
+--------------------------------------
+
+With the drawn LNA core extracted and Lg at 8 nH, the high-gain S11 fell from
+-17.0 dB on the schematic to -11.4 to -12.1 dB over the corners (``signoff
+run signoff/lna_core.toml``). The extraction adds about 280 fF at each
+cascode node and 106 fF at each source, and the input impedance at 2.4 GHz
+rose to 98.8 + j36.4 ohm in high gain and 86.9 + j11.8 ohm in low gain at tt
+(``signoff sim benches/records.toml s11_pads``). Lg had first been centred at
+8.4 nH on the schematic, where the reactance was lower, and on the drawn core
+that left the high-gain S11 at -9.8 dB at ss_cold and ff_cold. Lg is now
+7.6 nH, chosen from runs at 7.4, 7.6, 8.0, 8.2, 8.4 and 8.6 nH with 0, 100
+and 200 fF a pin at the four corners. 7.6 nH puts the two modes either side
+of zero reactance with 100 fF a pin, and its worst S11 over the pads, modes
+and corners was -13.4 dB.
+
+IF buffer diode over the current-density limit
+----------------------------------------------
+
+In the first drawing the buffer's diode carried its whole 0.164 mA (ff,
+1.32 V, 85 C) through a 0.16 um drain stripe and one Via1 to sf, 103% of the
+assumed 1 mA/um (``python3 -m macwin.current_density build/gds/if_buffer.gds
+--cell if_buffer``). The drain stripe is now 0.3 um wide over its whole length
+and reaches sf through two vias, which gives 55% and 41%.
+
+Bias well tie too far from the PMOS array
+-----------------------------------------
+
+With only the vdd rail's tie at its top, the 27 um tall PMOS array of the
+bias block gave 18 LU.a errors in its lower rows (``signoff run
+signoff/bias.toml --only drc,lvs,pex``). A tie strip now runs along the
+array's foot as well, at a cost of 1.6 um of height.
+
+Bias replica finger over the current-density limit
+--------------------------------------------------
+
+xmngr (10 x 0.13 um, one finger) carries its 2.75 reference units, 0.213 mA
+at the fast hot crossing, in one drain and one source stripe. Drawn with
+0.16 um of Metal1 and one Via1 each, they were at 133% and 107% of the limit.
+Both stripes are now 0.3 um wide over the finger and land through via
+arrays, and the worst element there is at 71%.
+
+Doubled vias at the bias block's vss rail
+-----------------------------------------
+
+The side vss verticals of the first bias drawing ran into the rail, so their
+Via2 arrays overlapped the rail's own and the kit's DRC reported V2.a, V2.b
+and V2.b1 errors. The verticals now stop at the rail's edge.

@@ -276,8 +276,8 @@ runs, and the project as a new user meets it were reviewed, together with the
 plan for the next three releases. The review made short simulations at tt
 and ss_hot of its own, and a held-out run of the conversion testbench with
 the LO at 320 and 500 mV and with 100 ps edges gave the figures in U1. No
-limit was eased. U7, U8, U10, U14 and U15 belong to later releases and stand
-open in ``signoff/pending``.
+limit was eased. U7 and U14 belong to later releases and stand open in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -362,7 +362,12 @@ open in ``signoff/pending``.
        between blocks once those loads leave the drawn blocks.
      - medium
      - One interconnect subcircuit that every testbench instantiates.
-     - Open: comes with the drawn blocks.
+     - circuits/interconnect.spice, instantiated by the top level and by
+       the cmfb testbench and the model's frozen-phase and mixer two-tone
+       testbenches. The buffer's n-well load stays in it, because the
+       extracted netlist holds no well capacitance. The model_agreement and
+       cmfb rows of ``signoff run signoff/macwin.toml`` judge the fully
+       extracted circuit.
    * - U9
      - The source tank resonated at 1.84 to 1.91 GHz, and its 33 nH would
        be a winding that self-resonates near 2.8 GHz.
@@ -375,7 +380,9 @@ open in ``signoff/pending``.
        -10.6 dB, and the input impedance moves between the modes.
      - medium
      - Lg centred between the modes, and S11 recorded with pad capacitance.
-     - Open: comes with the drawn LNA.
+     - Lg is 7.6 nH on the drawn LNA core. ``make s11_pads`` records the
+       S11 in both modes with 0, 100 and 200 fF a pin at the four corners
+       (doc/records/s11_pads.md).
    * - U11
      - The s straps ran about 58 um of 0.3 um Metal2 (about 20 ohm a side),
        a third of the core's box was empty, and each LO strap coupled 1.47 fF
@@ -412,7 +419,7 @@ open in ``signoff/pending``.
      - minor
      - Time one conversion run with every block extracted before the
        blocks land.
-     - Open: comes with the drawn blocks.
+     - The timed run and the CI times in doc/ci.rst.
 
 Fifth review
 ------------

@@ -229,6 +229,32 @@ stand in `signoff/pending`.
 
 ## Layout
 
+Every leaf block is drawn: the bias block, the LNA core, the mixer core and
+the IF buffer. The inductors (Lg, Ls, Ld and Lres), the mixer's coupling
+MIMs and gate-bias resistors and the tank's series MIM stay in the
+schematics above the leaf blocks, with wire-load estimates on the nets out to
+them and between the blocks (`circuits/interconnect.spice`). Each block has
+a short script under `layout/` built on the shared primitives of
+`layout/drawing.py`, and `make gds` writes each GDS under `build/gds/`. Each
+has its own configuration of kind analog that holds it to the kit's DRC, to
+its schematic by LVS, extracts it with capacitance only and judges its own
+locked row on it.
+
+| Block | Script | Size | Area | Devices after extraction | Configuration and row |
+|---|---|---|---|---|---|
+| Bias | `layout/bias.py` | 66.0 x 75.5 um | 4,982 um2 | 182 MOS fingers, 15 rppd, 2 MIM | `signoff/bias.toml`, start-up |
+| LNA core | `layout/lna_core.py` | 223.6 x 120.8 um | 27,011 um2 | 288 MOS fingers, 14 rppd, 8 MIM | `signoff/lna_core.toml`, S11 in both modes |
+| Mixer core | `layout/mixer_core.py` | 60.8 x 82.1 um | 4,988 um2 | 186 | `signoff/mixer_core.toml`, common-mode loop phase margin |
+| IF buffer | `layout/if_buffer.py` | 172.3 x 41.2 um | 7,104 um2 | 102 MOS fingers, 8 rppd, 2 MIM, 14 dummies | `signoff/if_buffer.toml`, conversion gain |
+
+The device counts include the shorted dummies, which the extracted netlists
+keep. The extraction gives each PCell finger a device of its own, so the LNA
+and the buffer were given fewer, wider fingers than before they were drawn
+(7.5 to 10.5 um in the LNA, 10 to 12 um in the buffer) with the same total
+widths.
+
+### Mixer core
+
 ![Mixer core layout](doc/mixer_core_layout.png)
 
 `layout/mixer_core.py` draws the mixer core with the kit's PCells and
@@ -275,25 +301,125 @@ beside it. In the injection row thin vdd straps lie above and below the s
 straps. The dummy resistors have their heads joined and tied to a substrate
 tie under the resistor band, so they sit at vss.
 
-`signoff run signoff/mixer_core.toml` holds the drawn core to the kit's DRC
-(zero errors), to its schematic by LVS, and extracts it. `signoff extract
-signoff/mixer_core.toml` writes the extracted netlist alone, and the
-[design notes](doc/design_notes.rst) give its couplings at the quad.
+`signoff extract signoff/mixer_core.toml` writes the extracted netlist
+alone, and the [design notes](doc/design_notes.rst) give its couplings at
+the quad.
 
-No sign-off check looks at common centroid, so `python3 -m macwin.matching`
-checks it on the GDS. It reads every nmos, pmos and rppd instance of the top
-cell and the name text that the script places on each. Exactly one text must
-sit on each instance and each text on exactly one instance, and a text names
-a device's unit (`xmq1.a`) or a dummy. The check measures each unit's size in
-the cell itself (w, l and ng from its gates, or w and l of a resistor body)
-and takes its orientation from the instance. It then requires that every
-device has all its units, of one size and orientation, and that every row
-ends in a dummy at each side. A row is the units that overlap in height and
-stand within 1.2 um of each other, so a row is judged on its own ends. Each
-matched group below must have units of one size and orientation and its
-members on one centroid within one grid step (0.005 um) on the axis, and the
-replica's transconductor unit and the level-shift diode must lie centred on
-the axis.
+### LNA core
+
+![LNA core layout](doc/lna_core_layout.png)
+
+The MIM capacitors take most of the LNA core's area. The two 67 um input
+capacitors stand beside the transistors, and the other six form a row above
+them. The transistors are mirrored about one vertical axis, with side p on
+the right.
+
+| Row, bottom up | Order, left to right | Units |
+|---|---|---|
+| Replica | dummy, replica, dummy | 1, on the axis |
+| Input pair, two rows | dummy, in_n, in_p, dummy, then dummy, in_p, in_n, dummy | 2 a side, 26 fingers of 7.5 um |
+| Cascodes, two rows | dummy, main_n, steer_n, steer_p, main_p, dummy, then p and n swapped | 2 a device |
+| Shunt resistors, two rows | dummy, shunt_p, shunt_n, dummy, then p and n swapped | 2 a side, 7 by 5 um |
+| Mode inverters, beside the shunts | dummy, NMOS, dummy and dummy, PMOS, dummy, mirrored | 1 a device |
+| Gate bias resistors, beside the input capacitors | dummy, bias, dummy, mirrored | 1 a side |
+
+Each matched pair is a cross quad, so both sides share one centroid on the
+axis, and the mirror maps one side onto the other. The input gates are
+contacted at both ends. The gate strips that face each other between the
+input rows cross on two Metal2 straps, and the steering gates cross the same
+way between the cascode rows. Sources and drains rise from Metal2 straps to
+Metal3 tracks over the input units, and Metal4 buses join each net's two
+tracks across the axis, so both sides have equal wiring to the source, gate,
+in and out ports. A substrate-tie ring with strips below, between and above
+the row pairs keeps every N+ area within 20 um of a tie. rf, in, gate,
+source, out and vdd are labelled on Metal3, v_lna and hg on Metal2 and vss
+on Metal1, and the inner nets cascode_p, cascode_n, steer_p and steer_n
+carry labels for the current-density check.
+
+### Bias block
+
+![Bias block layout](doc/bias_layout.png)
+
+Every matched group of the bias block is centred on one vertical axis, and
+every row ends in a dummy at each side.
+
+| Row, bottom up | Order, left to right | Units |
+|---|---|---|
+| Band, left | start-up pair (dummy, xmsense, xmstart, dummy) with the pull-up above it in its own n-well, then the LO diode (dummy, xmplo, dummy) in its own n-well | 1 a device |
+| Band, centre | dummy, lom, lot, lom, lot, lom, lot, lom, dummy | 15.375 um segments, 3 of xrlot, 4 of xrlom |
+| Band, right | replica stack (dummy, xmnqr, xmngr, dummy), xrvsf and xrdegen, each between dummies | 1 a device |
+| nref | shift, nref, nlo, nref, nlo, shift, nlo, nref, shift, nlo, shift, nref, shift, nref, nlo | 5 single fingers a device |
+| nb, two rows | upper: degen, sf1, degen, ref, degen, sf2, degen; the lower row reversed | two-finger units, 8 of xmdegen, 2 of the others |
+| PMOS on pb, five rows in one n-well | each row below the centre row is its mirror row reversed | three-finger units, 4 of each 48 um device, 11 of xmpqr |
+
+xrlot is drawn as three 15.375 um segments, 46.125 um against the
+schematic's 46 um (0.27% long, within LVS's tolerance for merged series
+resistors), so that both legs of the LO divider use one segment. The vss
+rail and its substrate tie run along the bottom, with tie strips between the
+nref and nb rows and between the nb rows and the PMOS well. The PMOS well has
+a tie at its foot as well as the vdd rail's at its top, because the array is
+taller than LU.a allows from one tie. The two MIMs (xclo, xcgm) lie over the
+band and the NMOS rows, their bottom plates on the vss rail. v_lna, v_gm,
+v_lo and v_sf are labelled on Metal3, shift and sf on Metal2, and the inner
+nets (pb, nb, nref, degen, lo_ref, start, s_b and the divider's joints) for
+the current-density check.
+
+### IF buffer
+
+![IF buffer layout](doc/if_buffer_layout.png)
+
+The current sources and their diode stand in one row in an n-well on vdd, in
+the order dummy, sp, sn, diode, sn, sp, dummy, so both sources share one
+centroid with the diode on the axis. Each follower unit stands in an n-well
+of its own below the source unit that feeds it, in the order fp, fn, fn, fp
+with a dummy at each end, and an n-well tie at the top of each well ties it
+to its output. Each gate bias resistor is a chain of four 25 um rppd
+segments, the p bank left of the axis and the n bank right, each coupling
+MIM beyond its bank. vss runs along the bottom on a substrate tie and vdd
+along the top on the sources' n-well tie. Each output runs in Metal3 from its
+source unit straight down to its follower's tie. in_p and in_n are labelled
+on the MIMs' Metal5 bottom plates and the other ports on Metal2. The
+extraction reports no well capacitance, so the followers' n-well to
+substrate (about 228 um2 a side) stays a 40 fF load a side in
+`circuits/interconnect.spice`.
+
+### Matching
+
+No sign-off check looks at common centroid, so `python3 -m macwin.matching
+build/gds/CELL.gds CELL` checks it on each GDS. It reads every nmos, pmos,
+rppd and cmim instance of the top cell and the name text that the script
+places on each. Exactly one text must sit on each instance and each text on
+exactly one instance, and a text names a device's unit (`xmq1.a`) or a dummy.
+A text on a MIM counts only where no transistor or resistor lies under it,
+because the MIMs lie over other devices in the bias block. The check measures
+each unit's size in the cell itself (w, l and ng from its gates, or w and l of
+a resistor body) and takes its orientation from the instance. It then
+requires that every device has all its units, of one size and orientation,
+and that every row of transistors and resistors ends in a dummy at each side.
+A row is the units that overlap in height and stand within 1.2 um of each
+other, so a row is judged on its own ends. Each matched group below must
+have units of one size and orientation and its members on one centroid
+within one grid step (0.005 um) on the block's axis. A member of two devices
+in parentheses pools their units, for pairs mirrored about the axis rather
+than interleaved. The listed axis devices must lie centred on the axis.
+
+| Block | Group | Devices |
+|---|---|---|
+| Bias | Beta multiplier PMOS mirror | xmpdiode, xmpref |
+| Bias | PMOS copies on pb | xmpdiode, xmlna1, xmlna2, xmvsf, xmpnref, xmpqr |
+| Bias | Beta multiplier NMOS pair | xmref, xmdegen |
+| Bias | NMOS copies on nb | xmref, xmsf1, xmsf2 |
+| Bias | NMOS copies on nref | xmnref, xmshift, xmnlo |
+| Bias | LO divider | xrlot, xrlom |
+| LNA core | Input pair, main cascode pair, steering pair, shunt resistors | xm_in_p and xm_in_n, xm_main_p and xm_main_n, xm_steer_p and xm_steer_n, xr_shunt_p and xr_shunt_n |
+| LNA core | Input, tank and steering-gate MIMs | (xc_in_p, xc_in_n), (xc_tank_p, xc_tank_n), (xc_steer_p, xc_steer_n) |
+| LNA core | On the axis | xm_replica |
+| IF buffer | Follower pair, source pair | xmfollow_p and xmfollow_n, xmsource_p and xmsource_n |
+| IF buffer | Gate resistors, coupling MIMs | (xrgate_p, xrgate_n), (xccouple_p, xccouple_n) |
+| IF buffer | On the axis | xmdiode |
+| Mixer core | On the axis | xmgr, xmshift |
+
+The mixer core's groups:
 
 | Group | Devices |
 |---|---|
@@ -312,16 +438,19 @@ The layout fault, `tests/faults/quad_half_swapped.patch`, swaps two quad
 halves in the placement list. DRC and LVS pass on it, and the matching check
 catches it.
 
+### Current density
+
 No sign-off check looks at DC current density either. `make current_density`
-simulates the whole circuit at ff, 85 C and 1.32 V with low-resistance
-passives (`benches/current_density.spice`) and reads the current into every
-port of the core. It then reads nothing from the GDS but its mask shapes and
-its labels (the Metal1, Metal2 and Metal3 label layers), which name the ports
-and the core's inner nets. It traces each net through the metals and vias,
+checks each drawn block in turn. For each it simulates the whole circuit at
+ff, 85 C and 1.32 V with low-resistance passives
+(`benches/current_density_CELL.spice`) and reads the current into every port
+of the block. It then reads nothing from the GDS but its mask shapes and its
+labels (the Metal1 to Metal3 label layers), which name the ports and the
+block's inner nets. It traces each net through the metals and vias,
 finds every MOS finger (GatPoly over Activ, PMOS under pSD) and rppd resistor
 with its terminal nets, and looks each one up in a table at the top of
-`macwin/current_density.py` that gives the branch current for a device's gate
-and terminal nets. A branch is shared among its fingers by width and spread
+`macwin/current_density.py` that gives, for each block, the branch current
+for a device's gate and terminal nets. A branch is shared among its fingers by width and spread
 evenly over the contacts of each source and drain stripe. Each net is then
 solved as a mesh of metal tiles and vias at the kit's typical resistances, and
 every metal cross-section and every via cluster is checked:
@@ -333,8 +462,9 @@ every metal cross-section and every via cluster is checked:
 | Via1 to Via4 | 9 ohm a via | 0.2 mA a via |
 | TopMetal1, TopMetal2 and their vias | 0.018 and 0.011 ohm/sq, 2.2 and 1.1 ohm a via | none, so current on them fails the check |
 
-The branches come from the port currents alone. The vdd port feeds only the
-mirrors, so it carries 28.5 Q, where Q is the replica's quad current:
+The branches come from the port currents alone. In the mixer core the vdd
+port feeds only the mirrors, so it carries 28.5 Q, where Q is the replica's
+quad current:
 
 | Branch | Devices | Current each |
 |---|---|---|
@@ -360,23 +490,28 @@ terminal net that carries current without a label, a device that the table
 does not cover, port currents that do not sum to zero, a bias that did not
 start and port currents that leave no current for the quad.
 
-On this layout no element is over the limit. The highest uses are the
-injection row's s_p strap (1.09 mA on 1.15 um of Metal2, 95%), the single
-vias from the injection drain stripes to their s straps (0.182 mA, 91%), the
-s_rep vertical between the transconductor and quad rows (0.46 mA on
-0.52 um, 88%) and the vss rail beside its label (4.03 mA on 4.8 um of
-Metal2, 84%). A source stripe between two injection fingers carries
-0.182 mA, more than a 0.16 um stripe may, so the injection row's source
-stripes are covered with 0.3 um of Metal1 over their whole length. The
-transconductor row's end dummies are tied to the vss rail on their own
-0.63 um strips and do not land on the row's vss straps, so no current passes
-through them. The planted fault `tests/faults/tie_single_via.patch` cuts the
-vdd and vdd_load tie arrays to one via each, which then carries the whole
-supply current of its net, and
+No element of any block is over the limit (`make current_density`):
+
+| Block | Highest use | Where |
+|---|---|---|
+| Bias | 77% | the lo_ref Via2 (0.155 mA), which carries the LO branch's current counted on both of its paths; the worst element with its own current is the replica finger's source stub at 71% |
+| LNA core | 95% | a cascode_n Metal2 strap (1.20 mA on 1.26 um), where the steering device is given the whole input current so that both modes are covered |
+| Mixer core | 95% | the injection row's s_p strap (1.09 mA on 1.15 um of Metal2) |
+| IF buffer | 87% | a follower's output stub (0.244 mA on 0.28 um of Metal1) |
+
+In the mixer core the next are the single vias from the injection drain
+stripes to their s straps (0.182 mA, 91%), the s_rep vertical between the
+transconductor and quad rows (0.46 mA on 0.52 um, 88%) and the vss rail
+beside its label (4.03 mA on 4.8 um of Metal2, 84%). A source stripe between
+two injection fingers carries 0.182 mA, more than a 0.16 um stripe may, so
+the injection row's source stripes are covered with 0.3 um of Metal1 over
+their whole length. The planted fault `tests/faults/tie_single_via.patch`
+cuts the mixer core's vdd and vdd_load tie arrays to one via each, which then
+carries the whole supply current of its net, and
 `tests/test_current_density.py` catches it. The same test file narrows an s
-vertical to 0.2 um over 0.5 um in a copy of the GDS, and the check finds
-the vertical's current on 0.20 um there. `make current_density` takes 3.4 s, most of it in
-ngspice.
+vertical to 0.2 um over 0.5 um in a copy of the GDS, and the check finds the
+vertical's current on 0.20 um there. The other blocks' branch tables and
+their assumptions are in `macwin/current_density.py`.
 
 The specification asks for a script of the project's own that measures the
 latch-up tie distance (LU.b) and the wide-line spacing rules (M1.e, Mn.e,
@@ -394,17 +529,18 @@ Two commands do the rest of the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make conversion` | Installs the Python packages, draws the core, converts a 2.4 GHz tone against a 2.3 GHz LO at tt in both modes on the extracted core, prints the conversion gain and leaves the IF spectrum in `build/if_spectrum.png` |
-| `make test` | Installs the Python packages, draws the core, runs the unit tests with pytest and then `signoff run` on each configuration in `signoff/` |
+| `make conversion` | Installs the Python packages, draws the blocks, converts a 2.4 GHz tone against a 2.3 GHz LO at tt in both modes with every block extracted, prints the conversion gain and leaves the IF spectrum in `build/if_spectrum.png` |
+| `make test` | Installs the Python packages, draws the blocks, runs the unit tests with pytest and then `signoff run` on each configuration in `signoff/` |
 
 The records below run outside CI. `JOBS=N` sets the cores that they use
 (2 by default).
 
 | Command | What it records |
 |---|---|
-| `make gds` | The drawn mixer core, `build/gds/mixer_core.gds` |
-| `make layout_png` | `doc/mixer_core_layout.png`, rendered from the GDS |
-| `make current_density` | The core's current density at the fast hot crossing, solved on the nets of the GDS, against the assumed DC limits |
+| `make gds` | The drawn blocks, `build/gds/bias.gds`, `lna_core.gds`, `mixer_core.gds` and `if_buffer.gds` |
+| `make layout_png` | `doc/CELL_layout.png` for each drawn block, rendered from its GDS |
+| `make current_density` | Each drawn block's current density at the fast hot crossing, solved on the nets of its GDS, against the assumed DC limits |
+| `make s11_pads` | The S11 and input impedance in both modes with 0, 100 and 200 fF from each RF pin to vss at the four corners, in `doc/records/s11_pads.md` |
 | `make lna` | The LNA's gain, step and noise figure at every corner |
 | `make two_tone` | The transistor two-tone run in low gain at tt and ss_cold |
 | `make isolation_floor` | The isolation testbench's numerical floor at tt, without mismatch and in its samples |
@@ -414,7 +550,7 @@ The records below run outside CI. `JOBS=N` sets the cores that they use
 | `make model_records` | The model at the four corners in `doc/records/model.csv`, and at tt its gain compression (`doc/records/compression.csv`), low-gain IIP3 over tone level and gain over frequency beside transistor runs, in `doc/model_records.rst` |
 | `make lo_drive` | The conversion gain in both modes at the four corners with the LO at 320, 400 and 500 mV peak differential and 50 ps edges, and at 400 mV with 100 ps edges, in `doc/records/lo_drive.csv` |
 | `make compression` | The transistor gain compression in both modes at the four corners and each mode's input P1dB, in `doc/records/compression_transistor.csv` |
-| `make datasheet_records` | The datasheet's testbenches at the four corners on the schematic core and on the extracted core, gathered into `doc/records/schematic.csv` and `doc/records/extracted.csv`, with the S11 and IF spectrum plots |
+| `make datasheet_records` | The datasheet's testbenches at the four corners on the schematics and with every block extracted, gathered into `doc/records/schematic.csv` and `doc/records/extracted.csv`, with the S11 and IF spectrum plots |
 | `make datasheet` | `doc/datasheet_results.rst` and the gain plot, from the recorded tables |
 | `make datasheet_plots` | The plots that need the model's tables, `doc/records/model.csv` and `doc/records/compression.csv`, and fails while they are missing |
 
@@ -422,47 +558,53 @@ The records below run outside CI. `JOBS=N` sets the cores that they use
 
 `signoff` is a tool that the project needs and does not contain. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. The project has
-two configurations. `signoff/macwin.toml` (kind models) judges every row of
-the specification on the whole circuit with the extracted core.
-`signoff/mixer_core.toml` (kind analog) holds the drawn core alone to DRC,
-LVS and extraction, and judges its common-mode loop there. The locked limits
-in `signoff/macwin.limits.toml` and `signoff/mixer_core.limits.toml` are
-copied unchanged from the specification's own files.
+five configurations. `signoff/macwin.toml` (kind models) judges every row of
+the specification on the whole circuit with every leaf block extracted. One
+configuration of kind analog for each leaf block holds the drawn block alone
+to DRC, LVS and extraction and judges its own locked row there:
+`signoff/bias.toml` (start-up), `signoff/lna_core.toml` (S11 in both
+modes), `signoff/mixer_core.toml` (common-mode loop phase margin) and
+`signoff/if_buffer.toml` (conversion gain). Their testbenches include the
+schematics of the other blocks. The locked limits in `signoff/*.limits.toml`
+are copied unchanged from the specification's own files.
 
-`signoff/mixer_core.toml` ends in SIGNOFF PASS. `signoff/macwin.toml` meets
-every row of the specification at the four corners and ends in SIGNOFF OPEN,
-because one planted fault is not caught and stands in `signoff/pending` as a
-listed miss (below). `signoff/pending` also lists the project's targets that
-the crossings and the mode-switch record miss, the blocks not drawn yet and
-the review items that later releases answer. The verdicts of the release
-runs (`signoff run --release`) and the time of the whole CI run are kept in
+The four block configurations end in SIGNOFF PASS. `signoff/macwin.toml`
+meets every row of the specification at the four corners and ends in
+SIGNOFF OPEN, because one planted fault is not caught and stands in
+`signoff/pending` as a listed miss (below). `signoff/pending` also lists the
+project's targets that the crossings and the mode-switch record miss and the
+review items that later releases answer. The verdicts of the release runs
+(`signoff run --release`) and the time of the whole CI run are kept in
 `doc/ci.rst`.
 
-Five faults are planted. `tests/faults/startup_gate_on_nb.patch` wires the
-start-up device's gate to the wrong node, and the startup row catches it at
-ss_cold. `tests/faults/input_pair_length.patch` draws the LNA input pair
-with l=1.3u instead of 0.13u, and the model's noise figure rises to
-15.4 to 18.9 dB, above the row's 7 dB at every corner.
-`tests/faults/tank_shunt_w_l_swapped.patch` draws the LNA's tank shunts with
-w and l swapped, which raises the LNA gain by about 9 dB. On the third
-release the model's low-gain IIP3 then fell below the row's -15 dBm, but
-with the headroom of the fourth release on it stays at -13.9 to -9.2 dBm, so no
-row catches it. The design is not made weaker to catch it, and the fault
-stays in as a listed miss. `tests/faults/quad_half_swapped.patch` swaps two
-quad halves in the layout's placement list, and the matching check catches
-it. `tests/faults/tie_single_via.patch` cuts the vdd and vdd_load tie via
-arrays to one via each, and the current-density test catches it in CI.
+Five faults are planted. The three circuit faults patch the layout scripts,
+because a schematic patch no longer changes an extracted block, and signoff
+draws the GDS again under each (`make gds`).
+`tests/faults/startup_gate_on_nb.patch` draws the start-up device's gate to
+nb, and the start-up rows of `signoff/macwin.toml` and `signoff/bias.toml`
+catch it at ss_cold. `tests/faults/input_pair_length.patch` draws the LNA
+input pair with l=1.3u instead of 0.13u. The model's noise-figure row
+catches it in `signoff/macwin.toml`, and the drawn core's S11 rows in
+`signoff/lna_core.toml`. `tests/faults/tank_shunt_w_l_swapped.patch` draws
+the LNA's tank shunts with w and l swapped, which raises the LNA gain by
+about 8 dB. On the third release the model's low-gain IIP3 then fell below
+the row's -15 dBm, but since the headroom of the fourth release no row
+catches it. The design is not made weaker to catch it, and the fault stays in
+as a listed miss. `tests/faults/quad_half_swapped.patch` swaps two quad
+halves in the mixer core's placement list, and the matching check catches
+it. `tests/faults/tie_single_via.patch` cuts the mixer core's vdd and
+vdd_load tie via arrays to one via each, and the current-density test
+catches it in CI.
 
-signoff labels the rows of `signoff/macwin.toml` "met on the schematic"
-because the bias, LNA and buffer in each testbench are schematics. The run
-folders' `cells.spice` files show that the mixer core is the extracted one.
+The run folders' `cells.spice` files show which blocks a run simulated
+extracted.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One hand-written subcircuit a block: bias, lna, mixer_core, mixer, if_buffer, the lumped inductor and the macwin top level |
-| layout/ | The mixer core's layout script and the script that renders it |
+| circuits/ | One hand-written subcircuit a block: the leaf blocks bias, lna_core, mixer_core and if_buffer, the levels above them (lna, mixer and the macwin top level), the wires between blocks (interconnect) and the lumped inductor |
+| layout/ | One layout script a leaf block, their shared primitives (drawing.py) and the script that renders them |
 | benches/ | ngspice testbenches, the bench fixture (RF balun, LO drive, next-stage load), and the records and crossings configurations |
 | macwin/ | Python measurement code (`macwin.post` for the testbenches, `macwin.matching` for the layout, `macwin.records`, `macwin.crossings`, `macwin.model_records` and `macwin.drive_records` for the records, `macwin.plot` for plots, `macwin.datasheet` for the datasheet's tables and plots), the cascade model (`macwin.model`) and its testbench (`macwin.model_bench`) |
 | tests/ | pytest tests, their input cases and the planted faults |
