@@ -675,3 +675,15 @@ Doubled vias at the bias block's vss rail
 The side vss verticals of the first bias drawing ran into the rail, so their
 Via2 arrays overlapped the rail's own and the kit's DRC reported V2.a, V2.b
 and V2.b1 errors. The verticals now stop at the rail's edge.
+
+Conversion gain lower with the drawn LNA core
+---------------------------------------------
+
+With every block drawn and extracted the high-gain conversion gain is
+21.8 dB at tt and 18.8 dB at ss_cold (``make datasheet_records``), against
+22.9 and 20.3 dB with the mixer core alone drawn. The LNA's own high-gain
+gain fell from 15.9 to 14.8 dB at tt (``signoff sim signoff/macwin.toml
+lna``), because the extraction adds about 280 fF at each cascode node,
+106 fF at each source and 96 fF at each output. The row's 16 dB holds at
+every corner, and the 20 dB stretch row is missed at ss_cold. The LNA was
+not resized for it.

@@ -196,17 +196,17 @@ above the RF at the pins in high gain and 12.2 dB in low gain.
 
 `make crossings` runs the startup, s11, cmfb, conversion and bias headroom
 testbenches once at seven crossings of the supply, temperature and passive
-ranges, outside CI, and `doc/crossings.rst` records every figure. Every
-locked limit holds at every crossing. The least conversion gain, 20.1 dB,
-comes at ss with low-resistance rppd, 1.08 V and -40 C, the gain step spans
-10.0 to 11.3 dB, and the worst S11 is -14.5 dB in high gain at ff with
-high-resistance rppd, 1.32 V and -40 C, and -12.3 dB in low gain at ss with
-low-resistance rppd, 1.08 V and 85 C. Three of the project's own targets are
-missed there, and each stands in `signoff/pending`: the quad current rises
-to 1.41 to 1.52 mA at the three hot crossings with low-resistance rppd,
-above its 1.1 mA window, the load and quad margins fall to 27 to 59 mV at
-the two fast hot crossings, and the level-shift sink is 34 mV inside triode
-at ss, 1.08 V and 85 C with low-resistance rppd.
+ranges with every block extracted, outside CI, and `doc/crossings.rst`
+records every figure. Every locked limit holds at every crossing. The least
+conversion gain, 18.8 dB, comes at ss, 1.08 V and -40 C, the gain step spans
+9.7 to 10.6 dB, and the worst S11 is -12.8 dB in high gain at ff with
+high-resistance rppd, 1.32 V and -40 C, and -14.9 dB in low gain at ss,
+1.08 V and -40 C. Three of the project's own targets are missed there, and
+each stands in `signoff/pending`: the quad current rises to 1.41 to 1.52 mA
+at the three hot crossings with low-resistance rppd, above its 1.1 mA
+window, the load and quad margins fall to 29 to 56 mV at the two fast hot
+crossings, and the level-shift sink is 34 mV inside triode at ss, 1.08 V and
+85 C with low-resistance rppd.
 
 ### Mode switch
 
