@@ -687,3 +687,14 @@ lna``), because the extraction adds about 280 fF at each cascode node,
 106 fF at each source and 96 fF at each output. The row's 16 dB holds at
 every corner, and the 20 dB stretch row is missed at ss_cold. The LNA was
 not resized for it.
+
+Model testbench past its time-out
+---------------------------------
+
+With every block extracted, ``signoff sim signoff/macwin.toml model`` at the
+four corners on a loaded machine stopped at tt and ss_cold after the
+testbench's 20 minutes. Run alone, the corner tt took 19.5 minutes
+(1,128 CPU seconds): 2 for the frozen phases, 4 for the LNA's two-tone runs,
+5.5 for the mixer's two-tone run and 8 for its own conversion run, about
+four times the time with the mixer core alone extracted. The testbench's time-out is now
+45 minutes, and the runs at tt and ss_cold were made again.

@@ -485,7 +485,8 @@ VIEW_TEXT = {
                  "extracted with capacitance only. The inductors, the mixer's coupling and tank parts and "
                  "the wires between the blocks are as in the schematic view. CI judges every row on this view.",
     "model": "The Python model composes the block simulations at each corner, so its figures are "
-             "estimates. Its noise figure comes from .noise at frozen LO phases.",
+             "estimates. Its noise figure comes from .noise at frozen LO phases. Its table was recorded "
+             "on the fourth release's circuit, with the mixer core alone extracted.",
 }
 
 

@@ -64,14 +64,16 @@ devices, and `tests/test_decks.py` fails on any deck that does.
 Every row of the specification that the transistors hold is judged by
 `signoff run signoff/macwin.toml` at the four corners: tt (1.2 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C),
-with the passives at their worst or best case to match. In that run the
-mixer core is the drawn layout, extracted with capacitance only, and the
-bias, LNA and IF buffer are schematics with the kit's wire-load estimates.
-The "View" column says which. The figures below come from one such run of
-this release on 8 cores. For a user of the IP, the
-[datasheet](doc/datasheet.rst) gives the ports, the operating conditions and
-every figure at the four corners on the schematic core and on the extracted
-core, each with the run that made it.
+with the passives at their worst or best case to match. In that run the bias
+block, the LNA core, the mixer core and the IF buffer are their drawn
+layouts, extracted with capacitance only, and the inductors, the mixer's
+coupling parts and the wires between the blocks are schematics with the
+kit's wire-load estimates. The figures below come from runs of the same
+testbenches with the same seeds, named in the "Run" column, and the CI run
+gave the same verdicts. For a user of the IP, the
+[datasheet](doc/datasheet.rst) gives the ports, the operating conditions, the
+input match with pad capacitance and every figure at the four corners on the
+schematics and with every block extracted, each with the run that made it.
 
 | Figure | Limit | Result | Worst at | View | Run |
 |---|---|---|---|---|---|
@@ -124,8 +126,8 @@ the same corners.
 The DSB noise figure, the low-gain IIP3 and the model's agreement with the
 transistors are judged on the Python model, `macwin/model.py`. The model
 testbench, `python3 -m macwin.model_bench`, is one command bench of
-`signoff/macwin.toml` that simulates the blocks at the corner on the
-extracted core and composes them:
+`signoff/macwin.toml` that simulates the blocks at the corner with every
+block extracted and composes them:
 
 | Parameter | Block simulation |
 |---|---|
@@ -148,14 +150,17 @@ compares it with its own transistor conversion run at the same corner.
 `gain_error_db` is the magnitude of the difference, because the row holds
 the model within 1 dB either way, and `gain_difference_hg_db` prints it
 signed (model less transistors). The IIP3 adds the stages' third-order
-terms in voltage, referred to 100 ohm at the RF pins. The testbench takes
-about 4.5 CPU minutes a corner, most of it in its transient runs. It keeps
+terms in voltage, referred to 100 ohm at the RF pins. With every block
+extracted the testbench takes about 19 CPU minutes at tt, most of it
+in its transient runs (about 4.5 minutes with the mixer core alone
+extracted). It keeps
 32 frozen phases, because fewer save little of that time and move the
 model's gain, as the Model testbench cost section of the
 [CI runs](doc/ci.rst) shows.
 
-`make model_records` sets the model beside transistor runs at tt, on the
-extracted core, and the [model records](doc/model_records.rst) give every
+`make model_records` set the model beside transistor runs at tt on the
+fourth release's circuit, with the mixer core alone extracted, and has not
+been run again with every block drawn. The [model records](doc/model_records.rst) give every
 figure. The input 1 dB compression point is -23.2 dBm (model) against
 -22.3 dBm (transistors) in high gain and -11.6 against -11.8 dBm in low gain,
 so in high gain the model lies 0.95 dB below the transistors, inside the
@@ -169,12 +174,13 @@ leaving saturation, and no run here has found its cause. The model is
 optimistic there, and the transistor two-tone at ss_cold (-5.4 dBm) still
 lies 9.6 dB inside the specification's -15 dBm.
 
-`make lo_drive` and `make compression` run the transistors at the four
-corners on the extracted core, outside CI. `python3 -m macwin.drive_records
+`make lo_drive` and `make compression` ran the transistors at the four
+corners on the fourth release's circuit, with the mixer core alone
+extracted, outside CI, and have not been run again with every block drawn. `python3 -m macwin.drive_records
 summary lo_drive TABLE` (or `compression`) prints the summary of either
 table.
 
-| Record | Third release | This release | Aim |
+| Record | Third release | Fourth release | Aim |
 |---|---|---|---|
 | High-gain gain rise from 320 to 500 mV of LO | 2.1 (ss_cold) to 3.5 dB (ss_hot) | 0.43 (ff_cold) to 0.72 dB (ss_hot) | within 1 dB at every corner |
 | Gain lost to 100 ps LO edges at 400 mV, high gain | 0.5 to 0.6 dB | 0.01 to 0.18 dB | none |
@@ -182,15 +188,16 @@ table.
 | High-gain input P1dB | -27.5 (ss_hot) to -26.9 dBm (ss_cold) | -23.3 (ss_hot) to -18.3 dBm (ss_cold) | none |
 
 The third release's tables are kept as `doc/records/lo_drive_release3.csv`
-and `doc/records/compression_transistor_release3.csv`, and this release's
-are `doc/records/lo_drive.csv` and `doc/records/compression_transistor.csv`.
-Both aims are met at every corner in this release.
+and `doc/records/compression_transistor_release3.csv`, and the fourth
+release's are `doc/records/lo_drive.csv` and
+`doc/records/compression_transistor.csv`. Both aims were met at every corner
+in the fourth release.
 
 ![IF spectrum at tt](doc/datasheet_if_spectrum.png)
 
 The IF spectrum above comes from the conversion run at tt of `make
-datasheet_records`, on the extracted core. The IF tone at 100 MHz is 22.9 dB
-above the RF at the pins in high gain and 12.2 dB in low gain.
+datasheet_records`, with every block extracted. The IF tone at 100 MHz is
+21.8 dB above the RF at the pins in high gain and 11.8 dB in low gain.
 
 ### Crossings
 
@@ -211,7 +218,7 @@ crossings, and the level-shift sink is 34 mV inside triode at ss, 1.08 V and
 ### Mode switch
 
 `make mode_switch` switches hg to low gain and back with the LO running, at
-the four corners on the extracted core, and prints the quad current, its
+the four corners, and prints the quad current, its
 step and its settling, the load and quad margins, and the common modes.
 
 | Figure | Result | Aim |
@@ -219,6 +226,9 @@ step and its settling, the load and quad margins, and the common modes.
 | Quad current within 1% of its settled value, after a switch either way | 27 to 45 ns | two IF periods (20 ns) |
 | Quad current step, period-averaged | -0.31 to +0.18 mA | none |
 | Least load margin after a switch to high gain | -56.2 mV (ff_cold) to 102.6 mV (ss_cold) | above half the low-gain IF swing plus 50 mV |
+
+These figures come from the fourth release's circuit, with the mixer core
+alone extracted. The record has not been run again with every block drawn.
 
 The LNA's output level steps by 5 to 12 mV between the modes, because Ld's
 series resistance carries a different current in each, and the coupling
