@@ -77,49 +77,55 @@ schematics and with every block extracted, each with the run that made it.
 
 | Figure | Limit | Result | Worst at | View | Run |
 |---|---|---|---|---|---|
-| Conversion gain, high gain | at least 16 dB | 20.3 to 23.0 dB | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
-| Gain step between modes | 8 to 12 dB | 10.0 to 10.8 dB | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
-| S11 from 2.3 to 2.5 GHz, high gain | at most -10 dB | -18.5 to -15.2 dB | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
-| S11 from 2.3 to 2.5 GHz, low gain | at most -10 dB | -16.0 to -12.5 dB | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
-| LO-to-RF isolation at 2.3 GHz, worst of 10 mismatch samples | at least 40 dB | 106.2 dB | ss_hot, sample 2 | extracted core | `signoff run signoff/macwin.toml` |
-| Supply power, high gain, every supply, tt | at most 26 mW | 19.5 mW | tt | extracted core | `signoff run signoff/macwin.toml` |
-| Bias reference after supply ramps of 10 ns and 10 us | at least 10 uA | 31.1 to 51.4 uA | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
-| Common-mode loop phase margin, whole circuit | at least 45 deg | 84.1 to 86.5 deg | ss_cold | extracted core | `signoff run signoff/macwin.toml` |
-| Common-mode loop phase margin, core configuration | at least 45 deg | 84.1 to 86.5 deg | ss_cold | extracted core | `signoff run signoff/mixer_core.toml` |
-| Load saturation margin, LO running, against half the low-gain IF swing plus 50 mV (57 to 60 mV) | none (the project's aim) | 89.8 to 160.3 mV | tt | extracted core | `signoff run signoff/macwin.toml` |
-| Quad saturation margin, LO running, against the same | none (the project's aim) | 108.9 to 196.6 mV | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
-| Quad current a side, LO running, from the load supply | 0.5 to 1.1 mA (the project's window) | 0.62 to 1.05 mA | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
-| IF offset, sigma of 10 mismatch samples | reported | 0.8 to 3.3 mV | ff_cold | extracted core | `signoff run signoff/macwin.toml` |
-| Mix offset, sigma of 10 mismatch samples | reported | 0.9 to 1.1 mV | ss_hot | extracted core | `signoff run signoff/macwin.toml` |
-| Mixer core area | reported | 4,988 um2 (60.8 x 82.1 um), from 3,457 um2 (54.1 x 63.9 um) |  | layout | `signoff run signoff/mixer_core.toml` |
-| Core current density at ff, 85 C, 1.32 V, low-resistance passives | 1 mA/um and 0.2 mA a via (assumed) | none over, highest 95% (the injection row's s_p strap) |  | layout and schematic | `make current_density` |
-| LNA gain, RF pins to transconductor gates, high gain | none | 14.2 to 15.8 dB | ss_cold | schematic | `make lna` |
-| LNA spot noise figure at 2.4 GHz, referred to 290 K, from .noise | none | 1.5 to 2.3 dB | ss_hot | schematic | `make lna` |
-| DSB noise figure, high gain, estimate from .noise | at most 7 dB (stretch 5.5 dB) | 2.8 to 3.5 dB | ss_hot | model | `signoff run signoff/macwin.toml` |
-| SSB noise figure, high gain, estimate from .noise | none | 5.8 to 6.6 dB | ss_hot | model | `signoff run signoff/macwin.toml` |
-| IIP3, low gain, referred to 100 ohm | at least -15 dBm | -3.3 to -2.2 dBm | ff_cold | model | `signoff run signoff/macwin.toml` |
-| Model conversion gain less the transistors', high gain | within 1 dB | -0.23 to -0.11 dB | ss_cold | model against extracted core | `signoff run signoff/macwin.toml` |
-| DSB noise figure, low gain, estimate from .noise | none | 9.9 to 10.6 dB | ss_cold | model | `signoff run signoff/macwin.toml` |
-| IIP3, high gain, referred to 100 ohm | none | -14.9 to -13.2 dBm | ff_cold | model | `signoff run signoff/macwin.toml` |
-| Source tank resonance, averaged over the LO cycle | within 5% of 2.4 GHz (the project's aim) | 2.31 to 2.42 GHz | ss_hot | model against extracted core | `signoff run signoff/macwin.toml` |
+| Conversion gain, high gain | at least 16 dB | 18.8 to 21.8 dB | ss_cold | extracted | `make datasheet_records` |
+| Gain step between modes | 8 to 12 dB | 9.7 to 10.3 dB | ss_cold | extracted | `make datasheet_records` |
+| S11 from 2.3 to 2.5 GHz, high gain | at most -10 dB | -14.5 to -13.5 dB | ss_cold | extracted | `make datasheet_records` |
+| S11 from 2.3 to 2.5 GHz, low gain | at most -10 dB | -18.4 to -14.9 dB | ss_cold | extracted | `make datasheet_records` |
+| S11 with 200 fF of pad a pin, both modes | at most -10 dB (the project's aim) | -18.7 to -13.4 dB | ss_hot, low gain | extracted | `make s11_pads` |
+| LO-to-RF isolation at 2.3 GHz, worst of 10 mismatch samples | at least 40 dB | 107.4 dB | ss_hot, sample 9 | extracted | `make datasheet_records` |
+| Supply power, high gain, every supply, tt | at most 26 mW | 19.7 mW | tt | extracted | `make datasheet_records` |
+| Bias reference after supply ramps of 10 ns and 10 us | at least 10 uA | 31.1 to 51.4 uA | ss_cold | extracted | `make datasheet_records` |
+| Common-mode loop phase margin, whole circuit | at least 45 deg | 83.9 to 86.3 deg | ss_cold | extracted | `make datasheet_records` |
+| Load saturation margin, LO running, against half the low-gain IF swing plus 50 mV (56 to 59 mV) | none (the project's aim) | 92.1 to 174.8 mV | tt | extracted | `make datasheet_records` |
+| Quad saturation margin, LO running, against the same | none (the project's aim) | 114.2 to 215.8 mV | ss_hot | extracted | `make datasheet_records` |
+| Quad current a side, LO running, from the load supply | 0.5 to 1.1 mA (the project's window) | 0.62 to 1.05 mA | ss_hot | extracted | `make datasheet_records` |
+| IF offset, sigma of 10 mismatch samples | reported | 0.42 to 0.61 mV | ff_cold | extracted | `make datasheet_records` |
+| Mix offset, sigma of 10 mismatch samples | reported | 0.38 to 0.49 mV | ss_hot | extracted | `make datasheet_records` |
+| S11, drawn LNA core alone, high gain | at most -10 dB | -14.4 to -13.4 dB | ff_cold | LNA core extracted | `signoff run signoff/lna_core.toml` |
+| S11, drawn LNA core alone, low gain | at most -10 dB | -18.4 to -14.9 dB | ss_cold | LNA core extracted | `signoff run signoff/lna_core.toml` |
+| Bias reference, drawn bias block alone | at least 10 uA | 31.1 to 51.4 uA | ss_cold | bias extracted | `signoff run signoff/bias.toml` |
+| Common-mode loop phase margin, drawn mixer core alone | at least 45 deg | 84.4 to 86.7 deg | ss_cold | mixer core extracted | `signoff run signoff/mixer_core.toml` |
+| Conversion gain, high gain, drawn IF buffer alone | at least 16 dB | 20.8 to 23.4 dB | ss_cold | IF buffer extracted | `signoff run signoff/if_buffer.toml` |
+| Block areas | reported | bias 4,982 um2, LNA core 27,011 um2, mixer core 4,988 um2, IF buffer 7,104 um2 |  | layout | `signoff run` of each block's configuration |
+| Current density at ff, 85 C, 1.32 V, low-resistance passives, every drawn block | 1 mA/um and 0.2 mA a via (assumed) | none over, highest 95% (the LNA's cascode strap and the mixer core's injection s_p strap) |  | layout and schematic | `make current_density` |
+| LNA gain, RF pins to transconductor gates, high gain | none | 12.8 to 14.8 dB | ss_cold | extracted | `signoff sim signoff/macwin.toml lna` |
+| LNA spot noise figure at 2.4 GHz, referred to 290 K, from .noise | none | 1.6 to 2.6 dB | ss_hot | extracted | `signoff sim signoff/macwin.toml lna` |
+| DSB noise figure, high gain, estimate from .noise | at most 7 dB (stretch 5.5 dB) | 3.1 to 3.9 dB | ss_hot | model | `signoff sim signoff/macwin.toml model` |
+| SSB noise figure, high gain, estimate from .noise | none | 6.1 to 7.3 dB | ss_hot | model | `signoff sim signoff/macwin.toml model` |
+| IIP3, low gain, referred to 100 ohm | at least -15 dBm | -3.4 to -1.1 dBm | ss_cold | model | `signoff sim signoff/macwin.toml model` |
+| Model conversion gain less the transistors', high gain | within 1 dB | -0.20 to -0.09 dB | ss_cold | model against extracted | `signoff sim signoff/macwin.toml model` |
+| DSB noise figure, low gain, estimate from .noise | none | 10.5 to 11.6 dB | ss_cold | model | `signoff sim signoff/macwin.toml model` |
+| IIP3, high gain, referred to 100 ohm | none | -14.1 to -11.3 dBm | ff_cold | model | `signoff sim signoff/macwin.toml model` |
+| Source tank resonance, averaged over the LO cycle | within 5% of 2.4 GHz (the project's aim) | 2.32 to 2.43 GHz | ss_hot | model against extracted | `signoff sim signoff/macwin.toml model` |
 
 The LO drive and compression records and the isolation floor are below.
 
 The isolation is a real leak, not the simulator's floor. `make
 isolation_floor` runs the isolation testbench at tt without mismatch and in
 its 10 samples, each at the testbench's tolerances and at two tighter sets,
-and takes the leak's change between them as the floor. Without mismatch the
-extracted core gives 178.4 dB over a floor of 204.7 dB, because the redrawn
-core's LO couplings are balanced, so the leak in the samples comes from
-mismatch. Every sample lies 46 dB or more above its floor, so no figure is
-quoted as a bound. The worst sample of the CI run is 106.2 dB at ss_hot.
+and takes the leak's change between them as the floor. On the fourth
+release's circuit, with the mixer core alone extracted, it gave 178.4 dB
+without mismatch over a floor of 204.7 dB, and every sample lay 46 dB or more
+above its floor. It has not been run again with every block drawn. The worst
+sample with every block extracted is 107.4 dB at ss_hot (`make
+datasheet_records`).
 
 The IF outputs are AC coupled, so the IF offset is the buffer's own. It is
 the settled differential output at the operating point, and its sigma over
-the 10 samples is 2.8 mV at tt, 0.8 mV at ss_cold, 1.4 mV at ss_hot and
-3.3 mV at ff_cold. The mix offset is the mean of mix_p - mix_n with the LO
-running, which the quad pairs set. Its sigma is 1.0, 0.9, 1.1 and 0.9 mV at
-the same corners.
+the 10 samples is 0.56 mV at tt, 0.42 mV at ss_cold, 0.44 mV at ss_hot and
+0.61 mV at ff_cold with every block extracted. The mix offset is the mean of
+mix_p - mix_n with the LO running, which the quad pairs set. Its sigma is
+0.43, 0.39, 0.49 and 0.38 mV at the same corners.
 
 ### Model
 
