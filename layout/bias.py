@@ -4,9 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import snap, Drawing  # noqa: E402
-
-OUTPUT = os.environ.get("BIAS_GDS", "build/gds/bias.gds")
+from drawing import snap, strap_levels, Drawing  # noqa: E402
 
 # Devices: PCell, total width, length, fingers, units drawn, nets
 # Units are drawn as separate PCells of width / units and fingers / units.
@@ -77,12 +75,10 @@ DEGEN_ROW = ["dummy", "xrdegen", "dummy"]
 VSF_ROW = ["dummy", "xrvsf", "dummy"]
 
 # Spacing (um)
-GAP = 0.6
 GATE_GAP = 1.3
 RESISTOR_GAP = 1.0
 TIE = 1.0
 TIE_SPACE = 0.8
-STRAP_SPACE = 0.24
 STRAP_MAX = 1.0
 LINE = 0.3
 LINE_PITCH = 0.6
@@ -91,207 +87,27 @@ VSS_RAIL = 2.0
 VDD_RAIL = 2.0
 EDGE = 1.0
 
-canvas = Drawing("bias")
-layout, top = canvas.layout, canvas.top
-canvas.layer["TopVia1"] = layout.layer(125, 0)
-canvas.layer["TopMetal1"] = layout.layer(126, 0)
+canvas = Drawing("bias", DEVICES, dummy_size=DUMMY_SIZE)
 box, text, via, via_array, stripe_via, place = (
     canvas.box, canvas.text, canvas.via, canvas.via_array, canvas.stripe_via, canvas.place)
-
-# Metal2 shapes that a Metal3 vertical of the same net lands on
-straps = []
-
-
-def strap(net, y, height, x0, x1):
-    box("Metal2", x0, y - height / 2, x1, y + height / 2)
-    straps.append((net, min(x0, x1), y - height / 2, max(x0, x1), y + height / 2))
+strap, tie_piece, resistor = canvas.strap, canvas.tie_piece, canvas.resistor
+metal1_joint, metal2_joint = canvas.metal1_joint, canvas.metal2_joint
 
 
-def vertical(net, x, y0, y1, width=VERTICAL):
-    """A Metal3 vertical with a Via2 array on every strap of its net that it crosses."""
-    left, right = x - width / 2, x + width / 2
-    box("Metal3", left, y0, right, y1)
-    landed = 0
-    for strap_net, x0, bottom, x1, top_edge in straps:
-        if strap_net != net or bottom >= y1 or top_edge <= y0:
-            continue
-        low, high = max(left, x0), min(right, x1)
-        if high - low >= 0.31:
-            via_array("Via2", low, max(bottom, y0), high, min(top_edge, y1))
-            landed += 1
-    if landed < 2:
-        raise ValueError(f"the {net} vertical at x = {x:.2f} lands on {landed} straps")
+def land_wide(unit, levels, width):
+    """A widened stripe and a Via1 array at every strap of its net."""
+    for x, net in unit.stripes():
+        for strap_net, y, height in levels:
+            if strap_net == net:
+                box("Metal1", x - width / 2, unit.bottom, x + width / 2, unit.top)
+                via_array("Via1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
-# Transistor unit
-class Unit:
-    def __init__(self, name, kind, x, bottom, neighbour):
-        self.name = name
-        self.kind = kind
-        self.dummy = kind == "dummy"
-        self.pcell, width, self.length, fingers, units, nets = DEVICES[neighbour]
-        self.finger = width / fingers
-        if self.dummy and neighbour in DUMMY_SIZE:
-            self.finger, self.length = DUMMY_SIZE[neighbour]
-        self.fingers = 1 if self.dummy else fingers // units
-        supply = "vdd" if self.pcell == "pmos" else "vss"
-        self.source, self.gate, self.drain = (supply,) * 3 if self.dummy else nets
-        self.x = x
-        self.bottom = bottom
-        self.top = bottom + self.finger
-        self.pitch = self.length + 0.38
-        self.extent = 0.3 + self.fingers * self.pitch
-        place(self.pcell, {"w": f"{self.finger * self.fingers:g}u", "l": f"{self.length:g}u",
-                           "ng": self.fingers}, x, bottom)
-        # Unit pSD layers closer than 0.31 um must merge, so each spans its gaps
-        if self.pcell == "pmos":
-            box("pSD", x - GAP / 2, bottom - 0.3, x + self.extent + GAP / 2, self.top + 0.3)
-        text("TEXT", name, x + self.extent / 2, bottom + self.finger / 2)
-
-    def stripes(self):
-        for index in range(self.fingers + 1):
-            yield self.x + 0.15 + index * self.pitch, self.source if index % 2 == 0 else self.drain
-
-    def gates(self):
-        return [self.x + 0.34 + self.length / 2 + index * self.pitch for index in range(self.fingers)]
-
-    @property
-    def centre(self):
-        return self.x + self.extent / 2
-
-    @property
-    def right(self):
-        return self.x + self.extent
-
-    def land(self, levels):
-        """Via1 from every stripe to the strap of its net."""
-        for x, net in self.stripes():
-            for strap_net, y, height in levels:
-                if strap_net == net:
-                    stripe_via(x, y)
-
-    def gate_contact(self, side):
-        """Poly bar, contacts and a 0.29 um Metal1 strip 0.22 um past the Activ edge."""
-        sign = -1 if side == "bottom" else 1
-        edge = self.bottom if side == "bottom" else self.top
-        centre = edge + sign * 0.365
-        gates = self.gates()
-        poly_left = min(gates[0] - self.length / 2, gates[0] - 0.15)
-        poly_right = max(gates[-1] + self.length / 2, gates[-1] + 0.15)
-        box("GatPoly", poly_left, edge + sign * 0.10, poly_right, edge + sign * 0.515)
-        for x in gates:
-            box("Cont", x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
-        # A single short gate needs a wider strip for the 0.09 um2 of M1.d
-        reach = max(0.13, 0.16 - (gates[-1] - gates[0]) / 2)
-        box("Metal1", gates[0] - reach, centre - 0.145, gates[-1] + reach, centre + 0.145)
-        return centre
-
-    def short_to_gate(self, side, stripes=None):
-        """Join source and drain stripes to the gate strip in Metal1."""
-        edge = self.bottom if side == "bottom" else self.top
-        strip = edge - 0.23 if side == "bottom" else edge + 0.23
-        chosen = [x for index, (x, net) in enumerate(self.stripes()) if stripes is None or index in stripes]
-        for x in chosen:
-            box("Metal1", x - 0.08, edge, x + 0.08, strip)
-        centre = edge - 0.365 if side == "bottom" else edge + 0.365
-        gates = self.gates()
-        box("Metal1", min(chosen[0] - 0.08, gates[0] - 0.13), centre - 0.145,
-            max(chosen[-1] + 0.08, gates[-1] + 0.13), centre + 0.145)
-
-    def stubs(self, net, y, width=0.16):
-        """Stripes of net carried on in Metal1 to a tie or rail at height y.
-
-        A stub wider than the stripe runs its whole length, because the
-        stripe carries its whole current where it leaves the finger."""
-        for x, stripe_net in self.stripes():
-            if stripe_net != net:
-                continue
-            if width > 0.16:
-                box("Metal1", x - width / 2, y, x + width / 2, self.top if y < self.bottom else self.bottom)
-            else:
-                box("Metal1", x - 0.08, y, x + 0.08, self.bottom if y < self.bottom else self.top)
-
-    def land_wide(self, levels, width):
-        """A widened stripe and a Via1 array at every strap of its net."""
-        for x, net in self.stripes():
-            for strap_net, y, height in levels:
-                if strap_net == net:
-                    box("Metal1", x - width / 2, self.bottom, x + width / 2, self.top)
-                    via_array("Via1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def riser(self, x, y, side="top"):
-        """A Metal1 riser from a stripe or the gate strip to a Via1 at height y."""
-        start = self.top if side == "top" else self.bottom
-        box("Metal1", x - 0.08, start, x + 0.08, y)
-        stripe_via(x, y)
-
-    def drains(self):
-        return [index for index in range(self.fingers + 1) if index % 2]
-
-
-def unit_extent(kind, fingers):
-    return 0.3 + fingers * (DEVICES[kind][2] + 0.38)
-
-
-def neighbours(names):
-    """Each entry with the device whose size it takes: a dummy takes its neighbour's."""
-    kinds = []
-    for index, name in enumerate(names):
-        if name == "dummy":
-            kinds.append((name, names[index + 1] if index == 0 else names[index - 1]))
-        else:
-            kinds.append((name, name))
-    return kinds
-
-
-def width_of(kind, neighbour):
-    if DEVICES[neighbour][0] == "rppd":
-        return DEVICES[neighbour][1] / DEVICES[neighbour][4]
-    if kind == "dummy" and neighbour in DUMMY_SIZE:
-        return 0.3 + DUMMY_SIZE[neighbour][1] + 0.38
-    return unit_extent(neighbour, 1 if kind == "dummy" else DEVICES[kind][3] // DEVICES[kind][4])
-
-
-def row_width(names, gap=GAP):
-    return sum(width_of(*pair) for pair in neighbours(names)) + gap * (len(names) - 1)
-
-
-def unit_names(kinds, counts):
-    names = []
-    for kind in kinds:
-        counts[kind] = counts.get(kind, 0) + 1
-        if kind == "dummy" or DEVICES[kind][4] == 1:
-            names.append(kind)
-        else:
-            names.append(f"{kind}.{'abcdefghijk'[counts[kind] - 1]}")
-    return names
-
-
-def place_row(names, bottom, counts, left=None, gap=GAP):
-    """Place a row from left, or centred on x = 0, and name each device's units in turn."""
-    x = snap(-row_width(names, gap) / 2 if left is None else left)
-    units = []
-    for name, (kind, neighbour) in zip(unit_names(names, counts), neighbours(names)):
-        units.append(Unit(name, kind, x, bottom, neighbour))
-        x = snap(x + width_of(kind, neighbour) + gap)
-    return units
-
-
-def check_counts(counts):
-    for kind, count in counts.items():
-        if kind != "dummy" and count != DEVICES[kind][4]:
-            raise ValueError(f"{kind}: {count} units placed, {DEVICES[kind][4]} in the table")
-
-
-def strap_levels(bottom, finger, nets, margin=0.2):
-    """Spread one horizontal strap per net over a finger, bottom first."""
-    room = finger - 2 * margin - STRAP_SPACE * (len(nets) - 1)
-    height = snap(min(room / len(nets), STRAP_MAX))
-    if height < 0.3:
-        raise ValueError(f"finger of {finger} um too short for {len(nets)} straps")
-    space = (finger - 2 * margin - height * len(nets)) / max(len(nets) - 1, 1)
-    return [(net, snap(bottom + margin + height / 2 + index * (height + space)), height)
-            for index, net in enumerate(nets)]
+def riser(unit, x, y, side="top"):
+    """A Metal1 riser from a stripe or the gate strip to a Via1 at height y."""
+    start = unit.top if side == "top" else unit.bottom
+    box("Metal1", x - 0.08, start, x + 0.08, y)
+    stripe_via(x, y)
 
 
 def row_nets(units, first=()):
@@ -303,23 +119,11 @@ def row_nets(units, first=()):
     return nets
 
 
-def tie_piece(pcell, x0, y0, x1, y1):
-    place(pcell, {"w": f"{x1 - x0:.3f}u", "l": f"{y1 - y0:.3f}u"}, x0, y0)
-    box("Metal1", x0, y0, x1, y1)
-
-
 def tie_strip(pcell, net, x0, y0, x1, y1, reach=None):
     """A tie with a Metal2 strip over it, out to x = +-reach, that verticals of its net land on."""
     tie_piece(pcell, x0, y0, x1, y1)
     via_array("Via1", x0, y0, x1, y1)
     strap(net, (y0 + y1) / 2, y1 - y0, -reach if reach else x0, reach if reach else x1)
-
-
-def resistor(name, x, bottom, width, length):
-    """An rppd with its text, returning its centre and its two head heights."""
-    place("rppd", {"w": f"{width:g}u", "l": f"{length:g}u"}, x, bottom)
-    text("TEXT", name, x + width / 2, bottom + length / 2)
-    return x + width / 2, bottom - 0.28, bottom + length + 0.28
 
 
 def head_pad(x, y, net, width=0.5):
@@ -330,9 +134,9 @@ def head_pad(x, y, net, width=0.5):
 
 
 # Plan the heights, bottom up
-pmos_finger = DEVICES["xmpdiode"][1] / DEVICES["xmpdiode"][3]
-nb_finger = DEVICES["xmref"][1] / DEVICES["xmref"][3]
-nref_finger = DEVICES["xmnref"][1] / DEVICES["xmnref"][3]
+pmos_finger = canvas.finger("xmpdiode")
+nb_finger = canvas.finger("xmref")
+nref_finger = canvas.finger("xmnref")
 divider_width, segment = SEGMENT
 
 BAND = VSS_RAIL + 1.5
@@ -353,20 +157,16 @@ VDD_TIE = snap(pmos_bottoms[-1] + pmos_finger + GATE_GAP + 0.4)
 
 # Place the PMOS array, gates alternately at the top and the bottom of each row
 pmos_counts = {}
-pmos_rows = [place_row(["dummy"] + row + ["dummy"], bottom, pmos_counts)
+pmos_rows = [canvas.place_row(["dummy"] + row + ["dummy"], bottom, pmos_counts)
              for row, bottom in zip(PMOS_ROWS, pmos_bottoms)]
-check_counts(pmos_counts)
+canvas.check_counts(pmos_counts)
 pmos_left, pmos_right = pmos_rows[0][0].x, pmos_rows[0][-1].right
 for index, row in enumerate(pmos_rows):
     side = "top" if index % 2 == 0 else "bottom"
-    levels = strap_levels(row[0].bottom, pmos_finger, row_nets(row, ("vdd",)))
+    levels = strap_levels(row[0].bottom, pmos_finger, row_nets(row, ("vdd",)), tallest=STRAP_MAX)
     for unit in row:
         unit.land(levels)
-        bar = unit.gate_contact(side)
-        if unit.dummy:
-            unit.short_to_gate(side)
-        else:
-            via("Via1", unit.centre, bar)
+        bar = unit.wire_gate(side)
     for net, y, height in levels:
         strap(net, y, height, pmos_left, pmos_right)
     strap("pb", bar, 0.29, pmos_left, pmos_right)
@@ -383,22 +183,17 @@ box("NWell", -half_width + EDGE - 0.3, WELL, half_width - EDGE + 0.3, VDD_TIE + 
 
 # Place the nb rows, gates between them, vss sources out to the ties above and below
 nb_counts = {}
-nb_rows = [place_row(["dummy"] + row + ["dummy"], bottom, nb_counts)
+nb_rows = [canvas.place_row(["dummy"] + row + ["dummy"], bottom, nb_counts)
            for row, bottom in zip(NB_ROWS, (NB_BOTTOM, NB_TOP_BOTTOM))]
-check_counts(nb_counts)
+canvas.check_counts(nb_counts)
 nb_left, nb_right = nb_rows[0][0].x, nb_rows[0][-1].right
-nb_levels = [strap_levels(row[0].bottom, nb_finger, ["degen", "pb", "nb", "sf"]) for row in nb_rows]
+nb_levels = [strap_levels(row[0].bottom, nb_finger, ["degen", "pb", "nb", "sf"], tallest=STRAP_MAX)
+             for row in nb_rows]
 for row, levels, side, tie in zip(nb_rows, nb_levels, ("top", "bottom"), (NREF_TIE + TIE, NB_TIE)):
     for unit in row:
         unit.land(levels)
         unit.stubs("vss", tie)
-        bar = unit.gate_contact(side)
-        if unit.dummy:
-            unit.short_to_gate(side)
-        else:
-            via("Via1", unit.centre, bar)
-        if unit.kind == "xmref":
-            unit.short_to_gate(side, stripes=unit.drains())
+        unit.wire_gate(side, "xmref")
     for net, y, height in levels:
         strap(net, y, height, nb_left, nb_right)
 nb_gate_low, nb_gate_high = NB_BOTTOM + nb_finger + 0.365, NB_TOP_BOTTOM - 0.365
@@ -406,20 +201,14 @@ strap("nb", (nb_gate_low + nb_gate_high) / 2, nb_gate_high - nb_gate_low + 0.29,
 
 # Place the nref row, gates below it, sources up to the tie
 nref_counts = {}
-nref_row = place_row(["dummy"] + NREF_ROW + ["dummy"], NREF_BOTTOM, nref_counts)
-check_counts(nref_counts)
+nref_row = canvas.place_row(["dummy"] + NREF_ROW + ["dummy"], NREF_BOTTOM, nref_counts)
+canvas.check_counts(nref_counts)
 nref_left, nref_right = nref_row[0].x, nref_row[-1].right
-nref_levels = strap_levels(NREF_BOTTOM, nref_finger, ["nref", "shift", "lo_ref"])
+nref_levels = strap_levels(NREF_BOTTOM, nref_finger, ["nref", "shift", "lo_ref"], tallest=STRAP_MAX)
 for unit in nref_row:
     unit.land(nref_levels)
     unit.stubs("vss", NREF_TIE)
-    bar = unit.gate_contact("bottom")
-    if unit.dummy:
-        unit.short_to_gate("bottom")
-    else:
-        via("Via1", unit.centre, bar)
-    if unit.kind == "xmnref":
-        unit.short_to_gate("bottom", stripes=unit.drains())
+    unit.wire_gate("bottom", "xmnref")
 for net, y, height in nref_levels:
     strap(net, y, height, nref_left, nref_right)
 strap("nref", NREF_BOTTOM - 0.365, 0.29, nref_left, nref_right)
@@ -436,10 +225,10 @@ tie_strip("ptap1", "vss", -half_width + EDGE, NB_TIE, half_width - EDGE, NB_TIE 
 divider_span = len(DIVIDER_ROW) * divider_width + (len(DIVIDER_ROW) - 1) * RESISTOR_GAP
 divider_counts = {}
 divider = []
-for index, (name, kind) in enumerate(zip(unit_names(DIVIDER_ROW, divider_counts), DIVIDER_ROW)):
+for index, (name, kind) in enumerate(zip(canvas.name_units(DIVIDER_ROW, divider_counts), DIVIDER_ROW)):
     x = snap(-divider_span / 2 + index * (divider_width + RESISTOR_GAP))
     divider.append((kind, *resistor(name, x, BAND, divider_width, segment)))
-check_counts(divider_counts)
+canvas.check_counts(divider_counts)
 heads = {}
 for kind, middle, low, high in divider:
     if kind == "dummy":
@@ -447,21 +236,6 @@ for kind, middle, low, high in divider:
     else:
         heads.setdefault(kind, []).append((middle, low, high))
 lot, lom = heads["xrlot"], heads["xrlom"]
-
-
-def metal2_joint(first, second, y):
-    for x in (first, second):
-        box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-        via("Via1", x, y)
-    box("Metal2", first - 0.15, y - 0.15, second + 0.15, y + 0.15)
-
-
-def metal1_joint(first, second, y, out):
-    for x in (first, second):
-        box("Metal1", x - 0.15, min(y, out), x + 0.15, max(y, out))
-    box("Metal1", first - 0.15, out - 0.15, second + 0.15, out + 0.15)
-
-
 metal2_joint(lot[1][0], lot[2][0], lot[1][2])
 metal2_joint(lot[0][0], lot[1][0], lot[0][1])
 metal1_joint(lot[2][0], lom[3][0], lot[2][1], lot[2][1] - 0.52)
@@ -476,18 +250,14 @@ head_pad(lom[0][0], lom[0][1], "lo_ref")
 # Place the LO diode in its own well left of the divider, gate and drain to lo_ref at the bottom
 plo_counts = {}
 plo_right = snap(divider[0][1] - divider_width / 2 - 0.2 - 1.5 - 0.5)
-lo_diode = place_row(LO_DIODE_ROW, BAND, plo_counts, left=plo_right - row_width(LO_DIODE_ROW))
-check_counts(plo_counts)
+lo_diode = canvas.place_row(LO_DIODE_ROW, BAND, plo_counts, left=plo_right - canvas.row_width(LO_DIODE_ROW))
+canvas.check_counts(plo_counts)
 plo_finger = DEVICES["xmplo"][1]
 plo_tie = snap(BAND + plo_finger + TIE_SPACE)
 for unit in lo_diode:
-    bar = unit.gate_contact("bottom")
+    bar = unit.wire_gate("bottom", "xmplo")
     unit.stubs("vdd", plo_tie)
-    if unit.dummy:
-        unit.short_to_gate("bottom")
-    else:
-        unit.short_to_gate("bottom", stripes=unit.drains())
-        via("Via1", unit.centre, bar)
+    if not unit.dummy:
         box("Metal2", unit.centre - 0.2, bar - 0.2, lom[0][0] + 0.35, lom[0][1] + 0.2)
 plo_left = lo_diode[0].x
 tie_strip("ntap1", "vdd", plo_left, plo_tie, plo_right, plo_tie + TIE)
@@ -496,8 +266,8 @@ box("NWell", plo_left - 0.5, BAND - 0.9, plo_right + 0.5, plo_tie + TIE + 0.3)
 # Place the start-up devices left of the LO diode, with a Metal2 line a net above them
 startup_counts = {}
 startup_right = snap(plo_left - 0.5 - 1.5)
-startup = place_row(STARTUP_ROW, BAND, startup_counts, left=startup_right - row_width(STARTUP_ROW))
-check_counts(startup_counts)
+startup = canvas.place_row(STARTUP_ROW, BAND, startup_counts, left=startup_right - canvas.row_width(STARTUP_ROW))
+canvas.check_counts(startup_counts)
 startup_top = max(unit.top for unit in startup)
 startup_lines = {net: snap(startup_top + 1.0 + index * LINE_PITCH)
                  for index, net in enumerate(("start", "nb", "pb"))}
@@ -508,41 +278,39 @@ for unit in startup:
     if unit.dummy:
         unit.short_to_gate("top")
         continue
-    unit.riser(unit.gates()[0], startup_lines[unit.gate], side="top")
+    riser(unit, unit.gates()[0], startup_lines[unit.gate], side="top")
     startup_pins[unit.gate].append(unit.gates()[0])
     for x, net in unit.stripes():
         if net in startup_lines:
-            unit.riser(x, startup_lines[net])
+            riser(unit, x, startup_lines[net])
             startup_pins[net].append(x)
 
 # Place the pull-up in its own well above the lines, its gate out to the vss vertical
 pullup_counts = {}
 pullup_bottom = snap(startup_lines["pb"] + 1.4)
-pullup = place_row(PULLUP_ROW, pullup_bottom, pullup_counts,
-                   left=snap(startup_right - row_width(PULLUP_ROW)))
-check_counts(pullup_counts)
+pullup = canvas.place_row(PULLUP_ROW, pullup_bottom, pullup_counts,
+                          left=snap(startup_right - canvas.row_width(PULLUP_ROW)))
+canvas.check_counts(pullup_counts)
 pullup_left, pullup_right = pullup[0].x, pullup[-1].right
 pullup_tie = snap(pullup_bottom + DEVICES["xmpullup"][1] + TIE_SPACE)
 for unit in pullup:
-    bar = unit.gate_contact("bottom")
+    bar = unit.wire_gate("bottom")
     unit.stubs("vdd", pullup_tie)
     if unit.dummy:
-        unit.short_to_gate("bottom")
         continue
-    via("Via1", unit.centre, bar)
     strap("vss", bar, 0.29, -half_width, unit.centre + 0.2)
     x, net = list(unit.stripes())[1]
-    unit.riser(x, startup_lines["start"], side="bottom")
+    riser(unit, x, startup_lines["start"], side="bottom")
     startup_pins["start"].append(x)
 tie_strip("ntap1", "vdd", pullup_left, pullup_tie, pullup_right, pullup_tie + TIE)
 box("NWell", pullup_left - 0.5, pullup_bottom - 0.9, pullup_right + 0.5, pullup_tie + TIE + 0.3)
 
 # Place the transconductor replica stack right of the divider, gates at the top
 stack_counts = {}
-stack = place_row(STACK_ROW, BAND, stack_counts, left=snap(divider[-1][1] + divider_width / 2 + 0.2 + 1.5))
-check_counts(stack_counts)
+stack = canvas.place_row(STACK_ROW, BAND, stack_counts, left=snap(divider[-1][1] + divider_width / 2 + 0.2 + 1.5))
+canvas.check_counts(stack_counts)
 quad, finger = stack[1], stack[2]
-stack_levels = strap_levels(BAND, quad.finger, ["s_b", "v_gm"])
+stack_levels = strap_levels(BAND, quad.finger, ["s_b", "v_gm"], tallest=STRAP_MAX)
 # The replica finger carries its whole 2.75 reference units in one drain
 # and one source stripe, so both are widened and landed with via arrays
 for unit in stack:
@@ -551,7 +319,7 @@ for unit in stack:
     if unit.dummy:
         unit.short_to_gate("top")
     elif unit is finger:
-        unit.land_wide(stack_levels, 0.3)
+        land_wide(unit, stack_levels, 0.3)
     else:
         unit.land(stack_levels)
 stack_right = stack[-1].right
@@ -644,7 +412,7 @@ for row in nb_levels:
 top_plate(-MIM_GAP / 2 - 2.0, v_lo_x)
 top_plate(finger.centre, finger.centre)
 for net, x, y0, y1 in VERTICALS:
-    vertical(net, x, y0, y1, width=1.0 if net in ("vdd", "vss") else VERTICAL)
+    canvas.vertical(net, x, 1.0 if net in ("vdd", "vss") else VERTICAL, y0, y1, landings=2)
 
 # Label the ports and inner nets on metal with their schematic names
 for net, x, y0, y1 in VERTICALS:
@@ -661,4 +429,4 @@ text("Metal1.label", "lom_b", (lom[1][0] + lom[2][0]) / 2, lom[1][1] - 0.52)
 text("Metal1.label", "lom_c", (lom[0][0] + lom[1][0]) / 2, lom[0][2] + 0.52)
 text("Metal2.label", "s_b", quad.centre, next(y for net, y, height in stack_levels if net == "s_b"))
 
-canvas.write(OUTPUT)
+canvas.write()

@@ -4,9 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import snap, Drawing  # noqa: E402
-
-OUTPUT = os.environ.get("IF_BUFFER_GDS", "build/gds/if_buffer.gds")
+from drawing import snap, strap_levels, Drawing  # noqa: E402
 
 # Devices: PCell, total width, length, fingers, units drawn, nets
 # Units are drawn as separate PCells of width / units and fingers / units.
@@ -37,11 +35,8 @@ FOLLOWER_WELL = ["dummy", "follower", "dummy"]
 BANK = ["dummy", 1, 2, 3, 4, "dummy"]
 
 # Spacing (um)
-GAP = 0.6
 RESISTOR_GAP = 1.0
 GROUP_GAP = 2.0
-STRAP_SPACE = 0.24
-STRAP_MAX = 1.2
 VERTICAL = 1.6
 # Each supply's current enters its rail at the label and splits both ways
 VSS_RAIL = 3.0
@@ -49,176 +44,14 @@ VDD_RAIL = 3.2
 # An n-well tie's buried layer keeps 2.2 um of p-well from an n-well of another net (NBL.d)
 BURIED_SPACE = 2.2
 
-canvas = Drawing("if_buffer")
-# The MIMs' top plates are joined in the top metals, which the shared layer table lacks
-for name, number in (("TopVia1", (125, 0)), ("TopMetal1", (126, 0))):
-    canvas.layer[name] = canvas.layout.layer(*number)
-box, text, via, via_array, stripe_via, place = (
-    canvas.box, canvas.text, canvas.via, canvas.via_array, canvas.stripe_via, canvas.place)
-
-# Metal2 straps that a Metal3 vertical of the same net lands on
-straps = []
-
-
-def strap(net, y, height, x0, x1):
-    box("Metal2", x0, y - height / 2, x1, y + height / 2)
-    straps.append((net, min(x0, x1), y - height / 2, max(x0, x1), y + height / 2))
-
-
-def vertical(net, x, width, y0, y1):
-    """A Metal3 vertical with a Via2 array on every strap of its net that it crosses."""
-    left, right = x - width / 2, x + width / 2
-    box("Metal3", left, y0, right, y1)
-    landed = 0
-    for strap_net, x0, bottom, x1, top_edge in straps:
-        if strap_net != net or bottom >= y1 or top_edge <= y0:
-            continue
-        low, high = max(left, x0), min(right, x1)
-        if high - low >= 0.31:
-            landed += via_array("Via2", low, max(bottom, y0), high, min(top_edge, y1))
-    if not landed:
-        raise ValueError(f"the {net} vertical at x = {x:.2f} lands on no strap")
-
-
-def strap_levels(bottom, finger, nets, margin=0.2):
-    """Spread one horizontal strap per net over a finger, bottom first."""
-    room = finger - 2 * margin - STRAP_SPACE * (len(nets) - 1)
-    height = snap(min(room / len(nets), STRAP_MAX))
-    space = (finger - 2 * margin - height * len(nets)) / (len(nets) - 1)
-    return [(net, snap(bottom + margin + height / 2 + index * (height + space)), height)
-            for index, net in enumerate(nets)]
-
-
-def tie_piece(pcell, x0, y0, x1, y1):
-    place(pcell, {"w": f"{x1 - x0:.3f}u", "l": f"{y1 - y0:.3f}u"}, x0, y0)
-    box("Metal1", x0, y0, x1, y1)
-
-
-# Transistor unit
-class Unit:
-    def __init__(self, name, kind, x, bottom, neighbour):
-        self.name = name
-        self.kind = kind
-        self.dummy = kind == "dummy"
-        pcell, width, self.length, fingers, units, nets = DEVICES[neighbour]
-        self.fingers = 1 if self.dummy else fingers // units
-        self.finger = width / fingers
-        # A dummy sits wholly on its well's net
-        self.source, self.gate, self.drain = (nets[0],) * 3 if self.dummy else nets
-        self.x = x
-        self.bottom = bottom
-        self.top = bottom + self.finger
-        self.pitch = self.length + 0.38
-        self.extent = unit_extent(self.length, self.fingers)
-        place(pcell, {"w": f"{self.finger * self.fingers:g}u", "l": f"{self.length:g}u", "ng": self.fingers},
-              x, bottom)
-        # Unit pSD layers closer than 0.31 um must merge, so each spans its gaps
-        box("pSD", x - GAP / 2, bottom - 0.3, x + self.extent + GAP / 2, self.top + 0.3)
-        text("TEXT", "dummy" if self.dummy else name, x + self.extent / 2, bottom + self.finger / 2)
-
-    def stripes(self):
-        for index in range(self.fingers + 1):
-            yield self.x + 0.15 + index * self.pitch, self.source if index % 2 == 0 else self.drain
-
-    def gates(self):
-        for index in range(self.fingers):
-            yield self.x + 0.34 + self.length / 2 + index * self.pitch
-
-    @property
-    def centre(self):
-        return self.x + self.extent / 2
-
-    @property
-    def right(self):
-        return self.x + self.extent
-
-    def land(self, levels):
-        """Via1 from every stripe to the straps of its net."""
-        for x, net in self.stripes():
-            for strap_net, y, height in levels:
-                if strap_net == net:
-                    stripe_via(x, y)
-
-    def gate_contact(self):
-        """Poly bar, contacts and a Metal1 strip below the Activ."""
-        centre = self.bottom - 0.365
-        gates = list(self.gates())
-        left = min(gates[0] - self.length / 2, gates[0] - 0.15)
-        right = max(gates[-1] + self.length / 2, gates[-1] + 0.15)
-        box("GatPoly", left, self.bottom - 0.515, right, self.bottom - 0.10)
-        for x in gates:
-            box("Cont", x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
-        # A single short gate needs a wider strip for the 0.09 um2 of M1.d
-        reach = max(0.13, 0.16 - (gates[-1] - gates[0]) / 2)
-        box("Metal1", gates[0] - reach, centre - 0.145, gates[-1] + reach, centre + 0.145)
-        return centre
-
-    def short_to_gate(self, stripes=None):
-        """Join source and drain stripes to the gate strip in Metal1."""
-        chosen = [x for index, (x, net) in enumerate(self.stripes()) if stripes is None or index in stripes]
-        for x in chosen:
-            box("Metal1", x - 0.08, self.bottom - 0.23, x + 0.08, self.bottom)
-        centre = self.bottom - 0.365
-        gates = list(self.gates())
-        box("Metal1", min(chosen[0] - 0.08, gates[0] - 0.13), centre - 0.145,
-            max(chosen[-1] + 0.08, gates[-1] + 0.13), centre + 0.145)
-
-    def stubs(self, net, y, width):
-        """Stripes of net widened over the whole finger and carried up in Metal1 to height y.
-
-        The stripe carries its whole current where it leaves the finger, so
-        the stub is wider than the 0.16 um stripe along all of it."""
-        for x, stripe_net in self.stripes():
-            if stripe_net == net:
-                box("Metal1", x - width / 2, self.bottom, x + width / 2, y)
-
-    def drains(self):
-        return [index for index in range(self.fingers + 1) if index % 2]
-
-
-def unit_extent(length, fingers):
-    return 0.3 + fingers * (length + 0.38)
-
-
-def extent_of(kind, neighbour):
-    return unit_extent(DEVICES[neighbour][2], 1 if kind == "dummy" else DEVICES[kind][3] // DEVICES[kind][4])
-
-
-def neighbours(names):
-    """Each entry with the device whose size it takes: a dummy takes its neighbour's."""
-    return [(name, names[index + 1] if index == 0 else names[index - 1]) if name == "dummy" else (name, name)
-            for index, name in enumerate(names)]
-
-
-def name_unit(kind, counts):
-    if kind == "dummy":
-        return kind
-    counts[kind] = counts.get(kind, 0) + 1
-    return kind if DEVICES[kind][4] == 1 else f"{kind}.{'abcdefgh'[counts[kind] - 1]}"
-
-
-def check_counts(counts, kinds):
-    for kind in kinds:
-        if counts.get(kind, 0) != DEVICES[kind][4]:
-            raise ValueError(f"{kind}: {counts.get(kind, 0)} units placed, {DEVICES[kind][4]} in the table")
-
-
-def place_row(names, bottom, centre, counts):
-    """Place a row centred on x = centre, naming each device's units in turn."""
-    pairs = neighbours(names)
-    width = sum(extent_of(*pair) for pair in pairs) + GAP * (len(names) - 1)
-    x = snap(centre - width / 2)
-    units = []
-    for kind, neighbour in pairs:
-        units.append(Unit(name_unit(kind, counts), kind, x, bottom, neighbour))
-        x = snap(x + extent_of(kind, neighbour) + GAP)
-    return units
-
+canvas = Drawing("if_buffer", DEVICES)
+box, text, via, via_array, place = canvas.box, canvas.text, canvas.via, canvas.via_array, canvas.place
+strap, vertical, tie_piece = canvas.strap, canvas.vertical, canvas.tie_piece
 
 # Vertical plan, bottom up
-follower_finger = DEVICES["xmfollow_p"][1] / DEVICES["xmfollow_p"][3]
-source_finger = DEVICES["xmsource_p"][1] / DEVICES["xmsource_p"][3]
-if DEVICES["xmdiode"][1] / DEVICES["xmdiode"][3] != source_finger:
+follower_finger = canvas.finger("xmfollow_p")
+source_finger = canvas.finger("xmsource_p")
+if canvas.finger("xmdiode") != source_finger:
     raise ValueError("the diode's finger must equal the sources' for the mirror's ratio")
 
 # Gate straps below the follower row: gate_p at its gate strips, then gate_n, then v_sf
@@ -233,21 +66,21 @@ VDD_TIE = snap(SOURCE_TOP + 0.8)
 
 # Source row, gates at the bottom, sources up to the vdd tie
 counts = {}
-source_units = place_row(SOURCE_ROW, SOURCE_BOTTOM, 0.0, counts)
-check_counts(counts, ["xmsource_p", "xmsource_n", "xmdiode"])
+source_units = canvas.place_row(SOURCE_ROW, SOURCE_BOTTOM, counts)
+canvas.check_counts(counts, ["xmsource_p", "xmsource_n", "xmdiode"])
 row_left, row_right = source_units[0].x, source_units[-1].right
 source_levels = strap_levels(SOURCE_BOTTOM, source_finger, ["out", "out"])
 sf_y = SOURCE_BOTTOM - 0.365
 for unit in source_units:
     # A source stripe between two fingers carries about 0.17 mA at the fast hot corner
     unit.stubs(unit.source, VDD_TIE + 0.5, width=0.3)
-    unit.gate_contact()
+    unit.gate_contact("bottom")
     if unit.dummy:
-        unit.short_to_gate()
+        unit.short_to_gate("bottom")
         continue
     if unit.kind == "xmdiode":
         # The diode's drain stripe carries all of its current, about 0.16 mA at the fast hot corner
-        unit.short_to_gate(stripes=unit.drains())
+        unit.short_to_gate("bottom", stripes=unit.drains())
         for x, net in unit.stripes():
             if net == unit.drain:
                 box("Metal1", x - 0.15, SOURCE_BOTTOM - 0.23, x + 0.15, SOURCE_TOP)
@@ -279,8 +112,8 @@ for unit in active:
         continue
     follower = unit.kind.replace("source", "follow")
     names = [follower if name == "follower" else name for name in FOLLOWER_WELL]
-    follower_wells.append((unit, place_row(names, FOLLOWER_BOTTOM, unit.centre, follower_counts)))
-check_counts(follower_counts, ["xmfollow_p", "xmfollow_n"])
+    follower_wells.append((unit, canvas.place_row(names, FOLLOWER_BOTTOM, follower_counts, centre=unit.centre)))
+canvas.check_counts(follower_counts, ["xmfollow_p", "xmfollow_n"])
 gate_reach = {}
 for source, well in follower_wells:
     left, right = well[0].x, well[-1].right
@@ -290,9 +123,9 @@ for source, well in follower_wells:
     for unit in well:
         # An output stripe between two fingers carries about 0.25 mA at the fast hot corner
         unit.stubs(out, FOLLOWER_TIE + 0.5, width=0.28)
-        bar = unit.gate_contact()
+        bar = unit.gate_contact("bottom")
         if unit.dummy:
-            unit.short_to_gate()
+            unit.short_to_gate("bottom")
             continue
         unit.land(follower_levels)
         for net, y, height in follower_levels:
@@ -330,9 +163,7 @@ heads = {"bottom": RESISTOR_BOTTOM - 0.215, "top": RESISTOR_BOTTOM + segment_len
 
 
 def resistor(name, x):
-    place("rppd", {"w": f"{segment_width:g}u", "l": f"{segment_length:g}u"}, x, RESISTOR_BOTTOM)
-    text("TEXT", name, x + segment_width / 2, RESISTOR_BOTTOM + segment_length / 2)
-    return x + segment_width / 2
+    return canvas.resistor(name, x, RESISTOR_BOTTOM, segment_width, segment_length)[0]
 
 
 ends = {}
@@ -402,4 +233,4 @@ box("Metal3", -rail_half, 0.3, rail_half, VSS_RAIL - 0.1)
 via_array("Via2", -rail_half, 0.3, rail_half, VSS_RAIL - 0.1)
 text("Metal2.label", "vss", 0.0, VSS_RAIL / 2)
 
-canvas.write(OUTPUT)
+canvas.write()

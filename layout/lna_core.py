@@ -4,9 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import snap, Drawing  # noqa: E402
-
-OUTPUT = os.environ.get("LNA_CORE_GDS", "build/gds/lna_core.gds")
+from drawing import snap, strap_levels, Drawing  # noqa: E402
 
 # Transistors: PCell, finger width, length, fingers a unit, units, nets (source, gate, drain)
 # Resistors: rppd, width a unit, length, 1, units, nets (bottom head, top head)
@@ -51,7 +49,6 @@ MODE_HALVES = [["dummy", "xm_mode_n_p", "dummy"], ["dummy", "xm_mode_p_p", "dumm
 CAPACITOR_HALVES = [["xc_tank_p", "xc_main_gate", "xc_steer_p"], ["xc_tank_n", "xc_replica", "xc_steer_n"]]
 
 # Spacing (um)
-GAP = 0.6
 RESISTOR_GAP = 1.0
 STRAP_SPACE = 0.25
 # Gate channel between the two rows of a cross quad
@@ -69,12 +66,10 @@ TIE = 1.0
 MIM_MARGIN = 0.6
 CAP_GAP = 1.2
 
-canvas = Drawing("lna_core")
-layout, layer = canvas.layout, canvas.layer
+canvas = Drawing("lna_core", DEVICES, per_unit=True)
 box, text, via, via_array, stripe_via, place = (
     canvas.box, canvas.text, canvas.via, canvas.via_array, canvas.stripe_via, canvas.place)
-for name, number in (("TopVia1", (125, 0)), ("TopMetal1", (126, 0))):
-    layer[name] = layout.layer(*number)
+tie_piece, tie_bridge, resistor = canvas.tie_piece, canvas.tie_bridge, canvas.resistor
 
 # Metal pieces by net, joined by vias where two of one net overlap
 pieces = {"Metal2": [], "Metal3": [], "Metal4": [], "Metal5": []}
@@ -111,173 +106,22 @@ def swap(net):
     return net
 
 
-# Transistor unit
-class Unit:
-    def __init__(self, name, kind, x, bottom, neighbour=None):
-        self.name = name
-        self.kind = kind
-        self.dummy = kind == "dummy"
-        model = DEVICES[neighbour if self.dummy else kind]
-        self.pcell, self.finger, self.length, fingers, units, nets = model
-        self.fingers = 1 if self.dummy else fingers
-        supply = "vdd" if self.pcell == "pmos" else "vss"
-        self.source, self.gate, self.drain = (supply,) * 3 if self.dummy else nets
-        self.x = snap(x)
-        self.bottom = snap(bottom)
-        self.top = self.bottom + self.finger
-        self.pitch = self.length + 0.38
-        self.extent = extent(self.length, self.fingers)
-        place(self.pcell, {"w": f"{self.finger * self.fingers:g}u", "l": f"{self.length:g}u",
-                           "ng": self.fingers}, self.x, self.bottom)
-        if self.pcell == "pmos":
-            box("pSD", self.x - GAP / 2, self.bottom - 0.3, self.x + self.extent + GAP / 2, self.top + 0.3)
-        text("TEXT", "dummy" if self.dummy else name, self.x + self.extent / 2, self.bottom + self.finger / 2)
+def land(unit, levels):
+    """A column of Via1 from every stripe to each strap of its net, and the straps as Metal2 pieces.
 
-    @property
-    def right(self):
-        return self.x + self.extent
-
-    def stripes(self):
-        for index in range(self.fingers + 1):
-            yield self.x + 0.15 + index * self.pitch, self.source if index % 2 == 0 else self.drain
-
-    def gates(self):
-        return [self.x + 0.34 + self.length / 2 + index * self.pitch for index in range(self.fingers)]
-
-    def land(self, levels):
-        """A column of Via1 from every stripe to each strap of its net, and the straps themselves.
-
-        A stripe between two fingers carries up to 0.3 mA, more than one via
-        takes, so each landing has as many vias as the strap's height holds."""
-        for net, y, height in levels:
-            rows = min(3, int((height - 0.31) / 0.42) + 1)
-            for x, stripe in self.stripes():
-                if stripe != net:
-                    continue
-                if rows == 1:
-                    stripe_via(x, y)
-                    continue
-                span = (rows - 1) * 0.42
-                box("Metal1", x - 0.105, y - span / 2 - 0.145, x + 0.105, y + span / 2 + 0.145)
-                for row in range(rows):
-                    via("Via1", x, y - span / 2 + row * 0.42)
-            piece("Metal2", net, self.x, y - height / 2, self.right, y + height / 2)
-
-    def bar(self, side):
-        """Poly bar, contacts and a 0.29 um Metal1 strip 0.22 um past the Activ edge; returns its centre."""
-        sign = -1 if side == "bottom" else 1
-        edge = self.bottom if side == "bottom" else self.top
-        centre = edge + sign * 0.365
-        gates = self.gates()
-        box("GatPoly", min(gates[0] - self.length / 2, gates[0] - 0.15), edge + sign * 0.10,
-            max(gates[-1] + self.length / 2, gates[-1] + 0.15), edge + sign * 0.515)
-        for x in gates:
-            box("Cont", x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
-        reach = max(0.13, 0.16 - (gates[-1] - gates[0]) / 2)
-        box("Metal1", gates[0] - reach, centre - 0.145, gates[-1] + reach, centre + 0.145)
-        return centre
-
-    def short(self, side, nets=None):
-        """Join the stripes of the given nets (all by default) to the gate strip in Metal1."""
-        edge = self.bottom if side == "bottom" else self.top
-        centre = self.bar(side)
-        chosen = [x for x, net in self.stripes() if nets is None or net in nets]
-        for x in chosen:
-            box("Metal1", x - 0.08, edge, x + 0.08, centre)
-        gates = self.gates()
-        box("Metal1", min(chosen[0] - 0.08, gates[0] - 0.13), centre - 0.145,
-            max(chosen[-1] + 0.08, gates[-1] + 0.13), centre + 0.145)
-        return centre
-
-    def stubs(self, net, y, width=0.16):
-        """Stripes of net carried on in Metal1 to height y."""
-        for x, stripe in self.stripes():
-            if stripe == net:
-                reach = self.top if y < self.bottom else self.bottom
-                box("Metal1", x - width / 2, y, x + width / 2, reach)
-
-    def tie_down(self, side, y):
-        """A dummy's stripes and gate, shorted and carried to a substrate tie at height y."""
-        centre = self.short(side)
-        x = self.x + 0.15
-        box("Metal1", x - 0.08, min(y, centre), x + 0.08, max(y, centre))
+    A stripe between two fingers carries up to 0.3 mA, more than one via
+    takes, so each landing has as many vias as the strap's height holds."""
+    unit.land(levels, vias=3)
+    for net, y, height in levels:
+        piece("Metal2", net, unit.x, y - height / 2, unit.right, y + height / 2)
 
 
-def extent(length, fingers):
-    return 0.3 + fingers * (length + 0.38)
-
-
-def size_of(kind, neighbour):
-    model = DEVICES[neighbour]
-    if model[0] == "rppd":
-        return model[1]
-    return extent(model[2], 1 if kind == "dummy" else model[3])
-
-
-def neighbours(names):
-    return [(name, (names[index + 1] if index == 0 else names[index - 1]) if name == "dummy" else name)
-            for index, name in enumerate(names)]
-
-
-def row_positions(names, gap, start=None):
-    """Left edges of a row's entries, centred on x = 0 unless a start is given."""
-    pairs = neighbours(names)
-    width = sum(size_of(*pair) for pair in pairs) + gap * (len(names) - 1)
-    x = -width / 2 if start is None else start
-    xs = []
-    for pair in pairs:
-        xs.append(snap(x))
-        x += size_of(*pair) + gap
-    return pairs, xs
-
-
-def unit_name(kind, counts):
-    counts[kind] = counts.get(kind, 0) + 1
-    if kind == "dummy" or DEVICES[kind][4] == 1:
-        return kind
-    return f"{kind}.{'ab'[counts[kind] - 1]}"
-
-
-def place_row(names, bottom, counts, tops=None):
-    """Place a transistor row centred on x = 0; tops aligns every unit's top edge there instead."""
-    pairs, xs = row_positions(names, GAP)
-    units = []
-    for (kind, neighbour), x in zip(pairs, xs):
-        y = bottom if tops is None else tops - DEVICES[neighbour][1]
-        units.append(Unit(unit_name(kind, counts), kind, x, y, neighbour))
-    return units
-
-
-def place_mirrored(half, bottom, inner, counts):
-    """Place a transistor half from x = inner outwards, and its mirror image with p and n swapped."""
-    pairs, xs = row_positions(half, GAP, inner)
-    right = [Unit(unit_name(kind, counts), kind, x, bottom, neighbour) for (kind, neighbour), x in zip(pairs, xs)]
-    left = []
-    for (kind, neighbour), x in reversed(list(zip(pairs, xs))):
-        kind, neighbour = swap(kind), swap(neighbour)
-        left.append(Unit(unit_name(kind, counts), kind, -x - size_of(kind, neighbour), bottom, neighbour))
-    return left, right
-
-
-def check_counts(counts):
-    for kind, count in counts.items():
-        if kind != "dummy" and count != DEVICES[kind][4]:
-            raise ValueError(f"{kind}: {count} units placed, {DEVICES[kind][4]} in the table")
-
-
-def strap_levels(bottom, height, nets, margin=0.2):
-    """One horizontal strap per net over a finger, bottom first."""
-    size = snap((height - 2 * margin - STRAP_SPACE * (len(nets) - 1)) / len(nets))
-    if size < 0.3:
-        raise ValueError(f"finger of {height} um too short for {len(nets)} straps")
-    space = (height - 2 * margin - size * len(nets)) / (len(nets) - 1)
-    return [(net, snap(bottom + margin + size / 2 + index * (size + space)), size)
-            for index, net in enumerate(nets)]
-
-
-def tie_strip(x0, y0, x1, y1):
-    place("ptap1", {"w": f"{x1 - x0:.3f}u", "l": f"{y1 - y0:.3f}u"}, x0, y0)
-    box("Metal1", x0, y0, x1, y1)
+def tie_down(unit, side, y):
+    """A dummy's stripes and gate, shorted and carried to a substrate tie at height y."""
+    centre = unit.gate_contact(side)
+    unit.short_to_gate(side)
+    x = unit.x + 0.15
+    box("Metal1", x - 0.08, min(y, centre), x + 0.08, max(y, centre))
 
 
 def gate_stub(x, bar, y):
@@ -322,12 +166,13 @@ CASCODE_BUS = {"cascode_p": (CASCODE_TOP - 1.0 - 2 * BUS - BUS_SPACE, CASCODE_TO
 
 # Place the replica on the v_lna strap
 counts = {}
-replica_units = place_row(REPLICA_ROW, REPLICA_BOTTOM, counts)
+replica_units = canvas.place_row(REPLICA_ROW, REPLICA_BOTTOM, counts)
 for unit in replica_units:
     if unit.dummy:
-        unit.tie_down("top", BOTTOM_TIE + TIE)
+        tie_down(unit, "top", BOTTOM_TIE + TIE)
         continue
-    unit.short("top", nets=("v_lna",))
+    unit.gate_contact("top")
+    unit.short_to_gate("top", stripes=unit.drains())
     # The replica's one drain stripe carries its whole current, so it is widened
     for x, net in unit.stripes():
         if net == "v_lna":
@@ -340,8 +185,9 @@ P_STUBS = (2.0, 6.5, 11.0)
 N_STUBS = (3.0, 7.5, 12.0)
 
 # Place the input pair, its gates contacted at both ends
-input_rows = [place_row(INPUT_ROWS[0], INPUT_BOTTOM, counts), place_row(INPUT_ROWS[1], INPUT_UPPER, counts)]
-check_counts(counts)
+input_rows = [canvas.place_row(INPUT_ROWS[0], INPUT_BOTTOM, counts),
+              canvas.place_row(INPUT_ROWS[1], INPUT_UPPER, counts)]
+canvas.check_counts(counts)
 input_right = input_rows[0][2]
 TRACKS = []
 x = input_right.x + 0.33
@@ -351,21 +197,21 @@ for index in range(3):
 GATE_X = (snap(input_rows[0][3].right + 0.6), snap(input_rows[0][3].right + 0.6 + GATE_TRACK))
 
 for row, bottom in zip(input_rows, (INPUT_BOTTOM, INPUT_UPPER)):
-    levels = strap_levels(bottom, input_finger, ["s", "d"] * 3)
+    levels = strap_levels(bottom, input_finger, ["s", "d"] * 3, space=STRAP_SPACE, tallest=None)
     for unit in row:
         if unit.dummy:
             if row is input_rows[0]:
-                unit.tie_down("bottom", BOTTOM_TIE + TIE)
+                tie_down(unit, "bottom", BOTTOM_TIE + TIE)
             else:
-                unit.tie_down("top", MIDDLE_TIE)
+                tie_down(unit, "top", MIDDLE_TIE)
             continue
-        unit.land([(unit.source if net == "s" else unit.drain, y, height) for net, y, height in levels])
+        land(unit, [(unit.source if net == "s" else unit.drain, y, height) for net, y, height in levels])
 
 # Strap the outer gate strips
 # The lower row's straps lie on their own strips. The upper row's must pass
 # each other, so the right unit's strip reaches its strap on stubs.
 for unit in input_rows[0][1:3]:
-    bar = unit.bar("bottom")
+    bar = unit.gate_contact("bottom")
     gates = unit.gates()
     via_array("Via1", gates[0] - 0.13, bar - 0.145, gates[-1] + 0.13, bar + 0.145)
     if unit.x > 0:
@@ -373,8 +219,8 @@ for unit in input_rows[0][1:3]:
     else:
         piece("Metal2", unit.gate, -GATE_X[1], bar - 0.145, unit.right, bar + 0.145)
 upper_left, upper_right = input_rows[1][1:3]
-outer_bar = upper_left.bar("top")
-upper_right.bar("top")
+outer_bar = upper_left.gate_contact("top")
+upper_right.gate_contact("top")
 gates = upper_left.gates()
 via_array("Via1", gates[0] - 0.13, outer_bar - 0.145, gates[-1] + 0.13, outer_bar + 0.145)
 piece("Metal2", upper_left.gate, upper_left.x, outer_bar - 0.145, GATE_X[1], outer_bar + 0.145)
@@ -389,8 +235,8 @@ def cross_channel(lower, upper, reach):
 
     The right column's stubs are short and the left column's long, so each
     side has one of each."""
-    low = [unit.bar("top") for unit in lower][0]
-    high = [unit.bar("bottom") for unit in upper][0]
+    low = [unit.gate_contact("top") for unit in lower][0]
+    high = [unit.gate_contact("bottom") for unit in upper][0]
     straps = channel_straps(low, high)
     spans = {}
     for unit, bar in [(unit, low) for unit in lower] + [(unit, high) for unit in upper]:
@@ -423,9 +269,9 @@ for net, sign in (("gate_p", 1), ("gate_n", -1)):
 # The lower row is top-aligned and the upper bottom-aligned, so the gate
 # strips of both face the channel between them.
 counts = {}
-cascode_rows = [place_row(CASCODE_ROWS[0], None, counts, tops=CASCODE_TOP),
-                place_row(CASCODE_ROWS[1], CASCODE_UPPER, counts)]
-check_counts(counts)
+cascode_rows = [canvas.place_row(CASCODE_ROWS[0], None, counts, top=CASCODE_TOP),
+                canvas.place_row(CASCODE_ROWS[1], CASCODE_UPPER, counts)]
+canvas.check_counts(counts)
 main_right = cascode_rows[0][4]
 VDD_TRACK = (snap(TRACKS[2][1] + TRACK_SPACE), main_right.right)
 OUT_TRACKS = [(snap(cascode_rows[0][5].right + 0.7), snap(cascode_rows[0][5].right + 0.7 + OUT_TRACK))]
@@ -433,12 +279,12 @@ OUT_TRACKS.append((snap(OUT_TRACKS[0][1] + TRACK_SPACE), snap(OUT_TRACKS[0][1] +
 
 for row, bottom, out_track, side_name in zip(cascode_rows, (CASCODE_TOP - main_finger, CASCODE_UPPER),
                                              OUT_TRACKS, ("top", "bottom")):
-    levels = strap_levels(bottom, main_finger, ["s", "d"] * 3, margin=0.1)
+    levels = strap_levels(bottom, main_finger, ["s", "d"] * 3, margin=0.1, space=STRAP_SPACE, tallest=None)
     for unit in row:
         if unit.dummy:
-            unit.tie_down(side_name, MIDDLE_TIE + TIE if side_name == "top" else TOP_TIE)
+            tie_down(unit, side_name, MIDDLE_TIE + TIE if side_name == "top" else TOP_TIE)
             continue
-        unit.land([(unit.source if net == "s" else unit.drain, y, height) for net, y, height in levels])
+        land(unit, [(unit.source if net == "s" else unit.drain, y, height) for net, y, height in levels])
     # Run the sources on to the main unit and its drains out to the side track
     for steer, main in ((row[2], row[1]), (row[3], row[4])):
         sign = 1 if main.x > 0 else -1
@@ -459,7 +305,7 @@ for sign in (1, -1):
     mains = [unit for row in cascode_rows for unit in row if unit.kind.startswith("xm_main") and unit.x * sign > 0]
     x0, x1 = min(unit.x for unit in mains), max(unit.right for unit in mains)
     for unit, side_name in zip(mains, ("top", "bottom")):
-        unit.bar(side_name)
+        unit.gate_contact(side_name)
     box("Metal1", x0 + 0.1, channel_low, x1 - 0.1, channel_high)
     middle = (channel_low + channel_high) / 2
     via_array("Via1", x0 + 0.1, middle - 0.6, x1 - 0.1, middle + 0.6)
@@ -524,26 +370,19 @@ bias_width, bias_length = DEVICES["xr_bias_p"][1:3]
 BIAS_OUTER = BIAS_X + 3 * bias_width + 2 * RESISTOR_GAP
 
 
-def tie_bridge(x0, y0, x1, y1):
-    """Close a gap between two tie pieces, whose contacts would clash if they abutted."""
-    box("Activ", x0, y0, x1, y1)
-    box("Metal1", x0, y0, x1, y1)
-    box("pSD", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
-
-
-tie_strip(-BIAS_OUTER - 0.3, BOTTOM_TIE, BIAS_OUTER + 0.3, BOTTOM_TIE + TIE)
+tie_piece("ptap1", -BIAS_OUTER - 0.3, BOTTOM_TIE, BIAS_OUTER + 0.3, BOTTOM_TIE + TIE)
 for y in (MIDDLE_TIE, TOP_TIE):
-    tie_strip(-RING[0] + 0.5, y, RING[0] - 0.5, y + TIE)
+    tie_piece("ptap1", -RING[0] + 0.5, y, RING[0] - 0.5, y + TIE)
 for sign in (1, -1):
     x0, x1 = RING if sign > 0 else mirror(*RING)
     spans = [(BOTTOM_TIE + TIE, MIDDLE_TIE), (MIDDLE_TIE + TIE, TOP_TIE)]
     for y0, y1 in spans:
-        tie_strip(x0, y0 + 0.5, x1, y1 - 0.5)
-        tie_bridge(x0, y0, x1, y0 + 0.5)
-        tie_bridge(x0, y1 - 0.5, x1, y1)
+        tie_piece("ptap1", x0, y0 + 0.5, x1, y1 - 0.5)
+        tie_bridge("ptap1", x0, y0, x1, y0 + 0.5)
+        tie_bridge("ptap1", x0, y1 - 0.5, x1, y1)
     for y in (MIDDLE_TIE, TOP_TIE):
         inner = (RING[0] - 0.5, RING[1]) if sign > 0 else mirror(RING[0] - 0.5, RING[1])
-        tie_bridge(inner[0], y, inner[1], y + TIE)
+        tie_bridge("ptap1", inner[0], y, inner[1], y + TIE)
 text("Metal1.label", "vss", 0.0, BOTTOM_TIE + TIE / 2)
 
 # Place the gate bias resistors beside the ring, v_lna at the bottom heads
@@ -559,9 +398,7 @@ for sign in (1, -1):
         if sign < 0:
             x = -x - bias_width
             name = swap(name)
-        place("rppd", {"w": f"{bias_width:g}u", "l": f"{bias_length:g}u"}, x, bias_bottom)
-        text("TEXT", name, x + bias_width / 2, bias_bottom + bias_length / 2)
-        middle = x + bias_width / 2
+        middle = resistor(name, x, bias_bottom, bias_width, bias_length)[0]
         if name == "dummy":
             box("Metal1", middle - 0.2, BOTTOM_TIE + 0.5, middle + 0.2, bias_top_head + 0.15)
             continue
@@ -650,15 +487,11 @@ slot = min(1.5, (shunt_width - 1.4) / 2)
 STUB_SLOTS = ((0.9, 0.9 + slot), (1.5 + slot, 1.5 + 2 * slot))
 counts = {}
 for row, bottom, slot in zip(SHUNT_ROWS, SHUNT_BOTTOMS, STUB_SLOTS):
-    pairs, xs = row_positions(row, RESISTOR_GAP)
     low, high = bottom - 0.28, bottom + shunt_length + 0.28
     piece("Metal2", "vdd", -VDD_TRACK[1], low - 0.2, VDD_TRACK[1], low + 0.2)
-    for (kind, neighbour), x in zip(pairs, xs):
-        name = unit_name(kind, counts)
-        place("rppd", {"w": f"{shunt_width:g}u", "l": f"{shunt_length:g}u"}, x, bottom)
-        text("TEXT", name, x + shunt_width / 2, bottom + shunt_length / 2)
+    for kind, name, x in zip(row, canvas.name_units(row, counts), canvas.positions(row, RESISTOR_GAP)):
+        middle = resistor(name, x, bottom, shunt_width, shunt_length)[0]
         if kind == "dummy":
-            middle = x + shunt_width / 2
             box("Metal1", middle - 0.2, TOP_TIE + 0.5, middle + 0.2, SHUNT_BOTTOMS[1] + shunt_length + 0.43)
             continue
         via_array("Via1", x + 0.1, low - 0.15, x + shunt_width - 0.1, low + 0.15)
@@ -668,24 +501,26 @@ for row, bottom, slot in zip(SHUNT_ROWS, SHUNT_BOTTOMS, STUB_SLOTS):
         piece("Metal2", net, x0, high - 0.4, x1, high + 0.4)
         bus = OUT_BUS[net]
         piece("Metal3", net, x0, min(high - 0.4, bus[0]), x1, max(high + 0.4, bus[1]))
-check_counts(counts)
+canvas.check_counts(counts)
 
 # Place the mode inverters beside the shunts
 # NMOS and PMOS tops are aligned so that one hg strap on Metal2 joins all
 # four gate strips.
 NTAP = (MODE_TOP - 6.0, MODE_TOP - 5.0)
 PTAP = (MODE_TOP - 4.0, MODE_TOP - 3.0)
-mode_nmos = place_mirrored(MODE_HALVES[0], MODE_TOP - DEVICES["xm_mode_n_p"][1], snap(VDD_TRACK[0] + 2.9), counts)
-mode_pmos = place_mirrored(MODE_HALVES[1], MODE_TOP - DEVICES["xm_mode_p_p"][1], snap(VDD_TRACK[0] + 9.4), counts)
-check_counts(counts)
+mode_nmos = canvas.place_halves(MODE_HALVES[0], MODE_TOP - DEVICES["xm_mode_n_p"][1], snap(VDD_TRACK[0] + 2.9),
+                                counts, mirror=swap)
+mode_pmos = canvas.place_halves(MODE_HALVES[1], MODE_TOP - DEVICES["xm_mode_p_p"][1], snap(VDD_TRACK[0] + 9.4),
+                                counts, mirror=swap)
+canvas.check_counts(counts)
 hg_bar = MODE_TOP + 0.365
 for half in mode_nmos + mode_pmos:
     for unit in half:
         supply_tie = CORE_TOP if unit.pcell == "nmos" else NTAP[1]
         if unit.dummy:
-            unit.tie_down("top", supply_tie)
+            tie_down(unit, "top", supply_tie)
             continue
-        unit.bar("top")
+        unit.gate_contact("top")
         via("Via1", unit.gates()[0], hg_bar)
         unit.stubs(unit.source, supply_tie)
         x, net = [(x, net) for x, net in unit.stripes() if net == unit.drain][0]
@@ -695,14 +530,13 @@ for half in mode_nmos + mode_pmos:
         piece("Metal3", net, x - 0.3, middle - 0.3, x + 0.3, STEER_LINE[1])
 for half in mode_pmos:
     x0, x1 = half[0].x, half[-1].right
-    place("ntap1", {"w": f"{x1 - x0:.3f}u", "l": f"{NTAP[1] - NTAP[0]:.3f}u"}, x0, NTAP[0])
-    box("Metal1", x0, NTAP[0], x1, NTAP[1])
+    tie_piece("ntap1", x0, NTAP[0], x1, NTAP[1])
     via_array("Via1", x0, NTAP[0], x1, NTAP[1])
     piece("Metal2", "vdd", x0, NTAP[0], x1, NTAP[1])
     piece("Metal3", "vdd", x0, VDD_BUS[0], x1, NTAP[1])
     box("NWell", x0 - 0.6, NTAP[0] - 0.4, x1 + 0.6, MODE_TOP + 0.6)
 for half in mode_nmos:
-    tie_strip(half[0].x, PTAP[0], half[-1].right, PTAP[1])
+    tie_piece("ptap1", half[0].x, PTAP[0], half[-1].right, PTAP[1])
 hg_x = max(unit.gates()[0] for unit in mode_pmos[1] if not unit.dummy)
 box("Metal2", -hg_x - 0.2, hg_bar - 0.145, hg_x + 0.2, hg_bar + 0.145)
 text("Metal2.label", "hg", 0.0, hg_bar)
@@ -774,4 +608,4 @@ join("Metal2", "Metal3", "Via2")
 join("Metal3", "Metal4", "Via3")
 join("Metal4", "Metal5", "Via4")
 
-canvas.write(OUTPUT)
+canvas.write()

@@ -3,12 +3,9 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import snap, Drawing  # noqa: E402
+from drawing import GAP, snap, strap_levels, Drawing  # noqa: E402
 
-OUTPUT = os.environ.get("MIXER_CORE_GDS", "build/gds/mixer_core.gds")
 AREA_BEFORE_UM2 = 54.08 * 63.93
 
 # Devices: PCell, total width, length, fingers, units drawn, nets
@@ -71,14 +68,11 @@ LOAD_ROWS = [["dummy", "xmlp", "xmln", "xmln", "xmlp", "dummy"],
 SHIFT_HALF = ["dummy", "xmshift", "dummy"]
 
 # Spacing (um)
-GAP = 0.6
 GM_GAP = 1.0
 RESISTOR_GAP = 1.0
 # Groups side by side in one band stand this far apart, more than the
 # matching check's 1.2 um, so that each is a row with its own end dummies
 GROUP_GAP = 2.0
-STRAP_SPACE = 0.24
-STRAP_MAX = 1.2
 VSS_VERTICAL = 1.2
 MIX_VERTICAL = 1.3
 # Each supply's current enters its rail at the label and splits both ways,
@@ -88,248 +82,9 @@ VDD_RAIL = 3.2
 LOAD_RAIL = 2.0
 EDGE = 1.5
 
-canvas = Drawing("mixer_core")
-layout, top, layer = canvas.layout, canvas.top, canvas.layer
-box, text, via, via_array, stripe_via, place = (
-    canvas.box, canvas.text, canvas.via, canvas.via_array, canvas.stripe_via, canvas.place)
-
-# Metal2 straps that a Metal3 vertical of the same net lands on
-straps = []
-
-
-def strap(net, y, height, x0, x1, landing=True):
-    box("Metal2", x0, y - height / 2, x1, y + height / 2)
-    if landing:
-        straps.append((net, min(x0, x1), y - height / 2, max(x0, x1), y + height / 2))
-
-
-def vertical(net, x, width, y0, y1):
-    """A Metal3 vertical with a Via2 array on every strap of its net that it crosses."""
-    left, right = x - width / 2, x + width / 2
-    box("Metal3", left, y0, right, y1)
-    landed = 0
-    for strap_net, x0, bottom, x1, top_edge in straps:
-        if strap_net != net or bottom >= y1 or top_edge <= y0:
-            continue
-        low, high = max(left, x0), min(right, x1)
-        if high - low >= 0.31:
-            landed += via_array("Via2", low, max(bottom, y0), high, min(top_edge, y1))
-    if not landed:
-        raise ValueError(f"the {net} vertical at x = {x:.2f} lands on no strap")
-
-
-# Transistor unit
-class Unit:
-    def __init__(self, name, kind, x, bottom, finger, neighbour=None):
-        self.name = name
-        self.kind = kind
-        self.dummy = kind == "dummy"
-        model = DEVICES[neighbour if self.dummy else kind]
-        self.pcell, width, self.length, fingers, units, nets = model
-        self.fingers = 1 if self.dummy else fingers // units
-        self.finger = finger
-        # Every PMOS source is on its own well's net
-        supply = nets[0] if model[0] == "pmos" else "vss"
-        self.source, self.gate, self.drain = (supply,) * 3 if self.dummy else nets
-        self.x = x
-        self.bottom = bottom
-        self.top = bottom + finger
-        self.pitch = self.length + 0.38
-        self.extent = unit_extent(self.length, self.fingers)
-        place(self.pcell, {"w": f"{finger * self.fingers:g}u", "l": f"{self.length:g}u", "ng": self.fingers},
-              x, bottom)
-        # Unit pSD layers closer than 0.31 um must merge, so each spans its gaps
-        if self.pcell == "pmos":
-            box("pSD", x - GAP / 2, bottom - 0.3, x + self.extent + GAP / 2, self.top + 0.3)
-        text("TEXT", "dummy" if self.dummy else name, x + self.extent / 2, bottom + finger / 2)
-
-    def stripes(self):
-        for index in range(self.fingers + 1):
-            net = self.source if index % 2 == 0 else self.drain
-            yield self.x + 0.15 + index * self.pitch, net
-
-    def gates(self):
-        for index in range(self.fingers):
-            yield self.x + 0.34 + self.length / 2 + index * self.pitch
-
-    @property
-    def centre(self):
-        return self.x + self.extent / 2
-
-    @property
-    def right(self):
-        return self.x + self.extent
-
-    def land(self, levels):
-        """Via1 from every stripe to the straps of its net."""
-        for x, net in self.stripes():
-            for strap_net, y, height in levels:
-                if strap_net == net:
-                    stripe_via(x, y)
-
-    def gate_contact(self, side):
-        """Poly bar, contacts and a 0.29 um Metal1 strip 0.22 um past the Activ edge."""
-        sign = -1 if side == "bottom" else 1
-        edge = self.bottom if side == "bottom" else self.top
-        centre = edge + sign * 0.365
-        gates = list(self.gates())
-        poly_left = min(gates[0] - self.length / 2, gates[0] - 0.15)
-        poly_right = max(gates[-1] + self.length / 2, gates[-1] + 0.15)
-        box("GatPoly", poly_left, edge + sign * 0.10, poly_right, edge + sign * 0.515)
-        for x in gates:
-            box("Cont", x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
-        # A single short gate needs a wider strip for the 0.09 um2 of M1.d
-        reach = max(0.13, 0.16 - (gates[-1] - gates[0]) / 2)
-        box("Metal1", gates[0] - reach, centre - 0.145, gates[-1] + reach, centre + 0.145)
-        return centre
-
-    def short_to_gate(self, side, stripes=None):
-        """Join source and drain stripes to the gate strip in Metal1."""
-        edge = self.bottom if side == "bottom" else self.top
-        strip = edge - 0.23 if side == "bottom" else edge + 0.23
-        chosen = [x for index, (x, net) in enumerate(self.stripes()) if stripes is None or index in stripes]
-        for x in chosen:
-            box("Metal1", x - 0.08, edge, x + 0.08, strip)
-        centre = edge - 0.365 if side == "bottom" else edge + 0.365
-        gates = list(self.gates())
-        box("Metal1", min(chosen[0] - 0.08, gates[0] - 0.13), centre - 0.145,
-            max(chosen[-1] + 0.08, gates[-1] + 0.13), centre + 0.145)
-
-    def stubs(self, net, y, width=0.16):
-        """Stripes of net carried on in Metal1 to a supply tie at height y.
-
-        A stub wider than the stripe runs its whole length, because the
-        stripe carries its whole current where it leaves the finger."""
-        for x, stripe_net in self.stripes():
-            if stripe_net != net:
-                continue
-            if width > 0.16:
-                box("Metal1", x - width / 2, y, x + width / 2, self.top if y < self.bottom else self.bottom)
-            else:
-                box("Metal1", x - width / 2, y, x + width / 2, self.bottom if y < self.bottom else self.top)
-
-    def drains(self):
-        return [index for index in range(self.fingers + 1) if index % 2]
-
-    def wire_mirror(self, side, levels, diode):
-        """Gate contact on one side, drains and sources to their straps, and the diode's drains to its gate."""
-        bar = self.gate_contact(side)
-        if self.dummy:
-            self.short_to_gate(side)
-            return
-        self.land(levels)
-        if self.kind == diode:
-            self.short_to_gate(side, stripes=self.drains())
-        via("Via1", self.centre, bar)
-
-
-def unit_extent(length, fingers):
-    return 0.3 + fingers * (length + 0.38)
-
-
-def unit_finger(kind):
-    pcell, width, length, fingers, units, nets = DEVICES[kind]
-    if fingers % units:
-        raise ValueError(f"{kind}: {fingers} fingers do not split into {units} units")
-    return width / fingers
-
-
-def neighbours(names):
-    """Each entry with the device whose size it takes: a dummy takes its neighbour's."""
-    kinds = []
-    for index, name in enumerate(names):
-        if name == "dummy":
-            kinds.append((name, names[index + 1] if index == 0 else names[index - 1]))
-        else:
-            kinds.append((name, name))
-    return kinds
-
-
-def extent_of(kind, neighbour):
-    return unit_extent(DEVICES[neighbour][2], 1 if kind == "dummy" else DEVICES[kind][3] // DEVICES[kind][4])
-
-
-def row_width(names, gap=GAP):
-    """Width of a row as place_row draws it."""
-    return sum(extent_of(*pair) for pair in neighbours(names)) + gap * (len(names) - 1)
-
-
-def positions(names, start, gap):
-    """Left edges of a row's units from start."""
-    xs = []
-    x = snap(start)
-    for kind, neighbour in neighbours(names):
-        xs.append(x)
-        x = snap(x + extent_of(kind, neighbour) + gap)
-    return xs
-
-
-def name_units(kinds, counts):
-    names = []
-    for kind in kinds:
-        counts[kind] = counts.get(kind, 0) + 1
-        if kind == "dummy" or DEVICES[kind][4] == 1:
-            names.append(kind)
-        else:
-            names.append(f"{kind}.{'abcdefgh'[counts[kind] - 1]}")
-    return names
-
-
-def place_units(entries, bottom, counts):
-    """Place (kind, neighbour, x) entries left to right."""
-    names = name_units([kind for kind, neighbour, x in entries], counts)
-    return [Unit(name, kind, x, bottom, unit_finger(neighbour), neighbour)
-            for name, (kind, neighbour, x) in zip(names, entries)]
-
-
-def place_row(names, bottom, counts=None, gap=GAP):
-    """Place a row centred on x = 0 and name each device's units in turn."""
-    own = counts is None
-    counts = {} if own else counts
-    xs = positions(names, -row_width(names, gap) / 2, gap)
-    units = place_units([(kind, neighbour, x) for (kind, neighbour), x in zip(neighbours(names), xs)],
-                        bottom, counts)
-    if own:
-        check_counts(counts)
-    return units
-
-
-def place_halves(half, bottom, inner, counts=None, gap=GAP):
-    """Place a half from x = inner outwards and its mirror image on the left."""
-    own = counts is None
-    counts = {} if own else counts
-    pairs = neighbours(half)
-    xs = positions(half, inner, gap)
-    right = [(kind, neighbour, x) for (kind, neighbour), x in zip(pairs, xs)]
-    left = [(kind, neighbour, snap(-x - extent_of(kind, neighbour))) for kind, neighbour, x in reversed(right)]
-    units = place_units(left, bottom, counts), place_units(right, bottom, counts)
-    if own:
-        check_counts(counts)
-    return units
-
-
-def check_counts(counts):
-    for kind, count in counts.items():
-        if kind != "dummy" and count != DEVICES[kind][4]:
-            raise ValueError(f"{kind}: {count} units placed, {DEVICES[kind][4]} in the table")
-
-
-def strap_levels(bottom, finger, nets, margin=0.2, thin=()):
-    """Spread one horizontal strap per net over a finger, bottom first.
-
-    The nets at the indices in thin are 0.2 um shields."""
-    room = finger - 2 * margin - STRAP_SPACE * (len(nets) - 1) - 0.2 * len(thin)
-    height = snap(min(room / (len(nets) - len(thin)), STRAP_MAX))
-    if height < 0.3:
-        raise ValueError(f"finger of {finger} um too short for {len(nets)} straps")
-    heights = [0.2 if index in thin else height for index in range(len(nets))]
-    space = (finger - 2 * margin - sum(heights)) / (len(nets) - 1) if len(nets) > 1 else 0
-    levels = []
-    y = bottom + margin
-    for net, size in zip(nets, heights):
-        levels.append((net, snap(y + size / 2), size))
-        y += size + space
-    return levels
+canvas = Drawing("mixer_core", DEVICES)
+box, text, via, via_array, stripe_via = canvas.box, canvas.text, canvas.via, canvas.via_array, canvas.stripe_via
+strap, vertical, tie_piece, tie_bridge = canvas.strap, canvas.vertical, canvas.tie_piece, canvas.tie_bridge
 
 
 def row_span(units):
@@ -340,28 +95,13 @@ def level(levels, net):
     return next((y, height) for strap_net, y, height in levels if strap_net == net)
 
 
-def tie_piece(pcell, x0, y0, x1, y1):
-    place(pcell, {"w": f"{x1 - x0:.3f}u", "l": f"{y1 - y0:.3f}u"}, x0, y0)
-    box("Metal1", x0, y0, x1, y1)
-
-
-def tie_bridge(pcell, x0, y0, x1, y1):
-    """Close a gap between two tie pieces, whose contacts would clash if they abutted."""
-    box("Activ", x0, y0, x1, y1)
-    box("Metal1", x0, y0, x1, y1)
-    if pcell == "ptap1":
-        box("pSD", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
-    else:
-        box("nBuLay", x0 - 0.24, y0 - 0.24, x1 + 0.24, y1 + 0.24)
-
-
 # Vertical plan, bottom up
-gm_finger = unit_finger("xmgp")
-quad_finger = unit_finger("xmq1")
-sense_finger = unit_finger("xmrd")
-injection_finger = unit_finger("xmip")
-shift_finger = unit_finger("xmshift")
-load_finger = unit_finger("xmlp")
+gm_finger = canvas.finger("xmgp")
+quad_finger = canvas.finger("xmq1")
+sense_finger = canvas.finger("xmrd")
+injection_finger = canvas.finger("xmip")
+shift_finger = canvas.finger("xmshift")
+load_finger = canvas.finger("xmlp")
 if gm_finger < 6.0 or quad_finger < 4.8:
     raise ValueError("transconductor fingers need 6 um and quad fingers 4.8 um for their straps")
 
@@ -373,7 +113,7 @@ VDD_TIE = snap(SENSE_BOTTOM + sense_finger + 0.8)
 INJECTION_BOTTOM = snap(VDD_TIE + VDD_RAIL + 0.8)
 
 # Transconductor row, the replica's unit at its centre
-gm_units = place_row(GM_ROW, GM_BOTTOM, gap=GM_GAP)
+gm_units = canvas.place_row(GM_ROW, GM_BOTTOM, gap=GM_GAP)
 gm_left, gm_right = row_span(gm_units)
 # Three landings a stripe, because one stripe of the pair carries about 0.4 mA
 GM_LANDINGS = 3
@@ -412,7 +152,7 @@ for net, y in gate_straps.items():
 # from the transconductor row below. The straps run mix_p, s_p, s_n, mix_n
 # between two vss shields, so each s strap has one mix strap beside it.
 shield_y = QUAD_BOTTOM - 1.81
-quad_units = place_row(QUAD_ROW, QUAD_BOTTOM)
+quad_units = canvas.place_row(QUAD_ROW, QUAD_BOTTOM)
 quad_left, quad_right = row_span(quad_units)
 quad_levels = strap_levels(QUAD_BOTTOM, quad_finger, ["vss", "mix_p", "s_p", "s_n", "mix_n", "vss"],
                            margin=0.1, thin=(0, 5))
@@ -467,16 +207,18 @@ for unit in gm_units:
 s_edge = max(abs(x) + width / 2 for net, x, width in s_verticals)
 
 # Replica sense row, n-well on vdd, gates at the bottom, with the NMOS sense pair in halves beside it
-sense_units = place_row(SENSE_ROW, SENSE_BOTTOM)
+sense_units = canvas.place_row(SENSE_ROW, SENSE_BOTTOM)
 sense_left, sense_right = row_span(sense_units)
 sense_levels = strap_levels(SENSE_BOTTOM, sense_finger, ["d_rep", "sense"])
 nmos_inner = snap(sense_right + 0.31 + GROUP_GAP)
-nmos_halves = place_halves(SENSE_HALF, SENSE_BOTTOM, nmos_inner)
+nmos_halves = canvas.place_halves(SENSE_HALF, SENSE_BOTTOM, nmos_inner)
 nmos_outer = max(unit.right for unit in nmos_halves[1])
 d_rep_gate = SENSE_BOTTOM - 0.365
 for unit in sense_units:
     unit.stubs(unit.source, VDD_TIE)
-    unit.wire_mirror("bottom", sense_levels, "xmrd")
+    if not unit.dummy:
+        unit.land(sense_levels)
+    unit.wire_gate("bottom", "xmrd")
 active_sense = [unit for unit in sense_units if not unit.dummy]
 strap("d_rep", d_rep_gate, 0.29, active_sense[0].x, active_sense[-1].right)
 sense_y, sense_height = level(sense_levels, "sense")
@@ -491,14 +233,16 @@ inj_verticals = []
 for half in nmos_halves:
     for unit in half:
         unit.stubs("vss", PTAP_STRIP + 1.0)
-        unit.wire_mirror("top", nmos_levels, "xmnd")
+        if not unit.dummy:
+            unit.land(nmos_levels)
+        unit.wire_gate("top", "xmnd")
     active = [unit for unit in half if not unit.dummy]
     box("Metal2", active[0].x, nmos_gate - 0.145, active[-1].right, nmos_gate + 0.145)
     strap("inj", *level(sense_levels, "d_rep"), active[0].x, active[-1].right)
     inj_verticals.append(snap((active[0].x + active[-1].right) / 2))
 
 # Injection row, gates at the top, the replica's injection beside the diode at its centre
-injection_units = place_row(INJECTION_ROW, INJECTION_BOTTOM)
+injection_units = canvas.place_row(INJECTION_ROW, INJECTION_BOTTOM)
 injection_left, injection_right = row_span(injection_units)
 main_injection = [unit for unit in injection_units if not unit.dummy]
 main_left, main_right = main_injection[0].x, main_injection[-1].right
@@ -511,7 +255,9 @@ inj_y = INJECTION_BOTTOM + injection_finger + 0.365
 for unit in injection_units:
     # A source stripe between two injection fingers carries about 0.18 mA at the fast hot corner
     unit.stubs(unit.source, VDD_TIE + VDD_RAIL, width=0.3)
-    unit.wire_mirror("top", injection_levels, "xminj")
+    if not unit.dummy:
+        unit.land(injection_levels)
+    unit.wire_gate("top", "xminj")
 strap("inj", inj_y, 0.29, main_left, main_right)
 text("Metal2.label", "inj", 0.0, inj_y)
 for net, y, height in injection_levels:
@@ -552,9 +298,9 @@ cmfb_inner = snap(divider_x[-1] + segment_width + GROUP_GAP + 0.5)
 cmfb_right = [snap(cmfb_inner + index * (cmfb_width + RESISTOR_GAP)) for index in range(len(CMFB_HALF))]
 cmfb_outer = cmfb_right[-1] + cmfb_width
 band_half = cmfb_outer + 0.5
-load_half = row_width(LOAD_ROWS[0]) / 2
+load_half = canvas.row_width(LOAD_ROWS[0]) / 2
 column_well = load_half + 0.84 + 1.8
-column_width = row_width(SHIFT_HALF)
+column_width = canvas.row_width(SHIFT_HALF)
 column_outer = column_well + 0.4 + column_width
 strip_half = max(ring_half, nmos_outer + 0.5)
 half_width = max(-injection_left, injection_right, strip_half, column_outer + 0.4, band_half) + EDGE
@@ -583,12 +329,6 @@ box("NWell", sense_left - 0.84, SENSE_BOTTOM - 1.0, sense_right + 0.84, VDD_TIE)
 tie_piece("ptap1", -band_half, band_tie, band_half, band_tie + 1.0)
 
 
-def resistor(name, x, bottom, width, length):
-    place("rppd", {"w": f"{width:g}u", "l": f"{length:g}u"}, x, bottom)
-    text("TEXT", name, x + width / 2, bottom + length / 2)
-    return x + width / 2, bottom - 0.28, bottom + length + 0.28
-
-
 def tie_dummy(middle, high):
     """Short a dummy resistor's heads and tie them to the band's substrate tie."""
     box("Metal1", middle - 0.2, band_tie + 0.5, middle + 0.2, high)
@@ -600,7 +340,7 @@ def tie_dummy(middle, high):
 # joints in Metal2 on the heads, so that neither crosses the other.
 heads = {}
 for name, x in zip(DIVIDER_ROW, divider_x):
-    middle, low, high = resistor(name, x, DIVIDER_BOTTOM, segment_width, segment_length)
+    middle, low, high = canvas.resistor(name, x, DIVIDER_BOTTOM, segment_width, segment_length)
     if name == "dummy":
         tie_dummy(middle, high)
     else:
@@ -617,16 +357,11 @@ for leg, chain in (("xrshift", SHIFT_CHAIN), ("xrreturn", RETURN_CHAIN)):
             continue
         (first, y), (second, _) = points
         if leg == "xrshift":
-            for x in (first, second):
-                box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-                via("Via1", x, y)
-            box("Metal2", first - 0.15, y - 0.15, second + 0.15, y + 0.15)
+            canvas.metal2_joint(first, second, y)
             text("Metal2.label", net, (first + second) / 2, y)
         else:
             out = y + 0.52 if at_top else y - 0.52
-            for x in (first, second):
-                box("Metal1", x - 0.15, min(y, out), x + 0.15, max(y, out))
-            box("Metal1", first - 0.15, out - 0.15, second + 0.15, out + 0.15)
+            canvas.metal1_joint(first, second, y, out)
             text("Metal1.label", net, (first + second) / 2, out)
 divider_top = DIVIDER_BOTTOM + segment_length + 0.28 + 0.52 + 0.15
 
@@ -638,11 +373,11 @@ band_mix = {"mix_p": snap(cmfb_top_terminal + 0.7), "mix_n": snap(cmfb_top_termi
 cmfb_entries = ([(name, -x - cmfb_width) for name, x in reversed(list(zip(CMFB_HALF, cmfb_right)))]
                 + list(zip(CMFB_HALF, cmfb_right)))
 counts = {}
-cmfb_names = name_units([name for name, x in cmfb_entries], counts)
-check_counts(counts)
+cmfb_names = canvas.name_units([name for name, x in cmfb_entries], counts)
+canvas.check_counts(counts)
 cmfb_active = []
 for (name, x), unit_name in zip(cmfb_entries, cmfb_names):
-    middle, low, high = resistor(unit_name, x, CMFB_BOTTOM, cmfb_width, cmfb_length)
+    middle, low, high = canvas.resistor(unit_name, x, CMFB_BOTTOM, cmfb_width, cmfb_length)
     if name == "dummy":
         tie_dummy(middle, high)
         continue
@@ -662,8 +397,9 @@ LOAD_BOTTOM = snap(load_well_bottom + 1.0)
 LOAD_TIE = snap(LOAD_BOTTOM + load_finger + 0.8)
 LOAD_TOP_BOTTOM = snap(LOAD_TIE + LOAD_RAIL + 0.8)
 load_counts = {}
-load_rows = [place_row(LOAD_ROWS[0], LOAD_BOTTOM, load_counts), place_row(LOAD_ROWS[1], LOAD_TOP_BOTTOM, load_counts)]
-check_counts(load_counts)
+load_rows = [canvas.place_row(LOAD_ROWS[0], LOAD_BOTTOM, load_counts),
+             canvas.place_row(LOAD_ROWS[1], LOAD_TOP_BOTTOM, load_counts)]
+canvas.check_counts(load_counts)
 load_left, load_right = row_span(load_rows[0])
 gate_y = {0: LOAD_BOTTOM - 0.365, 1: LOAD_TOP_BOTTOM + load_finger + 0.365}
 # mix_p lies next to the first row's gate strap and mix_n next to the second's, so cm_gate sees both alike
@@ -673,12 +409,8 @@ for row_index, row in enumerate(load_rows):
     side = "bottom" if row_index == 0 else "top"
     for unit in row:
         unit.land(load_levels[row_index])
-        unit.gate_contact(side)
+        unit.wire_gate(side)
         unit.stubs("vdd_load", LOAD_TIE if row_index == 0 else LOAD_TIE + LOAD_RAIL)
-        if unit.dummy:
-            unit.short_to_gate(side)
-        else:
-            via("Via1", unit.centre, gate_y[row_index])
     box("Metal2", load_left - 2.2, gate_y[row_index] - 0.145, load_right, gate_y[row_index] + 0.145)
     for net, y, height in load_levels[row_index]:
         strap(net, y, height, load_left, load_right)
@@ -692,7 +424,7 @@ box("NWell", load_left - 0.84, load_well_bottom, load_right + 0.84, cell_top - 0
 # Level-shift diode: a column each side of the first load row, mirrored
 # The columns' n-wells keep 1.8 um from the load's, and their ties keep the
 # 3.2 um that buried layers of different nets need from the load's tie.
-columns = place_halves(SHIFT_HALF, LOAD_BOTTOM, column_well + 0.4)
+columns = canvas.place_halves(SHIFT_HALF, LOAD_BOTTOM, column_well + 0.4)
 shift_levels = strap_levels(LOAD_BOTTOM, shift_finger, ["cm_tap", "shift"])
 shift_tie = snap(LOAD_BOTTOM + shift_finger + 0.8)
 tie_inner = load_right + 0.84 + 3.2 + 0.3
@@ -731,16 +463,14 @@ for y in gate_y.values():
 text("Metal2.label", "cm_gate", cm_gate_x, gate_y[0])
 for leg in ("xrshift", "xrreturn"):
     x, y = ends[(leg, "cm_gate")]
-    box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    via("Via1", x, y)
+    stripe_via(x, y)
     box("Metal2", x - 0.15, y - 0.145, x + 0.15, gate_y[0] + 0.145)
 
 # Divider ends at cm_tap and shift, up Metal3 risers to the columns' Metal4 straps
 for leg, net in (("xrshift", "cm_tap"), ("xrreturn", "shift")):
     x, y = ends[(leg, net)]
     strap_y = level(shift_levels, net)[0]
-    box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    via("Via1", x, y)
+    stripe_via(x, y)
     box("Metal2", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
     via_array("Via2", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
     box("Metal3", x - 0.25, y - 0.25, x + 0.25, strap_y + 0.5)
@@ -761,8 +491,5 @@ for net, x in mix_verticals:
     vertical(net, x, MIX_VERTICAL, mix_bottom, mix_top)
     text("Metal3.label", net, x, mix_top - 0.3)
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
-width, height = top.dbbox().width(), top.dbbox().height()
-print(f"wrote {OUTPUT}: {width:.2f} x {height:.2f} um")
-print(f"area: {AREA_BEFORE_UM2:.0f} um2 before, {width * height:.0f} um2 now")
+canvas.write()
+print(f"area: {AREA_BEFORE_UM2:.0f} um2 before, {canvas.top.dbbox().area():.0f} um2 now")

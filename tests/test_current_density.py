@@ -290,9 +290,7 @@ def test_main_simulates_the_lna_core(capsys):
 
 def test_tie_single_via_is_caught(simulated, tmp_path):
     ports, branches = simulated
-    (tmp_path / "layout").mkdir()
-    for script in ("mixer_core.py", "drawing.py"):
-        shutil.copy(ROOT / "layout" / script, tmp_path / "layout" / script)
+    shutil.copytree(ROOT / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
     print("current_density test: applying", FAULT.name)
     subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, check=True)
     gds = tmp_path / "build" / "gds" / "mixer_core.gds"
