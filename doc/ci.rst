@@ -4,8 +4,7 @@ CI runs
 CI runs ``bash .ci/run`` on a clean clone. It installs the packages, runs the
 pytest suite and then ``signoff run`` on every configuration in
 ``signoff/``. The table keeps the time of each recorded run, because the
-whole run is budgeted at about 105 CPU minutes, 15 minutes on 8 cores, once
-the model testbench and its fault are in.
+whole run is aimed at 30 minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -60,6 +59,15 @@ the model testbench and its fault are in.
        ``signoff run signoff/mixer_core.toml`` with the layout fault
      - 1362 s
      - 119 min
+   * - 5
+     - 8 cores
+     - ``bash .ci/run`` on a clean clone with an empty HOME: packages, the
+       four GDS, 421 pytest tests, ``signoff run`` on the bias, IF buffer,
+       LNA core and mixer core configurations with their faults, and
+       ``signoff run signoff/macwin.toml`` with every block extracted, the
+       model testbench and three circuit faults
+     - 4109 s
+     - 366 min
 
 The extracted core costs most of the growth from the first release. Its
 netlist holds 186 device instances and 81 capacitors where the schematic holds
@@ -94,6 +102,54 @@ conversion figures at tt unchanged, ``bash .ci/run`` passed once more on a
 clean clone in 1483 s (126 CPU minutes), while a record run shared the
 machine for its first ten minutes. The commit that records it here changes
 only this page.
+
+Every block drawn
+-----------------
+
+The fifth release draws the bias block, the LNA core and the IF buffer, so
+every testbench of ``signoff/macwin.toml`` simulates four extracted blocks,
+and three block configurations join CI. Before the blocks' layout keys were
+committed, one conversion run at tt was timed with all four blocks extracted
+(``signoff sim signoff/macwin.toml conversion --corner tt`` in a copy of the
+tree). It took 375 CPU seconds (6 minutes 15 seconds), against about
+2 minutes with the mixer core alone extracted and 3 minutes with the mixer
+core and the IF buffer. The LNA's and the buffer's fingers had already been
+widened for it, which took the LNA core's transistors from 487 fingers to
+270 and the buffer's from 266 to 102, dummies not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, every block extracted, alone on the machine
+     - CPU time
+   * - Model testbench at tt
+     - 1,128 s (19.5 minutes wall)
+   * - Conversion testbench at tt
+     - 375 s
+   * - Isolation testbench, one mismatch sample at tt
+     - about 156 s
+   * - Startup testbench at tt
+     - 64 s
+   * - ``signoff run`` of the four block configurations
+     - 29 s (mixer core), 141 s (bias), 43 s (LNA core), 288 s (IF buffer)
+
+The whole-circuit configuration runs the model testbench at the four
+corners and again under two faults, and the isolation testbench in 40
+samples, so those runs add up to about 380 CPU minutes, past the 30-minute
+aim on 8 cores. The model testbench's time-out is 45 minutes for it. The
+runs are set by locked rows and planted faults, which stay, so no part of
+the run was cut, and the CI time stands in ``signoff/pending``.
+
+The CI run of this release took 4,109 s (68.5 minutes) and 366 CPU minutes
+on a clean clone, with nothing else on the machine. In
+``signoff run signoff/macwin.toml`` the specification's rows took 1,617 s
+and the three faults 2,273 s, during which signoff ran about four
+simulations at a time, so half the cores stood idle. The four block
+configurations took 105 s together. Under the tank-shunt fault the model's
+low-gain IIP3 is -9.0 dBm at tt, -8.4 dBm at ss_cold, -9.6 dBm at ss_hot and
+-13.9 dBm at ff_cold, above the row's -15 dBm, so that fault stays a listed
+miss. Under the input-pair fault the model's noise figure is 15.3 to
+19.2 dB, and the row catches it at every corner.
 
 Model testbench cost
 --------------------

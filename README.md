@@ -260,11 +260,12 @@ locked row on it.
 |---|---|---|---|---|---|
 | Bias | `layout/bias.py` | 66.0 x 75.5 um | 4,982 um2 | 182 MOS fingers, 15 rppd, 2 MIM | `signoff/bias.toml`, start-up |
 | LNA core | `layout/lna_core.py` | 223.6 x 120.8 um | 27,011 um2 | 288 MOS fingers, 14 rppd, 8 MIM | `signoff/lna_core.toml`, S11 in both modes |
-| Mixer core | `layout/mixer_core.py` | 60.8 x 82.1 um | 4,988 um2 | 186 | `signoff/mixer_core.toml`, common-mode loop phase margin |
-| IF buffer | `layout/if_buffer.py` | 172.3 x 41.2 um | 7,104 um2 | 102 MOS fingers, 8 rppd, 2 MIM, 14 dummies | `signoff/if_buffer.toml`, conversion gain |
+| Mixer core | `layout/mixer_core.py` | 60.8 x 82.1 um | 4,988 um2 | 279 MOS fingers, 23 rppd | `signoff/mixer_core.toml`, common-mode loop phase margin |
+| IF buffer | `layout/if_buffer.py` | 172.3 x 41.2 um | 7,104 um2 | 112 MOS fingers, 12 rppd, 2 MIM | `signoff/if_buffer.toml`, conversion gain |
 
-The device counts include the shorted dummies, which the extracted netlists
-keep. The extraction gives each PCell finger a device of its own, so the LNA
+The device counts, read from the extracted netlists of the conversion runs
+of `make datasheet_records`, include the shorted dummies, which the
+extraction keeps. The extraction gives each PCell finger a device of its own, so the LNA
 and the buffer were given fewer, wider fingers than before they were drawn
 (7.5 to 10.5 um in the LNA, 10 to 12 um in the buffer) with the same total
 widths.
@@ -498,9 +499,10 @@ quad current:
 The limits are an assumption, because the kit's process specification cannot
 be read here. Two more assumptions are made. A net's current leaves or enters
 at its label, so a supply's whole current is taken to enter its rail at the
-label, because the route above the core is not drawn yet. The port currents
-do not show how the level shift's current divides between its diode and its
-divider, so each path is given all of it. The check refuses, with one line, a
+label, because the route above the blocks is not drawn yet. In the mixer
+core the port currents do not show how the level shift's current divides
+between its diode and its divider, so each path is given all of it. The
+check refuses, with one line, a
 missing or unreadable GDS or port table, a missing top cell, a port or device
 terminal net that carries current without a label, a device that the table
 does not cover, port currents that do not sum to zero, a bias that did not
@@ -599,13 +601,14 @@ draws the GDS again under each (`make gds`).
 `tests/faults/startup_gate_on_nb.patch` draws the start-up device's gate to
 nb, and the start-up rows of `signoff/macwin.toml` and `signoff/bias.toml`
 catch it at ss_cold. `tests/faults/input_pair_length.patch` draws the LNA
-input pair with l=1.3u instead of 0.13u. The model's noise-figure row
-catches it in `signoff/macwin.toml`, and the drawn core's S11 rows in
-`signoff/lna_core.toml`. `tests/faults/tank_shunt_w_l_swapped.patch` draws
+input pair with l=1.3u instead of 0.13u. The model's noise figure rises to
+15.3 to 19.2 dB, and its row catches the fault in `signoff/macwin.toml`, as
+the drawn core's S11 rows do in `signoff/lna_core.toml`. `tests/faults/tank_shunt_w_l_swapped.patch` draws
 the LNA's tank shunts with w and l swapped, which raises the LNA gain by
 about 8 dB. On the third release the model's low-gain IIP3 then fell below
 the row's -15 dBm, but since the headroom of the fourth release no row
-catches it. The design is not made weaker to catch it, and the fault stays in
+catches it. With every block extracted the model's low-gain IIP3 under this
+fault is -13.9 to -8.4 dBm (the CI run's fault check). The design is not made weaker to catch it, and the fault stays in
 as a listed miss. `tests/faults/quad_half_swapped.patch` swaps two quad
 halves in the mixer core's placement list, and the matching check catches
 it. `tests/faults/tie_single_via.patch` cuts the mixer core's vdd and
