@@ -107,8 +107,15 @@ MIXER_CORE_DEVICES = [
 # Level-shift divider, two chains of unit segments
 SHIFT_CHAIN = ["cm_tap", "shift_a", "shift_b", "shift_c", "shift_d", "shift_e", "cm_gate"]
 RETURN_CHAIN = ["cm_gate", "return_a", "return_b", "return_c", "return_d", "return_e", "return_f", "shift"]
+
+
+def segments(chain, branch):
+    """Table rows of a chain of resistor segments whose current runs from its first net to its last."""
+    return [("rppd", None, high, low, branch) for high, low in zip(chain, chain[1:])]
+
+
 for chain in (SHIFT_CHAIN, RETURN_CHAIN):
-    MIXER_CORE_DEVICES += [("rppd", None, high, low, "level_shift") for high, low in zip(chain, chain[1:])]
+    MIXER_CORE_DEVICES += segments(chain, "level_shift")
 
 # Mirror ratios, in units of the replica's quad current Q
 # Injection diode, sense diodes and sense mirrors carry Q each, the replica's
@@ -174,8 +181,8 @@ IF_BUFFER_DEVICES = [
     ("pmos", "gate_n", "out_n", "vss", "follower"),
 ]
 for side in ("p", "n"):
-    chain = [f"gate_{side}", f"gate_{side}_a", f"gate_{side}_b", f"gate_{side}_c", "v_sf"]
-    IF_BUFFER_DEVICES += [("rppd", None, low, high, "gate_bias") for high, low in zip(chain, chain[1:])]
+    IF_BUFFER_DEVICES += segments(["v_sf", f"gate_{side}_c", f"gate_{side}_b", f"gate_{side}_a", f"gate_{side}"],
+                                  "gate_bias")
 
 
 def if_buffer_branches(ports):
@@ -238,7 +245,7 @@ BIAS_DEVICES = [
 LO_TOP_CHAIN = ["vdd", "lot_a", "lot_b", "v_lo"]
 LO_MIDDLE_CHAIN = ["v_lo", "lom_a", "lom_b", "lom_c", "lo_ref"]
 for chain in (LO_TOP_CHAIN, LO_MIDDLE_CHAIN):
-    BIAS_DEVICES += [("rppd", None, high, low, "reference") for high, low in zip(chain, chain[1:])]
+    BIAS_DEVICES += segments(chain, "reference")
 
 # Reference units on the bias supply, as in the testbench fixture
 BIAS_UNITS = 9.75

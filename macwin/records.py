@@ -68,6 +68,7 @@ ISOLATION_FLOOR_HEADER = [
     "Run", "Isolation (dB)", "Isolation, tightest (dB)", "Floor (dB)", "Floor, tight (dB)",
     "Margin (dB)", "Quoted as"]
 
+
 def impedance(figures, mode, folder):
     real = pick(figures, f"zin_{mode}_real_ohm", folder)
     imaginary = pick(figures, f"zin_{mode}_imag_ohm", folder)
