@@ -31,8 +31,8 @@ xcw_sf sf vss cparasitic c=100f
 xcw_v_sf v_sf vss cparasitic c=100f
 
 * Device parasitic that the extraction does not report
-* The IF buffer's followers sit in n-wells tied to the outputs, about
-* 250 um2 a side, whose junction to the substrate is not extracted.
+* The IF buffer's followers sit in n-wells tied to the outputs, 228 um2 a
+* side as drawn, whose junction to the substrate is not extracted.
 xcwell_p if_p vss cparasitic c=40f
 xcwell_n if_n vss cparasitic c=40f
 

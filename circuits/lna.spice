@@ -7,8 +7,8 @@ xcore rf_p rf_n in_p in_n gate_p gate_n source_p source_n out_p out_n hg v_lna v
 
 * Gate inductors, from the input MIM to the gates
 * The drawn core's input reactance is about 24 ohm higher in high gain than
-* in low gain, and pad capacitance lowers both. 7.6 nH centres the two modes
-* with 100 fF of pad a pin, so the match holds from no pad to 200 fF a pin.
+* in low gain, and pad capacitance lowers both. 7.6 nH gives the two modes
+* about the same worst S11 over 0 to 200 fF of pad a pin.
 xl_gate_p in_p gate_p inductor l=7.6n
 xl_gate_n in_n gate_n inductor l=7.6n
 * About 150 um of wire from the winding to the input device's gates

@@ -141,8 +141,8 @@ Input match and pads
 --------------------
 
 The RF pins meet pads and ESD protection, whose capacitance to vss lowers
-the input reactance. Lg (7.6 nH) centres the input between the two modes
-with 100 fF a pin, and the match holds from no pad to 200 fF a pin, so you
+the input reactance. Lg (7.6 nH) gives the two modes about the same worst
+S11 over 0 to 200 fF a pin, and the match holds over that whole range, so you
 can place up to 200 fF of pad and ESD capacitance on each RF pin. The table
 gives the worst S11 from 2.3 to 2.5 GHz in each mode, referred to 100 ohm
 differential, with every block extracted, from ``make s11_pads``

@@ -639,9 +639,10 @@ rose to 98.8 + j36.4 ohm in high gain and 86.9 + j11.8 ohm in low gain at tt
 8.4 nH on the schematic, where the reactance was lower, and on the drawn core
 that left the high-gain S11 at -9.8 dB at ss_cold and ff_cold. Lg is now
 7.6 nH, chosen from runs at 7.4, 7.6, 8.0, 8.2, 8.4 and 8.6 nH with 0, 100
-and 200 fF a pin at the four corners. 7.6 nH puts the two modes either side
-of zero reactance with 100 fF a pin, and its worst S11 over the pads, modes
-and corners was -13.4 dB.
+and 200 fF a pin at the four corners. At 7.6 nH the two modes' worst S11
+over the pads and corners are about equal, -13.5 dB in high gain (no pad)
+and -13.4 dB in low gain (200 fF a pin), where 7.4 nH gave -14.7 and
+-12.2 dB and 8.0 nH -11.4 and -12.8 dB.
 
 IF buffer diode over the current-density limit
 ----------------------------------------------
